@@ -1,0 +1,80 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from secaf import measure, spice, trim  # noqa: E402
+
+LEVELS = {
+    "out1_v": "v(xdut.out1p)",
+    "out2_v": "v(xdut.out2p)",
+    "out_v": "v(outp)",
+    "vbn_v": "v(xdut.vbn)",
+    "vbp_v": "v(xdut.vbp)",
+}
+
+
+def sweep(code, name):
+    return [
+        f"alterparam code={code}",
+        "reset",
+        trim.AC_SWEEP,
+        "let channel = v(outp)-v(outn)",
+        "let first = v(xdut.out1p)-v(xdut.out1n)",
+        "let second = (v(xdut.out2p)-v(xdut.out2n))/first",
+        f"wrdata {name} channel first second",
+        "destroy all",
+    ]
+
+
+def main():
+    environment = spice.Environment.from_signoff()
+    result = trim.trim(environment)
+
+    control = [f"alterparam code={result.code}", "reset", "op"]
+    control += [f"print {probe}" for probe in LEVELS.values()]
+    control += ["destroy all"]
+    control += sweep(result.code, "ac_trimmed.txt") + sweep(trim.NOMINAL_CODE, "ac_nominal.txt")
+    text = spice.deck(
+        "secaf ac at the point",
+        environment.header_text(),
+        environment.netlist,
+        trim.circuit(),
+        "\n".join(control),
+    )
+    log = spice.run(text, environment.folder, "ac")
+
+    data = measure.read_table(environment.folder / "ac_trimmed.txt", 9)
+    freq = data[:, 0]
+    channel = data[:, 1] + 1j * data[:, 2]
+    first = data[:, 4] + 1j * data[:, 5]
+    second = data[:, 7] + 1j * data[:, 8]
+    nominal = measure.read_table(environment.folder / "ac_nominal.txt", 9)
+
+    first_f0, first_q, _ = measure.fit_biquad(freq, first, 900e3)
+    second_f0, second_q, _ = measure.fit_biquad(freq, second, 900e3)
+    figures = {
+        "trim_code": result.code,
+        "trim_residual_pct": result.residual_pct,
+        "f3db_khz": measure.f3db(freq, channel) / 1e3,
+        "rej_1p7_db": measure.rejection_db(freq, channel, 1.7e6),
+        "rej_stop_db": measure.least_rejection_db(freq, channel, 5e6, 30e6),
+        "butterworth_error_db": measure.butterworth_error_db(freq, channel),
+        "f3db_untrimmed_khz": measure.f3db(nominal[:, 0], nominal[:, 1] + 1j * nominal[:, 2]) / 1e3,
+        "biquad1_f0_khz": first_f0 / 1e3,
+        "biquad1_q": first_q,
+        "biquad2_f0_khz": second_f0 / 1e3,
+        "biquad2_q": second_q,
+        "biquad2_f0_90_khz": measure.biquad_f0(freq, second) / 1e3,
+    }
+    figures.update(spice.printed(log, LEVELS))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"ac bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

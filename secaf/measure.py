@@ -1,0 +1,366 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+HALF_POWER_DB = 20.0 * math.log10(1.0 / math.sqrt(2.0))
+MIN_TONE_PERIODS = 4
+MIN_POINTS_PER_PERIOD = 16
+RESAMPLE_POINTS_PER_PERIOD = 32
+
+
+# input checks
+
+def _axis(values, name):
+    array = np.asarray(values)
+    if np.iscomplexobj(array):
+        raise ValueError(f"{name} must be real")
+    try:
+        array = array.astype(float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < 2:
+        raise ValueError(f"{name} needs at least two points, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or inf")
+    if np.any(np.diff(array) <= 0.0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _frequency(freq):
+    array = _axis(freq, "frequency axis")
+    if array[0] <= 0.0:
+        raise ValueError("frequency axis must be positive for a log-frequency measurement")
+    return array
+
+
+def _samples(values, length, name):
+    array = np.asarray(values)
+    if array.dtype.kind not in "biufc":
+        raise ValueError(f"{name} is not numeric")
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size != length:
+        raise ValueError(f"{name} has {array.size} points but its axis has {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or inf")
+    return array
+
+
+def _waveform(values, length):
+    array = _samples(values, length, "value")
+    if np.iscomplexobj(array):
+        raise ValueError("value must be real")
+    return array.astype(float)
+
+
+def _number(value, name, positive=True):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be a number, got {value!r}") from error
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {number}")
+    if positive and number <= 0.0:
+        raise ValueError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _relative_db(response):
+    magnitude = np.abs(dc_normalised(response))
+    return 20.0 * np.log10(np.maximum(magnitude, np.finfo(float).tiny))
+
+
+def _db_at(freq, level_db, at):
+    return float(np.interp(math.log(at), np.log(freq), level_db))
+
+
+def _window_mean(time, value, span):
+    # time-weighted, because the ngspice step is not uniform
+    begin = time[-1] - span
+    inside = time >= begin
+    if np.count_nonzero(inside) < 2:
+        return float(value[-1])
+    return float(np.trapezoid(value[inside], time[inside]) / (time[-1] - time[inside][0]))
+
+
+# files
+
+def read_table(path, columns):
+    """Numeric table written by ngspice wrdata, as an array of exactly `columns` columns."""
+    if isinstance(columns, bool) or not isinstance(columns, (int, np.integer)) or columns < 1:
+        raise ValueError(f"columns must be a positive integer, got {columns!r}")
+    file = Path(path)
+    if not file.is_file():
+        raise ValueError(f"no such table: {file}")
+
+    rows = []
+    with file.open() as stream:
+        for number, line in enumerate(stream, start=1):
+            tokens = line.split()
+            if not tokens:
+                continue
+            if len(tokens) != columns:
+                raise ValueError(
+                    f"{file}:{number}: expected {columns} columns, found {len(tokens)}")
+            try:
+                row = [float(token) for token in tokens]
+            except ValueError as error:
+                raise ValueError(f"{file}:{number}: unparsable token in {line.strip()!r}") from error
+            if not all(math.isfinite(item) for item in row):
+                raise ValueError(f"{file}:{number}: NaN or inf in {line.strip()!r}")
+            rows.append(row)
+
+    if not rows:
+        raise ValueError(f"{file} holds no data")
+    return np.array(rows, dtype=float)
+
+
+# frequency response
+
+def dc_normalised(response):
+    """Response divided by its lowest-frequency point."""
+    array = np.asarray(response)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError("response must be a non-empty one-dimensional array")
+    array = _samples(array, array.size, "response")
+    if array[0] == 0:
+        raise ValueError("response is zero at its first point, so it cannot be normalised")
+    return array / array[0]
+
+
+def f3db(freq, response):
+    """First frequency where |H| falls 3.01 dB below its first point."""
+    freq = _frequency(freq)
+    level = _relative_db(_samples(response, freq.size, "response"))
+
+    below = np.nonzero(level <= HALF_POWER_DB)[0]
+    if below.size == 0:
+        raise ValueError(
+            f"response never falls 3 dB below its first point up to {freq[-1]:.6g} Hz")
+    upper = below[0]
+    lower = upper - 1
+
+    fraction = (HALF_POWER_DB - level[lower]) / (level[upper] - level[lower])
+    log_f = math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower])
+    return math.exp(log_f)
+
+
+def rejection_db(freq, response, at):
+    """Attenuation in dB below the first point at frequency `at`, interpolated in log f."""
+    freq = _frequency(freq)
+    level = _relative_db(_samples(response, freq.size, "response"))
+    at = _number(at, "frequency")
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(
+            f"{at:.6g} Hz is outside the sweep {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    return -_db_at(freq, level, at)
+
+
+def least_rejection_db(freq, response, low, high):
+    """Smallest rejection over [low, high], from the sweep points and both band edges."""
+    freq = _frequency(freq)
+    level = _relative_db(_samples(response, freq.size, "response"))
+    low = _number(low, "band low edge")
+    high = _number(high, "band high edge")
+    if low >= high:
+        raise ValueError(f"band low edge {low:.6g} Hz is not below high edge {high:.6g} Hz")
+    if low < freq[0] or high > freq[-1]:
+        raise ValueError(
+            f"band {low:.6g} to {high:.6g} Hz is outside the sweep "
+            f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
+
+    inside = (freq > low) & (freq < high)
+    band = np.concatenate(
+        ([_db_at(freq, level, low)], level[inside], [_db_at(freq, level, high)]))
+    return float(-np.max(band))
+
+
+def butterworth_db(freq, corner, order=4):
+    """Magnitude in dB of an ideal Butterworth low-pass."""
+    corner = _number(corner, "corner")
+    if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or order < 1:
+        raise ValueError(f"order must be a positive integer, got {order!r}")
+    if np.ndim(freq) == 0:
+        ratio = _number(freq, "frequency") / corner
+        return -10.0 * math.log10(1.0 + ratio ** (2 * order))
+    ratio = _frequency(freq) / corner
+    return -10.0 * np.log10(1.0 + ratio ** (2 * order))
+
+
+def butterworth_error_db(freq, response, corner=613.5e3, up_to=900e3, order=4):
+    """Largest |error| in dB of the DC-normalised response against a fixed Butterworth."""
+    freq = _frequency(freq)
+    level = _relative_db(_samples(response, freq.size, "response"))
+    up_to = _number(up_to, "upper frequency")
+    if up_to > freq[-1]:
+        raise ValueError(f"sweep ends at {freq[-1]:.6g} Hz, below {up_to:.6g} Hz")
+
+    used = freq <= up_to
+    error = level[used] - butterworth_db(freq, corner, order)[used]
+    return float(np.max(np.abs(error)))
+
+
+def fit_biquad(freq, response, up_to):
+    """Least-squares second-order low-pass fit, returned as (f0 in Hz, Q, gain)."""
+    freq = _frequency(freq)
+    response = _samples(response, freq.size, "response")
+    if not np.iscomplexobj(response):
+        raise ValueError("fit_biquad needs the complex response, not a magnitude")
+    up_to = _number(up_to, "upper frequency")
+    if up_to > freq[-1]:
+        raise ValueError(f"sweep ends at {freq[-1]:.6g} Hz, below {up_to:.6g} Hz")
+    used = freq <= up_to
+    if np.count_nonzero(used) < 3:
+        raise ValueError(f"fewer than three sweep points up to {up_to:.6g} Hz")
+    if np.any(response[used] == 0):
+        raise ValueError("response is zero inside the fitted range")
+
+    # H (c0 + c1 (jx) + c2 (jx)^2) = 1 with x = f/up_to, so every point weighs by its
+    # relative error; a plain fit of 1/H lets the stopband points set the result
+    x = freq[used] / up_to
+    h = response[used]
+    s = 1j * x
+    columns = np.column_stack((h, h * s, h * s * s))
+    matrix = np.vstack((columns.real, columns.imag))
+    target = np.concatenate((np.ones_like(x), np.zeros_like(x)))
+    (c0, c1, c2), _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < 3:
+        raise ValueError("biquad fit is singular")
+    if c2 / c0 <= 0.0 or c1 / c0 <= 0.0:
+        raise ValueError("fitted denominator is not a stable second-order low-pass")
+
+    f0 = up_to * math.sqrt(c0 / c2)
+    q = math.sqrt(c0 * c2) / abs(c1)
+    gain = 1.0 / c0
+    return f0, q, gain
+
+
+def biquad_f0(freq, response):
+    """Frequency where the phase, relative to the first point, crosses -90 degrees."""
+    freq = _frequency(freq)
+    response = _samples(response, freq.size, "response")
+    if not np.iscomplexobj(response):
+        raise ValueError("biquad_f0 needs the complex response, not a magnitude")
+    if np.any(response == 0):
+        raise ValueError("response is zero at a sweep point, so its phase is undefined")
+
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    phase -= phase[0]
+    past = np.nonzero(phase <= -90.0)[0]
+    if past.size == 0:
+        raise ValueError(
+            f"phase never reaches -90 degrees up to {freq[-1]:.6g} Hz "
+            f"(least {phase.min():.1f} degrees)")
+    upper = past[0]
+    lower = upper - 1
+
+    fraction = (-90.0 - phase[lower]) / (phase[upper] - phase[lower])
+    return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
+
+
+# transient
+
+def tone_amplitude(time, value, frequency, start=None):
+    """Peak amplitude of the `frequency` sine in a transient record, by a one-bin DFT."""
+    time = _axis(time, "time axis")
+    value = _waveform(value, time.size)
+    frequency = _number(frequency, "tone frequency")
+    start = time[0] if start is None else _number(start, "start time", positive=False)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.6g} s is outside the record")
+
+    # the window ends at the record end, so the earliest samples are the ones dropped
+    period = 1.0 / frequency
+    periods = math.floor((time[-1] - start) * frequency + 1e-9)
+    if periods < MIN_TONE_PERIODS:
+        raise ValueError(
+            f"record after {start:.6g} s holds {periods} periods of {frequency:.6g} Hz, "
+            f"fewer than {MIN_TONE_PERIODS}")
+    span = periods * period
+    begin = max(time[-1] - span, time[0])
+
+    first = max(np.searchsorted(time, begin, side="right") - 1, 0)
+    step = np.max(np.diff(time[first:]))
+    if step > period / MIN_POINTS_PER_PERIOD:
+        raise ValueError(
+            f"time step up to {step:.3g} s cannot resolve {frequency:.6g} Hz; "
+            f"it needs at most {period / MIN_POINTS_PER_PERIOD:.3g} s")
+
+    count = max(time.size - first, RESAMPLE_POINTS_PER_PERIOD * periods)
+    offset = np.arange(count) * (span / count)
+    uniform = np.interp(time[-1] - span + offset, time, value)
+    uniform = uniform - uniform.mean()
+    bin_value = np.sum(uniform * np.exp(-2j * math.pi * frequency * offset))
+    return float(2.0 * abs(bin_value) / count)
+
+
+def overshoot_pct(time, value, step_time):
+    """Percent overshoot of a rising or falling step that begins at `step_time`."""
+    time = _axis(time, "time axis")
+    value = _waveform(value, time.size)
+    step_time = _number(step_time, "step time", positive=False)
+    before = time < step_time
+    after = time >= step_time
+    if not np.any(before):
+        raise ValueError(f"no samples before the step at {step_time:.6g} s")
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"no record after the step at {step_time:.6g} s")
+
+    initial = float(np.mean(value[before]))
+    final = _window_mean(time, value, 0.1 * (time[-1] - time[0]))
+    height = final - initial
+    if abs(height) <= 1e-6 * max(np.ptp(value), np.finfo(float).tiny):
+        raise ValueError("step has no height, so overshoot is undefined")
+
+    extreme = np.max(value[after]) if height > 0 else np.min(value[after])
+    return max(0.0, float((extreme - final) / height * 100.0))
+
+
+def settling_time(time, value, tolerance, start):
+    """Time from `start` until the value stays within `tolerance` volts of its final value."""
+    time = _axis(time, "time axis")
+    value = _waveform(value, time.size)
+    tolerance = _number(tolerance, "tolerance")
+    start = _number(start, "start time", positive=False)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.6g} s is outside the record")
+
+    tail = 0.05 * (time[-1] - time[0])
+    final = _window_mean(time, value, tail)
+    deviation = value - final
+    outside = np.nonzero((np.abs(deviation) > tolerance) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+
+    last = outside[-1]
+    if time[last] >= time[-1] - tail:
+        raise ValueError(
+            f"value is still outside {tolerance:.3g} V of its final value at "
+            f"{time[last]:.6g} s, in the last 5% of the record")
+
+    # interpolate the exit from the band between the last outside and first inside sample
+    edge = math.copysign(tolerance, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return float(crossing - start)
+
+
+# worst case
+
+def worst(values, key="max"):
+    """Largest (key "max") or smallest (key "min") of a sequence."""
+    if key not in ("max", "min"):
+        raise ValueError(f"key must be 'max' or 'min', got {key!r}")
+    try:
+        array = np.asarray(list(values), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("values must be numbers") from error
+    if array.size == 0:
+        raise ValueError("no values to pick the worst from")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("values contain NaN or inf")
+    return float(np.max(array) if key == "max" else np.min(array))

@@ -1,0 +1,132 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist"
+
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+    r"undefined parameter|unable to open|could not find a valid modelname|singular matrix|"
+    r"measure\s+\S+\s+failed|\bnan\b",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Environment:
+    """Header, cell netlist and work folder of one signoff run."""
+
+    def __init__(self, header, netlist, folder, temp, vdd):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.temp = float(temp)
+        self.vdd = float(vdd)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_signoff(cls):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff, missing " + " ".join(missing))
+        return cls(*(os.environ[name] for name in names))
+
+    def header_text(self, temp=None, vdd=None):
+        """The run's header, with temperature and supply replaced where asked."""
+        text = self.header.read_text()
+        if temp is not None:
+            text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+            if count != 1:
+                raise SimulationError(f"{self.header} has {count} .temp lines, expected 1")
+        if vdd is not None:
+            text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+            if count != 1:
+                raise SimulationError(f"{self.header} has {count} vdd parameters, expected 1")
+        return text
+
+
+def channel_circuit(stimulus):
+    """The channel with its testbench, shared by every command bench."""
+    lines = [
+        f".include {NETLIST / 'secaf_biquad2_wires.sp'}",
+        f".include {NETLIST / 'secaf.sp'}",
+        "",
+        "* trim code, bit k from 0 or vdd through 10 kohm",
+        ".param code=6",
+    ]
+    for bit in range(4):
+        lines += [
+            f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}",
+            f"vtrim{bit} trim{bit} 0 {{vdd*bit{bit}}}",
+            f"rtrim{bit} trim{bit} t{bit} 10k",
+        ]
+    lines += [
+        "",
+        "vsupply vdd 0 {vdd}",
+        "iref vdd iref 10u",
+        "",
+        "* 200 ohm per side",
+        *stimulus,
+        "rsourcep inp_source inp 200",
+        "rsourcen inn_source inn 200",
+        "",
+        "xdut vdd 0 iref inp inn outp outn t0 t1 t2 t3 secaf",
+        "cloadp outp 0 2p",
+        "cloadn outn 0 2p",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, header, netlist, circuit, control):
+    return (
+        f"* {title}\n{header}\n.include {netlist}\n{circuit}\n"
+        f".control\n{control.strip()}\n.endc\n.end\n"
+    )
+
+
+def run(text, folder, name):
+    """Runs one deck in batch mode and returns its log, raising on any sign of failure."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, capture_output=True, text=True, timeout=1800,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck_path} ran past 30 minutes") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}, see {log_path}")
+    found = ERROR.search(log)
+    if found:
+        raise SimulationError(f"{deck_path}: '{found.group(0).strip()}', see {log_path}")
+    return log
+
+
+def printed(log, probes):
+    """Values that a deck printed with 'print PROBE', by figure name; a missing one raises."""
+    values = {}
+    for name, probe in probes.items():
+        found = re.findall(rf"(?mi)^{re.escape(probe)}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise SimulationError(f"expected one printed value of {probe}, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise SimulationError(f"{probe} printed as {found[0]!r}") from error
+    return values
