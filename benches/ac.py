@@ -39,7 +39,7 @@ def main():
         "secaf ac at the point",
         environment.header_text(),
         environment.netlist,
-        trim.circuit(),
+        spice.channel_circuit(),
         "\n".join(control),
     )
     log = spice.run(text, environment.folder, "ac")

@@ -54,8 +54,14 @@ class Environment:
         return text
 
 
-def channel_circuit(stimulus):
-    """The channel with its testbench, shared by every command bench."""
+def channel_circuit():
+    """The channel with its testbench, one text for the trim and every command bench.
+
+    Each side is driven through 200 ohm by a series stack of sources: the 1.1 V common
+    mode, the ac drive, three sine tones and a step, all in antiphase between the sides.
+    Benches set the tone and step parameters with alterparam, so that the circuit text,
+    and with it the mismatch draw, stays that of the trim run.
+    """
     lines = [
         f".include {NETLIST / 'secaf_biquad2_wires.sp'}",
         f".include {NETLIST / 'secaf.sp'}",
@@ -74,10 +80,20 @@ def channel_circuit(stimulus):
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 10u",
         "",
-        "* 200 ohm per side",
-        *stimulus,
-        "rsourcep inp_source inp 200",
-        "rsourcen inn_source inn 200",
+        "* differential drive, amplitudes in volts peak per side",
+        ".param tone_a=0 freq_a=100k tone_b=0 freq_b=900k tone_c=0 freq_c=1.7meg",
+        ".param step_size=0 step_delay=10u",
+    ]
+    for side, sign, phase in (("p", "", 0), ("n", "-", 180)):
+        lines += [
+            f"vcm{side} in{side}_cm 0 dc 1.1",
+            f"vac{side} in{side}_a in{side}_cm dc 0 ac 0.5 {phase} sin(0 {{{sign}tone_a}} {{freq_a}})",
+            f"vtone{side}b in{side}_b in{side}_a sin(0 {{{sign}tone_b}} {{freq_b}})",
+            f"vtone{side}c in{side}_c in{side}_b sin(0 {{{sign}tone_c}} {{freq_c}})",
+            f"vstep{side} in{side}_source in{side}_c pulse(0 {{{sign}step_size}} {{step_delay}} 10n 10n 1 2)",
+            f"rsource{side} in{side}_source in{side} 200",
+        ]
+    lines += [
         "",
         "xdut vdd 0 iref inp inn outp outn t0 t1 t2 t3 secaf",
         "cloadp outp 0 2p",
@@ -114,7 +130,10 @@ def run(text, folder, name):
         raise SimulationError(f"ngspice exited {result.returncode} on {deck_path}, see {log_path}")
     found = ERROR.search(log)
     if found:
-        raise SimulationError(f"{deck_path}: '{found.group(0).strip()}', see {log_path}")
+        start = log.rfind("\n", 0, found.start()) + 1
+        end = log.find("\n", found.end())
+        line = log[start:end if end >= 0 else len(log)].strip()
+        raise SimulationError(f"{deck_path}: '{line}', see {log_path}")
     return log
 
 

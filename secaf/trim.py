@@ -8,10 +8,6 @@ NOMINAL_CODE = 6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 
-AC_STIMULUS = [
-    "vinp inp_source 0 dc 1.1 ac 0.5",
-    "vinn inn_source 0 dc 1.1 ac 0.5 180",
-]
 AC_SWEEP = "ac dec 200 1k 30meg"
 
 
@@ -28,10 +24,6 @@ class TrimResult:
     @property
     def untrimmed_hz(self):
         return self.table[NOMINAL_CODE]
-
-
-def circuit():
-    return spice.channel_circuit(AC_STIMULUS)
 
 
 def sweep_file(code):
@@ -58,7 +50,7 @@ def trim(environment):
         "secaf trim search",
         environment.header_text(temp=TRIM_TEMP, vdd=TRIM_VDD),
         environment.netlist,
-        circuit(),
+        spice.channel_circuit(),
         "\n".join(steps),
     )
     spice.run(text, environment.folder, "trim")

@@ -1,0 +1,69 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from secaf import bench, measure  # noqa: E402
+
+# 150 mV peak differential is 75 mV peak on each side
+TONE = 0.075
+JAMMER_LOW = 900e3
+JAMMER_HIGH = 1.7e6
+PRODUCT = 2 * JAMMER_LOW - JAMMER_HIGH
+
+# the 40 us record holds whole periods of 100 kHz, 900 kHz and 1.7 MHz
+SETTLE = 20e-6
+STOP = 60e-6
+TRAN = f"tran 10n {STOP * 1e6:g}u 0 10n"
+
+
+def analysis(tones, name):
+    steps = [f"alterparam {parameter}={value:g}" for parameter, value in tones.items()]
+    steps += [
+        "reset",
+        "save v(outp) v(outn)",
+        TRAN,
+        "let differential = v(outp)-v(outn)",
+        f"wrdata {name} differential",
+        "destroy all",
+    ]
+    return steps
+
+
+def amplitude(folder, name, frequency):
+    data = measure.read_table(folder / name, 2)
+    return measure.tone_amplitude(data[:, 0], data[:, 1], frequency, start=SETTLE)
+
+
+def run():
+    control = analysis(
+        {
+            "tone_a": 0,
+            "tone_b": TONE,
+            "freq_b": JAMMER_LOW,
+            "tone_c": TONE,
+            "freq_c": JAMMER_HIGH,
+        },
+        "im3_jammers.txt",
+    )
+    control += analysis(
+        {"tone_a": TONE, "freq_a": PRODUCT, "tone_b": 0, "tone_c": 0},
+        "im3_reference.txt",
+    )
+    environment, result, _ = bench.trimmed_run("im3", "secaf two-tone intermodulation", control)
+
+    product = amplitude(environment.folder, "im3_jammers.txt", PRODUCT)
+    reference = amplitude(environment.folder, "im3_reference.txt", PRODUCT)
+    if reference <= 0.0 or product <= 0.0:
+        raise ValueError(f"product {product:.3g} V or reference {reference:.3g} V is not positive")
+    figures = {
+        "im3_dbc": 20.0 * math.log10(product / reference),
+        "im3_uv": product * 1e6,
+        "reference_mv": reference * 1e3,
+    }
+    bench.report(result, figures)
+
+
+if __name__ == "__main__":
+    bench.main(run, "im3")

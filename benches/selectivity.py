@@ -1,0 +1,50 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from secaf import bench, measure  # noqa: E402
+
+# 150 mV peak differential is 75 mV peak on each side
+LEVEL = 0.075
+TONE = 100e3
+JAMMER = 1.7e6
+
+# the 40 us record holds whole periods of both 100 kHz and 1.7 MHz
+SETTLE = 20e-6
+STOP = 60e-6
+
+CONTROL = [
+    f"alterparam tone_a={LEVEL:g}",
+    f"alterparam freq_a={TONE:g}",
+    "alterparam tone_b=0",
+    f"alterparam tone_c={LEVEL:g}",
+    f"alterparam freq_c={JAMMER:g}",
+    "reset",
+    "save v(outp) v(outn)",
+    f"tran 10n {STOP * 1e6:g}u 0 10n",
+    "let differential = v(outp)-v(outn)",
+    "wrdata selectivity.txt differential",
+]
+
+
+def run():
+    environment, result, _ = bench.trimmed_run("selectivity", "secaf tone beside a jammer", CONTROL)
+    data = measure.read_table(environment.folder / "selectivity.txt", 2)
+    time, value = data[:, 0], data[:, 1]
+
+    tone = measure.tone_amplitude(time, value, TONE, start=SETTLE)
+    jammer = measure.tone_amplitude(time, value, JAMMER, start=SETTLE)
+    if tone <= 0.0 or jammer <= 0.0:
+        raise ValueError(f"tone {tone:.3g} V or jammer {jammer:.3g} V is not positive")
+    figures = {
+        "selectivity_db": 20.0 * math.log10(tone / jammer),
+        "tone_mv": tone * 1e3,
+        "jammer_mv": jammer * 1e3,
+    }
+    bench.report(result, figures)
+
+
+if __name__ == "__main__":
+    bench.main(run, "selectivity")

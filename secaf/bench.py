@@ -1,0 +1,34 @@
+import sys
+
+from secaf import spice, trim
+
+
+def trimmed_run(name, title, control):
+    """Trims the run's sample, then runs `control` on the same circuit text at the run's point."""
+    environment = spice.Environment.from_signoff()
+    result = trim.trim(environment)
+    text = spice.deck(
+        title,
+        environment.header_text(),
+        environment.netlist,
+        spice.channel_circuit(),
+        "\n".join([f"alterparam code={result.code}", *control]),
+    )
+    log = spice.run(text, environment.folder, name)
+    return environment, result, log
+
+
+def report(result, figures):
+    print(f"trim_code = {result.code}")
+    print(f"trim_residual_pct = {result.residual_pct:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench, name):
+    """Runs a bench function and turns any failure into a message and a non-zero exit."""
+    try:
+        bench()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
