@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from secaf import bench, measure  # noqa: E402
 
 # 150 mV peak differential is 75 mV peak on each side
-TONE = 0.075
+LEVEL = 0.075
 JAMMER_LOW = 900e3
 JAMMER_HIGH = 1.7e6
 PRODUCT = 2 * JAMMER_LOW - JAMMER_HIGH
@@ -40,15 +40,15 @@ def run():
     control = analysis(
         {
             "tone_a": 0,
-            "tone_b": TONE,
+            "tone_b": LEVEL,
             "freq_b": JAMMER_LOW,
-            "tone_c": TONE,
+            "tone_c": LEVEL,
             "freq_c": JAMMER_HIGH,
         },
         "im3_jammers.txt",
     )
     control += analysis(
-        {"tone_a": TONE, "freq_a": PRODUCT, "tone_b": 0, "tone_c": 0},
+        {"tone_a": LEVEL, "freq_a": PRODUCT, "tone_b": 0, "tone_c": 0},
         "im3_reference.txt",
     )
     environment, result, _ = bench.trimmed_run("im3", "secaf two-tone intermodulation", control)
