@@ -22,17 +22,30 @@ Block fits mislead the cascade
 ------------------------------
 Fitting 1/H of each block to a second-order section, with equal weight on every point, put both
 fitted Q values on target while the channel's -3 dB frequency was 657 kHz and its Butterworth
-error 1.57 dB. The stopband points dominated the fit, and each block also has poles and a
-feedthrough zero beyond its second-order shape. The fit now weighs each point by its relative
-error, and C1 and C2 of both biquads were set by minimising the channel's Butterworth error at
-code 6 with the transistor channel in the loop. The fitted block values are then Q 0.614 at
-539 kHz and Q 1.265 at 687 kHz, and the channel is within 0.20 dB of Butterworth.
+error 1.57 dB. The stopband points dominated the fit. The fit now weighs each point by its
+relative error, and the capacitors are set on the channel response itself, with the transistor
+channel in the loop.
+
+Each section also carries the feedthrough of its follower (the floor 1/(gm·R1) and its notch),
+whose zeros droop the passband and add phase lead. A fit with a numerator places the poles of
+biquad1 near 826 kHz with Q 0.45 and those of biquad2 near 598 kHz with Q 1.32, and the zeros make
+up the rest of the Butterworth shape.
+
+biquad2 natural frequency off target
+------------------------------------
+Minimising the Butterworth error alone gave 0.20 dB at tt, but put the -90 degree point of
+out2/out1 at 687 kHz at tt and 720 kHz at slow, outside 613.5 kHz ±10%. The low-Q biquad1 can
+absorb most of the section placement, so many placements give a similar channel response. The
+fit now also holds the -90 degree point of biquad2 at 613.5 kHz. The result is 0.097 dB of
+Butterworth error and a biquad2 natural frequency of 613.4 kHz at tt, 643 kHz at slow and 595 kHz
+at fast. The fit was a Nelder-Mead search over the four nominal values at tt, run with a script
+that is not part of the project, and its result is the table in netlist/gen_trim_banks.py.
 
 First centring missed code 6
 ----------------------------
 With the first bank values from the block fits, tt trimmed to code 6 at 599 kHz, a residual of
--2.3 % and a Butterworth error of 0.62 dB. All four nominal values were refitted with the
-generated banks and the real bias in place, which moved tt to 613.9 kHz (+0.06 %).
+-2.3 % and a Butterworth error of 0.62 dB. The four nominal values are now fitted with the
+generated banks and the real bias in place, and tt trims to code 6 at 612.1 kHz (-0.23 %).
 
 Temperature of the trim run
 ---------------------------

@@ -37,7 +37,7 @@ covers it. Runs are named by the command that makes them, and every figure is fr
      - The 4.7 % trim step leaves up to 0.77 dB of Butterworth error at 900 kHz, so about 40 % of
        tt landings fail.
      - serious
-     - Every bank value was scaled so that tt lands at code 6 with a residual of +0.06 %.
+     - Every bank value was scaled so that tt lands at code 6 with a residual of -0.23 %.
        The Butterworth reference is always 613.5 kHz.
      - tests/test_measure.py::test_butterworth_error (0.00, 0.49 and 0.66 dB cases). The ac bench
        prints trim_code and trim_residual_pct. Row butterworth at tt.
@@ -78,7 +78,7 @@ covers it. Runs are named by the command that makes them, and every figure is fr
      - Every feed device in secaf_bias is an uncascoded copy of the reference, so vbp, vcasp and
        vcasn follow from vbn and no bias depends on itself.
      - Row startup at tt, slow and fast, with the supply ramped first and the reference after it
-       (worst 7.4 us at slow).
+       (worst 8.0 us at slow).
    * - R10
      - Once Q loss moves tt to code 4, slow needs a scale below code 0.
      - moderate

@@ -4,10 +4,10 @@ from pathlib import Path
 
 # name, nominal capacitance (pF), switch source level (V), side of the MIM bottom plate, use
 BANKS = [
-    ("secaf_trim_bank_c1q1", 9.866, 0.75, "b", "c1 of biquad1"),
-    ("secaf_trim_bank_c2q1", 6.262, 0.0, "b", "c2 of biquad1"),
-    ("secaf_trim_bank_c1q2", 18.942, 0.75, "a", "c1 of biquad2"),
-    ("secaf_trim_bank_c2q2", 1.977, 0.0, "b", "c2 of biquad2"),
+    ("secaf_trim_bank_c1q1", 4.549, 0.75, "b", "c1 of biquad1"),
+    ("secaf_trim_bank_c2q1", 5.631, 0.0, "b", "c2 of biquad1"),
+    ("secaf_trim_bank_c1q2", 20.795, 0.75, "a", "c1 of biquad2"),
+    ("secaf_trim_bank_c2q2", 2.294, 0.0, "b", "c2 of biquad2"),
 ]
 
 FIXED_FRACTION = 0.72
