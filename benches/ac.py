@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from secaf import measure, spice, trim  # noqa: E402
+from secaf import bench, measure, spice, trim  # noqa: E402
 
 LEVELS = {
     "out1_v": "v(xdut.out1p)",
@@ -15,8 +15,8 @@ LEVELS = {
 
 
 def sweep(code, name):
-    return [
-        f"alterparam code={code}",
+    steps = [] if code is None else [f"alterparam code={code}"]
+    return steps + [
         "reset",
         trim.AC_SWEEP,
         "let channel = v(outp)-v(outn)",
@@ -27,22 +27,12 @@ def sweep(code, name):
     ]
 
 
-def main():
-    environment = spice.Environment.from_signoff()
-    result = trim.trim(environment)
-
-    control = [f"alterparam code={result.code}", "reset", "op"]
+def run():
+    control = ["reset", "op"]
     control += [f"print {probe}" for probe in LEVELS.values()]
     control += ["destroy all"]
-    control += sweep(result.code, "ac_trimmed.txt") + sweep(trim.NOMINAL_CODE, "ac_nominal.txt")
-    text = spice.deck(
-        "secaf ac at the point",
-        environment.header_text(),
-        environment.netlist,
-        spice.channel_circuit(),
-        "\n".join(control),
-    )
-    log = spice.run(text, environment.folder, "ac")
+    control += sweep(None, "ac_trimmed.txt") + sweep(trim.NOMINAL_CODE, "ac_nominal.txt")
+    environment, result, log = bench.trimmed_run("ac", "secaf ac at the point", control)
 
     data = measure.read_table(environment.folder / "ac_trimmed.txt", 9)
     freq = data[:, 0]
@@ -54,8 +44,6 @@ def main():
     first_f0, first_q, _ = measure.fit_biquad(freq, first, 900e3)
     second_f0, second_q, _ = measure.fit_biquad(freq, second, 900e3)
     figures = {
-        "trim_code": result.code,
-        "trim_residual_pct": result.residual_pct,
         "f3db_khz": measure.f3db(freq, channel) / 1e3,
         "rej_1p7_db": measure.rejection_db(freq, channel, 1.7e6),
         "rej_stop_db": measure.least_rejection_db(freq, channel, 5e6, 30e6),
@@ -68,13 +56,8 @@ def main():
         "biquad2_f0_90_khz": measure.biquad_f0(freq, second) / 1e3,
     }
     figures.update(spice.printed(log, LEVELS))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(result, figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"ac bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.main(run, "ac")

@@ -18,26 +18,13 @@ STOP = 60e-6
 TRAN = f"tran 10n {STOP * 1e6:g}u 0 10n"
 
 
-def analysis(tones, name):
-    steps = [f"alterparam {parameter}={value:g}" for parameter, value in tones.items()]
-    steps += [
-        "reset",
-        "save v(outp) v(outn)",
-        TRAN,
-        "let differential = v(outp)-v(outn)",
-        f"wrdata {name} differential",
-        "destroy all",
-    ]
-    return steps
-
-
-def amplitude(folder, name, frequency):
-    data = measure.read_table(folder / name, 2)
-    return measure.tone_amplitude(data[:, 0], data[:, 1], frequency, start=SETTLE)
+def amplitude(environment, name):
+    time, value = bench.differential(environment, name)
+    return measure.tone_amplitude(time, value, PRODUCT, start=SETTLE)
 
 
 def run():
-    control = analysis(
+    control = bench.transient(
         {
             "tone_a": 0,
             "tone_b": LEVEL,
@@ -45,16 +32,18 @@ def run():
             "tone_c": LEVEL,
             "freq_c": JAMMER_HIGH,
         },
+        TRAN,
         "im3_jammers.txt",
     )
-    control += analysis(
+    control += bench.transient(
         {"tone_a": LEVEL, "freq_a": PRODUCT, "tone_b": 0, "tone_c": 0},
+        TRAN,
         "im3_reference.txt",
     )
     environment, result, _ = bench.trimmed_run("im3", "secaf two-tone intermodulation", control)
 
-    product = amplitude(environment.folder, "im3_jammers.txt", PRODUCT)
-    reference = amplitude(environment.folder, "im3_reference.txt", PRODUCT)
+    product = amplitude(environment, "im3_jammers.txt")
+    reference = amplitude(environment, "im3_reference.txt")
     if reference <= 0.0 or product <= 0.0:
         raise ValueError(f"product {product:.3g} V or reference {reference:.3g} V is not positive")
     figures = {

@@ -15,24 +15,16 @@ JAMMER = 1.7e6
 SETTLE = 20e-6
 STOP = 60e-6
 
-CONTROL = [
-    f"alterparam tone_a={LEVEL:g}",
-    f"alterparam freq_a={TONE:g}",
-    "alterparam tone_b=0",
-    f"alterparam tone_c={LEVEL:g}",
-    f"alterparam freq_c={JAMMER:g}",
-    "reset",
-    "save v(outp) v(outn)",
+CONTROL = bench.transient(
+    {"tone_a": LEVEL, "freq_a": TONE, "tone_b": 0, "tone_c": LEVEL, "freq_c": JAMMER},
     f"tran 10n {STOP * 1e6:g}u 0 10n",
-    "let differential = v(outp)-v(outn)",
-    "wrdata selectivity.txt differential",
-]
+    "selectivity.txt",
+)
 
 
 def run():
     environment, result, _ = bench.trimmed_run("selectivity", "secaf tone beside a jammer", CONTROL)
-    data = measure.read_table(environment.folder / "selectivity.txt", 2)
-    time, value = data[:, 0], data[:, 1]
+    time, value = bench.differential(environment, "selectivity.txt")
 
     tone = measure.tone_amplitude(time, value, TONE, start=SETTLE)
     jammer = measure.tone_amplitude(time, value, JAMMER, start=SETTLE)

@@ -8,21 +8,12 @@ from secaf import bench, measure  # noqa: E402
 STEP_TIME = 10e-6
 
 # 100 mV differential step, small enough to stay linear
-CONTROL = [
-    "alterparam step_size=0.05",
-    f"alterparam step_delay={STEP_TIME}",
-    "reset",
-    "save v(outp) v(outn)",
-    "tran 5n 30u 0 5n",
-    "let differential = v(outp)-v(outn)",
-    "wrdata step.txt differential",
-]
+CONTROL = bench.transient({"step_size": 0.05, "step_delay": STEP_TIME}, "tran 5n 30u 0 5n", "step.txt")
 
 
 def run():
     environment, result, _ = bench.trimmed_run("step", "secaf differential step", CONTROL)
-    data = measure.read_table(environment.folder / "step.txt", 2)
-    time, value = data[:, 0], data[:, 1]
+    time, value = bench.differential(environment, "step.txt")
     figures = {
         "overshoot_pct": measure.overshoot_pct(time, value, STEP_TIME),
         "settle_1mv_us": measure.settling_time(time, value, 1e-3, STEP_TIME) * 1e6,

@@ -1,6 +1,6 @@
 import sys
 
-from secaf import spice, trim
+from secaf import measure, spice, trim
 
 
 def trimmed_run(name, title, control):
@@ -16,6 +16,25 @@ def trimmed_run(name, title, control):
     )
     log = spice.run(text, environment.folder, name)
     return environment, result, log
+
+
+def transient(parameters, analysis, name):
+    """Control lines that set the drive parameters, run `analysis` and write the differential output."""
+    steps = [f"alterparam {parameter}={value:g}" for parameter, value in parameters.items()]
+    return steps + [
+        "reset",
+        "save v(outp) v(outn)",
+        analysis,
+        "let differential = v(outp)-v(outn)",
+        f"wrdata {name} differential",
+        "destroy all",
+    ]
+
+
+def differential(environment, name):
+    """Time and differential output written by `transient`."""
+    data = measure.read_table(environment.folder / name, 2)
+    return data[:, 0], data[:, 1]
 
 
 def report(result, figures):
