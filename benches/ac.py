@@ -14,9 +14,8 @@ LEVELS = {
 }
 
 
-def sweep(code, name):
-    steps = [] if code is None else [f"alterparam code={code}"]
-    return steps + [
+def sweep(name):
+    return [
         "reset",
         trim.AC_SWEEP,
         "let channel = v(outp)-v(outn)",
@@ -31,7 +30,8 @@ def run():
     control = ["reset", "op"]
     control += [f"print {probe}" for probe in LEVELS.values()]
     control += ["destroy all"]
-    control += sweep(None, "ac_trimmed.txt") + sweep(trim.NOMINAL_CODE, "ac_nominal.txt")
+    control += sweep("ac_trimmed.txt")
+    control += [f"alterparam code={trim.NOMINAL_CODE}", *sweep("ac_nominal.txt")]
     environment, result, log = bench.trimmed_run("ac", "secaf ac at the point", control)
 
     data = measure.read_table(environment.folder / "ac_trimmed.txt", 9)

@@ -21,12 +21,10 @@ class SimulationError(RuntimeError):
 class Environment:
     """Header, cell netlist and work folder of one signoff run."""
 
-    def __init__(self, header, netlist, folder, temp, vdd):
+    def __init__(self, header, netlist, folder):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
-        self.temp = float(temp)
-        self.vdd = float(vdd)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
@@ -34,7 +32,7 @@ class Environment:
 
     @classmethod
     def from_signoff(cls):
-        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise SimulationError("not run by signoff, missing " + " ".join(missing))

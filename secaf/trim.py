@@ -21,10 +21,6 @@ class TrimResult:
     def residual_pct(self):
         return 100.0 * (self.f3db_hz / TARGET_HZ - 1.0)
 
-    @property
-    def untrimmed_hz(self):
-        return self.table[NOMINAL_CODE]
-
 
 def sweep_file(code):
     return f"trim_code{code}.txt"

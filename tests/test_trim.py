@@ -23,7 +23,7 @@ def environment(tmp_path, monkeypatch):
     header.write_text("* tt\n.option seed=1\n.temp 85\n.param vdd=1.62\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    return spice.Environment(header, netlist, tmp_path / "run", 85, 1.62)
+    return spice.Environment(header, netlist, tmp_path / "run")
 
 
 def test_picks_code_nearest_target(environment):
