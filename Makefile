@@ -2,7 +2,7 @@ BENCHES := ac noise im3 selectivity step startup power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks
+.PHONY: all sim test pytest signoff banks switches fit crossings
 
 all: sim
 
@@ -12,8 +12,22 @@ sim:
 		signoff sim signoff/secaf.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# trim banks from the fitted values and the switch table
 banks:
 	python3 netlist/gen_trim_banks.py
+
+switches:
+	python3 netlist/characterise_switches.py
+	python3 netlist/gen_trim_banks.py
+
+# re-centres tt on code 6, on the transistor channel (minutes)
+fit:
+	python3 netlist/fit_banks.py
+
+# the crossings of process, supply and temperature that CI does not run (minutes)
+crossings:
+	signoff run crossings/secaf_crossings.toml
+	python3 doc/gen_crossings.py
 
 test: pytest signoff
 	@echo "signoff/pending:"

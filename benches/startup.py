@@ -4,18 +4,46 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from secaf import measure  # noqa: E402
 
 RAMP_END = 10e-6
-TOLERANCE = 5e-3
+STATIC_TAIL = 5e-6
+
+# column of each signal in the wrdata tables, with its tolerance against the static record
+OUTPUT_TOLERANCE = 5e-3
+BIAS_TOLERANCE = 10e-3
+CURRENT_TOLERANCE = 0.1
+SIGNALS = {"outp": 1, "outn": 3, "vbn": 5, "vbp": 7, "supply_current": 9}
+
+
+def static_level(time, value):
+    inside = time >= time[-1] - STATIC_TAIL
+    if inside.sum() < 2:
+        raise ValueError("static record is shorter than its averaging window")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[-1] - time[inside][0]))
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    data = measure.read_table(folder / "startup.txt", 4)
-    time = data[:, 0]
-    settle = max(measure.settling_time(time, data[:, column], TOLERANCE, RAMP_END) for column in (1, 3))
-    print(f"settle_us = {settle * 1e6:.6g}")
+    ramp = measure.read_table(folder / "startup.txt", 10)
+    static = measure.read_table(folder / "startup_static.txt", 10)
+
+    settle = {}
+    for name, column in SIGNALS.items():
+        final = static_level(static[:, 0], static[:, column])
+        if name == "supply_current":
+            tolerance = CURRENT_TOLERANCE * abs(final)
+        elif name in ("vbn", "vbp"):
+            tolerance = BIAS_TOLERANCE
+        else:
+            tolerance = OUTPUT_TOLERANCE
+        settle[name] = measure.settling_time(ramp[:, 0], ramp[:, column], tolerance, RAMP_END, final=final)
+
+    print(f"settle_us = {max(settle.values()) * 1e6:.6g}")
+    for name, value in settle.items():
+        print(f"{name}_settle_us = {value * 1e6:.6g}")
 
 
 if __name__ == "__main__":

@@ -2,14 +2,14 @@
 .subckt secaf_bias vdd vss iref vbn vbp
 
 * nfet reference
-* 10 uA at 2 uA/um and L=2, the density of every vbn sink
+* 10 uA at 0.5 uA/um and L=2, the density of every vbn sink
 xref_bottom ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * short cascode, only its vdsat matters
 xref_cascode iref vcasn ref_mid vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * vbn filter
 * about 49 kohm, a pole near 400 kHz with the decap and the vbn sinks of the channel
-xvbn_filter iref vbn vss sky130_fd_pr__res_high_po w=1 l=150
+xvbn_filter iref vbn vss sky130_fd_pr__res_high_po_0p69 l=103
 * about 3.5 pF
 xvbn_decap vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 

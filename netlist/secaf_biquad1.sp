@@ -2,8 +2,8 @@
 .subckt secaf_biquad1 vdd vss vbn inp inn outp outn t0 t1 t2 t3
 
 * p side
-xr1p inp xp vss sky130_fd_pr__res_high_po w=1.41 l=154.86
-xr2p xp yp vss sky130_fd_pr__res_high_po w=1.41 l=154.86
+xr1p inp xp vss sky130_fd_pr__res_high_po_1p41 l=154.86
+xr2p xp yp vss sky130_fd_pr__res_high_po_1p41 l=154.86
 xc1p xp outp t0 t1 t2 t3 vss secaf_trim_bank_c1q1
 xc2p yp vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1
 * gm/I near 21 at 65 uA keeps vgs about 0.5 V and the floor 1/(gm R1) near -34 dB
@@ -12,8 +12,8 @@ xfp vdd yp outp outp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 p
 xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=4 ad=37.7 as=37.7 pd=262.3 ps=262.3
 
 * n side
-xr1n inn xn vss sky130_fd_pr__res_high_po w=1.41 l=154.86
-xr2n xn yn vss sky130_fd_pr__res_high_po w=1.41 l=154.86
+xr1n inn xn vss sky130_fd_pr__res_high_po_1p41 l=154.86
+xr2n xn yn vss sky130_fd_pr__res_high_po_1p41 l=154.86
 xc1n xn outn t0 t1 t2 t3 vss secaf_trim_bank_c1q1
 xc2n yn vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1
 xfn vdd yn outn outn sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
@@ -26,7 +26,11 @@ cwop outp vss 30f
 cwxn xn vss 20f
 cwyn yn vss 15f
 cwon outn vss 30f
-* follower p-well to deep n-well, about 270 um2
-cwellp outp vdd 125f
-cwelln outn vdd 125f
+
+* follower p-well junctions to the deep n-well at vdd
+* the kit's pw2dn card at 256 um2 and 64 um, with its area and sidewall terms at 1.2 V reverse
+* the card itself leaves tens of microamps unresolved at the well node in ngspice, so its
+* capacitance stands in, following the corner's junction parameters
+cwellp outp vdd {sw_pw_dnw_cj*1e-12*175.34 + 3.743e-16*sw_func_pw_dnw_cj*48.63}
+cwelln outn vdd {sw_pw_dnw_cj*1e-12*175.34 + 3.743e-16*sw_func_pw_dnw_cj*48.63}
 .ends secaf_biquad1

@@ -11,7 +11,11 @@ xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=23.2 as=23.2 pd=16
 * estimated wire loads
 cwop outp vss 30f
 cwon outn vss 30f
-* follower p-well to deep n-well, about 220 um2
-cwellp outp vdd 105f
-cwelln outn vdd 105f
+
+* follower p-well junctions to the deep n-well at vdd
+* the kit's pw2dn card at 182 um2 and 54 um, with its area and sidewall terms at 1.2 V reverse
+* the card itself leaves tens of microamps unresolved at the well node in ngspice, so its
+* capacitance stands in, following the corner's junction parameters
+cwellp outp vdd {sw_pw_dnw_cj*1e-12*124.66 + 3.743e-16*sw_func_pw_dnw_cj*41.03}
+cwelln outn vdd {sw_pw_dnw_cj*1e-12*124.66 + 3.743e-16*sw_func_pw_dnw_cj*41.03}
 .ends secaf_buffer

@@ -262,6 +262,40 @@ def biquad_f0(freq, response):
     return math.exp(math.log(freq[lower]) + fraction * math.log(freq[upper] / freq[lower]))
 
 
+def level_db(freq, response, at):
+    """Level in dB relative to the first point at frequency `at`, interpolated in log f."""
+    return -rejection_db(freq, response, at)
+
+
+def notch_frequency(freq, response, low, high):
+    """Frequency of the deepest minimum of |H| strictly inside (low, high).
+
+    The minimum is refined by a parabola through its three points in log f. A minimum on
+    either band edge is not a notch, so it raises.
+    """
+    freq = _frequency(freq)
+    level = _relative_db(_samples(response, freq.size, "response"))
+    low = _number(low, "band low edge")
+    high = _number(high, "band high edge")
+    if low >= high:
+        raise ValueError(f"band low edge {low:.6g} Hz is not below high edge {high:.6g} Hz")
+    inside = np.nonzero((freq >= low) & (freq <= high))[0]
+    if inside.size < 3:
+        raise ValueError(f"fewer than three sweep points from {low:.6g} to {high:.6g} Hz")
+    deepest = inside[np.argmin(level[inside])]
+    if deepest in (inside[0], inside[-1]):
+        raise ValueError(
+            f"the least level from {low:.6g} to {high:.6g} Hz lies on the band edge "
+            f"at {freq[deepest]:.6g} Hz, so there is no notch inside")
+
+    x = np.log(freq[deepest - 1:deepest + 2])
+    y = level[deepest - 1:deepest + 2]
+    curvature, slope, _ = np.polyfit(x - x[1], y, 2)
+    if curvature <= 0.0:
+        return float(freq[deepest])
+    return float(math.exp(x[1] - slope / (2.0 * curvature)))
+
+
 # transient
 
 def tone_amplitude(time, value, frequency, start=None):
@@ -320,8 +354,12 @@ def overshoot_pct(time, value, step_time):
     return max(0.0, float((extreme - final) / height * 100.0))
 
 
-def settling_time(time, value, tolerance, start):
-    """Time from `start` until the value stays within `tolerance` volts of its final value."""
+def settling_time(time, value, tolerance, start, final=None):
+    """Time from `start` until the value stays within `tolerance` of its final value.
+
+    The final value is the mean of the record's last 5% unless `final` gives it, for
+    example from a second record that started at the operating point.
+    """
     time = _axis(time, "time axis")
     value = _waveform(value, time.size)
     tolerance = _number(tolerance, "tolerance")
@@ -330,7 +368,10 @@ def settling_time(time, value, tolerance, start):
         raise ValueError(f"start {start:.6g} s is outside the record")
 
     tail = 0.05 * (time[-1] - time[0])
-    final = _window_mean(time, value, tail)
+    if final is None:
+        final = _window_mean(time, value, tail)
+    else:
+        final = _number(final, "final value", positive=False)
     deviation = value - final
     outside = np.nonzero((np.abs(deviation) > tolerance) & (time >= start))[0]
     if outside.size == 0:
@@ -339,7 +380,7 @@ def settling_time(time, value, tolerance, start):
     last = outside[-1]
     if time[last] >= time[-1] - tail:
         raise ValueError(
-            f"value is still outside {tolerance:.3g} V of its final value at "
+            f"value is still outside {tolerance:.3g} of its final value {final:.6g} at "
             f"{time[last]:.6g} s, in the last 5% of the record")
 
     # interpolate the exit from the band between the last outside and first inside sample

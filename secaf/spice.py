@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
+BENCHES = ROOT / "benches"
 
 ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
@@ -53,51 +54,51 @@ class Environment:
 
 
 def channel_circuit():
-    """The channel with its testbench, one text for the trim and every command bench.
+    """The channel in its testbench, one text for the trim and every command bench.
 
-    Each side is driven through 200 ohm by a series stack of sources: the 1.1 V common
-    mode, the ac drive, three sine tones and a step, all in antiphase between the sides.
-    Benches set the tone and step parameters with alterparam, so that the circuit text,
-    and with it the mismatch draw, stays that of the trim run.
+    Benches set the tone, step and code parameters with alterparam, so that the circuit
+    text, and with it the mismatch draw, stays that of the trim run.
     """
     lines = [
         f".include {NETLIST / 'secaf_biquad2_wires.sp'}",
         f".include {NETLIST / 'secaf.sp'}",
-        "",
-        "* trim code, bit k from 0 or vdd through 10 kohm",
-        ".param code=6",
-    ]
-    for bit in range(4):
-        lines += [
-            f".param bit{bit}={{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}",
-            f"vtrim{bit} trim{bit} 0 {{vdd*bit{bit}}}",
-            f"rtrim{bit} trim{bit} t{bit} 10k",
-        ]
-    lines += [
-        "",
-        "vsupply vdd 0 {vdd}",
-        "iref vdd iref 10u",
-        "",
-        "* differential drive, amplitudes in volts peak per side",
-        ".param tone_a=0 freq_a=100k tone_b=0 freq_b=900k tone_c=0 freq_c=1.7meg",
-        ".param step_size=0 step_delay=10u",
-    ]
-    for side, sign, phase in (("p", "", 0), ("n", "-", 180)):
-        lines += [
-            f"vcm{side} in{side}_cm 0 dc 1.1",
-            f"vac{side} in{side}_a in{side}_cm dc 0 ac 0.5 {phase} sin(0 {{{sign}tone_a}} {{freq_a}})",
-            f"vtone{side}b in{side}_b in{side}_a sin(0 {{{sign}tone_b}} {{freq_b}})",
-            f"vtone{side}c in{side}_c in{side}_b sin(0 {{{sign}tone_c}} {{freq_c}})",
-            f"vstep{side} in{side}_source in{side}_c pulse(0 {{{sign}step_size}} {{step_delay}} 10n 10n 1 2)",
-            f"rsource{side} in{side}_source in{side} 200",
-        ]
-    lines += [
-        "",
-        "xdut vdd 0 iref inp inn outp outn t0 t1 t2 t3 secaf",
-        "cloadp outp 0 2p",
-        "cloadn outn 0 2p",
+        f".include {BENCHES / 'testbench.sp'}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def mos_devices(netlist_text, cell):
+    """MOS instances of the kit inside `.subckt cell`, as (name, drain, gate, source, body, model)."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices = []
+    inside = False
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x") and len(tokens) >= 6:
+            model = tokens[5]
+            if model.startswith("sky130_fd_pr__") and "fet_" in model:
+                devices.append((tokens[0].lower(), *tokens[1:6]))
+    if not devices:
+        raise SimulationError(f"no kit MOS devices found in subcircuit {cell}")
+    return devices
+
+
+def mos_probe(path, model, parameter):
+    """ngspice probe of an operating-point parameter of a kit MOS at instance `path`."""
+    return f"@m.{path}.m{model}[{parameter}]"
 
 
 def deck(title, header, netlist, circuit, control):

@@ -147,6 +147,19 @@ def test_settling_time_exponential():
     assert measure.settling_time(time, value, 5e-3, 0.0) == pytest.approx(tau * math.log(200), rel=0.01)
 
 
+def test_settling_time_against_given_final():
+    tau = 1e-6
+    time = uneven_time(20 * tau, 2e-9)
+    value = 1 - np.exp(-time / tau)
+    assert measure.settling_time(time, value, 5e-3, 0.0, final=1.0) == pytest.approx(
+        tau * math.log(200), rel=0.01)
+    # a record that settles 20 mV away from the given level never counts as settled
+    with pytest.raises(ValueError, match="still outside"):
+        measure.settling_time(time, value, 5e-3, 0.0, final=1.02)
+    with pytest.raises(ValueError, match="still outside"):
+        measure.settling_time(time, value, 5e-3, 0.0, final=0.98)
+
+
 # bad input
 
 def test_read_table_wrdata_layout(tmp_path):
@@ -208,3 +221,29 @@ def test_bad_records_fail():
         measure.worst([])
     with pytest.raises(ValueError):
         measure.worst([1.0, math.inf])
+
+
+def notch_response(freq, zero_hz, depth):
+    s = 1j * freq / zero_hz
+    return (1 + depth * s + s * s) / (1 + 2 * s + s * s) / (1 + 1j * freq / 1e9)
+
+
+@pytest.mark.parametrize("zero_hz", [2.3e6, 3.7e6])
+def test_notch_frequency(zero_hz):
+    freq = np.logspace(5, 7.5, 700)
+    found = measure.notch_frequency(freq, notch_response(freq, zero_hz, 0.05), 1e6, 30e6)
+    assert found == pytest.approx(zero_hz, rel=2e-3)
+
+
+def test_notch_on_band_edge_raises():
+    freq = np.logspace(5, 7.5, 700)
+    falling = 1 / (1 + 1j * freq / 1e5)
+    with pytest.raises(ValueError, match="no notch"):
+        measure.notch_frequency(freq, falling, 1e6, 30e6)
+
+
+def test_level_db_at_frequency():
+    freq = np.logspace(3, 7, 400)
+    response = 1 / (1 + 1j * freq / 1e5)
+    assert measure.level_db(freq, response, 1e6) == pytest.approx(-20.04, abs=0.02)
+    assert measure.level_db(freq, response, 1e7) == pytest.approx(-40.0, abs=0.02)
