@@ -25,8 +25,9 @@ fit:
 	python3 netlist/fit_banks.py
 
 # the crossings of process, supply and temperature that CI does not run (minutes)
+# a failed row still writes its page, so only a configuration error (exit 2) stops here
 crossings:
-	signoff run crossings/secaf_crossings.toml
+	signoff run crossings/secaf_crossings.toml -j 8 -v || test $$? -eq 1
 	python3 doc/gen_crossings.py
 
 test: pytest signoff

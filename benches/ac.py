@@ -96,7 +96,7 @@ def run():
     control += ["destroy all"]
     control += sweep("ac_trimmed.txt")
     control += [f"alterparam code={trim.NOMINAL_CODE}", *sweep("ac_nominal.txt")]
-    environment, result, log = bench.trimmed_run("ac", "secaf ac at the point", control)
+    environment, result, log = bench.trimmed_run("ac", "secaf ac at the point", control, environment)
 
     data = measure.read_table(environment.folder / "ac_trimmed.txt", 9)
     freq = data[:, 0]

@@ -5,6 +5,8 @@
 
 * the first record ramps the supply over 10 us and brings the reference in from 12 us to 13 us
 * the second starts from the operating point, so a channel that settles in another state is caught
+* trapezoidal integration rings on the supply current at some corners, so gear is used
+.option method=gear
 .control
 save v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) i(vsupply)
 alterparam supply_ramp=10u

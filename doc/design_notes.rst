@@ -4,12 +4,100 @@ Design notes
 Each entry is a failure met while the channel was built, with its cause and the fix. Figures are
 from the schematic at tt unless named otherwise.
 
-Parasitic well diode draws current
-----------------------------------
-The kit's p-well to deep n-well diode, placed on each nfet follower source with its area in
-square microns, drew about 30 uA in reverse at 1.2 V and pulled the biquad1 follower from 65 uA
-to 100 uA. The junction is now an estimated capacitor to vdd (125 fF on each biquad1 follower and
-105 fF on each buffer follower) among the wire loads.
+Well junction cannot be simulated with the kit's card
+-----------------------------------------------------
+The first cut read about 30 uA through the kit's p-well to deep n-well card
+(sky130_fd_pr__model__parasitic__diode_pw2dn) on each nfet follower source and replaced it by a fixed
+capacitor. The junction itself draws picoamps: the card's own current at 1.2 V reverse reads
+-1.2 pA at tt. The 30 uA was an error of the solution, not of the junction. The card holds a series
+resistance of 9e-10 ohm, which ngspice divides by the instance area, so a 256 um2 well has about
+3.5e-12 ohm between its terminal and the junction. A node near 0.6 V is resolved to about 1e-16 V in
+double precision, which across that conductance is an uncertainty of about 30 uA. With the card
+placed on each follower source at tt, the operating point put 55.9 uA in the biquad1 follower
+against 67.3 uA in its sink, and 61.6 uA in the buffer follower against 41.4 uA in its sink. The
+run was an operating point of the channel at tt with the card at 256 um2 and 64 um.
+
+Each stand-in met the same fault:
+
+- a 200 ohm spreading resistance between the source and the card;
+- a zero-volt branch in its place, which was right in biquad1 but carried 16 uA in the buffer's
+  transient;
+- the pw2dn_defet variant, whose minr does not reach the area-scaled resistance;
+- the solver options pivrel, pivtol, gmin, abstol, rshunt, reltol and vntol;
+- KLU, whose operating point was right but whose transient still carried microamps, and which is
+  not usable with .noise.
+
+Fix: the junction is a capacitor to vdd whose value follows the card at the corner. That is the
+card's area term sw_pw_dnw_cj and its sidewall term, each evaluated at 1.2 V reverse. The result is
+85 fF on each biquad1 follower (256 um2, 64 um) and 63 fF on each buffer follower (182 um2, 54 um)
+at tt. The card's own voltage dependence is left out. Over the 75 mV of signal a side its
+capacitance moves by about 1.4 %. Through the follower's 1/gm of about 500 ohm at 1.7 MHz, that
+gives a third-order term near -100 dB below the tone, far under the IM3 row.
+
+Resistor card
+-------------
+The biquad resistors now use sky130_fd_pr__res_high_po_1p41, the card that Magic extracts from a
+drawn 1.41 um bar. In the models that the runs load, this card is the generic res_high_po at
+w = 1.41 um, so the resistance and the channel figures are unchanged. The kit's separate
+description of the 1.41 um card carries body coefficients of -1.24e-4 /V and 2.41e-4 /V^2. At
+75 mV a side they bound the resistors' third-order product near -100 dBc (the first-order term in
+abs(V)) and -120 dBc (the quadratic term). The simulated card is linear, so the IM3 figure covers
+the followers, switches and junction capacitors only. The bias block's filter resistor moved from
+w = 1 um, which is not a drawn width, to res_high_po_0p69 at l = 103 um, which keeps about 48 kohm.
+
+pfet follower size
+------------------
+The follower's gate capacitance of about 4 pF, comparable to C2 of biquad2, lifts biquad2's
+stopband floor to -29.0 dB at tt and pulls its notch down to 2.95 MHz. A sweep of the follower's W
+and L was run at tt, code 6, with the capacitors unchanged, by a script that is not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - W / L / fingers
+     - gain
+     - Q2 (fit)
+     - floor at 30 MHz
+     - notch
+     - channel, 5 to 30 MHz
+   * - 1000 / 1.5 / 50
+     - 0.9885
+     - 1.242
+     - -29.0 dB
+     - 2.95 MHz
+     - 63.9 dB
+   * - 800 / 1.0 / 40
+     - 0.9834
+     - 1.223
+     - -31.1 dB
+     - 3.58 MHz
+     - 66.5 dB
+   * - 500 / 0.8 / 25
+     - 0.9766
+     - 1.193
+     - -32.4 dB
+     - 4.01 MHz
+     - 68.0 dB
+   * - 400 / 0.6 / 20
+     - 0.9671
+     - 1.155
+     - -33.5 dB
+     - 4.31 MHz
+     - 69.1 dB
+
+A shorter follower buys up to 4.5 dB of floor and a notch 1.4 MHz higher, but its gain falls, and
+with it the Q that biquad2 can reach. The channel row from 5 to 30 MHz holds with at least 13 dB of
+margin at every size. W = 1000 um, L = 1.5 um, 50 fingers is kept. The ac bench prints each
+section's floor and biquad2's notch. For that size it reads -29.0, -30.6 and -27.9 dB and 2.95,
+3.46 and 2.63 MHz at tt, slow and fast (``signoff sim signoff/secaf.toml ac``, schematic).
+
+Start-up judged against the operating point
+-------------------------------------------
+The start-up figure used the last 5 % of its own record as the final level, so a channel that
+settled with a bias at zero current would still have passed. The deck now runs a second transient
+that starts from the operating point with the reference present. The figure counts from the end
+of the supply ramp until both outputs are within 5 mV, vbn and vbp within 10 mV, and the supply
+current within 10 % of that record, and stay there. At tt this reads 7.18 us, set by the outputs.
 
 pfet follower gain caps Q2
 --------------------------
@@ -53,3 +141,12 @@ ngspice ignores ``option temp`` after ``reset``, so the trim deck could not reus
 hot or cold run as it is. The trim deck rewrites the header's ``.temp`` and vdd lines to 27 C and
 1.8 V and keeps the circuit text, so the mismatch draw equals that of the run which applies the
 code.
+
+Supply current rang in the start-up record
+------------------------------------------
+The first crossings run (``make crossings``, schematic) gave no start-up figure at sf, -40 C,
+1.62 V and at ff with res and cap high, -40 C. In the ramp record the supply current alternated
+between -380 uA and -528 uA from one 20 ns step to the next, while its mean equalled the static
+current, so it never stayed inside the 10 % band. The outputs and biases had settled by 7.7 us.
+This is the trapezoidal rule ringing on the supply branch. The deck now integrates with gear, and
+the two crossings read 7.13 us and 7.66 us (``signoff sim crossings/secaf_crossings.toml startup``).

@@ -3,15 +3,16 @@ import sys
 from secaf import measure, spice, trim
 
 
-def trimmed_run(name, title, control):
+def trimmed_run(name, title, control, environment=None):
     """Trims the run's sample, then runs `control` on the same circuit text at the run's point."""
-    environment = spice.Environment.from_signoff()
+    if environment is None:
+        environment = spice.Environment.from_signoff()
     result = trim.trim(environment)
     text = spice.deck(
         title,
         environment.header_text(),
         environment.netlist,
-        spice.channel_circuit(),
+        environment.circuit,
         "\n".join([f"alterparam code={result.code}", *control]),
     )
     log = spice.run(text, environment.folder, name)

@@ -22,22 +22,23 @@ class SimulationError(RuntimeError):
 class Environment:
     """Header, cell netlist and work folder of one signoff run."""
 
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, circuit=None):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
+        self.circuit = channel_circuit() if circuit is None else circuit
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
 
     @classmethod
-    def from_signoff(cls):
+    def from_signoff(cls, circuit=None):
         names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise SimulationError("not run by signoff, missing " + " ".join(missing))
-        return cls(*(os.environ[name] for name in names))
+        return cls(*(os.environ[name] for name in names), circuit=circuit)
 
     def header_text(self, temp=None, vdd=None):
         """The run's header, with temperature and supply replaced where asked."""
@@ -53,13 +54,15 @@ class Environment:
         return text
 
 
-def channel_circuit():
+def channel_circuit(schematic_blocks=()):
     """The channel in its testbench, one text for the trim and every command bench.
 
-    Benches set the tone, step and code parameters with alterparam, so that the circuit
-    text, and with it the mismatch draw, stays that of the trim run.
+    `schematic_blocks` names netlist files included as they are, for blocks that the run's
+    netlist does not hold. Benches set the tone, step and code parameters with alterparam,
+    so that the circuit text, and with it the mismatch draw, stays that of the trim run.
     """
-    lines = [
+    lines = [f".include {NETLIST / name}" for name in schematic_blocks]
+    lines += [
         f".include {NETLIST / 'secaf_biquad2_wires.sp'}",
         f".include {NETLIST / 'secaf.sp'}",
         f".include {BENCHES / 'testbench.sp'}",

@@ -46,7 +46,7 @@ def trim(environment):
         "secaf trim search",
         environment.header_text(temp=TRIM_TEMP, vdd=TRIM_VDD),
         environment.netlist,
-        spice.channel_circuit(),
+        environment.circuit,
         "\n".join(steps),
     )
     spice.run(text, environment.folder, "trim")
