@@ -2,12 +2,12 @@ BENCHES := ac noise im3 selectivity step startup power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks switches fit crossings
+.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png
 
 all: sim
 
 # every bench of the channel at one corner, with its figures
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/secaf.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -20,17 +20,27 @@ switches:
 	python3 netlist/characterise_switches.py
 	python3 netlist/gen_trim_banks.py
 
-# re-centres tt on code 6, on the transistor channel (minutes)
+# re-centres tt on code 6 on the transistor channel with biquad2 drawn and extracted (minutes);
+# BANKS="secaf_trim_bank_c1q2 secaf_trim_bank_c2q2" refits those banks alone
 fit:
-	python3 netlist/fit_banks.py
+	python3 netlist/fit_banks.py $(BANKS)
 
 # the crossings of process, supply and temperature that CI does not run (minutes)
 # a failed row still writes its page, so only a configuration error (exit 2) stops here
-crossings:
+crossings: layout
 	signoff run crossings/secaf_crossings.toml -j 8 -v || test $$? -eq 1
 	python3 doc/gen_crossings.py
 
-test: pytest signoff
+# biquad2 drawn by its script, written to build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_biquad2.tcl
+
+# the layout picture for the README, from the GDS, by the Python that carries the klayout module
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+test: pytest layout signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,5 +1,4 @@
 * secaf supply power, inputs at rest and code 6
-.include netlist/secaf_biquad2_wires.sp
 .include netlist/secaf.sp
 .include benches/testbench.sp
 

@@ -1,5 +1,4 @@
 * secaf start-up, supply first and the reference after it
-.include netlist/secaf_biquad2_wires.sp
 .include netlist/secaf.sp
 .include benches/testbench.sp
 

@@ -6,18 +6,25 @@ from the schematic at tt unless named otherwise.
 
 Well junction cannot be simulated with the kit's card
 -----------------------------------------------------
-The first cut read about 30 uA through the kit's p-well to deep n-well card
-(sky130_fd_pr__model__parasitic__diode_pw2dn) on each nfet follower source and replaced it by a fixed
-capacitor. The junction itself draws picoamps: the card's own current at 1.2 V reverse reads
--1.2 pA at tt. The 30 uA was an error of the solution, not of the junction. The card holds a series
-resistance of 9e-10 ohm, which ngspice divides by the instance area, so a 256 um2 well has about
-3.5e-12 ohm between its terminal and the junction. A node near 0.6 V is resolved to about 1e-16 V in
-double precision, which across that conductance is an uncertainty of about 30 uA. With the card
-placed on each follower source at tt, the operating point put 55.9 uA in the biquad1 follower
-against 67.3 uA in its sink, and 61.6 uA in the buffer follower against 41.4 uA in its sink. The
-run was an operating point of the channel at tt with the card at 256 um2 and 64 um.
+The plan puts the kit's p-well to deep n-well junction
+(sky130_fd_pr__model__parasitic__diode_pw2dn) on each nfet follower of biquad1 and the buffer,
+anode on the p-well at the follower's source and cathode on the deep n-well at vdd, sized from the
+well's area and perimeter. An earlier version of this note said that the card drew 30 uA. That was
+wrong: the junction itself draws picoamps, and the 30 uA was an error of the solution.
 
-Each stand-in met the same fault:
+The card holds a series resistance of 9e-10 ohm, which ngspice divides by the instance area read
+in um2, so a 256 um2 well has about 3.5e-12 ohm between its terminal and the junction. The
+operating point is right, but the transient is not. The deck tests/cases/pw2dn_junction.sp holds a
+node at 0.603 V with 67 uA into 9 kohm, as a biquad1 follower source is held, and hangs the card
+from it to vdd with 256 um2 and 64 um, at ff and 85 C (``ngspice -b tests/cases/pw2dn_junction.sp``):
+
+- operating point: the node at 0.603 V, the junction at -6.1 pA;
+- transient, settled from 1 to 2 us: the node at 0.724 V, and -13.4 uA through the junction.
+
+The same deck at tt reads 1.8 pA in the operating point and 7.75 uA, with the node at 0.533 V, in
+the transient. In the channel at tt the operating point put 55.9 uA in the biquad1 follower against
+67.3 uA in its sink, and 61.6 uA in the buffer follower against 41.4 uA in its sink. Each stand-in
+met the same fault:
 
 - a 200 ohm spreading resistance between the source and the card;
 - a zero-volt branch in its place, which was right in biquad1 but carried 16 uA in the buffer's
@@ -27,12 +34,14 @@ Each stand-in met the same fault:
 - KLU, whose operating point was right but whose transient still carried microamps, and which is
   not usable with .noise.
 
-Fix: the junction is a capacitor to vdd whose value follows the card at the corner. That is the
-card's area term sw_pw_dnw_cj and its sidewall term, each evaluated at 1.2 V reverse. The result is
-85 fF on each biquad1 follower (256 um2, 64 um) and 63 fF on each buffer follower (182 um2, 54 um)
-at tt. The card's own voltage dependence is left out. Over the 75 mV of signal a side its
-capacitance moves by about 1.4 %. Through the follower's 1/gm of about 500 ohm at 1.7 MHz, that
-gives a third-order term near -100 dB below the tone, far under the IM3 row.
+Fix, and what stays open: the junction is a capacitor to vdd whose value follows the card at the
+corner. That is the card's area term sw_pw_dnw_cj and its sidewall term, each evaluated at 1.2 V
+reverse. The result is 85 fF on each biquad1 follower (256 um2, 64 um) and 63 fF on each buffer
+follower (182 um2, 54 um) at tt. The card's own voltage dependence is left out. Over the 75 mV of
+signal a side its capacitance moves by about 1.4 %. Through the follower's 1/gm of about 500 ohm at
+1.7 MHz, that gives a third-order term near -100 dB below the tone, far under the IM3 row. The
+junction's leakage (picoamps) is not simulated. The diodes themselves are not back in the
+netlists, so this repair of the design review is not done as asked; the review table says so.
 
 Resistor card
 -------------
@@ -126,8 +135,8 @@ out2/out1 at 687 kHz at tt and 720 kHz at slow, outside 613.5 kHz ±10%. The low
 absorb most of the section placement, so many placements give a similar channel response. The
 fit now also holds the -90 degree point of biquad2 at 613.5 kHz. The result is 0.097 dB of
 Butterworth error and a biquad2 natural frequency of 613.4 kHz at tt, 643 kHz at slow and 595 kHz
-at fast. The fit was a Nelder-Mead search over the four nominal values at tt, run with a script
-that is not part of the project, and its result is the table in netlist/gen_trim_banks.py.
+at fast. The fit is a Nelder-Mead search over the nominal values at tt, now committed as
+netlist/fit_banks.py (``make fit``); its result is netlist/trim_banks.csv.
 
 First centring missed code 6
 ----------------------------
@@ -150,3 +159,56 @@ between -380 uA and -528 uA from one 20 ns step to the next, while its mean equa
 current, so it never stayed inside the 10 % band. The outputs and biases had settled by 7.7 us.
 This is the trapezoidal rule ringing on the supply branch. The deck now integrates with gear, and
 the two crossings read 7.13 us and 7.66 us (``signoff sim crossings/secaf_crossings.toml startup``).
+
+Extracted wiring of biquad2 moved tt to code 3
+----------------------------------------------
+The first channel run with biquad2 drawn and extracted (``signoff sim signoff/secaf.toml ac
+--corner tt``, bank values fitted on the schematic) trimmed tt to code 3. At code 6 the -3 dB
+point was 547.0 kHz (-10.8 %), the Butterworth error 1.36 dB, and the fitted Q of biquad2 1.167
+against 1.248 on the schematic. Magic's extraction put these capacitances on each half of biquad2:
+
+- 706 fF between x and out, beside the fixed part of C1 (20.8 pF);
+- 713 fF from the switched top plates of C1's units to out, and 548 fF from them to x, which
+  couple the units that the code leaves off;
+- 256 fF from y to vss, 11 % of C2 (2.29 pF), and 119 fF from x to vss;
+- 836 fF from out to vss, the bottom plates of C1, which load the follower and not the section.
+
+Most of it is the metal5 tracks that run over each row of the arrays to the buses at the sides:
+each crosses the metal4 top plates of the units of other nets, and in the small C2 units the
+tracks and dummies are a large part of the capacitance. The extra C2 and the capacitance from x to
+vss lower biquad2's Q, which lowers the -3 dB point more than the natural frequency alone.
+
+Fix: the bank values are refitted on the extracted channel. netlist/fit_banks.py redraws biquad2
+with ``make layout`` in every trial, and the layout script takes the square sides and switch
+widths from the banks' netlist, so each trial is extracted with its own arrays. Only biquad2's two
+banks were refitted (``make fit BANKS="secaf_trim_bank_c1q2 secaf_trim_bank_c2q2"``); biquad1 is
+schematic and its wiring did not change. Two starts from the schematic values and from a first
+estimate of the wiring sat at codes 3 and 5, so the run that counts started from 19.37 pF and
+1.80 pF, the schematic values less the wiring estimated from the list above. Its best of 14
+trials gives C1 20.01 pF and C2 1.751 pF in biquad2 (from 20.80 and 2.294 pF): tt trims to code 6
+at 612.3 kHz (-0.20 %), with 0.094 dB of Butterworth error and biquad2's -90 degree point at
+612.8 kHz (extracted biquad2, tt).
+
+Re-centring on code 6
+---------------------
+tt was checked against the centre of code 6 after each change of this work, on the ac bench at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - tt at code 6
+     - Action
+   * - p-well junctions as capacitors from the card, res_high_po_1p41, follower size kept
+     - schematic with estimated biquad2 wires
+     - 612.1 kHz, -0.23 %, 0.097 dB
+     - none: the circuit values did not change
+   * - estimated wire loads of biquad2 dropped
+     - schematic
+     - 614.8 kHz, +0.21 %, 0.18 dB
+     - none: within a tenth of a code
+   * - biquad2 drawn and extracted
+     - extracted biquad2
+     - 547.0 kHz, -10.8 %, code 3
+     - biquad2's banks refitted: 612.3 kHz, -0.20 %, 0.094 dB

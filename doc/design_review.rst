@@ -1,9 +1,14 @@
 Design review
 =============
 
-The ten findings below were raised against the plan before design work, each with a failing
-case. The table keeps the finding, its severity, what was done about it and the test or run that
-covers it. Runs are named by the command that makes them, and every figure is from the schematic.
+Two reviews are kept here: the review of the plan before design work (R1 to R10), and the review
+of the first transistor cut (R11 to R17). Each finding came with a failing case. The tables keep
+the finding, its severity, what was done about it and the test or run that covers it. Runs are
+named by the command that makes them, and each figure says whether it is from the schematic or
+from the channel with biquad2 extracted.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +90,97 @@ covers it. Runs are named by the command that makes them, and every figure is fr
      - tt is centred on code 6. The trimmed codes are 1 at slow, 6 at tt and 13 at fast, so each
        corner lies at least one code from the ends, with slow on the edge of that margin.
      - The ac bench prints trim_code at every run.
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The p-wells of the nfet followers carried linear capacitors in place of the kit's p-well
+       to deep n-well junctions, on a design note that read the card's current wrongly.
+     - serious
+     - Not done as asked: the diodes are not back in the netlists. The note is corrected: the
+       junction draws picoamps in the operating point (-6.1 pA at ff and 85 C), but the card's
+       series resistance, divided by the area in um2, is 3.5e-12 ohm, and the transient then
+       settles with -13.4 uA through the junction and the node 0.12 V off its operating point.
+       Five stand-ins met the same fault. The junction stays a capacitor to vdd from the card's
+       area and sidewall terms at 1.2 V reverse (85 fF in biquad1, 63 fF in the buffer); its
+       voltage dependence and leakage are not simulated.
+     - tests/cases/pw2dn_junction.sp (``ngspice -b``), with its figures in the design notes
+       (well junction). This finding stays open.
+   * - R12
+     - The README gave the output common mode as 0.54 to 0.66 V, while the crossings reach
+       0.357 V and 0.836 V, and the least source headroom sat at a crossing not in any run.
+     - serious
+     - A crossings configuration outside signoff/ runs ac, noise, im3, step and startup at the
+       twelve crossings of the review, after the trim on each. Its page lists every figure, the
+       node levels and the least Vds - Vdsat of each sink and source with its crossing. The port
+       table takes the output range from it. No block left saturation and no row failed, so no
+       device was resized.
+     - ``make crossings`` (doc/crossings.rst, biquad2 extracted).
+   * - R13
+     - Biquad2's floor near -28 dB and its notch near 3 MHz come from the follower's gate
+       capacitance, and the fit cancels each section's error against the other's.
+     - moderate
+     - The ac bench prints each section's floor at 30 MHz and biquad2's notch. A sweep of four
+       follower sizes traded up to 4.5 dB of floor against the Q that biquad2 can reach; W 1000
+       um, L 1.5 um, 50 fingers is kept, with its tt, slow and fast figures beside the device.
+       The poles and zeros of each section go into the datasheet, which is not written yet.
+     - The ac bench at tt, slow and fast (biquad1_floor_db, biquad2_floor_db,
+       biquad2_notch_khz); design notes, pfet follower size.
+   * - R14
+     - The IM3 figure leaves out resistor distortion, and the schematic's resistor card need not
+       be the one that the drawn bar extracts to.
+     - minor
+     - The biquad resistors use sky130_fd_pr__res_high_po_1p41, which the drawn bars of biquad2
+       extract to. The im3 bench and the README say that the figure covers the followers,
+       switches and junction capacitors, and give the bound from the kit's coefficients (near
+       -100 dBc).
+     - The im3 bench; LVS of biquad2 (``signoff run signoff/secaf_biquad2.toml``).
+   * - R15
+     - A circuit fault planted in biquad2 stops moving any figure once biquad2 is extracted.
+     - moderate
+     - The layout fault leaves one trim switch's gate off its bit line in a patched copy of the
+       layout script (tests/faults/c2_switch_gate_off_bit.patch) and must fail lvs. The two
+       circuit faults go into biquad1, which stays schematic; they are not built yet.
+     - The [[fault]] of signoff/secaf_biquad2.toml; the circuit faults are listed in
+       signoff/pending.
+   * - R16
+     - The startup figure took each output's final level from its own record, so a channel that
+       settled with a bias at zero current would pass. The table said that no bias depends on
+       itself, while the loop vbn, vbp, vcasn, reference cascode, vbn exists.
+     - moderate
+     - The startup deck saves vbn, vbp and the supply current, and runs a second transient from
+       the operating point with the reference present; the figure counts once both outputs sit
+       within 5 mV, vbn and vbp within 10 mV and the supply current within 10 % of that record.
+       The loop: the reference current enters iref, whose cascode is gated by vcasn, which
+       comes from vbp, which comes from vbn, which is filtered from iref. It cannot rest at zero
+       while the reference is forced: with vcasn at zero the reference current has nowhere to
+       go but into the iref node, which rises until the uncascoded feed from vbn conducts, pulls
+       vbp down and turns on the vcasn feed and with it the cascode. With no reference every
+       bias rests at zero, as meant.
+     - Row startup at tt, slow and fast and at every crossing (``make crossings``).
+   * - R17
+     - The capacitor values and the switch sizes came from scripts that were not kept.
+     - moderate
+     - ``make switches`` (netlist/characterise_switches.py) writes netlist/trim_switches.csv,
+       ``make fit`` (netlist/fit_banks.py) writes netlist/trim_banks.csv, and
+       netlist/gen_trim_banks.py builds the banks from both. The layout takes the bank sizes
+       from the banks' netlist. Each re-centring of this work is in the design notes.
+     - ``make fit`` (design notes, re-centring on code 6); the ac bench prints trim_code.
+   * - Smaller
+     - Operating point drops and currents were derived; the bias filter resistor was not a
+       drawn width; a comment gave the wrong current density; slow trims to code 1.
+     - minor
+     - The ac bench prints each follower's current and gate-source drop, and the README's table
+       takes them from it. The filter resistor is res_high_po_0p69. The comment reads 0.5 uA/um.
+       The code at slow is printed at every run and in the crossings page.
+     - The ac bench; doc/crossings.rst.

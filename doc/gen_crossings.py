@@ -20,6 +20,15 @@ PAGE = ROOT / "doc" / "crossings.rst"
 LEVELS = ["out1_v", "out2_v", "out_v", "vbn_v", "vbp_v", "trim_code", "f3db_untrimmed"]
 MARGINS = ["q1_sink_margin_v", "q2_source_margin_v", "buffer_sink_margin_v"]
 DROPS = ["q1_follower_vgs_v", "q2_follower_vsg_v", "buffer_follower_vgs_v"]
+# the devices behind each figure, as the ac bench reads them (both sides, the least one counts)
+DEVICES = {
+    "q1_sink_margin_v": "biquad1 sinks xsp, xsn (nfet_01v8, W 130 um, L 2 um)",
+    "q2_source_margin_v": "biquad2 sources xsp, xsn (pfet_01v8, W 600 um, L 2 um), every finger as extracted",
+    "buffer_sink_margin_v": "buffer sinks xsp, xsn (nfet_01v8, W 80 um, L 2 um)",
+    "q1_follower_vgs_v": "biquad1 follower xfp (nfet_01v8_lvt, W 100 um, L 0.5 um)",
+    "q2_follower_vsg_v": "biquad2 follower, out2 - y2 on the p side (pfet_01v8_lvt, W 1000 um, L 1.5 um)",
+    "buffer_follower_vgs_v": "buffer follower xfp (nfet_01v8_lvt, W 80 um, L 0.5 um)",
+}
 FORMATS = {"kHz": ".1f", "dB": ".1f", "dBc": ".1f", "uV": ".1f", "%": ".2f", "us": ".2f", "V": ".3f",
            "": ".0f"}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -116,16 +125,21 @@ def collect(config, report, folder, values):
     return table, failures
 
 
-def source(report, netlists):
+def source(report, folder):
+    """Which netlist of biquad2 the run simulated: the report's note lists the cells that stayed
+    SPICE netlists, and the run's netlists folder holds CELL.schematic.spice for those and
+    CELL.spice for an extracted layout. Both must agree."""
     notes = [note for check in report["checks"].values() for note in check.get("notes", [])]
     plain = [note.split(":")[0] for note in notes
              if note.endswith("simulated from the SPICE netlist, with no layout extracted")]
     schematic = {cell.strip() for note in plain for cell in note.split(",")}
-    if "secaf_biquad2" in schematic and netlists == {"schematic"}:
+    drawn = (folder / "netlists" / "secaf_biquad2.spice").is_file()
+    as_schematic = (folder / "netlists" / "secaf_biquad2.schematic.spice").is_file()
+    if "secaf_biquad2" in schematic and as_schematic and not drawn:
         return "the schematic netlists (``netlist/*.sp``), since no layout was extracted"
-    if "secaf_biquad2" not in schematic and netlists != {"schematic"}:
+    if "secaf_biquad2" not in schematic and drawn and not as_schematic:
         return "the extracted layout of biquad2 and the schematics of the other blocks"
-    raise Missing(f"the report does not say whether biquad2 was extracted ({sorted(netlists)})")
+    raise Missing("the report and the netlists folder do not say alike whether biquad2 was extracted")
 
 
 def passes(row, value):
@@ -222,8 +236,8 @@ def margins_table(config, table, run):
     lines = []
     for name in MARGINS + DROPS:
         (least, low_corner), (greatest, high_corner) = extremes(config, table, name)
-        lines.append([name, f"{least:.3f}", low_corner, f"{greatest:.3f}", high_corner])
-    header = ["Figure", "Least (V)", "At", "Greatest (V)", "At"]
+        lines.append([name, DEVICES[name], f"{least:.3f}", low_corner, f"{greatest:.3f}", high_corner])
+    header = ["Figure", "Devices", "Least (V)", "At", "Greatest (V)", "At"]
     return list_table(f"Sink and source margins and follower drops, run {run}", header, lines)
 
 
@@ -279,7 +293,7 @@ def main():
     try:
         folder, report, values, netlists = load_run(config)
         table, failures = collect(config, report, folder, values)
-        origin = source(report, netlists)
+        origin = source(report, folder)
     except Missing as error:
         print(f"gen_crossings: {error}", file=sys.stderr)
         return 1

@@ -29,7 +29,7 @@ def main():
     figure, (full, passband) = plt.subplots(1, 2, figsize=(9, 3.6))
     for axis, top in ((full, 30e6), (passband, 1e6)):
         shown = freq <= top
-        axis.semilogx(freq[shown], magnitude[shown], label="channel, schematic, tt, trimmed")
+        axis.semilogx(freq[shown], magnitude[shown], label="channel, biquad2 extracted, tt, trimmed")
         axis.semilogx(freq[shown], measure.butterworth_db(freq[shown], 613.5e3), "--",
                       label="Butterworth, 613.5 kHz")
         axis.set_xlabel("frequency (Hz)")

@@ -9,14 +9,30 @@ set SOURCE_NF 12
 # Magic extracts the bar as drawn l, which the generator draws as l - 0.16 between its end contacts
 set RES_L 154.86
 
-# trim banks
-set SIDE_FIX_C1 21.48
-set SIDE_UNIT_C1 21.96
-set SIDE_FIX_C2 7.03
-set SIDE_UNIT_C2 7.19
-set FINGER_W_C1 6.0
-set FINGER_W_C2 0.42
-set SWITCH_L 0.15
+# trim banks: square sides and switch finger width come from the banks' netlist, which the
+# capacitor fit rewrites, so a refit redraws the arrays; the arrays below hold 16 fixed squares
+# and 1 + 2 + 4 + 8 units a half
+proc bank_sizes {subckt} {
+    set f [open netlist/secaf_trim_bank.sp]
+    set text [read $f]
+    close $f
+    if {![regexp "\.subckt $subckt \[^\n\]*\n(.*?)\.ends $subckt" $text -> body]} {
+        error "no subcircuit $subckt in netlist/secaf_trim_bank.sp"
+    }
+    set fixed [regexp -all -inline -line {^xcf\d+ .* w=([\d.]+) l=\1$} $body]
+    set units [regexp -all -inline -line {^xcu\d+_\d+ .* w=([\d.]+) l=\1$} $body]
+    if {[llength $fixed] != 32 || [llength $units] != 30} {
+        error "$subckt: the arrays hold 16 fixed squares and 15 units"
+    }
+    if {![regexp -line {^xsw0 .* w=([\d.]+) l=([\d.]+)} $body -> finger length]} {
+        error "$subckt: no switch of bit 0"
+    }
+    if {[regexp -line {^xsw0 .* nf=(\d+)} $body -> nf]} {set finger [expr {$finger / $nf}]}
+    return [list [lindex $fixed 1] [lindex $units 1] $finger $length]
+}
+lassign [bank_sizes secaf_trim_bank_c1q2] SIDE_FIX_C1 SIDE_UNIT_C1 FINGER_W_C1 SWITCH_L
+lassign [bank_sizes secaf_trim_bank_c2q2] SIDE_FIX_C2 SIDE_UNIT_C2 FINGER_W_C2 switch_l
+puts "banks: c1 fixed $SIDE_FIX_C1 unit $SIDE_UNIT_C1 finger $FINGER_W_C1, c2 fixed $SIDE_FIX_C2 unit $SIDE_UNIT_C2 finger $FINGER_W_C2"
 
 # p+ rings: n-well edge to ring, ring width
 set PGAP 0.6
@@ -95,7 +111,7 @@ proc stack {x y from to} {
     }
 }
 
-# plain label on a piece; the top cell makes the ports
+# plain label on a piece, the top cell makes the ports
 proc terminal {cell net layer x1 y1 x2 y2} {
     global TERM
     rect $layer $x1 $y1 $x2 $y2
@@ -167,7 +183,7 @@ proc pfet_outline {w l nf} {
     return [list $pitch $ringx $ringy [expr {$ringx / 2.0 + 0.265}] [expr {$ringy / 2.0 + 0.265}]]
 }
 
-# one half of the MOS pair; side is -1 for p (left) and 1 for n (right)
+# one half of the MOS pair, side -1 for p (left) and 1 for n (right)
 proc mos_half {side suffix} {
     global FOLLOWER_W FOLLOWER_L FOLLOWER_NF SOURCE_W SOURCE_L SOURCE_NF PGAP TAP
     global mos_geometry
@@ -381,7 +397,7 @@ proc track_offset {i n pitch} {
     return [expr {($i - ($n - 1) / 2.0) * $pitch}]
 }
 
-# array with a ring of dummies; rows are the core rows, bottom first, entries "role half" or D
+# array with a ring of dummies, core rows bottom first, entries "role half" or D
 # via4 can't sit on the generator's mimcc, so each top plate is tapped from a tab in the gap on its left
 proc draw_array {bank x0 y0 rows} {
     global GAP M5_PITCH M2_PITCH SIDE_FIX_C1 SIDE_UNIT_C1 SIDE_FIX_C2 SIDE_UNIT_C2 ARR
@@ -484,7 +500,7 @@ proc guard_half {nf} {
     return [expr {$nf / 2.0 * $FINGER_PITCH + $GUARD_IN}]
 }
 
-# switch of bit k with its straps; d points away from the array
+# switch of bit k with its straps, d pointing away from the array
 proc draw_switch {bank k x y d lane gate_lane gate_y_list ubus sbus} {
     global SWITCH_L FINGER_PITCH
     lassign [switch_params $bank $k] w nf
@@ -549,7 +565,7 @@ proc switch_height {bank k} {
     return [expr {$w + 3.0}]
 }
 
-# buses, switches and lanes of one half; returns the outer x of that side
+# buses, switches and lanes of one half, returning the outer x of that side
 proc draw_side {cell bank half d xedge tracks ysw ylines ybottom} {
     global BUS_OFFSET BUS_PITCH BUS_W ARR
     if {$bank eq "c1"} {
@@ -869,28 +885,43 @@ stack $xr $yr 2 4
 wire m4 $xr $yr $xr $yvss
 stack $xr $yvss 3 4
 
-# ports
+# in: resistor ends out to either side below the resistors
+set yin [expr {$yres - 2.0}]
+foreach net {inp inn} side {-1 1} {
+    set xr [pin_x secaf_biquad2_res $net]
+    stack $xr [expr {$yres + 0.5}] 2 3
+    wire m3 $xr [expr {$yres + 0.5}] $xr $yin
+    wire m3 $xr $yin [expr {$side * 20.0}] $yin
+    set xin($net) [expr {$side * 20.0}]
+}
+
+# ports, spread out so that the labels stay apart
 lassign [pin secaf_biquad2_mos vdd] layer x0 y0 x1 y1
-port_label vdd m3 [expr {$x0 + 0.5}] [expr {($y0 + $y1) / 2.0}]
+port_label vdd m3 [expr {$x1 - 0.5}] [expr {($y0 + $y1) / 2.0}]
 port_label vss m3 $spine(vss,-1) $yvss
 lassign [pin secaf_biquad2_mos vbp] layer x0 y0 x1 y1
 port_label vbp m3 [expr {$x0 + 0.5}] [expr {($y0 + $y1) / 2.0}]
 foreach net {inp inn} {
-    port_label $net m2 [pin_x secaf_biquad2_res $net] [expr {[lindex [pin secaf_biquad2_res $net] 2] + 0.5}]
+    port_label $net m3 $xin($net) $yin
 }
 foreach half {p n} line [list $yp $yn] {
     port_label out$half m3 [pin_x secaf_biquad2_mos out$half] $yout
-    port_label x$half m3 [pin_x secaf_biquad2_res x$half] $yx
-    port_label y$half m3 [pin_x secaf_biquad2_res y$half] $line
+    port_label x$half m3 [pin_x secaf_biquad2_c1 x$half] $yx
+    port_label y$half m3 [pin_x secaf_biquad2_c2 y$half] $line
 }
-foreach net {t0 t1 t2 t3} {
-    port_label $net m3 $spine($net,-1) [pin_y secaf_biquad2_c2 $net 0]
+foreach net {t0 t1 t2 t3} k {0 1 2 3} {
+    port_label $net m3 $spine($net,-1) [expr {$yres + 20.0 * $k}]
 }
 select clear
 
-# full DRC of the top cell
-drc style drc(full)
+# GDS before DRC: once Magic has generated CIF layers in a session, it writes no RPM over the resistors
+# the file keeps its final name only after a clean DRC, so a broken run leaves none behind
 load secaf_biquad2
+file mkdir build/layout
+file delete build/layout/secaf_biquad2.gds
+gds write build/layout/secaf_biquad2_unchecked.gds
+
+drc style drc(full)
 select top cell
 expand
 drc check
@@ -901,8 +932,6 @@ set units [units]
 units microns
 puts "bbox secaf_biquad2: [box values]"
 units {*}$units
-
-file mkdir build/layout
-gds write build/layout/secaf_biquad2.gds
 if {$errors != 0} {exit 1}
+file rename build/layout/secaf_biquad2_unchecked.gds build/layout/secaf_biquad2.gds
 quit -noprompt

@@ -63,7 +63,6 @@ def channel_circuit(schematic_blocks=()):
     """
     lines = [f".include {NETLIST / name}" for name in schematic_blocks]
     lines += [
-        f".include {NETLIST / 'secaf_biquad2_wires.sp'}",
         f".include {NETLIST / 'secaf.sp'}",
         f".include {BENCHES / 'testbench.sp'}",
     ]

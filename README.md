@@ -25,83 +25,136 @@ per process corner.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, the kit's passives, junction areas and
-estimated wire loads), from the run `signoff run signoff/secaf.toml`. Each row is judged after the
-trim at its corner. The corners are tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C)
-and fast (ff, res and cap low, 1.98 V, 85 C).
+The figures below come from the channel with biquad2 drawn and extracted (capacitance only, by
+Magic through `signoff`) and the bias block, biquad1, the buffer and the trim banks of biquad1 as
+schematics (transistors, the kit's passives, junction areas and estimated wire loads), from the
+run `signoff run signoff/secaf.toml`. Each row is judged after the trim at its corner. The corners
+are tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low,
+1.98 V, 85 C).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| -3 dB frequency | 552.15 to 674.85 kHz | 612.1 kHz | 648.8 kHz | slow |
-| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 584.8 / 651.4 kHz | fast 85 C 1.62 V / slow -40 C 1.98 V |
-| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.4 to 612.5 kHz | tt |
-| Rejection at 1.7 MHz | at least 30 dB | 36.4 dB | 33.5 dB | slow |
-| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.3 dB | tt |
-| Least rejection, 5 to 30 MHz | at least 50 dB | 63.9 dB | 60.3 dB | fast |
-| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.097 dB | | tt only |
-| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 144.9 uV | slow, 85 C |
-| IM3 at 100 kHz | at most -55 dBc | -106.9 dBc | -103.0 dBc | fast |
-| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.4 dB | 33.5 dB | slow |
-| Step overshoot | at most 16 % | 10.8 % | 10.8 % | tt |
-| Start-up after a 10 us supply ramp | at most 50 us | 7.2 us | 8.0 us | slow |
+| -3 dB frequency | 552.15 to 674.85 kHz | 612.3 kHz | 646.8 kHz | slow |
+| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 588.7 / 649.5 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
+| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.8 to 613.0 kHz | tt |
+| Rejection at 1.7 MHz | at least 30 dB | 36.5 dB | 33.7 dB | slow |
+| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.4 dB | tt |
+| Least rejection, 5 to 30 MHz | at least 50 dB | 64.4 dB | 60.6 dB | fast |
+| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.094 dB | | tt only |
+| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 148.3 uV | slow, 85 C |
+| IM3 at 100 kHz | at most -55 dBc | -107.6 dBc | -103.1 dBc | fast |
+| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.5 dB | 33.7 dB | slow |
+| Step overshoot | at most 16 % | 10.8 % | 10.9 % | slow |
+| Start-up after a 10 us supply ramp | at most 50 us | 7.3 us | 8.0 us | slow |
 | Supply power | at most 0.9 mW | 0.823 mW | | tt only |
-| Untrimmed -3 dB frequency (reported) | | 612.1 kHz | 500.0 / 771.6 kHz | slow / fast |
-| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.055 % | | tt |
-| Noise stretch | at most 120 uV | | 144.9 uV (missed) | slow, 85 C |
-| IM3 stretch | at most -65 dBc | | -103.0 dBc | fast |
+| Untrimmed -3 dB frequency (reported) | | 612.3 kHz | 506.3 / 761.4 kHz | slow / fast |
+| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.061 % | | tt |
+| Noise stretch | at most 120 uV | | 148.3 uV (missed) | slow, 85 C |
+| IM3 stretch | at most -65 dBc | | -103.1 dBc | fast |
 | Model against transistors at 1.7 MHz | at most 1.5 dB | | not built | |
 
-The trim picks code 6 at tt (residual -0.23 %), code 1 at slow (+2.07 %) and code 13 at fast
-(-0.83 %). Note that res_high_po carries no voltage coefficient in the kit, so the IM3 figure holds
-the followers' distortion alone. Rows that are not met, and parts not yet built, are listed in
-`signoff/pending`.
+The trim picks code 6 at tt (residual -0.20 %), code 1 at slow (+1.81 %) and code 13 at fast
+(+0.71 %). What the IM3 figure covers: the followers, the trim switches and the capacitors that
+stand in for the p-well junctions. The kit's res_high_po card that ngspice simulates is linear, so
+the resistors add nothing to it; the kit's coefficients for the 1.41 um card (-1.24e-4 /V and
+2.41e-4 /V^2) bound their third-order product near -100 dBc at 75 mV a side. Rows that are not
+met, and parts not yet built, are listed in `signoff/pending`.
+
+biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
+and KLayout's DRC, LVS (148 devices, 15 ports), extraction (10.1 pF of wiring capacitance), and the
+row biquad2_f0, the -90 degree point of out2/out1 in the trimmed channel around the extracted
+biquad2: 612.8 kHz at tt, 638.7 kHz at slow and 610.1 kHz at fast, at codes 6, 1 and 13, the same
+codes as the channel's ac bench at each corner. The same run plants the layout fault (one trim
+switch's gate left off its bit line) and LVS catches it.
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
-The plot is drawn by `doc/plot_response.py` from the run `signoff sim signoff/secaf.toml ac --corner tt`.
+The plot is drawn by `doc/plot_response.py` from the run `signoff sim signoff/secaf.toml ac --corner tt`
+(biquad2 extracted).
+
+The process, supply and temperature crossings that CI does not run (sf and fs at both ends of
+temperature and supply, ss with res and cap low and ff with res and cap high) are in
+[doc/crossings.rst](doc/crossings.rst), from `make crossings`, with biquad2 extracted.
 
 ### Operating point
 
-Node levels and gate-source drops are printed by the ac bench, from the run
-`signoff run signoff/secaf.toml` (schematic). The input common mode is 1.1 V.
+Node levels, follower currents and gate-source drops are printed by the ac bench, from the run
+`signoff run signoff/secaf.toml` (biquad2 extracted, the rest schematic). The input common mode
+is 1.1 V.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
 | out1 (biquad1 output, X2, Y2) | 0.593 V | 0.524 V | 0.654 V |
 | out2 (biquad2 output) | 1.092 V | 1.228 V | 0.968 V |
-| outp, outn | 0.597 V | 0.660 V | 0.539 V |
-| Vgs of the biquad1 nfet follower (65 uA) | 0.507 V | 0.576 V | 0.446 V |
-| Vsg of the biquad2 pfet follower (100 uA) | 0.498 V | 0.704 V | 0.314 V |
-| Vgs of the buffer nfet follower (40 uA) | 0.495 V | 0.568 V | 0.429 V |
+| outp, outn | 0.597 V | 0.661 V | 0.539 V |
 | vbn | 0.630 V | 0.688 V | 0.581 V |
 | vbp | 0.691 V | 0.398 V | 0.973 V |
+| biquad1 nfet follower: current, Vgs | 67.3 uA, 0.507 V | 67.7 uA, 0.576 V | 67.0 uA, 0.445 V |
+| biquad2 pfet follower: current, Vsg | 104.6 uA, 0.498 V | 101.7 uA, 0.705 V | 106.6 uA, 0.314 V |
+| buffer nfet follower: current, Vgs | 41.4 uA, 0.494 V | 42.4 uA, 0.568 V | 40.8 uA, 0.430 V |
+| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.499, 0.605, 0.503 V | 0.448, 0.303, 0.585 V | 0.543, 0.896, 0.427 V |
+
+### Sections
+
+Each section's fitted poles and its follower feedthrough, from the same run:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| biquad1 f0, Q (fit of out1/in) | 828.8 kHz, 0.449 | 866.9 kHz, 0.450 | 802.7 kHz, 0.448 |
+| biquad1 floor at 30 MHz | -34.8 dB | -37.0 dB | -32.7 dB |
+| biquad2 f0, Q (fit of out2/out1) | 610.2 kHz, 1.244 | 637.0 kHz, 1.266 | 607.1 kHz, 1.222 |
+| biquad2 -90 degree point | 612.8 kHz | 638.7 kHz | 610.1 kHz |
+| biquad2 floor at 30 MHz | -30.3 dB | -31.6 dB | -29.1 dB |
+| biquad2 notch | 2.90 MHz | 3.39 MHz | 2.63 MHz |
 
 ## Blocks
 
 | Cell | File | Contents | Design current |
 |---|---|---|---|
 | secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling | 30 uA (reference, vbp branch, two 5 uA cascode biases) |
-| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 100 um, L 0.5 um), nfet_01v8 sinks, res_high_po R1 and R2 of 36 kOhm | 65 uA a side |
-| secaf_biquad2 | netlist/secaf_biquad2.sp | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources | 100 uA a side |
+| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 100 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm | 65 uA a side |
+| secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 | 100 uA a side |
 | secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers into 2 pF, nfet_01v8 sinks | 40 uA a side |
-| secaf_trim_bank_c1q1, _c2q1, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8 | none |
-| secaf (top) | netlist/secaf.sp | the channel, with the estimated wire loads of biquad2 in netlist/secaf_biquad2_wires.sp | |
+| secaf_trim_bank_c1q1, _c2q1, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8 | none |
+| secaf (top) | netlist/secaf.sp | the channel | |
 
-The trim banks are generated by `netlist/gen_trim_banks.py` (`make banks`) from its table of
-nominal values: C1 and C2 are 4.549 and 5.631 pF in biquad1, 20.795 and 2.294 pF in biquad2. These
-values were set by fitting the transistor channel at code 6 to the Butterworth response, with the
--90 degree point of biquad2 held at 613.5 kHz (see doc/design_notes.rst).
+The trim banks are generated by `netlist/gen_trim_banks.py` (`make banks`) from two generated
+tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit
+(`make fit`, netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance
+written by `make switches` (netlist/characterise_switches.py). C1 and C2 are 4.549 and 5.631 pF in
+biquad1 (fitted on the schematic) and 20.010 and 1.751 pF in biquad2 (refitted with biquad2 drawn
+and extracted, whose wiring puts about 0.7 pF beside C1, couples C1's switched units to both plates
+and adds 0.26 pF to C2 on each half). The fit holds tt at
+the centre of code 6, holds the -90 degree point of biquad2 at 613.5 kHz and minimises the
+Butterworth error (doc/design_notes.rst).
+
+## Layout
+
+biquad2 is drawn by `layout/secaf_biquad2.tcl`, a Magic script run in batch by `make layout`, which
+writes build/layout/secaf_biquad2.gds after Magic's full DRC reads zero. It places the kit's
+generated devices and draws straight wires: the P and N halves mirror about the vertical axis;
+each pfet follower sits in its own n-well tied to its source, apart from the sources' n-well at vdd,
+inside a p+ guard ring; the four resistors are parallel bars with P and N interleaved and a dummy
+bar at each end; both halves' C1 banks form one common-centroid array, and each C2 bank its own
+array, each with a ring of dummy units and each switch beside its unit group. The arrays take
+their square sides and switch widths from the banks' netlist, so a refit redraws them. The
+picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
+
+![biquad2 as drawn](doc/layout_biquad2.png)
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side |
-| outp, outn | output | 0.54 to 0.66 V common mode | differential output, 2 pF load per side |
+| outp, outn | output | 0.357 to 0.837 V common mode over the crossings (0.539 to 0.661 V over tt, slow and fast) | differential output, 2 pF load per side |
 | iref | input | about 0.6 V | 10 uA reference current into the pin |
-| t0 to t3 | input | 0 or vdd | trim code, static, shared by all eight banks |
+| t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all eight banks |
 | vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here |
 | vss | supply | 0 V | ground and substrate |
+
+The output range is from the run `make crossings` (doc/crossings.rst): 0.357 V at fs, 85 C, 1.62 V
+and 0.837 V at sf, -40 C, 1.98 V.
 
 ## Trim
 
@@ -114,12 +167,19 @@ sample is trimmed on itself. Each prints trim_code and trim_residual_pct beside 
 ## Use
 
 The project needs `signoff`, the project's sign-off command, which is installed on the machine
-image together with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Python 3 with numpy, scipy
-and pytest is installed by `.ci/run`.
+image together with ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK
+under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/run`.
 
-    make          # trims and runs every bench at tt through signoff sim, and prints the figures
-    make test     # pytest, then signoff run on each configuration in signoff/, then signoff/pending
+    make              # draws biquad2, trims and runs every bench at tt through signoff sim, and prints the figures
+    make test         # pytest, make layout, signoff run on each configuration in signoff/, then signoff/pending
+    make layout       # biquad2's GDS in build/layout
+    make layout-png   # doc/layout_biquad2.png from that GDS
+    make fit          # refits the bank values on the channel with biquad2 extracted (BANKS="..." for some)
+    make switches     # characterises the trim switches and regenerates the banks
+    make banks        # regenerates the banks from the two tables
+    make crossings    # the crossings run and doc/crossings.rst (about 4 minutes on 8 cores)
 
-Only a last line of SIGNOFF PASS is signed off. The channel now ends in SIGNOFF OPEN, because the
+Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/secaf_biquad2.toml` ends in
+SIGNOFF PASS. The channel, `signoff run signoff/secaf.toml`, ends in SIGNOFF OPEN, because the
 items in `signoff/pending` are not built or not met yet. A single bench at a single corner runs as
 `signoff sim signoff/secaf.toml ac --corner tt`.
