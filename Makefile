@@ -1,8 +1,8 @@
-BENCHES := ac noise im3 selectivity step startup power
+BENCHES := ac noise im3 selectivity step startup power model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png
+.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model
 
 all: sim
 
@@ -35,6 +35,10 @@ crossings: layout
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_biquad2.tcl
+
+# the model fitted at tt, held to the Butterworth match
+check-model: layout
+	python3 benches/check_model.py
 
 # the layout picture for the README, from the GDS, by the Python that carries the klayout module
 layout-png: layout

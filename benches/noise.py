@@ -8,6 +8,8 @@ from secaf import bench, spice  # noqa: E402
 CONTROL = [
     "reset",
     "noise v(outp,outn) vacp dec 100 10k 2meg",
+    "setplot noise1",
+    "wrdata noise_density.txt onoise_spectrum",
     "setplot noise2",
     "print onoise_total",
 ]

@@ -212,3 +212,25 @@ tt was checked against the centre of code 6 after each change of this work, on t
      - extracted biquad2
      - 547.0 kHz, -10.8 %, code 3
      - biquad2's banks refitted: 612.3 kHz, -0.20 %, 0.094 dB
+
+Model fit with R1 free
+----------------------
+The first fit of biquad2's section took R1 C1, R2 C2, (R1 + R2) C2, A, G and the follower's gate
+capacitance as free, with R2 known. It matched the block response within 0.03 dB up to 10 MHz,
+but with C2 = 0.63 pF, R1 = 218 kohm and A = 289, far from the drawn parts, because several
+placements of the gate capacitance and the damping give the same response. Without the gate
+capacitance the fit could not follow biquad2 at all (0.77 dB off at 900 kHz, 1.5 dB at 5 MHz).
+The fit now takes both resistors as known (R2 from the kit's card at the corner by an operating
+point, R1 as R2 plus the source that drives the section) and fits C1, C2, gm, G and the gate
+capacitance. At tt this gives C1 20.05 pF, C2 2.50 pF and cg 3.8 pF for biquad2, within 0.2 dB
+of the block up to 5 MHz (``signoff sim signoff/secaf.toml model --corner tt``, biquad2
+extracted).
+
+Follower distortion from its static curve
+-----------------------------------------
+The third-order coefficient first came from a dc sweep of each follower's static curve. The model
+then read -130.1 dBc for IM3 at tt, against -107.6 dBc from the transistors. Most of the product is
+made while the follower carries the jammers' current into C1, which a static curve does not see.
+The coefficient now comes from a two-tone transient of the channel: the complex product at each
+block's output, less what arrived from the block before, over the product that the gate tones
+make through the follower's transfer. The model then reads -108.9 dBc at tt.

@@ -300,6 +300,11 @@ def notch_frequency(freq, response, low, high):
 
 def tone_amplitude(time, value, frequency, start=None):
     """Peak amplitude of the `frequency` sine in a transient record, by a one-bin DFT."""
+    return float(abs(tone_phasor(time, value, frequency, start)))
+
+
+def tone_phasor(time, value, frequency, start=None):
+    """Complex amplitude X of the `frequency` tone, value = Re(X exp(j 2 pi f t)), t from zero."""
     time = _axis(time, "time axis")
     value = _waveform(value, time.size)
     frequency = _number(frequency, "tone frequency")
@@ -328,8 +333,8 @@ def tone_amplitude(time, value, frequency, start=None):
     offset = np.arange(count) * (span / count)
     uniform = np.interp(time[-1] - span + offset, time, value)
     uniform = uniform - uniform.mean()
-    bin_value = np.sum(uniform * np.exp(-2j * math.pi * frequency * offset))
-    return float(2.0 * abs(bin_value) / count)
+    bin_value = np.sum(uniform * np.exp(-2j * math.pi * frequency * (time[-1] - span + offset)))
+    return complex(2.0 * bin_value / count)
 
 
 def overshoot_pct(time, value, step_time):

@@ -247,3 +247,13 @@ def test_level_db_at_frequency():
     response = 1 / (1 + 1j * freq / 1e5)
     assert measure.level_db(freq, response, 1e6) == pytest.approx(-20.04, abs=0.02)
     assert measure.level_db(freq, response, 1e7) == pytest.approx(-40.0, abs=0.02)
+
+
+def test_tone_phasor_keeps_phase_from_time_zero():
+    time = np.linspace(0, 60e-6, 12001)
+    value = 0.3 * np.sin(2 * math.pi * 100e3 * time + 0.4) + 0.1 * np.cos(2 * math.pi * 900e3 * time)
+    phasor = measure.tone_phasor(time, value, 100e3, start=20e-6)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.4 - math.pi / 2, abs=1e-3)
+    other = measure.tone_phasor(time, value, 900e3, start=20e-6)
+    assert other == pytest.approx(0.1, abs=1e-3)

@@ -1,0 +1,207 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from secaf import bench, measure, model, spice, trim  # noqa: E402
+
+NOISE_SWEEP = "dec 50 10k 2meg"
+JAMMER_LEVEL = 0.075
+JAMMER_LOW = 900e3
+JAMMER_HIGH = 1.7e6
+PRODUCT = 2 * JAMMER_LOW - JAMMER_HIGH
+SETTLE = 20e-6
+TRAN = "tran 10n 60u 0 10n"
+REJECTION_HZ = 1.7e6
+SOURCE_OHM = 200
+
+# above 10 MHz the blocks show poles that the sections leave out
+FIT_UP_TO = 10e6
+
+# differential block outputs, each over the one before it
+NODES = {
+    "first": "v(xdut.out1p)-v(xdut.out1n)",
+    "second": "v(xdut.out2p)-v(xdut.out2n)",
+    "output": "v(outp)-v(outn)",
+}
+
+
+def resistor_card(cell):
+    """Card and length of R2 on the p side of a biquad's schematic, which LVS ties to the drawing."""
+    text = (spice.NETLIST / f"{cell}.sp").read_text()
+    found = re.search(r"(?m)^xr2p\s+\S+\s+\S+\s+\S+\s+(\S+)\s+l=(\S+)", text)
+    if not found:
+        raise spice.SimulationError(f"no resistor xr2p in netlist/{cell}.sp")
+    return found.group(1), found.group(2)
+
+
+def resistances(environment):
+    """Value of each biquad's R2 card at the run's corner and temperature, from an operating point."""
+    cards = {"first": resistor_card("secaf_biquad1"), "second": resistor_card("secaf_biquad2")}
+    lines = []
+    for name, (card, length) in cards.items():
+        lines += [f"v{name} {name} 0 1", f"xr{name} {name} 0 0 {card} l={length}"]
+    probes = {name: f"i(v{name})" for name in cards}
+    control = "op\n" + "\n".join(f"print {probe}" for probe in probes.values())
+    text = spice.deck("secaf resistor values", environment.header_text(), environment.netlist, "\n".join(lines), control)
+    log = spice.run(text, environment.folder, "model_resistors")
+    return {name: 1.0 / abs(current) for name, current in spice.printed(log, probes).items()}
+
+
+# follower gates and block outputs in the two-tone transient, differential
+GATES = {
+    "gate1": ("xdut.xq1.yp", "xdut.xq1.yn"),
+    "first": ("xdut.out1p", "xdut.out1n"),
+    "gate2": ("xdut.y2p", "xdut.y2n"),
+    "second": ("xdut.out2p", "xdut.out2n"),
+    "output": ("outp", "outn"),
+}
+
+
+def control_lines():
+    lines = [
+        "reset",
+        trim.AC_SWEEP,
+        *(f"let {name} = {expression}" for name, expression in NODES.items()),
+        "wrdata model_ac.txt first second output",
+        "destroy all",
+    ]
+    for name, expression in NODES.items():
+        plus, minus = re.findall(r"v\(([^)]+)\)", expression)
+        lines += [
+            "reset",
+            f"noise v({plus},{minus}) vacp {NOISE_SWEEP}",
+            "setplot noise1",
+            f"wrdata model_noise_{name}.txt onoise_spectrum",
+            "setplot noise2",
+            "print onoise_total",
+            "destroy all",
+        ]
+    tones = {"tone_b": JAMMER_LEVEL, "freq_b": JAMMER_LOW, "tone_c": JAMMER_LEVEL, "freq_c": JAMMER_HIGH}
+    lines += [f"alterparam {name}={value:g}" for name, value in tones.items()]
+    lines += [
+        "reset",
+        TRAN,
+        "wrdata model_gates.txt " + " ".join(f"v({plus})-v({minus})" for plus, minus in GATES.values()),
+        "destroy all",
+    ]
+    return lines
+
+
+def complex_columns(data, count):
+    return [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+def noise_density(folder, name):
+    data = measure.read_table(folder / f"model_noise_{name}.txt", 2)
+    return data[:, 0], data[:, 1] ** 2
+
+
+def fit_channel(environment, code, temp_c):
+    folder = environment.folder
+    data = measure.read_table(folder / "model_ac.txt", 9)
+    freq = data[:, 0]
+    first, second, output = complex_columns(data, 3)
+    r2 = resistances(environment)
+
+    # responses
+    # R1 carries the source that drives it: the testbench's 200 ohm, then biquad1's follower
+    section1, error1 = model.fit_section(freq, first, r2["first"] + SOURCE_OHM, r2["first"], FIT_UP_TO)
+    section2, error2 = model.fit_section(freq, second / first, r2["second"] + 1 / section1.gm, r2["second"], FIT_UP_TO)
+    buffer = model.fit_buffer(freq, output / second, FIT_UP_TO)
+
+    # noise, each stage on top of the one before it, one side
+    four_kt = 4 * model.BOLTZMANN * model.kelvin(temp_c)
+    noise_freq, density1 = noise_density(folder, "first")
+    for name in ("second", "output"):
+        other_freq, _ = noise_density(folder, name)
+        if other_freq.shape != noise_freq.shape or not np.allclose(other_freq, noise_freq):
+            raise spice.SimulationError(f"noise sweeps at {name} and first differ in frequency")
+    density2 = noise_density(folder, "second")[1]
+    density_out = noise_density(folder, "output")[1]
+
+    resistors1 = (four_kt * section1.r1 * np.abs(section1.response(noise_freq)) ** 2
+                  + four_kt * section1.r2 * np.abs(section1.r2_transfer(noise_freq)) ** 2)
+    section1.vn_white, section1.vn_corner_hz = model.fit_follower_noise(
+        noise_freq, density1 / 2, resistors1, section1.follower_transfer(noise_freq))
+    upstream2 = np.abs(section2.response(noise_freq)) ** 2 * density1 / 2
+    resistors2 = (four_kt * section2.r1 * np.abs(section2.response(noise_freq)) ** 2
+                  + four_kt * section2.r2 * np.abs(section2.r2_transfer(noise_freq)) ** 2)
+    section2.vn_white, section2.vn_corner_hz = model.fit_follower_noise(
+        noise_freq, density2 / 2, upstream2 + resistors2, section2.follower_transfer(noise_freq))
+    upstream_out = np.abs(buffer.response(noise_freq)) ** 2 * density2 / 2
+    buffer.vn_white, buffer.vn_corner_hz = model.fit_follower_noise(
+        noise_freq, density_out / 2, upstream_out, buffer.response(noise_freq))
+
+    # third-order coefficient of each follower from the two-tone transient, one side
+    record = measure.read_table(folder / "model_gates.txt", 2 * len(GATES))
+    time = record[:, 0]
+    tones = {}
+    for index, name in enumerate(GATES):
+        value = record[:, 2 * index + 1] / 2
+        tones[name] = [measure.tone_phasor(time, value, frequency, start=SETTLE)
+                       for frequency in (JAMMER_LOW, JAMMER_HIGH, PRODUCT)]
+    section1.k3 = model.fit_k3(tones["first"][2], 0, section1.follower_transfer(PRODUCT), *tones["gate1"][:2])
+    carried = section2.response(PRODUCT) * tones["first"][2]
+    section2.k3 = model.fit_k3(tones["second"][2], carried, section2.follower_transfer(PRODUCT), *tones["gate2"][:2])
+    carried = buffer.response(PRODUCT) * tones["second"][2]
+    buffer.k3 = model.fit_k3(tones["output"][2], carried, buffer.response(PRODUCT), *tones["second"][:2])
+
+    channel = model.Channel(section1, section2, buffer, code)
+    simulated_noise = 1e6 * model.integrate_band(noise_freq, density_out)
+    return channel, freq, output, simulated_noise, max(error1, error2)
+
+
+def run():
+    environment = spice.Environment.from_signoff()
+    environment, result, _ = bench.trimmed_run("model", "secaf model fit at the trimmed code", control_lines(), environment)
+    temp_c = float(re.search(r"(?m)^\.temp\s+(\S+)", environment.header_text()).group(1))
+    channel, freq, output, simulated_noise, fit_error = fit_channel(environment, result.code, temp_c)
+
+    model_rejection = channel.rejection_db(REJECTION_HZ)
+    simulated_rejection = measure.rejection_db(freq, output, REJECTION_HZ)
+    figures = {
+        "rej_1p7_db": model_rejection,
+        "sim_rej_1p7_db": simulated_rejection,
+        "rej_1p7_error_db": abs(model_rejection - simulated_rejection),
+        "butterworth_error_db": measure.butterworth_error_db(freq, channel.response(freq)),
+        "f3db_khz": measure.f3db(freq, channel.response(freq)) / 1e3,
+        "noise_uv": channel.noise_uv(temp_c),
+        "sim_noise_uv": simulated_noise,
+        "worksheet_noise_uv": channel.noise_uv(temp_c, worksheet=True),
+        "im3_dbc": channel.im3_dbc(JAMMER_LEVEL, JAMMER_LOW, JAMMER_HIGH),
+        "fit_error": fit_error,
+    }
+    for prefix, section in (("q1", channel.first), ("q2", channel.second)):
+        figures.update({
+            f"{prefix}_f0_khz": section.pole_hz / 1e3,
+            f"{prefix}_q": section.q,
+            f"{prefix}_gain": section.gain,
+            f"{prefix}_a": section.a,
+            f"{prefix}_cg_pf": section.cg * 1e12,
+            f"{prefix}_floor_db": 20 * math.log10(section.floor),
+            f"{prefix}_notch_khz": section.notch_hz / 1e3,
+            f"{prefix}_r1_kohm": section.r1 / 1e3,
+            f"{prefix}_r2_kohm": section.r2 / 1e3,
+            f"{prefix}_c1_pf": section.c1 * 1e12,
+            f"{prefix}_c2_pf": section.c2 * 1e12,
+            f"{prefix}_vn_nv": section.vn_white * 1e9,
+            f"{prefix}_flicker_khz": section.vn_corner_hz / 1e3,
+            f"{prefix}_k3": section.k3,
+        })
+    figures.update({
+        "buffer_gain": channel.buffer.gain,
+        "buffer_pole_mhz": channel.buffer.pole_hz / 1e6,
+        "buffer_vn_nv": channel.buffer.vn_white * 1e9,
+        "buffer_k3": channel.buffer.k3,
+    })
+    model.save(environment.folder / "model.json", channel, temp_c)
+    bench.report(result, figures)
+
+
+if __name__ == "__main__":
+    bench.main(run, "model")
