@@ -2,7 +2,8 @@ BENCHES := ac noise im3 selectivity step startup power model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model
+.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model \
+	records jammer-sweep trim-statistics plots
 
 all: sim
 
@@ -30,6 +31,26 @@ fit:
 crossings: layout
 	signoff run crossings/secaf_crossings.toml -j 8 -v || test $$? -eq 1
 	python3 doc/gen_crossings.py
+
+# model fits and transistor IM3 at tt and the four ends of temperature and supply (minutes)
+records: layout
+	signoff run records/secaf_records.toml -j 2 || test $$? -eq 1
+
+# long records on the fitted model, written to doc/
+jammer-sweep: records
+	python3 records/jammer_sweep.py
+
+trim-statistics: records
+	python3 records/trim_statistics.py
+
+# the datasheet's plots and section table, from the last runs of signoff/secaf.toml, its noise bench
+# at tt and the records
+plots:
+	python3 doc/plot_response.py
+	python3 doc/plot_corners.py
+	python3 doc/plot_noise.py
+	python3 doc/plot_trim.py
+	python3 doc/gen_sections.py
 
 # biquad2 drawn by its script, written to build/layout
 layout:

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Draws doc/noise_density.png from the noise bench at tt, -40 C and 85 C, of a run of the channel.
 
-Run `signoff sim signoff/secaf.toml noise --corner tt --samples 0` first. The noise row holds at
--40 C and 85 C, so the run writes those two points and no plain tt. A configuration that includes
-signoff/secaf.toml under another name is drawn with `python3 doc/plot_noise.py NAME`.
+Run `signoff run signoff/secaf.toml` first. The noise row holds at -40 C and 85 C, so the run
+writes those two points and no plain tt. A configuration that includes signoff/secaf.toml under
+another name is drawn with `python3 doc/plot_noise.py NAME`.
 """
 import re
 import sys
@@ -87,15 +87,15 @@ def draw(curves, name):
     axis.set_ylabel("output noise, differential (nV/√Hz)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left", title_fontsize=8,
-                title=f"trimmed, biquad2 extracted, run {name}.sim.noise")
+                title=f"trimmed, biquad2 extracted, run {name}")
     figure.tight_layout()
     figure.savefig(PNG, dpi=100)
 
 
 def main():
     name = sys.argv[1] if len(sys.argv) > 1 else "secaf"
-    run = ROOT / "build/signoff" / f"{name}.sim.noise"
-    command = "signoff sim signoff/secaf.toml noise --corner tt --samples 0"
+    run = ROOT / "build/signoff" / name
+    command = "signoff run signoff/secaf.toml"
     try:
         check_extracted(run, command)
         curves = {point: density(run, point, command) for point in POINTS}

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws doc/response_tt.png from the tt run of the ac bench.
 
-Run `signoff sim signoff/secaf.toml ac --corner tt` first.
+Run `signoff run signoff/secaf.toml` first.
 """
 import sys
 from pathlib import Path
@@ -17,10 +17,12 @@ sys.path.insert(0, str(ROOT))
 
 from secaf import measure  # noqa: E402
 
-RUN = ROOT / "build/signoff/secaf.sim.ac/spec/ac/tt"
+RUN = ROOT / "build/signoff/secaf/spec/ac/tt"
 
 
 def main():
+    if not (RUN.parent.parent.parent / "netlists/secaf_biquad2.spice").is_file():
+        raise SystemExit("plot_response: the run does not show biquad2 extracted; run `signoff run signoff/secaf.toml` first")
     data = measure.read_table(RUN / "ac_trimmed.txt", 9)
     freq = data[:, 0]
     channel = measure.dc_normalised(data[:, 1] + 1j * data[:, 2])

@@ -22,6 +22,11 @@ class TrimResult:
         return 100.0 * (self.f3db_hz / TARGET_HZ - 1.0)
 
 
+def nearest_code(table):
+    """The code whose -3 dB frequency in `table` (code to Hz) lies nearest the target."""
+    return min(table, key=lambda code: abs(table[code] - TARGET_HZ))
+
+
 def sweep_file(code):
     return f"trim_code{code}.txt"
 
@@ -56,7 +61,7 @@ def trim(environment):
         path = environment.folder / sweep_file(code)
         data = measure.read_table(path, 3)
         table[code] = measure.f3db(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    code = min(CODES, key=lambda c: abs(table[c] - TARGET_HZ))
+    code = nearest_code(table)
     return TrimResult(code, table[code], table)
 
 
