@@ -43,14 +43,14 @@ jammer-sweep: records
 trim-statistics: records
 	python3 records/trim_statistics.py
 
-# the datasheet's plots and section table, from the last runs of signoff/secaf.toml, its noise bench
-# at tt and the records
+# the datasheet's plots and tables, from the last runs of both configurations and the crossings
 plots:
 	python3 doc/plot_response.py
 	python3 doc/plot_corners.py
 	python3 doc/plot_noise.py
 	python3 doc/plot_trim.py
 	python3 doc/gen_sections.py
+	python3 doc/gen_datasheet.py
 
 # biquad2 drawn by its script, written to build/layout
 layout:

@@ -1,0 +1,321 @@
+SECAF datasheet
+===============
+
+SECAF is a fourth-order Butterworth low-pass channel filter for one I or Q baseband path of a
+narrowband receiver on SKY130 (sky130A). Its -3 dB frequency is 613.5 kHz, and it rejects jammers
+at 900 kHz and 1.7 MHz ahead of the baseband ADC. The path is pseudo-differential, with its input
+common mode of 1.1 V set by the mixer, and runs from one supply of 1.62 to 1.98 V over -40 to
+85 C. It draws 0.823 mW at tt.
+
+Two unity-gain Sallen-Key biquads, each with a MOS source follower in place of the op-amp, give
+the fourth-order response. Biquad1 (Q 0.541) uses nfet_01v8_lvt followers in isolated p-wells and
+biquad2 (Q 1.307) pfet_01v8_lvt followers in their own n-wells, each body tied to its source, so
+the two gate-source drops cancel instead of stacking down the supply. An nfet buffer drives 2 pF
+per side. Every capacitor is a 4-bit cap_mim_m3_1 trim bank. The host sets one code per part
+from a trim run at 27 C and 1.8 V, and that code holds over supply and temperature.
+
+Block diagram
+-------------
+
+::
+
+            200 R   +-------------+   +-------------+   +-----------+
+    inp o---/\/\----| biquad1     |---| biquad2     |---| buffer    |---o outp   2 pF
+    inn o---/\/\----| Q 0.541     |---| Q 1.307     |---| nfet SF   |---o outn   2 pF
+                    | nfet SF     |   | pfet SF     |   |           |
+                    +-------------+   +-------------+   +-----------+
+                       |    | vbn        |    | vbp         | vbn
+      t[3:0] o---------+----)------------+    |             |
+                            |                 |             |
+                    +--------------------------------------------+
+      iref o--------| bias: wide-swing cascode mirrors, vbn, vbp  |
+                    +--------------------------------------------+
+
+Each biquad side is R1 from the input to node x, R2 from x to the follower's gate y, C1 from x to
+the follower's output and C2 from y to ground. The follower's sink (biquad1, buffer) or source
+(biquad2) is a single long-channel device biased from vbn or vbp. The eight trim banks share the
+four code pins.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Current
+   * - secaf_bias
+     - 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp filtered
+     - 30 uA
+   * - secaf_biquad1
+     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.55 pF and C2 5.63 pF at code 6, nfet_01v8_lvt
+       followers W 100 um L 0.5 um, nfet_01v8 sinks
+     - 65 uA a side
+   * - secaf_biquad2
+     - R1, R2 of 36 kOhm, C1 20.01 pF and C2 1.75 pF at code 6, pfet_01v8_lvt followers W 1000 um
+       L 1.5 um, pfet_01v8 sources; drawn in Magic
+     - 100 uA a side
+   * - secaf_buffer
+     - nfet_01v8_lvt followers into 2 pF, nfet_01v8 sinks
+     - 40 uA a side
+   * - secaf_trim_bank_*
+     - fixed part of 0.72 C and binary units of 0.047 C, each switched by an nfet_01v8
+     - none
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - inp, inn
+     - input
+     - 1.1 V common mode, 150 mV peak differential tested
+     - differential input, driven through 200 ohm per side
+   * - outp, outn
+     - output
+     - 0.357 to 0.837 V common mode (crossings), gain near 0.96 at DC
+     - differential output into 2 pF per side
+   * - iref
+     - input
+     - about 0.6 V
+     - 10 uA reference current into the pin
+   * - t0 to t3
+     - input
+     - 0 V or vdd, static
+     - trim code, t0 the least significant bit, shared by all eight banks
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - supply; the deep n-wells and the pfet sources' n-well tie here
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+
+DC levels
+---------
+
+The levels below are printed by the ac bench after trim at each point. The specification's
+corners give tt, ss and ff at both ends of temperature and supply, and the crossings run gives sf
+and fs. The least Vds - Vdsat is the smallest of the biquad1 sink, the biquad2 source and the
+buffer sink. The output common mode is lowest where the nfet is fast and the pfet slow, and
+highest at sf, cold and high supply.
+
+.. include:: levels.rst
+
+Electrical characteristics
+--------------------------
+
+Every row is judged after the trim at its corner. The corners are tt (1.8 V, 27 C), slow (ss, res
+and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 85 C). Points with a temperature
+and supply named are the same process with the code of its 27 C trim. Margin is the distance of the
+worst figure from the limit, in the row's unit. The figures come from the channel with biquad2
+drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
+as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
+(148.3 uV against 120 uV at slow, 85 C); the attempts to meet it are recorded in the design notes.
+
+.. include:: characteristics.rst
+
+The IM3 figure covers the followers, the trim switches and the capacitors that stand in for the
+p-well junctions. The simulated res_high_po card is linear. The kit's coefficients for the 1.41 um
+card bound the resistors' third-order product near -100 dBc at 75 mV a side.
+
+.. figure:: response_corners.png
+
+   Trimmed response at tt, slow and fast against Butterworth (signoff run signoff/secaf.toml,
+   biquad2 extracted), drawn by doc/plot_corners.py.
+
+.. figure:: noise_density.png
+
+   Differential output noise density at tt, -40 C and 85 C (signoff run signoff/secaf.toml, .noise,
+   biquad2 extracted), drawn by doc/plot_noise.py.
+
+The crossings of process, supply and temperature that CI does not run are listed figure by figure
+in the crossings page (``make crossings``, biquad2 extracted). Every binding row holds at all 12.
+The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them, with 149.1 uV of
+noise, -100.4 dBc of IM3, 11.1 % overshoot and 8.4 us of start-up. Rejection and the -3 dB
+frequency stay inside the spread of the three corners.
+
+Sections
+--------
+
+Each biquad side has three nodes, so its model has three poles. The follower's output impedance
+1/gm lets part of the input pass C1 to the output, which gives a zero pair at the notch and a
+stopband floor of 1/(gm·R1) = 1/A. The follower's gate capacitance (about 3.8 pF in biquad2 at tt)
+raises its output impedance at high frequency, so biquad2's zero pair lies near 2.9 MHz, well below
+the estimate f0·sqrt(A) of the Sallen-Key Low Pass Filter Design Routine (section on the
+feedthrough transfer function), and its floor at 30 MHz sits about 4 dB above 1/A. Biquad1's Q is
+below 0.5 once the follower's loss is in, so its pole pair splits into two real poles. Biquad2's
+dominant pair sits at 598 kHz with Q 1.32, above the design Q of 1.307, which makes up for
+biquad1's droop and the zeros' phase lead.
+
+.. include:: sections.rst
+
+Each section's floor at 30 MHz and biquad2's notch as simulated on transistors are printed by the
+ac bench: at tt biquad1's floor is -34.8 dB, biquad2's -30.3 dB and its notch 2.90 MHz (signoff run
+signoff/secaf.toml, biquad2 extracted).
+
+Linearity
+---------
+
+Two jammers at 900 kHz and 1.7 MHz make a product at 100 kHz, inside the channel. At 150 mV peak
+differential per tone the transistors give -107.6 dBc at tt and -103.1 dBc at fast, against the
+row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 1.0 to 1.2 dB
+below the transistors at every records point. It would reach -55 dBc only at 3.3 V peak
+differential, beyond the supply, so the IM3 row is not the limit on jammer level. The jammer sweep
+is recorded in the jammer sweep page (``make jammer-sweep``).
+
+.. figure:: im3_level.png
+
+   IM3 against jammer level from the model fitted at tt, with the transistors at 150 mV at the
+   five records points (signoff run records/secaf_records.toml, biquad2 extracted), drawn by
+   records/jammer_sweep.py.
+
+Trim
+----
+
+Untrimmed, the -3 dB frequency at code 6 spreads from 506.3 kHz (slow) to 761.4 kHz (fast). A
+code scales every capacitor of the channel by 0.72 + 0.047·code of its nominal value, a step of
+about 4.7 % of f3db. The trim procedure is:
+
+1. Simulate the channel's .ac response at 27 C and 1.8 V at the process of the part, for the 16
+   codes in one ngspice run (secaf/trim.py, which every bench runs first on its own circuit).
+2. Take the -3 dB frequency of each code's differential response normalised to DC.
+3. Apply the code whose -3 dB frequency lies nearest 613.5 kHz on t3 to t0.
+
+The trimmed code is 6 at tt (612.3 kHz, -0.20 %), 1 at slow (+1.81 %) and 13 at fast (+0.71 %),
+and at the crossings 1, 6 or 14 (signoff run signoff/secaf.toml and ``make crossings``). With
+every RC product drawn from 0.7 to 1.3 of nominal, the model's trim leaves a residual within
+±2.9 % at 27 C, and every draw holds the -3 dB row at both ends of temperature and supply
+(``make trim-statistics``, 2000 draws, seed 2026, model). Draws below 0.703 of nominal lie beyond
+code 15.
+
+.. figure:: trim_codes.png
+
+   Untrimmed -3 dB frequency and trimmed code at the corners and crossings (signoff run
+   signoff/secaf.toml and make crossings, biquad2 extracted), drawn by doc/plot_trim.py.
+
+.. figure:: trim_residual.png
+
+   Residual of the -3 dB frequency after trim over 2000 draws of RC spread, from the model
+   (make trim-statistics), drawn by records/trim_statistics.py.
+
+Model
+-----
+
+secaf/model.py describes each side of each biquad by its Sallen-Key transfer with a follower of
+transconductance gm, gain G and gate capacitance cg, after the Sallen-Key Low Pass Filter Design
+Routine (sections on the derivation and the feedthrough transfer function A1(s)). The buffer is a
+gain with one pole into 2 pF. The model bench trims the transistor channel, then fits every block
+at that code, each driven by its real predecessor and loaded by its successor: C1, C2, gm, G and
+cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker noise from
+.noise, and a third-order coefficient from a two-tone transient.
+
+.. list-table:: Model against transistors, signoff run signoff/secaf.toml (model bench, biquad2 extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - rejection at 1.7 MHz, model (dB)
+     - 36.50
+     - 33.75
+     - 38.28
+   * - rejection at 1.7 MHz, transistors (dB)
+     - 36.51
+     - 33.72
+     - 38.34
+   * - difference (row: at most 1.5 dB)
+     - 0.011
+     - 0.033
+     - 0.057
+   * - output noise, model (uV)
+     - 127.0
+     - 117.7
+     - 132.7
+   * - output noise, transistors .noise (uV)
+     - 128.9
+     - 118.6
+     - 135.5
+   * - the routine's lumped estimate 4kT(R1+R2)+Vn² through the low-pass shape (uV)
+     - 68.5
+     - 64.1
+     - 70.9
+   * - IM3 at 150 mV, model (dBc)
+     - -108.8
+     - -111.2
+     - -104.3
+
+The routine's lumped noise term reads about 5.5 dB low, because R2's noise reaches the output
+through (1 + sR1C1)/D, which peaks with biquad2's large C1, and the follower's noise through its
+own gain. The model carries each source through its own transfer. In biquad2 R2 gives about
+103 uV of the 127 uV at tt.
+
+Integration
+-----------
+
+- Reference: 10 uA into iref from a current source that stays in saturation at about 0.6 V. With
+  no reference every bias rests at zero and the channel draws no follower current. The channel
+  settles within 8.0 us of the end of a 10 us supply ramp (slow).
+- Trim pins: t0 to t3 are static logic levels from the host, at 0 V or vdd, set before the
+  channel is used and held. SECAF holds no logic, register or clock; the host stores the code.
+  A code change moves every capacitor at once and settles like a step of the channel.
+- Input: 1.1 V common mode from the mixer. The figures hold with 200 ohm per side; a larger source
+  resistance adds to R1 of biquad1 and lowers its Q.
+- Load: 2 pF per side, the ADC's input. The output common mode moves with process and temperature
+  over 0.357 to 0.837 V and must be within the ADC's input range. The gain at DC is near 0.96
+  (model at tt, product of the three followers' gains).
+- Supply: one supply of 1.62 to 1.98 V. The deep n-wells of biquad1's and the buffer's followers
+  and the n-well of biquad2's pfet sources tie to vdd.
+
+Layout
+------
+
+Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. The P and N halves
+mirror about the vertical axis, each pfet follower sits in its own n-well tied to its source, the
+four resistors are interleaved bars with a dummy at each end, and both halves' C1 banks share one
+common-centroid array with a ring of dummy units. ``signoff run signoff/secaf_biquad2.toml`` runs
+Magic's and KLayout's DRC, LVS (148 devices, 15 ports) and extraction, and ends in SIGNOFF PASS.
+
+.. figure:: layout_biquad2.png
+
+   Biquad2 as drawn (make layout), drawn from the GDS by doc/plot_layout.py.
+
+Change history
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Every bank value set from the simulated channel at code 6, not from the ideal formulas
+     - The follower's 1/gm and its gain below one lowered Q2 from 1.31 to about 1.24, which missed
+       the Butterworth row by 0.6 dB.
+   * - pfet follower from W 400 um, L 0.5 um at 65 uA to W 1000 um, L 1.5 um at 100 uA
+     - Its gain of 0.956 capped Q2 near 1.2. The supply rose by 70 uA to 0.82 mW.
+   * - Capacitor fit holds biquad2's -90 degree point at 613.5 kHz
+     - A fit on the Butterworth error alone put biquad2's natural frequency at 720 kHz at slow.
+   * - tt centred on code 6
+     - The 4.7 % step leaves up to 0.77 dB of Butterworth error off centre, and slow needs a code
+       below the nominal.
+   * - p-well to deep n-well junctions carried as capacitors from the kit's card
+     - The kit's junction card gives a wrong transient (microamps through a reverse junction).
+   * - Resistors on res_high_po_1p41, the bias filter resistor on res_high_po_0p69
+     - The drawn bars extract to these cards, so schematic and layout differ only in wiring.
+   * - Start-up counted against a second transient from the operating point
+     - A channel that settled with a bias at zero would have passed on its own final level.
+   * - Start-up deck integrates with gear
+     - The trapezoidal rule rang on the supply branch at two crossings.
+   * - Biquad2 drawn and extracted, its two banks refitted (C1 20.80 to 20.01 pF, C2 2.294 to
+       1.751 pF)
+     - The extracted wiring moved tt to code 3.
+   * - Model fitted with R1 and R2 known
+     - With R1 free the fit placed C2 at 0.63 pF and A at 289.
+   * - Follower third-order coefficient from a two-tone transient
+     - The static curve left out the product made by the jammers' current into C1 and read
+       22 dB low.

@@ -1,0 +1,176 @@
+"""Writes the datasheet's generated tables, doc/characteristics.rst and doc/levels.rst, from the runs.
+
+Run `signoff run signoff/secaf.toml`, `signoff run signoff/secaf_biquad2.toml` and `make crossings` first.
+"""
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/signoff"
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+CHANNEL = ("secaf", "signoff run signoff/secaf.toml", "signoff/secaf.limits.toml")
+BIQUAD2 = ("secaf_biquad2", "signoff run signoff/secaf_biquad2.toml", "signoff/secaf_biquad2.limits.toml")
+CROSSINGS = "secaf-crossings"
+
+# process, its folder in a run and that run; slow and fast carry res and cap high and low, which
+# move no DC level
+LEVEL_POINTS = [
+    ("tt", "secaf", "tt_temp_{temp}_vdd_{vdd}"),
+    ("ss", "secaf", "slow_temp_{temp}_vdd_{vdd}"),
+    ("ff", "secaf", "fast_temp_{temp}_vdd_{vdd}"),
+    ("sf", CROSSINGS, "sf_{cold_hot}_{low_high}"),
+    ("fs", CROSSINGS, "fs_{cold_hot}_{low_high}"),
+]
+LEVELS = ["out1_v", "out2_v", "out_v", "vbn_v", "vbp_v"]
+HEADROOM = ["q1_sink_margin_v", "q2_source_margin_v", "buffer_sink_margin_v"]
+
+
+class Missing(Exception):
+    pass
+
+
+def read_json(path):
+    if not path.is_file():
+        raise Missing(f"{path.relative_to(ROOT)} is missing")
+    return json.loads(path.read_text())
+
+
+def check_extracted(run):
+    netlists = BUILD / run / "netlists"
+    if not (netlists / "secaf_biquad2.spice").is_file() or (netlists / "secaf_biquad2.schematic.spice").is_file():
+        raise Missing(f"{netlists.relative_to(ROOT)} does not show biquad2 extracted")
+
+
+def printed(log):
+    if not log.is_file():
+        raise Missing(f"{log.relative_to(ROOT)} is missing")
+    values = {}
+    for match in map(FIGURE.match, log.read_text(errors="replace").splitlines()):
+        if match:
+            values[match[1]] = match[2]
+    return values
+
+
+def number(values, name, where):
+    try:
+        return float(values[name])
+    except (KeyError, ValueError):
+        raise Missing(f"{where} prints no number for {name}") from None
+
+
+def values_by_row(run):
+    path = BUILD / run / "spec/values.csv"
+    if not path.is_file():
+        raise Missing(f"{path.relative_to(ROOT)} is missing")
+    rows = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            rows.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return rows
+
+
+def worst(row, points):
+    """The point furthest toward the bound that is nearest to being crossed, and its margin."""
+    bounds = [(point, value) for point, value in points]
+    candidates = []
+    if "min" in row:
+        point, value = min(bounds, key=lambda pair: pair[1])
+        candidates.append((value - row["min"], point, value))
+    if "max" in row:
+        point, value = max(bounds, key=lambda pair: pair[1])
+        candidates.append((row["max"] - value, point, value))
+    margin, point, value = min(candidates)
+    return point, value, margin
+
+
+def limit_text(row, unit):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def source(row):
+    if row["name"].startswith("model"):
+        return "model against transistors, biquad2 extracted"
+    return "transistors, biquad2 extracted"
+
+
+def characteristics():
+    lines = []
+    for run, command, limits_file in (CHANNEL, BIQUAD2):
+        read_json(BUILD / run / "report.json")
+        check_extracted(run)
+        rows = values_by_row(run)
+        limits = tomllib.loads((ROOT / limits_file).read_text())
+        for row in limits["spec"]:
+            unit = row.get("unit", "")
+            points = rows.get(row["name"])
+            if not points:
+                raise Missing(f"run {run} has no values for the row {row['name']}")
+            typical = [value for point, value in points if point == "tt"]
+            typical_text = f"{typical[0]:.4g}" if typical else "-"
+            if "min" in row or "max" in row:
+                point, value, margin = worst(row, points)
+                figure, margin_text = f"{value:.4g}", f"{margin:.3g}"
+                limit = limit_text(row, unit)
+            else:
+                low, high = min(points, key=lambda p: p[1]), max(points, key=lambda p: p[1])
+                point, figure, margin_text, limit = f"{low[0]} / {high[0]}", f"{low[1]:.4g} / {high[1]:.4g}", "-", "reported"
+            if row.get("stretch"):
+                limit = f"{limit} (stretch)"
+            lines.append([row["about"], limit, typical_text, figure, unit, margin_text, point, run, source(row)])
+    header = ["Row", "Limit", "tt", "Worst", "Unit", "Margin", "Where", "Run", "Source"]
+    return table("Electrical characteristics after trim; runs secaf (signoff run signoff/secaf.toml) and "
+                 "secaf_biquad2 (signoff run signoff/secaf_biquad2.toml)", header, lines)
+
+
+def levels():
+    lines = []
+    for process, run, pattern in LEVEL_POINTS:
+        check_extracted(run)
+        for temp, cold_hot in ((-40, "cold"), (85, "hot")):
+            for vdd, low_high in ((1.62, "low"), (1.98, "high")):
+                folder = BUILD / run / "spec/ac" / pattern.format(temp=temp, vdd=vdd, cold_hot=cold_hot, low_high=low_high)
+                log = folder / "command.log"
+                values = printed(log)
+                where = log.relative_to(ROOT)
+                levels_v = [f"{number(values, name, where):.3f}" for name in LEVELS]
+                least = min(number(values, name, where) for name in HEADROOM)
+                lines.append([process, f"{temp}", f"{vdd:.2f}"] + levels_v + [f"{least:.3f}", run])
+    header = ["Process", "Temp (C)", "Supply (V)", "out1 (V)", "out2 (V)", "outp, outn (V)", "vbn (V)", "vbp (V)",
+              "Least Vds - Vdsat (V)", "Run"]
+    return table("DC levels after trim, p side, runs secaf (signoff run signoff/secaf.toml) and "
+                 "secaf-crossings (make crossings), biquad2 extracted", header, lines)
+
+
+def table(title, header, lines):
+    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    return text
+
+
+def main():
+    note = ".. generated by doc/gen_datasheet.py from the runs' reports and bench logs, do not edit"
+    try:
+        outputs = {"characteristics.rst": characteristics(), "levels.rst": levels()}
+    except Missing as error:
+        print(f"gen_datasheet: {error}", file=sys.stderr)
+        return 1
+    for name, text in outputs.items():
+        (ROOT / "doc" / name).write_text("\n".join([note, ""] + text) + "\n")
+        print(f"wrote doc/{name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -51,14 +51,20 @@ are tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, r
 | Untrimmed spread over mismatch, sigma/mean (reported) | | 0.061 % | | tt |
 | Noise stretch | at most 120 uV | | 148.3 uV (missed) | slow, 85 C |
 | IM3 stretch | at most -65 dBc | | -103.1 dBc | fast |
-| Model against transistors at 1.7 MHz | at most 1.5 dB | | not built | |
+| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.011 dB | 0.057 dB | fast |
 
 The trim picks code 6 at tt (residual -0.20 %), code 1 at slow (+1.81 %) and code 13 at fast
 (+0.71 %). What the IM3 figure covers: the followers, the trim switches and the capacitors that
 stand in for the p-well junctions. The kit's res_high_po card that ngspice simulates is linear, so
 the resistors add nothing to it; the kit's coefficients for the 1.41 um card (-1.24e-4 /V and
-2.41e-4 /V^2) bound their third-order product near -100 dBc at 75 mV a side. Rows that are not
-met, and parts not yet built, are listed in `signoff/pending`.
+2.41e-4 /V^2) bound their third-order product near -100 dBc at 75 mV a side. The model row
+compares the fitted model's rejection at 1.7 MHz with the transistors' at each corner. The one
+row that is not met, the noise stretch row, is listed in `signoff/pending` with the attempts made
+at it in doc/design_notes.rst.
+
+The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
+temperature, every row with its margin, the poles and zeros of each section, the trim procedure,
+the model, integration notes and the change history.
 
 biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
 and KLayout's DRC, LVS (148 devices, 15 ports), extraction (10.1 pF of wiring capacitance), and the
@@ -178,6 +184,11 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
     make switches     # characterises the trim switches and regenerates the banks
     make banks        # regenerates the banks from the two tables
     make crossings    # the crossings run and doc/crossings.rst (about 4 minutes on 8 cores)
+    make check-model  # fits the model at tt and holds it to the Butterworth row
+    make records      # model fits and transistor IM3 at tt and the ends of temperature and supply
+    make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
+    make trim-statistics  # trim residual over RC spread on the model, doc/trim_statistics.rst
+    make plots        # the datasheet's plots and tables from the last runs
 
 Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/secaf_biquad2.toml` ends in
 SIGNOFF PASS. The channel, `signoff run signoff/secaf.toml`, ends in SIGNOFF OPEN, because the
