@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model \
-	records jammer-sweep trim-statistics plots
+	records jammer-sweep trim-statistics noise-scaling plots
 
 all: sim
 
@@ -42,6 +42,10 @@ jammer-sweep: records
 
 trim-statistics: records
 	python3 records/trim_statistics.py
+
+# the noise stretch row against impedance level and resistor split, on the model
+noise-scaling: records
+	python3 records/noise_scaling.py
 
 # the datasheet's plots and tables, from the last runs of both configurations and the crossings
 plots:

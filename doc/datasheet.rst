@@ -115,7 +115,9 @@ and supply named are the same process with the code of its 27 C trim. Margin is 
 worst figure from the limit, in the row's unit. The figures come from the channel with biquad2
 drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
 as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
-(148.3 uV against 120 uV at slow, 85 C); the attempts to meet it are recorded in the design notes.
+(148.3 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
+(113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept (Design notes,
+"Noise stretch row missed").
 
 .. include:: characteristics.rst
 
@@ -134,7 +136,7 @@ card bound the resistors' third-order product near -100 dBc at 75 mV a side.
    biquad2 extracted), drawn by doc/plot_noise.py.
 
 The crossings of process, supply and temperature that CI does not run are listed figure by figure
-in the crossings page (``make crossings``, biquad2 extracted). Every binding row holds at all 12.
+in the Crossings record (``make crossings``, biquad2 extracted). Every binding row holds at all 12.
 The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them, with 149.1 uV of
 noise, -100.4 dBc of IM3, 11.1 % overshoot and 8.4 us of start-up. Rejection and the -3 dB
 frequency stay inside the spread of the three corners.
@@ -166,7 +168,7 @@ differential per tone the transistors give -107.6 dBc at tt and -103.1 dBc at fa
 row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 1.0 to 1.2 dB
 below the transistors at every records point. It would reach -55 dBc only at 3.3 V peak
 differential, beyond the supply, so the IM3 row is not the limit on jammer level. The jammer sweep
-is recorded in the jammer sweep page (``make jammer-sweep``).
+is recorded in the Jammer level sweep record (``make jammer-sweep``).
 
 .. figure:: im3_level.png
 

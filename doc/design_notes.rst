@@ -234,3 +234,109 @@ made while the follower carries the jammers' current into C1, which a static cur
 The coefficient now comes from a two-tone transient of the channel: the complex product at each
 block's output, less what arrived from the block before, over the product that the gate tones
 make through the follower's transfer. The model then reads -108.9 dBc at tt.
+
+Noise stretch row missed
+------------------------
+The channel met the noise row (160 uV) but missed the stretch row of 120 uV, with 148.3 uV at
+slow and 85 C and 149.1 uV at the crossing ff with res and cap high, 85 C (biquad2 extracted).
+The model bench splits the noise by source: at tt R2 of biquad2 gives 103 uV of the 127 uV,
+because its noise reaches the output through (1 + sR1C1)/D, which peaks with biquad2's large C1.
+The noise is set by kT/C, so it falls only with more capacitance at the same corner frequency.
+Three changes were tried on the model fitted at tt, 85 C and 1.62 V (``make noise-scaling``, run
+secaf-records, with the transistor figures of the channel run projected by the model's change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change, same follower currents unless named
+     - Noise, model
+     - Noise, projected
+     - 5 to 30 MHz, projected
+     - Power
+   * - none
+     - 138.6 uV
+     - 148.3 uV
+     - 60.6 dB
+     - 0.823 mW
+   * - biquad2's R1/R2 from 1 to 0.5, C1 and C2 solved again
+     - 124.7 uV
+     - 133.4 uV
+     - 57.1 dB
+     - 0.823 mW
+   * - impedance of both biquads divided by 1.5
+     - 116.9 uV
+     - 125.1 uV
+     - 55.9 dB
+     - 0.823 mW
+   * - impedance divided by 1.5, gm raised 1.5 times to hold the floor
+     - 113.8 uV
+     - 121.7 uV
+     - 60.6 dB
+     - 1.120 mW
+   * - impedance divided by 2
+     - 105.1 uV
+     - 112.5 uV
+     - 52.3 dB
+     - 0.823 mW
+
+Another split moves the noise from R2 to R1 and barely lowers it. Raising gm with the impedance
+holds the floor 1/(gm·R1) but breaks the power row. Dividing the impedance at the same currents
+meets the stretch row by the model but costs 8 dB of stopband floor, since A = gm·R1 falls with
+R1.
+
+Two of these were then built on transistors, with biquad2 drawn and extracted, each with the
+resistors of both biquads shortened, the four banks refitted by ``make fit`` and the channel run
+whole (``signoff run signoff/secaf.toml``), in a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - present (36 kohm)
+     - impedance / 2 (18.0 kohm, l = 76.83 um)
+     - impedance / 1.85 (19.4 kohm, l = 83.15 um)
+   * - noise, worst (slow, 85 C)
+     - 148.3 uV
+     - 109.6 uV
+     - 113.8 uV
+   * - least rejection, 5 to 30 MHz (fast)
+     - 60.6 dB
+     - 51.8 dB
+     - 52.7 dB
+   * - IM3, worst (fast)
+     - -103.1 dBc
+     - -89.1 dBc
+     - -90.6 dBc
+   * - Butterworth error at tt
+     - 0.094 dB
+     - 0.065 dB
+     - 0.062 dB
+   * - C1 and C2 of biquad2 at code 6
+     - 20.01, 1.751 pF
+     - 40.51, 3.431 pF
+     - 37.66, 3.166 pF
+   * - largest MIM square
+     - 21.5 um
+     - 30.70 um
+     - 29.60 um
+
+Both meet the stretch row with every binding row held; the crossings were run for the first
+(113.0 uV, least rejection 51.8 dB, ``signoff run crossings/secaf_crossings.toml``). Impedance / 2
+needs MIM squares beyond the 30 um bound of the kit's generator, which clamps a larger side without
+a message; the layout script now stops on such a side. At impedance / 1.85 the planted fault with
+biquad1's follower body on vss no longer fails the Butterworth row (0.357 dB at tt, against
+0.91 dB now), because the trim takes back most of the shift. The impedance is kept at 36 kohm for
+its stopband margin: dividing it trades 8 dB of the 10.6 dB margin on the 5 to 30 MHz row, a
+floor set by the followers' feedthrough, for a stretch row that gates nothing. The stretch row
+stays listed as missed, with 113.8 uV as its best transistor figure.
+
+Switch fingers fixed in the layout script
+-----------------------------------------
+The impedance trials refitted biquad2's C1 bank with switches of four fingers, but the layout
+script drew the switches with the finger counts of the first banks, two for C1's bit 0 and one for
+C2's. The extracted netlist then differed from the schematic in every switch of C1, which
+``signoff sim`` does not compare, so a fit would have run on the wrong layout without a message.
+The script now reads each bank's finger count of bit 0 from the banks' netlist. With the present
+banks it draws the same layout as before (KLayout's layout comparison of the two GDS files reads
+equal). Magic in batch also ends with status 0 after a Tcl error, so the script's stops now exit
+with status 1.

@@ -33,11 +33,11 @@ Review of the plan
      - A biquad2 bench that trims the -3 dB point of biquad2 alone drives f0 to about 446 kHz, and
        one that reads the -3 dB point as f0 reads 853 kHz.
      - serious
-     - The biquad2 bench will build the channel around the extracted biquad2, run the channel
-       trim and read f0 of out2/out1 at -90 degrees. The layout and that bench are not built yet.
-       The ac bench already prints biquad2_f0_90_khz on the schematic.
+     - The biquad2 bench builds the channel around the extracted biquad2, runs the channel trim
+       and reads f0 of out2/out1 at -90 degrees: 612.8, 638.7 and 610.1 kHz at tt, slow and fast,
+       at the codes of the channel's ac bench.
      - tests/test_measure.py::test_biquad_figures (613.5 kHz, Q 1.3066 reads f0 613.5 kHz and
-       its -3 dB point 852.7 kHz). Row biquad2_f0 is pending with the layout.
+       its -3 dB point 852.7 kHz). Row biquad2_f0 (``signoff run signoff/secaf_biquad2.toml``).
    * - R3
      - The 4.7 % trim step leaves up to 0.77 dB of Butterworth error at 900 kHz, so about 40 % of
        tt landings fail.
@@ -53,14 +53,17 @@ Review of the plan
      - Followers run at gm/I near 20 /V (nfet) and 15 /V (pfet), the sinks have vdsat near 0.09 V,
        and the longer pfet follower raises out2 by about 0.1 V. The output sits at 0.54 to 0.66 V
        over tt, slow and fast.
-     - The ac bench prints out1_v, out2_v and out_v at every run. The sf and fs crossings and the
-       im3 and selectivity runs there have not been run yet (listed in signoff/pending).
+     - The ac bench prints out1_v, out2_v and out_v at every run. Over the crossings the output
+       sits at 0.357 to 0.837 V, with at least 0.245 V of Vds - Vdsat on every sink at fs, 85 C,
+       1.62 V, and IM3 holds at every crossing (``make crossings``, biquad2 extracted). The
+       selectivity bench is not part of the crossings run.
    * - R5
      - out2 reaches 1.40 V at fs, leaving 0.22 V for the pfet source at 1.62 V.
      - serious
      - The pfet source has vdsat near 0.1 V. At slow (ss, -40 C, 1.62 V) out2 is 1.23 V, which
        leaves 0.39 V.
-     - Row f3db_supply_temp at tt, slow and fast. The fs crossing at 1.62 V has not been run yet.
+     - Row f3db_supply_temp at tt, slow and fast. Over the crossings out2 reaches 1.345 V at sf,
+       -40 C, and the least source margin is 0.194 V at sf, -40 C, 1.62 V (``make crossings``).
    * - R6
      - A model fitted at an arbitrary code is 9 to 10 dB off a trimmed channel at slow.
      - moderate

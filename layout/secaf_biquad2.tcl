@@ -12,27 +12,43 @@ set RES_L 154.86
 # trim banks: square sides and switch finger width come from the banks' netlist, which the
 # capacitor fit rewrites, so a refit redraws the arrays; the arrays below hold 16 fixed squares
 # and 1 + 2 + 4 + 8 units a half
+set MIM_SIDE_MAX 30.0
+
+# Magic in batch ends with status 0 after a Tcl error, so a stop must exit 1
+proc fail {message} {
+    puts stderr $message
+    exit 1
+}
+
 proc bank_sizes {subckt} {
+    global MIM_SIDE_MAX
     set f [open netlist/secaf_trim_bank.sp]
     set text [read $f]
     close $f
     if {![regexp "\.subckt $subckt \[^\n\]*\n(.*?)\.ends $subckt" $text -> body]} {
-        error "no subcircuit $subckt in netlist/secaf_trim_bank.sp"
+        fail "no subcircuit $subckt in netlist/secaf_trim_bank.sp"
     }
     set fixed [regexp -all -inline -line {^xcf\d+ .* w=([\d.]+) l=\1$} $body]
     set units [regexp -all -inline -line {^xcu\d+_\d+ .* w=([\d.]+) l=\1$} $body]
     if {[llength $fixed] != 32 || [llength $units] != 30} {
-        error "$subckt: the arrays hold 16 fixed squares and 15 units"
+        fail "$subckt: the arrays hold 16 fixed squares and 15 units"
+    }
+    # the kit's mim generator clamps a larger side to 30 um without a warning
+    foreach {match side} [concat $fixed $units] {
+        if {$side > $MIM_SIDE_MAX} {
+            fail "$subckt: square side $side um exceeds the $MIM_SIDE_MAX um bound of the kit's mim generator"
+        }
     }
     if {![regexp -line {^xsw0 .* w=([\d.]+) l=([\d.]+)} $body -> finger length]} {
-        error "$subckt: no switch of bit 0"
+        fail "$subckt: no switch of bit 0"
     }
+    set nf 1
     if {[regexp -line {^xsw0 .* nf=(\d+)} $body -> nf]} {set finger [expr {$finger / $nf}]}
-    return [list [lindex $fixed 1] [lindex $units 1] $finger $length]
+    return [list [lindex $fixed 1] [lindex $units 1] $finger $length $nf]
 }
-lassign [bank_sizes secaf_trim_bank_c1q2] SIDE_FIX_C1 SIDE_UNIT_C1 FINGER_W_C1 SWITCH_L
-lassign [bank_sizes secaf_trim_bank_c2q2] SIDE_FIX_C2 SIDE_UNIT_C2 FINGER_W_C2 switch_l
-puts "banks: c1 fixed $SIDE_FIX_C1 unit $SIDE_UNIT_C1 finger $FINGER_W_C1, c2 fixed $SIDE_FIX_C2 unit $SIDE_UNIT_C2 finger $FINGER_W_C2"
+lassign [bank_sizes secaf_trim_bank_c1q2] SIDE_FIX_C1 SIDE_UNIT_C1 FINGER_W_C1 SWITCH_L FINGERS_C1
+lassign [bank_sizes secaf_trim_bank_c2q2] SIDE_FIX_C2 SIDE_UNIT_C2 FINGER_W_C2 switch_l FINGERS_C2
+puts "banks: c1 fixed $SIDE_FIX_C1 unit $SIDE_UNIT_C1 finger $FINGER_W_C1 x $FINGERS_C1, c2 fixed $SIDE_FIX_C2 unit $SIDE_UNIT_C2 finger $FINGER_W_C2 x $FINGERS_C2"
 
 # p+ rings: n-well edge to ring, ring width
 set PGAP 0.6
@@ -490,9 +506,9 @@ proc draw_array {bank x0 y0 rows} {
 }
 
 proc switch_params {bank k} {
-    global FINGER_W_C1 FINGER_W_C2
-    if {$bank eq "c1"} {return [list $FINGER_W_C1 [expr {2 << $k}]]}
-    return [list $FINGER_W_C2 [expr {1 << $k}]]
+    global FINGER_W_C1 FINGER_W_C2 FINGERS_C1 FINGERS_C2
+    if {$bank eq "c1"} {return [list $FINGER_W_C1 [expr {$FINGERS_C1 << $k}]]}
+    return [list $FINGER_W_C2 [expr {$FINGERS_C2 << $k}]]
 }
 
 proc guard_half {nf} {

@@ -1,12 +1,14 @@
 """Three ways to bring the output noise to the stretch row's 120 uV, tried on the fitted model.
 
-Usage: python3 records/noise_scaling.py [RUN_FOLDER]  (default build/signoff/secaf-records, from `make records`)
+Usage: python3 records/noise_scaling.py [RUN_FOLDER]  (default build/signoff/secaf-records, from `make records`;
+the transistor figures come from build/signoff/secaf, from `signoff run signoff/secaf.toml`)
 
 Each change is made to the model fitted at tt, 85 C and 1.62 V (the records point nearest the channel's
 worst noise), with C1 and C2 of every changed section solved again so that its pole pair keeps its
 frequency and Q. The transistor figures beside the model's are projected from the worst transistor
 noise and least stopband rejection of the channel run by the model's own change.
 """
+import json
 import math
 import sys
 from pathlib import Path
@@ -24,10 +26,6 @@ STRETCH_UV = 120.0
 REJ_STOP_MIN_DB = 50.0
 POWER_MAX_MW = 0.9
 
-# worst figures of `signoff run signoff/secaf.toml`, biquad2 extracted
-TRANSISTOR_NOISE_UV = 148.3      # slow, 85 C
-TRANSISTOR_REJ_STOP_DB = 60.6    # fast
-TRANSISTOR_POWER_MW = 0.823      # tt
 SUPPLY_V = 1.8
 FOLLOWER_CURRENT_A = 2 * 65e-6 + 2 * 100e-6   # biquad1 and biquad2, both sides
 
@@ -74,12 +72,27 @@ def impedance(section, scale, gm_scale=1.0):
     return restore(changed, section)
 
 
+def transistor_figures():
+    """Worst noise, least stopband rejection and power of the channel run."""
+    path = ROOT / "build/signoff/secaf/report.json"
+    if not path.is_file():
+        raise ValueError(f"{path.relative_to(ROOT)} is missing; run `signoff run signoff/secaf.toml` first")
+    figures = json.loads(path.read_text()).get("figures", {})
+    try:
+        return tuple(float(figures[name]) for name in ("spec.noise", "spec.rej_stop", "spec.power"))
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{path.relative_to(ROOT)} lacks spec.noise, spec.rej_stop or spec.power") from None
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/secaf-records"
     try:
         base, temp_c = model.load(folder / "spec/model" / POINT / "model.json")
+        worst_noise, least_rejection, power_now = transistor_figures()
     except ValueError as error:
         raise SystemExit(f"noise_scaling: {error}")
+    print(f"transistors, run secaf: worst noise {worst_noise:.1f} uV, least rejection 5 to 30 MHz "
+          f"{least_rejection:.1f} dB, power {power_now:.3f} mW")
     base_noise, base_rejection = figures(base, temp_c)
     print(f"model at {POINT} ({temp_c:g} C), run {folder.name}: noise {base_noise:.1f} uV, "
           f"least rejection 5 to 30 MHz {base_rejection:.1f} dB")
@@ -88,7 +101,7 @@ def main():
     for ratio in (0.5, 0.7, 1.5):
         second = split(base.second, ratio)
         trials.append((f"1: biquad2 R1/R2 = {ratio:g}", model.Channel(base.first, second, base.buffer, base.code), 1.0))
-    for scale in (1.5, 2.0):
+    for scale in (1.5, 1.85, 2.0):
         trials.append((f"2: impedance / {scale:g}, same gm",
                        model.Channel(impedance(base.first, scale), impedance(base.second, scale), base.buffer, base.code), 1.0))
     for scale in (1.5, 2.0):
@@ -99,9 +112,9 @@ def main():
     print(f"{'attempt':34s} {'model uV':>9s} {'proj. uV':>9s} {'proj. rej dB':>13s} {'proj. mW':>9s}  verdict")
     for label, channel, current_scale in trials:
         noise, rejection = figures(channel, temp_c)
-        projected_noise = TRANSISTOR_NOISE_UV * noise / base_noise
-        projected_rejection = TRANSISTOR_REJ_STOP_DB + rejection - base_rejection
-        power = TRANSISTOR_POWER_MW + SUPPLY_V * FOLLOWER_CURRENT_A * (current_scale - 1) * 1e3
+        projected_noise = worst_noise * noise / base_noise
+        projected_rejection = least_rejection + rejection - base_rejection
+        power = power_now + SUPPLY_V * FOLLOWER_CURRENT_A * (current_scale - 1) * 1e3
         misses = []
         if projected_noise > STRETCH_UV:
             misses.append("noise")

@@ -169,6 +169,21 @@ codes in one ngspice process, and picks the code whose -3 dB frequency lies near
 Every command bench (ac, noise, im3, selectivity, step) calls it first and then applies the code
 at the temperature and supply of its own point, on the same circuit text and seed, so a mismatch
 sample is trimmed on itself. Each prints trim_code and trim_residual_pct beside its figures.
+SECAF holds no logic: the trim pins t0 to t3 are static levels that the host sets once per part
+and holds.
+
+## Model
+
+`secaf/model.py` (numpy, scipy) describes each biquad side by its Sallen-Key transfer with a
+follower of transconductance gm, gain G and gate capacitance, after the Sallen-Key Low Pass
+Filter Design Routine (sections on the derivation, noise and the feedthrough transfer function):
+the floor 1/(gm·R1), the notch, each noise source through its own transfer, and a third-order
+follower coefficient. The model bench (`benches/model.py`) trims the transistor channel, fits
+every block at that code from .ac, .noise and a two-tone transient, and compares the model's
+rejection at 1.7 MHz with the transistors': 0.011, 0.033 and 0.057 dB at tt, slow and fast
+(row model_rej_1p7, biquad2 extracted). The fitted models run the records too long for
+transistors: doc/jammer_sweep.rst (IM3 against jammer level), doc/trim_statistics.rst (trim
+residual over RC spread) and the noise trials of the design notes.
 
 ## Use
 
@@ -188,9 +203,14 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
     make records      # model fits and transistor IM3 at tt and the ends of temperature and supply
     make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
     make trim-statistics  # trim residual over RC spread on the model, doc/trim_statistics.rst
+    make noise-scaling    # the noise stretch row against impedance on the model
     make plots        # the datasheet's plots and tables from the last runs
 
-Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/secaf_biquad2.toml` ends in
-SIGNOFF PASS. The channel, `signoff run signoff/secaf.toml`, ends in SIGNOFF OPEN, because the
-items in `signoff/pending` are not built or not met yet. A single bench at a single corner runs as
-`signoff sim signoff/secaf.toml ac --corner tt`.
+The two commands that sign SECAF off are
+
+    signoff run signoff/secaf.toml            # the channel, with biquad2 extracted, and the circuit faults
+    signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction and its f0, and the layout fault
+
+Only a last line of SIGNOFF PASS is signed off. Both end in SIGNOFF PASS. `signoff/pending` lists
+the noise stretch row, which gates nothing and is not met. A single bench at a single corner runs
+as `signoff sim signoff/secaf.toml ac --corner tt`.
