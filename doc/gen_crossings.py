@@ -13,6 +13,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from secaf.runs import FIGURE, Missing, list_table  # noqa: E402
+
 CONFIG = "crossings/secaf_crossings.toml"
 COMMAND = f"signoff run {CONFIG}"
 PAGE = ROOT / "doc" / "crossings.rst"
@@ -31,11 +35,6 @@ DEVICES = {
 }
 FORMATS = {"kHz": ".1f", "dB": ".1f", "dBc": ".1f", "uV": ".1f", "%": ".2f", "us": ".2f", "V": ".3f",
            "": ".0f"}
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class Missing(Exception):
-    pass
 
 
 def number(text, where):
@@ -159,13 +158,6 @@ def show(value, unit):
     return format(value, FORMATS.get(unit, ".4g"))
 
 
-def list_table(title, header, lines):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for line in [header, *lines]:
-        text += [f"   * - {line[0]}", *(f"     - {cell}".rstrip() for cell in line[1:])]
-    return "\n".join(text) + "\n"
-
-
 def corner_table(config, run):
     lines = []
     for corner in config["corner"]:
@@ -173,7 +165,7 @@ def corner_table(config, run):
         supply, temperature = f"{corner['vdd']:g}", f"{corner['temp']:g}"
         lines.append([corner["name"], corner["process"], supply, temperature, passives])
     header = ["Crossing", "Process", "Supply (V)", "Temperature (C)", "R and C"]
-    return list_table(f"Crossings of run {run}", header, lines)
+    return "\n".join(list_table(f"Crossings of run {run}", header, lines))
 
 
 def rows_table(config, table, failures, run):
@@ -198,7 +190,7 @@ def rows_table(config, table, failures, run):
                   if not passes(row, table[row["name"]][corner["name"]])]
         status.append(f"fail at {len(missed)} crossings" if missed else "pass")
     lines.append(status + [""])
-    return list_table(f"Binding rows at every crossing, run {run}", header, lines)
+    return "\n".join(list_table(f"Binding rows at every crossing, run {run}", header, lines))
 
 
 def failure_notes(failures):
@@ -224,7 +216,7 @@ def levels_table(config, table, run):
     header = ["Crossing", *(f"{name} ({units[name]})" if units[name] else name for name in LEVELS)]
     lines = [[corner["name"], *(show(table[name][corner["name"]], units[name]) for name in LEVELS)]
              for corner in config["corner"]]
-    return list_table(f"Operating point and trim code at every crossing, run {run}", header, lines)
+    return "\n".join(list_table(f"Operating point and trim code at every crossing, run {run}", header, lines))
 
 
 def extremes(config, table, name):
@@ -238,7 +230,7 @@ def margins_table(config, table, run):
         (least, low_corner), (greatest, high_corner) = extremes(config, table, name)
         lines.append([name, DEVICES[name], f"{least:.3f}", low_corner, f"{greatest:.3f}", high_corner])
     header = ["Figure", "Devices", "Least (V)", "At", "Greatest (V)", "At"]
-    return list_table(f"Sink and source margins and follower drops, run {run}", header, lines)
+    return "\n".join(list_table(f"Sink and source margins and follower drops, run {run}", header, lines))
 
 
 def prose(text):

@@ -4,18 +4,23 @@ Run `signoff run signoff/secaf.toml`, `signoff run signoff/secaf_biquad2.toml` a
 """
 import csv
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build/signoff"
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, str(ROOT))
 
-CHANNEL = ("secaf", "signoff run signoff/secaf.toml", "signoff/secaf.limits.toml")
-BIQUAD2 = ("secaf_biquad2", "signoff run signoff/secaf_biquad2.toml", "signoff/secaf_biquad2.limits.toml")
+from secaf.runs import Missing, check_extracted, list_table, printed  # noqa: E402
+
+BUILD = ROOT / "build/signoff"
 CROSSINGS = "secaf-crossings"
+COMMANDS = {
+    "secaf": "signoff run signoff/secaf.toml",
+    "secaf_biquad2": "signoff run signoff/secaf_biquad2.toml",
+    CROSSINGS: "make crossings",
+}
+LIMITS = {"secaf": "signoff/secaf.limits.toml", "secaf_biquad2": "signoff/secaf_biquad2.limits.toml"}
 
 # process, its folder in a run and that run; slow and fast carry res and cap high and low, which
 # move no DC level
@@ -30,37 +35,10 @@ LEVELS = ["out1_v", "out2_v", "out_v", "vbn_v", "vbp_v"]
 HEADROOM = ["q1_sink_margin_v", "q2_source_margin_v", "buffer_sink_margin_v"]
 
 
-class Missing(Exception):
-    pass
-
-
 def read_json(path):
     if not path.is_file():
         raise Missing(f"{path.relative_to(ROOT)} is missing")
     return json.loads(path.read_text())
-
-
-def check_extracted(run):
-    netlists = BUILD / run / "netlists"
-    if not (netlists / "secaf_biquad2.spice").is_file() or (netlists / "secaf_biquad2.schematic.spice").is_file():
-        raise Missing(f"{netlists.relative_to(ROOT)} does not show biquad2 extracted")
-
-
-def printed(log):
-    if not log.is_file():
-        raise Missing(f"{log.relative_to(ROOT)} is missing")
-    values = {}
-    for match in map(FIGURE.match, log.read_text(errors="replace").splitlines()):
-        if match:
-            values[match[1]] = match[2]
-    return values
-
-
-def number(values, name, where):
-    try:
-        return float(values[name])
-    except (KeyError, ValueError):
-        raise Missing(f"{where} prints no number for {name}") from None
 
 
 def values_by_row(run):
@@ -105,9 +83,9 @@ def source(row):
 
 def characteristics():
     lines = []
-    for run, command, limits_file in (CHANNEL, BIQUAD2):
+    for run, limits_file in LIMITS.items():
         read_json(BUILD / run / "report.json")
-        check_extracted(run)
+        check_extracted(BUILD / run, COMMANDS[run])
         rows = values_by_row(run)
         limits = tomllib.loads((ROOT / limits_file).read_text())
         for row in limits["spec"]:
@@ -128,35 +106,26 @@ def characteristics():
                 limit = f"{limit} (stretch)"
             lines.append([row["about"], limit, typical_text, figure, unit, margin_text, point, run, source(row)])
     header = ["Row", "Limit", "tt", "Worst", "Unit", "Margin", "Where", "Run", "Source"]
-    return table("Electrical characteristics after trim; runs secaf (signoff run signoff/secaf.toml) and "
+    return list_table("Electrical characteristics after trim; runs secaf (signoff run signoff/secaf.toml) and "
                  "secaf_biquad2 (signoff run signoff/secaf_biquad2.toml)", header, lines)
 
 
 def levels():
+    for run in dict.fromkeys(run for _, run, _ in LEVEL_POINTS):
+        check_extracted(BUILD / run, COMMANDS[run])
     lines = []
     for process, run, pattern in LEVEL_POINTS:
-        check_extracted(run)
         for temp, cold_hot in ((-40, "cold"), (85, "hot")):
             for vdd, low_high in ((1.62, "low"), (1.98, "high")):
                 folder = BUILD / run / "spec/ac" / pattern.format(temp=temp, vdd=vdd, cold_hot=cold_hot, low_high=low_high)
                 log = folder / "command.log"
-                values = printed(log)
-                where = log.relative_to(ROOT)
-                levels_v = [f"{number(values, name, where):.3f}" for name in LEVELS]
-                least = min(number(values, name, where) for name in HEADROOM)
+                levels_v = [f"{printed(log, name):.3f}" for name in LEVELS]
+                least = min(printed(log, name) for name in HEADROOM)
                 lines.append([process, f"{temp}", f"{vdd:.2f}"] + levels_v + [f"{least:.3f}", run])
     header = ["Process", "Temp (C)", "Supply (V)", "out1 (V)", "out2 (V)", "outp, outn (V)", "vbn (V)", "vbp (V)",
               "Least Vds - Vdsat (V)", "Run"]
-    return table("DC levels after trim, p side, runs secaf (signoff run signoff/secaf.toml) and "
+    return list_table("DC levels after trim, p side, runs secaf (signoff run signoff/secaf.toml) and "
                  "secaf-crossings (make crossings), biquad2 extracted", header, lines)
-
-
-def table(title, header, lines):
-    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for line in [header] + lines:
-        text.append(f"   * - {line[0]}")
-        text += [f"     - {cell}" for cell in line[1:]]
-    return text
 
 
 def main():
@@ -167,7 +136,7 @@ def main():
         print(f"gen_datasheet: {error}", file=sys.stderr)
         return 1
     for name, text in outputs.items():
-        (ROOT / "doc" / name).write_text("\n".join([note, ""] + text) + "\n")
+        (ROOT / "doc" / name).write_text("\n".join([note, "", *text]))
         print(f"wrote doc/{name}")
     return 0
 

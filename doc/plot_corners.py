@@ -3,7 +3,6 @@
 
 Run `signoff run signoff/secaf.toml` first, whose ac bench writes ac_trimmed.txt at every corner.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import measure  # noqa: E402
+from secaf.runs import Missing, check_extracted, printed  # noqa: E402
 
 RUN = ROOT / "build/signoff/secaf"
 COMMAND = "signoff run signoff/secaf.toml"
@@ -28,33 +28,6 @@ TARGET_HZ = 613.5e3
 BAND_EDGES_HZ = (552.15e3, 674.85e3)
 REJECTION_HZ = 1.7e6
 REJECTION_DB = 30.0
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class Missing(Exception):
-    pass
-
-
-def printed(log, name):
-    if not log.is_file():
-        raise Missing(f"{log.relative_to(ROOT)} is missing; run `{COMMAND}` first")
-    found = [match[2] for match in map(FIGURE.match, log.read_text(errors="replace").splitlines())
-             if match and match[1] == name]
-    if len(found) != 1:
-        raise Missing(f"{log.relative_to(ROOT)} prints {name} {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise Missing(f"{log.relative_to(ROOT)}: {name} = {found[0]!r} is not a number") from None
-
-
-def check_extracted():
-    if not RUN.is_dir():
-        raise Missing(f"{RUN.relative_to(ROOT)} is missing; run `{COMMAND}` first")
-    netlists = RUN / "netlists"
-    drawn = (netlists / "secaf_biquad2.spice").is_file()
-    if not drawn or (netlists / "secaf_biquad2.schematic.spice").is_file():
-        raise Missing(f"{netlists.relative_to(ROOT)} does not show biquad2 extracted")
 
 
 def corner_response(corner):
@@ -126,7 +99,7 @@ def draw(responses):
 
 def main():
     try:
-        check_extracted()
+        check_extracted(RUN, COMMAND)
         responses = {corner: corner_response(corner) for corner in CORNERS}
     except Missing as error:
         print(f"plot_corners: {error}", file=sys.stderr)

@@ -5,7 +5,6 @@ Run `signoff run signoff/secaf.toml` first. The noise row holds at -40 C and 85 
 writes those two points and no plain tt. A configuration that includes signoff/secaf.toml under
 another name is drawn with `python3 doc/plot_noise.py NAME`.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -20,36 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import measure  # noqa: E402
+from secaf.runs import Missing, check_extracted, printed  # noqa: E402
 
 PNG = ROOT / "doc/noise_density.png"
 POINTS = {"tt_temp_-40": ("tt, -40 C", "C0"), "tt_temp_85": ("tt, 85 C", "C3")}
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class Missing(Exception):
-    pass
-
-
-def printed(log, name):
-    if not log.is_file():
-        raise Missing(f"{log.relative_to(ROOT)} is missing")
-    found = [match[2] for match in map(FIGURE.match, log.read_text(errors="replace").splitlines())
-             if match and match[1] == name]
-    if len(found) != 1:
-        raise Missing(f"{log.relative_to(ROOT)} prints {name} {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise Missing(f"{log.relative_to(ROOT)}: {name} = {found[0]!r} is not a number") from None
-
-
-def check_extracted(run, command):
-    if not run.is_dir():
-        raise Missing(f"{run.relative_to(ROOT)} is missing; run `{command}` first")
-    netlists = run / "netlists"
-    drawn = (netlists / "secaf_biquad2.spice").is_file()
-    if not drawn or (netlists / "secaf_biquad2.schematic.spice").is_file():
-        raise Missing(f"{netlists.relative_to(ROOT)} does not show biquad2 extracted")
 
 
 def density(run, point, command):

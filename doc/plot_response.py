@@ -16,14 +16,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import measure  # noqa: E402
+from secaf.runs import Missing, check_extracted  # noqa: E402
 
-RUN = ROOT / "build/signoff/secaf/spec/ac/tt"
+RUN = ROOT / "build/signoff/secaf"
+COMMAND = "signoff run signoff/secaf.toml"
 
 
 def main():
-    if not (RUN.parent.parent.parent / "netlists/secaf_biquad2.spice").is_file():
-        raise SystemExit("plot_response: the run does not show biquad2 extracted; run `signoff run signoff/secaf.toml` first")
-    data = measure.read_table(RUN / "ac_trimmed.txt", 9)
+    try:
+        check_extracted(RUN, COMMAND)
+    except Missing as error:
+        raise SystemExit(f"plot_response: {error}")
+    data = measure.read_table(RUN / "spec/ac/tt/ac_trimmed.txt", 9)
     freq = data[:, 0]
     channel = measure.dc_normalised(data[:, 1] + 1j * data[:, 2])
     magnitude = 20 * np.log10(np.abs(channel))

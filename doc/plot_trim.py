@@ -4,7 +4,6 @@
 The trim code and the untrimmed f3db are read as printed at tt, slow and fast and at the 12 crossings.
 Run `signoff run signoff/secaf.toml` and `make crossings` first.
 """
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -18,28 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import trim  # noqa: E402
+from secaf.runs import Missing, check_extracted, printed  # noqa: E402
 
 PNG = ROOT / "doc/trim_codes.png"
 CROSSINGS = "crossings/secaf_crossings.toml"
 BAND_KHZ = (552.15, 674.85)
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class Missing(Exception):
-    pass
-
-
-def printed(log, name):
-    if not log.is_file():
-        raise Missing(f"{log.relative_to(ROOT)} is missing")
-    found = [match[2] for match in map(FIGURE.match, log.read_text(errors="replace").splitlines())
-             if match and match[1] == name]
-    if len(found) != 1:
-        raise Missing(f"{log.relative_to(ROOT)} prints {name} {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise Missing(f"{log.relative_to(ROOT)}: {name} = {found[0]!r} is not a number") from None
 
 
 def runs():
@@ -53,12 +35,7 @@ def runs():
 
 def collect(name, command, corners):
     run = ROOT / "build/signoff" / name
-    if not run.is_dir():
-        raise Missing(f"{run.relative_to(ROOT)} is missing; run `{command}` first")
-    netlists = run / "netlists"
-    drawn = (netlists / "secaf_biquad2.spice").is_file()
-    if not drawn or (netlists / "secaf_biquad2.schematic.spice").is_file():
-        raise Missing(f"{netlists.relative_to(ROOT)} does not show biquad2 extracted")
+    check_extracted(run, command)
 
     points = []
     for corner in corners:

@@ -6,9 +6,7 @@ Run `make layout` and `signoff run records/secaf_records.toml -j 2` first. An ar
 another model.json, which must sit in a records run folder beside that run's im3 bench.
 """
 import math
-import re
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
@@ -19,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import model  # noqa: E402
+from secaf.runs import Missing, check_extracted, heading, list_table, paragraph, printed, shown  # noqa: E402
 
 CONFIG = "records/secaf_records.toml"
 COMMANDS = ["make layout", f"signoff run {CONFIG} -j 2", "python3 records/jammer_sweep.py"]
@@ -34,19 +33,6 @@ LIMIT_DBC = -55.0
 TABLE_LEVELS = np.logspace(-2, 0, 13)
 CURVE_LEVELS = np.logspace(-2, 0, 121)
 SEARCH = (1e-3, 100.0)
-
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class Missing(Exception):
-    pass
-
-
-def shown(path):
-    try:
-        return path.resolve().relative_to(ROOT)
-    except ValueError:
-        return path
 
 
 def im3_dbc(channel, level):
@@ -65,22 +51,6 @@ def level_at(channel, limit_dbc=LIMIT_DBC, search=SEARCH):
     return math.exp(optimize.brentq(excess, low, high, xtol=1e-12))
 
 
-def printed(log, name):
-    if not log.is_file():
-        raise Missing(f"{shown(log)} is missing")
-    found = [match[2] for match in map(FIGURE.match, log.read_text(errors="replace").splitlines())
-             if match and match[1] == name]
-    if len(found) != 1:
-        raise Missing(f"{shown(log)} prints {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise Missing(f"{shown(log)}: {name} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Missing(f"{shown(log)}: {name} = {found[0]}")
-    return value
-
-
 def load_model(path):
     try:
         return model.load(path)[0]
@@ -95,9 +65,7 @@ def collect(model_path):
     # run/spec/model/tt/model.json
     parents = model_path.resolve().parents
     run = parents[min(3, len(parents) - 1)]
-    netlists = run / "netlists"
-    if not (netlists / "secaf_biquad2.spice").is_file() or (netlists / "secaf_biquad2.schematic.spice").is_file():
-        raise Missing(f"{shown(run)} is no records run with biquad2 extracted")
+    check_extracted(run, COMMANDS[1])
 
     corners = []
     for corner in config["corner"]:
@@ -145,21 +113,6 @@ def draw(channel, corners, limit_level):
     figure.tight_layout()
     figure.savefig(PNG, dpi=100)
     plt.close(figure)
-
-
-def list_table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
-    return lines + [""]
-
-
-def paragraph(text, indent=""):
-    return textwrap.wrap(text, 100, initial_indent=indent, subsequent_indent=indent, break_on_hyphens=False) + [""]
-
-
-def heading(text, underline="-"):
-    return [text, underline * len(text), ""]
 
 
 def dbc(value):

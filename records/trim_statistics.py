@@ -7,7 +7,6 @@ records run folder.
 """
 import math
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import measure, model, trim  # noqa: E402
+from secaf.runs import Missing, check_extracted, heading, list_table, paragraph, shown  # noqa: E402
 
 CONFIG = "records/secaf_records.toml"
 COMMANDS = ["make layout", f"signoff run {CONFIG} -j 2", "python3 records/trim_statistics.py"]
@@ -30,17 +30,6 @@ BAND_HZ = (552.15e3, 674.85e3)
 
 # the trim search's 200 points a decade from 1 kHz, cut at 3.2 MHz, which is above every f3db here
 FREQ = np.logspace(3, 6.5, 701)
-
-
-class Missing(Exception):
-    pass
-
-
-def shown(path):
-    try:
-        return path.resolve().relative_to(ROOT)
-    except ValueError:
-        return path
 
 
 def f3db(channel):
@@ -75,6 +64,7 @@ def load_models(run):
     at_trim = [row for row in corners if row["temp"] == trim.TRIM_TEMP and row["vdd"] == trim.TRIM_VDD]
     if len(at_trim) != 1:
         raise Missing(f"{CONFIG} needs exactly one corner at {trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V")
+    check_extracted(run, COMMANDS[1])
     return config["name"], at_trim[0], corners
 
 
@@ -128,21 +118,6 @@ def draw_histogram(residual, beyond, name, trimmed):
     figure.tight_layout()
     figure.savefig(PNG, dpi=100)
     plt.close(figure)
-
-
-def list_table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
-    return lines + [""]
-
-
-def paragraph(text, indent=""):
-    return textwrap.wrap(text, 100, initial_indent=indent, subsequent_indent=indent, break_on_hyphens=False) + [""]
-
-
-def heading(text, underline="-"):
-    return [text, underline * len(text), ""]
 
 
 def percent(mask):
