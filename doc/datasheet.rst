@@ -116,8 +116,9 @@ worst figure from the limit, in the row's unit. The figures come from the channe
 drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
 as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
 (148.3 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
-(113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept (Design notes,
-"Noise stretch row missed").
+(113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept. Dividing
+biquad2's impedance alone keeps the margin but gives 120.9 uV, with MIM squares larger than the
+kit's generator draws (Design notes, "Noise stretch row missed").
 
 .. include:: characteristics.rst
 

@@ -284,9 +284,13 @@ holds the floor 1/(gm·R1) but breaks the power row. Dividing the impedance at t
 meets the stretch row by the model but costs 8 dB of stopband floor, since A = gm·R1 falls with
 R1.
 
-Two of these were then built on transistors, with biquad2 drawn and extracted, each with the
-resistors of both biquads shortened, the four banks refitted by ``make fit`` and the channel run
-whole (``signoff run signoff/secaf.toml``), in a copy of the project:
+Three changes were then built on transistors, each with the four banks refitted by ``make fit`` and
+the channel run whole (``signoff run signoff/secaf.toml``), in a copy of the project. The first two
+shorten the resistors of both biquads, with biquad2 drawn and extracted. The third, since biquad2's
+R2 gives most of the noise, shortens biquad2's resistors alone and keeps biquad1 at 36 kohm for its
+floor, with biquad2's follower at l = 1.0 to lower its cgs and so its floor; its banks need MIM
+squares the layout script refuses, so biquad2 ran as its schematic, the layout key taken out of the
+copy's configuration and the fit run without redrawing:
 
 .. list-table::
    :header-rows: 1
@@ -295,40 +299,54 @@ whole (``signoff run signoff/secaf.toml``), in a copy of the project:
      - present (36 kohm)
      - impedance / 2 (18.0 kohm, l = 76.83 um)
      - impedance / 1.85 (19.4 kohm, l = 83.15 um)
+     - biquad2 alone / 1.85, follower l = 1.0 (schematic biquad2)
    * - noise, worst (slow, 85 C)
      - 148.3 uV
      - 109.6 uV
      - 113.8 uV
+     - 120.9 uV
    * - least rejection, 5 to 30 MHz (fast)
      - 60.6 dB
      - 51.8 dB
      - 52.7 dB
+     - 59.4 dB
    * - IM3, worst (fast)
      - -103.1 dBc
      - -89.1 dBc
      - -90.6 dBc
+     - -97.5 dBc
    * - Butterworth error at tt
      - 0.094 dB
      - 0.065 dB
      - 0.062 dB
+     - 0.107 dB
    * - C1 and C2 of biquad2 at code 6
      - 20.01, 1.751 pF
      - 40.51, 3.431 pF
      - 37.66, 3.166 pF
+     - 43.27, 3.674 pF
    * - largest MIM square
      - 21.5 um
      - 30.70 um
      - 29.60 um
+     - 31.74 um
 
-Both meet the stretch row with every binding row held; the crossings were run for the first
+The first two meet the stretch row with every binding row held; the crossings were run for the first
 (113.0 uV, least rejection 51.8 dB, ``signoff run crossings/secaf_crossings.toml``). Impedance / 2
 needs MIM squares beyond the 30 um bound of the kit's generator, which clamps a larger side without
 a message; the layout script now stops on such a side. At impedance / 1.85 the planted fault with
 biquad1's follower body on vss no longer fails the Butterworth row (0.357 dB at tt, against
 0.91 dB now), because the trim takes back most of the shift. The impedance is kept at 36 kohm for
 its stopband margin: dividing it trades 8 dB of the 10.6 dB margin on the 5 to 30 MHz row, a
-floor set by the followers' feedthrough, for a stretch row that gates nothing. The stretch row
-stays listed as missed, with 113.8 uV as its best transistor figure.
+floor set by the followers' feedthrough, for a stretch row that gates nothing. The third holds the
+stopband (59.4 dB) and every binding row (its planted faults were not run, since their build draws
+the layout) but misses the stretch row by 0.9 uV at slow and 85 C: before the refit, with biquad2
+drawn, it gave 115.6 uV at biquad2's Q of 1.20, and the refit brings Q back to 1.24 and the noise
+with it. It also needs C1 of 43.3 pF, beyond the 30 um squares. The same change with l = 0.6 and impedance / 1.7 gave 121.3 uV before any refit
+(``signoff sim signoff/secaf.toml noise --corner slow``), with biquad2's Q at 1.16 against 1.24.
+Within the kit's 30 um squares, then, the stretch row is met only by lowering biquad1's impedance
+as well, which takes the stopband floor with it. The stretch row stays listed as missed, with
+113.8 uV as its best transistor figure of a channel that can be drawn.
 
 Switch fingers fixed in the layout script
 -----------------------------------------
