@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -50,10 +49,8 @@ def run():
 
     product = amplitude(environment, "im3_jammers.txt")
     reference = amplitude(environment, "im3_reference.txt")
-    if reference <= 0.0 or product <= 0.0:
-        raise ValueError(f"product {product:.3g} V or reference {reference:.3g} V is not positive")
     figures = {
-        "im3_dbc": 20.0 * math.log10(product / reference),
+        "im3_dbc": measure.ratio_db(product, reference, "product amplitude", "reference amplitude"),
         "im3_uv": product * 1e6,
         "reference_mv": reference * 1e3,
     }

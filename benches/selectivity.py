@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -28,10 +27,8 @@ def run():
 
     tone = measure.tone_amplitude(time, value, TONE, start=SETTLE)
     jammer = measure.tone_amplitude(time, value, JAMMER, start=SETTLE)
-    if tone <= 0.0 or jammer <= 0.0:
-        raise ValueError(f"tone {tone:.3g} V or jammer {jammer:.3g} V is not positive")
     figures = {
-        "selectivity_db": 20.0 * math.log10(tone / jammer),
+        "selectivity_db": measure.ratio_db(tone, jammer, "tone amplitude", "jammer amplitude"),
         "tone_mv": tone * 1e3,
         "jammer_mv": jammer * 1e3,
     }

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from secaf import measure  # noqa: E402
-from secaf.runs import Missing, check_extracted, printed  # noqa: E402
+from secaf.runs import Missing, check_extracted, printed, read_table  # noqa: E402
 
 RUN = ROOT / "build/signoff/secaf"
 COMMAND = "signoff run signoff/secaf.toml"
@@ -34,12 +34,7 @@ def corner_response(corner):
     """Frequency and DC-normalised channel gain in dB, checked against the bench's printed f3db."""
     folder = RUN / "spec/ac" / corner
     table = folder / "ac_trimmed.txt"
-    if not table.is_file():
-        raise Missing(f"{table.relative_to(ROOT)} is missing; run `{COMMAND}` first")
-    try:
-        data = measure.read_table(table, 9)
-    except ValueError as error:
-        raise Missing(str(error)) from None
+    data = read_table(table, 9, COMMAND)
 
     # wrdata repeats the frequency before every pair, so the three copies must agree
     freq = data[:, 0]

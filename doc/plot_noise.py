@@ -18,8 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from secaf import measure  # noqa: E402
-from secaf.runs import Missing, check_extracted, printed  # noqa: E402
+from secaf.runs import Missing, check_extracted, printed, read_table  # noqa: E402
 
 PNG = ROOT / "doc/noise_density.png"
 POINTS = {"tt_temp_-40": ("tt, -40 C", "C0"), "tt_temp_85": ("tt, 85 C", "C3")}
@@ -29,12 +28,7 @@ def density(run, point, command):
     """Frequency and output noise density in V/sqrt(Hz), checked against the bench's printed total."""
     folder = run / "spec/noise" / point
     table = folder / "noise_density.txt"
-    if not table.is_file():
-        raise Missing(f"{table.relative_to(ROOT)} is missing; run `{command}` first")
-    try:
-        data = measure.read_table(table, 2)
-    except ValueError as error:
-        raise Missing(str(error)) from None
+    data = read_table(table, 2, command)
     freq, value = data[:, 0], data[:, 1]
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0 or np.any(value <= 0):
         raise Missing(f"{table.relative_to(ROOT)} is not a rising sweep of positive densities")

@@ -160,14 +160,20 @@ def rejection_db(freq, response, at):
     return -_db_at(freq, level, at)
 
 
-def least_rejection_db(freq, response, low, high):
-    """Smallest rejection over [low, high], from the sweep points and both band edges."""
+def _band(freq, response, low, high):
+    """Sweep frequencies, DC-normalised level in dB and the band edges, checked in order."""
     freq = _frequency(freq)
     level = _relative_db(_samples(response, freq.size, "response"))
     low = _number(low, "band low edge")
     high = _number(high, "band high edge")
     if low >= high:
         raise ValueError(f"band low edge {low:.6g} Hz is not below high edge {high:.6g} Hz")
+    return freq, level, low, high
+
+
+def least_rejection_db(freq, response, low, high):
+    """Smallest rejection over [low, high], from the sweep points and both band edges."""
+    freq, level, low, high = _band(freq, response, low, high)
     if low < freq[0] or high > freq[-1]:
         raise ValueError(
             f"band {low:.6g} to {high:.6g} Hz is outside the sweep "
@@ -273,12 +279,7 @@ def notch_frequency(freq, response, low, high):
     The minimum is refined by a parabola through its three points in log f. A minimum on
     either band edge is not a notch, so it raises.
     """
-    freq = _frequency(freq)
-    level = _relative_db(_samples(response, freq.size, "response"))
-    low = _number(low, "band low edge")
-    high = _number(high, "band high edge")
-    if low >= high:
-        raise ValueError(f"band low edge {low:.6g} Hz is not below high edge {high:.6g} Hz")
+    freq, level, low, high = _band(freq, response, low, high)
     inside = np.nonzero((freq >= low) & (freq <= high))[0]
     if inside.size < 3:
         raise ValueError(f"fewer than three sweep points from {low:.6g} to {high:.6g} Hz")
@@ -301,6 +302,13 @@ def notch_frequency(freq, response, low, high):
 def tone_amplitude(time, value, frequency, start=None):
     """Peak amplitude of the `frequency` sine in a transient record, by a one-bin DFT."""
     return float(abs(tone_phasor(time, value, frequency, start)))
+
+
+def ratio_db(top, bottom, top_name, bottom_name):
+    """20 log10(top / bottom) of two tone amplitudes, each positive and finite."""
+    top = _number(top, top_name)
+    bottom = _number(bottom, bottom_name)
+    return 20.0 * math.log10(top / bottom)
 
 
 def tone_phasor(time, value, frequency, start=None):

@@ -4,6 +4,8 @@ import re
 import textwrap
 from pathlib import Path
 
+from . import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -35,6 +37,17 @@ def printed(log, name):
     if not math.isfinite(value):
         raise Missing(f"{shown(log)}: {name} = {found[0]}")
     return value
+
+
+def read_table(path, columns, command):
+    """A wrdata table of a run folder, as an array, with Missing for an absent or garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise Missing(f"{shown(path)} is missing; run `{command}` first")
+    try:
+        return measure.read_table(path, columns)
+    except ValueError as error:
+        raise Missing(str(error)) from None
 
 
 def check_extracted(run, command):

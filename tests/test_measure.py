@@ -257,3 +257,23 @@ def test_tone_phasor_keeps_phase_from_time_zero():
     assert np.angle(phasor) == pytest.approx(0.4 - math.pi / 2, abs=1e-3)
     other = measure.tone_phasor(time, value, 900e3, start=20e-6)
     assert other == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("band", [(2e6, 1e6), (1e6, 1e6)])
+def test_band_edges_out_of_order_raise(band):
+    freq = np.geomspace(1e5, 40e6, 400)
+    response = notch_response(freq, 3e6, 0.05)
+    for function in (measure.least_rejection_db, measure.notch_frequency):
+        with pytest.raises(ValueError, match="not below"):
+            function(freq, response, *band)
+
+
+@pytest.mark.parametrize("top, bottom, expected", [(0.1, 0.001, 40.0), (0.001, 0.1, -40.0), (0.2, 0.1, 6.0206)])
+def test_ratio_db_both_orders(top, bottom, expected):
+    assert measure.ratio_db(top, bottom, "top", "bottom") == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("top, bottom", [(0.0, 0.1), (0.1, -0.1), (float("nan"), 0.1), ("x", 0.1), (0.1, None)])
+def test_ratio_db_refuses_a_bad_amplitude(top, bottom):
+    with pytest.raises(ValueError):
+        measure.ratio_db(top, bottom, "top", "bottom")

@@ -49,3 +49,15 @@ def test_list_table_rows():
     lines = runs.list_table("Title", ["A", "B"], [["1", ""]])
     assert lines == [".. list-table:: Title", "   :header-rows: 1", "", "   * - A", "     - B",
                      "   * - 1", "     -", ""]
+
+
+def test_read_table_missing_and_garbled(tmp_path):
+    with pytest.raises(runs.Missing, match="is missing; run `make x` first"):
+        runs.read_table(tmp_path / "absent.txt", 2, "make x")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1.0 2.0\n3.0 oops\n")
+    with pytest.raises(runs.Missing):
+        runs.read_table(garbled, 2, "make x")
+    good = tmp_path / "good.txt"
+    good.write_text("1.0 2.0\n3.0 4.0\n")
+    assert runs.read_table(good, 2, "make x").tolist() == [[1.0, 2.0], [3.0, 4.0]]
