@@ -115,22 +115,19 @@ def fit_channel(environment, code, temp_c):
     buffer = model.fit_buffer(freq, output / second, FIT_UP_TO)
 
     # noise, each stage on top of the one before it, one side
-    four_kt = 4 * model.BOLTZMANN * model.kelvin(temp_c)
-    noise_freq, density1 = noise_density(folder, "first")
+    sweeps = {name: noise_density(folder, name) for name in NODES}
+    noise_freq = sweeps["first"][0]
     for name in ("second", "output"):
-        other_freq, _ = noise_density(folder, name)
+        other_freq = sweeps[name][0]
         if other_freq.shape != noise_freq.shape or not np.allclose(other_freq, noise_freq):
             raise spice.SimulationError(f"noise sweeps at {name} and first differ in frequency")
-    density2 = noise_density(folder, "second")[1]
-    density_out = noise_density(folder, "output")[1]
+    density1, density2, density_out = (sweeps[name][1] for name in ("first", "second", "output"))
 
-    resistors1 = (four_kt * section1.r1 * np.abs(section1.response(noise_freq)) ** 2
-                  + four_kt * section1.r2 * np.abs(section1.r2_transfer(noise_freq)) ** 2)
+    resistors1 = section1.resistor_noise_density(noise_freq, temp_c)
     section1.vn_white, section1.vn_corner_hz = model.fit_follower_noise(
         noise_freq, density1 / 2, resistors1, section1.follower_transfer(noise_freq))
     upstream2 = np.abs(section2.response(noise_freq)) ** 2 * density1 / 2
-    resistors2 = (four_kt * section2.r1 * np.abs(section2.response(noise_freq)) ** 2
-                  + four_kt * section2.r2 * np.abs(section2.r2_transfer(noise_freq)) ** 2)
+    resistors2 = section2.resistor_noise_density(noise_freq, temp_c)
     section2.vn_white, section2.vn_corner_hz = model.fit_follower_noise(
         noise_freq, density2 / 2, upstream2 + resistors2, section2.follower_transfer(noise_freq))
     upstream_out = np.abs(buffer.response(noise_freq)) ** 2 * density2 / 2

@@ -64,13 +64,11 @@ def load_run(config):
         raise Missing(f"{report_path} has no spec check")
 
     values = {}
-    netlists = set()
     with open(values_path, newline="") as stream:
         for line in csv.DictReader(stream):
             where = f"{values_path.name}, row {line['row']} at {line['where']}"
             values[line["row"], line["where"]] = number(line["value"], where)
-            netlists.add(line["netlist"])
-    return folder, report, values, netlists
+    return folder, report, values
 
 
 def from_logs(folder, bench, figure, corner):
@@ -283,7 +281,7 @@ def page(config, report, table, failures, origin):
 def main():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     try:
-        folder, report, values, netlists = load_run(config)
+        folder, report, values = load_run(config)
         table, failures = collect(config, report, folder, values)
         origin = source(report, folder)
     except Missing as error:

@@ -50,7 +50,7 @@ def restore(section, target):
 
 def least_rejection_db(channel):
     freq = np.logspace(math.log10(5e6), math.log10(30e6), 400)
-    return min(-20 * math.log10(abs(h) / abs(channel.response(1.0))) for h in channel.response(freq))
+    return min(channel.rejection_db(at) for at in freq)
 
 
 def figures(channel, temp_c):

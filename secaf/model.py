@@ -218,11 +218,15 @@ class Section:
         freq = np.asarray(freq, dtype=float)
         return self.vn_white ** 2 * (1 + self.vn_corner_hz / freq)
 
-    def noise_density(self, freq, temp_c):
-        """Each source through its own transfer: R1 through A1, R2 and the follower through theirs."""
+    def resistor_noise_density(self, freq, temp_c):
+        """4kT R1 through A1 and 4kT R2 through its own transfer."""
         four_kt = 4 * BOLTZMANN * kelvin(temp_c)
         return (four_kt * self.r1 * np.abs(self.response(freq)) ** 2
-                + four_kt * self.r2 * np.abs(self.r2_transfer(freq)) ** 2
+                + four_kt * self.r2 * np.abs(self.r2_transfer(freq)) ** 2)
+
+    def noise_density(self, freq, temp_c):
+        """Each source through its own transfer: R1 through A1, R2 and the follower through theirs."""
+        return (self.resistor_noise_density(freq, temp_c)
                 + self.follower_noise(freq) * np.abs(self.follower_transfer(freq)) ** 2)
 
     def worksheet_noise_density(self, freq, temp_c):
@@ -300,7 +304,7 @@ class Channel:
             raise ValueError("the jammers must put 2 low - high above zero")
         source = -1j * level
         total = 0j
-        for gates, made_at, carried in self._im3_paths(low, high, source, product):
+        for made_at, carried in self._im3_paths(low, high, source, product):
             total += made_at * carried
         tone = abs(self.response(product)) * level
         if total == 0:
@@ -308,19 +312,19 @@ class Channel:
         return 20 * math.log10(abs(total) / tone)
 
     def _im3_paths(self, low, high, source, product):
-        """Per follower: its gate tones, the product it makes and its transfer to the output."""
+        """Per follower: the product it makes from the tones at its gate, and its transfer to the output."""
         first, second, buffer = self.first, self.second, self.buffer
         paths = []
         gates = (source * first.gate_transfer(low), source * first.gate_transfer(high))
-        paths.append((gates, third_order(first.k3, *gates),
+        paths.append((third_order(first.k3, *gates),
                       first.follower_transfer(product) * second.response(product) * buffer.response(product)))
         gates = (source * first.response(low) * second.gate_transfer(low),
                  source * first.response(high) * second.gate_transfer(high))
-        paths.append((gates, third_order(second.k3, *gates),
+        paths.append((third_order(second.k3, *gates),
                       second.follower_transfer(product) * buffer.response(product)))
         gates = (source * first.response(low) * second.response(low),
                  source * first.response(high) * second.response(high))
-        paths.append((gates, third_order(buffer.k3, *gates), buffer.response(product)))
+        paths.append((third_order(buffer.k3, *gates), buffer.response(product)))
         return paths
 
 
