@@ -34,6 +34,11 @@ DIFFUSION = 0.29
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+# tie of an off unit's free plate to terminal a, conducting while its bit is low
+TIE_WIDTH = 1.0
+TIE_LENGTH = 0.5
 
 
 def number(value):
@@ -115,6 +120,13 @@ def nfet_line(name, drain, gate, source, body, fingers, finger_width):
             f"pd={number(perimeter)} ps={number(perimeter)}")
 
 
+def tie_line(name, node, bit):
+    area = DIFFUSION * TIE_WIDTH
+    perimeter = 2 * (TIE_WIDTH + DIFFUSION)
+    return (f"{name} {node} t{bit} a a {PFET_LVT} w={number(TIE_WIDTH)} l={number(TIE_LENGTH)} "
+            f"ad={number(area)} as={number(area)} pd={number(perimeter)} ps={number(perimeter)}")
+
+
 def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
     nominal_ff = nominal_pf * 1000
     unit_side = square_side(UNIT_FRACTION * nominal_ff)
@@ -133,6 +145,11 @@ def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
         f"* {use}, {nominal_pf:.2f} pF nominal, cu {unit_ff:.1f} fF, cfix {fixed_ff:.0f} fF",
         f".subckt {name} a b " + " ".join(f"t{bit}" for bit in range(BITS)) + " vss",
         "",
+        "* an off unit's free plate is held at terminal a by an lvt pfet on its bit, so it follows a",
+        "* and can neither forward-bias the switch junction nor turn the switch on under large jammers;",
+        "* the pfet only holds dc against picoamps of leakage, so it is near minimum, and its n-well sits",
+        "* on a so the plate may swing above vdd with a",
+        "",
         f"* fixed part, {fixed_count} squares near one unit each",
     ]
     top, bottom = plates(bottom_side, "b")
@@ -149,6 +166,7 @@ def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
         lines.append(f"* {fingers} x {number(finger_width)} um, worst ron x c {tau * 1e9:.2f} ns "
                      f"with the source at {number(source_level)} V")
         lines.append(nfet_line(f"xsw{bit}", node, f"t{bit}", "b", "vss", fingers, finger_width))
+        lines.append(tie_line(f"xtie{bit}", node, bit))
 
     lines.append(f".ends {name}")
     area = fixed_count * fixed_side ** 2 + (2 ** BITS - 1) * unit_side ** 2
