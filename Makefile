@@ -1,8 +1,9 @@
 BENCHES := ac noise im3 selectivity step startup power model
+DATASHEET_BENCHES := full_scale jammer psrr bank_law
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model \
+.PHONY: all sim test pytest signoff banks switches fit bank-law crossings layout layout-png check-model \
 	records jammer-sweep trim-statistics noise-scaling plots
 
 all: sim
@@ -11,6 +12,9 @@ all: sim
 sim: layout
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/secaf.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+	@for bench in $(DATASHEET_BENCHES); do \
+		signoff sim signoff/secaf_datasheet.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # trim banks from the fitted values and the switch table
@@ -25,6 +29,10 @@ switches:
 # BANKS="secaf_trim_bank_c1q2 secaf_trim_bank_c2q2" refits those banks alone
 fit:
 	python3 netlist/fit_banks.py $(BANKS)
+
+# the banks' 16-code table that the model reads, from biquad2 drawn and extracted
+bank-law: layout
+	python3 netlist/gen_bank_law.py
 
 # the crossings of process, supply and temperature that CI does not run (minutes)
 # a failed row still writes its page, so only a configuration error (exit 2) stops here

@@ -5,11 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from secaf import bench, measure  # noqa: E402
 
-# Two-tone IM3 at 100 kHz from jammers at 900 kHz and 1.7 MHz, after the trim.
-# What the figure covers: the followers, the trim switches and the capacitors that stand in for the
-# p-well junctions. The resistors do not distort here: the kit's res_high_po card that ngspice
-# simulates is linear. The kit's own coefficients for the 1.41 um card (-1.24e-4 /V, 2.41e-4 /V^2)
-# bound the resistors' third-order product near -100 dBc at 75 mV a side (design notes, resistor card).
+# the product comes from the followers and the trim switches; the capacitors that stand in for the
+# p-well junctions are linear, and so is the res_high_po card that ngspice simulates (the kit's own
+# coefficients for the 1.41 um card bound the resistors near -100 dBc, design notes, resistor card)
 
 # 150 mV peak differential is 75 mV peak on each side
 LEVEL = 0.075

@@ -17,6 +17,9 @@ BIAS_TOLERANCE = 10e-3
 CURRENT_TOLERANCE = 0.1
 SIGNALS = {"outp": 1, "outn": 3, "vbn": 5, "vbp": 7, "supply_current": 9}
 
+# reference after the supply, and reference ramping with it
+ORDERS = {"late_reference": "startup.txt", "together": "startup_together.txt"}
+
 
 def static_level(time, value):
     inside = time >= time[-1] - STATIC_TAIL
@@ -27,23 +30,28 @@ def static_level(time, value):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    ramp = measure.read_table(folder / "startup.txt", 10)
     static = measure.read_table(folder / "startup_static.txt", 10)
+    finals = {name: static_level(static[:, 0], static[:, column]) for name, column in SIGNALS.items()}
 
-    settle = {}
-    for name, column in SIGNALS.items():
-        final = static_level(static[:, 0], static[:, column])
-        if name == "supply_current":
-            tolerance = CURRENT_TOLERANCE * abs(final)
-        elif name in ("vbn", "vbp"):
-            tolerance = BIAS_TOLERANCE
-        else:
-            tolerance = OUTPUT_TOLERANCE
-        settle[name] = measure.settling_time(ramp[:, 0], ramp[:, column], tolerance, RAMP_END, final=final)
+    worst = 0.0
+    for order, name in ORDERS.items():
+        ramp = measure.read_table(folder / name, 10)
+        settle = {}
+        for signal, column in SIGNALS.items():
+            final = finals[signal]
+            if signal == "supply_current":
+                tolerance = CURRENT_TOLERANCE * abs(final)
+            elif signal in ("vbn", "vbp"):
+                tolerance = BIAS_TOLERANCE
+            else:
+                tolerance = OUTPUT_TOLERANCE
+            settle[signal] = measure.settling_time(ramp[:, 0], ramp[:, column], tolerance, RAMP_END, final=final)
+        worst = max(worst, *settle.values())
+        print(f"{order}_settle_us = {max(settle.values()) * 1e6:.6g}")
+        for signal, value in settle.items():
+            print(f"{order}_{signal}_settle_us = {value * 1e6:.6g}")
 
-    print(f"settle_us = {max(settle.values()) * 1e6:.6g}")
-    for name, value in settle.items():
-        print(f"{name}_settle_us = {value * 1e6:.6g}")
+    print(f"settle_us = {worst * 1e6:.6g}")
 
 
 if __name__ == "__main__":

@@ -43,10 +43,11 @@ def pick(channel, factor):
     return code, table[code]
 
 
-def trim_range(channel):
+def trim_range(channel, law=None):
     """RC factors that the banks can take back to the fitted code's capacitance."""
-    base = model.bank_scale(channel.code)
-    return base / model.bank_scale(max(trim.CODES)), base / model.bank_scale(min(trim.CODES))
+    law = model.drawn_law() if law is None else law
+    base = law.mean_scale(channel.code)
+    return base / law.mean_scale(max(trim.CODES)), base / law.mean_scale(min(trim.CODES))
 
 
 def load_models(run):
@@ -166,8 +167,8 @@ def page(name, run, trimmed, corners, factors, codes, f3db_hz, summary):
         *list_table("Draws on each code", ["Code", "Draws"], counts),
         *heading("Factors beyond the trim range"),
         *paragraph(
-            f"The model is fitted at code {trimmed['channel'].code}, so the banks ({model.bank_scale(first):g} "
-            f"to {model.bank_scale(last):g} of the nominal capacitance) take back RC factors from {low:.4f} to "
+            f"The model is fitted at code {trimmed['channel'].code}, so the banks ({model.drawn_law().mean_scale(first):.3f} "
+            f"to {model.drawn_law().mean_scale(last):.3f} of the nominal capacitance on their drawn law) take back RC factors from {low:.4f} to "
             f"{high:.4f}. {int(beyond.sum())} of the {DRAWS} draws lie beyond that range ({percent(beyond)}) and "
             "are kept in every figure above."),
     ]

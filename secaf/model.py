@@ -12,12 +12,28 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
+from secaf import banks
+
 BOLTZMANN = 1.380649e-23
 NOISE_BAND = (10e3, 2e6)
 
 # trim bank: fixed part and binary unit, as fractions of the nominal capacitance
 FIXED_FRACTION = 0.72
 UNIT_FRACTION = 0.047
+
+
+# 16-code tables of the banks, biquad2's from its extraction (make bank-law), and the nominal values
+BANK_TABLE = Path(__file__).resolve().parent.parent / "netlist" / "bank_law.csv"
+NOMINAL_TABLE = Path(__file__).resolve().parent.parent / "netlist" / "trim_banks.csv"
+NOMINAL_CODE = 6
+
+# section capacitor to the banks that make it, both halves of a drawn bank averaged
+SECTION_BANKS = {
+    ("first", "c1"): ("secaf_trim_bank_c1q1", ["c1q1"]),
+    ("first", "c2"): ("secaf_trim_bank_c2q1", ["c2q1"]),
+    ("second", "c1"): ("secaf_trim_bank_c1q2", ["c1q2_p", "c1q2_n"]),
+    ("second", "c2"): ("secaf_trim_bank_c2q2", ["c2q2_p", "c2q2_n"]),
+}
 
 
 def kelvin(temp_c):
@@ -29,6 +45,60 @@ def bank_scale(code):
     if not 0 <= code <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} is outside 0 to 15")
     return FIXED_FRACTION + UNIT_FRACTION * code
+
+
+class BankLaw:
+    """Each section capacitor against the code, relative to its bank's nominal value.
+
+    A table entry may hold fixed capacitance that is not the bank's (the follower's gate on
+    biquad2's y), so only its steps are taken: the capacitor at `code` is the designed one at the
+    nominal code plus the table's change from there.
+    """
+
+    def __init__(self, tables, nominal_pf):
+        self.scales = {}
+        for key, (bank, columns) in SECTION_BANKS.items():
+            missing = [column for column in columns if column not in tables]
+            if missing or bank not in nominal_pf:
+                raise ValueError(f"bank law lacks {' '.join(missing) or bank}")
+            nominal = nominal_pf[bank] * 1e-12
+            table = np.mean([tables[column] for column in columns], axis=0)
+            self.scales[key] = bank_scale(NOMINAL_CODE) + (table - table[NOMINAL_CODE]) / nominal
+
+    @classmethod
+    def from_files(cls, table=BANK_TABLE, nominal=NOMINAL_TABLE):
+        nominal = Path(nominal)
+        if not nominal.is_file():
+            raise ValueError(f"missing {nominal}")
+        rows = [line.split(",") for line in nominal.read_text().splitlines()
+                if line and not line.startswith("#") and not line.startswith("name,")]
+        try:
+            nominal_pf = {name: float(value) for name, value in rows}
+        except ValueError:
+            raise ValueError(f"{nominal} is not a table of name,nominal_pf") from None
+        return cls(banks.read_table(table), nominal_pf)
+
+    def mean_scale(self, code):
+        """Geometric mean of the four section capacitors' scales, which sets the corner frequency."""
+        return float(np.prod([scale[int(code)] for scale in self.scales.values()]) ** (1 / len(self.scales)))
+
+    def ratio(self, section, capacitor, code, reference):
+        for value in (code, reference):
+            if not 0 <= value <= 15 or int(value) != value:
+                raise ValueError(f"trim code {value} is outside 0 to 15")
+        scale = self.scales[(section, capacitor)]
+        return scale[int(code)] / scale[int(reference)]
+
+
+_drawn_law = None
+
+
+def drawn_law():
+    """The committed bank law, read once."""
+    global _drawn_law
+    if _drawn_law is None:
+        _drawn_law = BankLaw.from_files()
+    return _drawn_law
 
 
 def integrate_band(freq, density, band=NOISE_BAND):
@@ -67,9 +137,10 @@ class Section:
         self.gm, self.gain, self.cg = gm, gain, cg
         self.vn_white, self.vn_corner_hz, self.k3 = vn_white, vn_corner_hz, k3
 
-    def scaled(self, scale):
+    def scaled(self, scale, c2_scale=None):
         """The same section with its capacitors scaled, as a trim code does."""
-        return Section(self.r1, self.r2, self.c1 * scale, self.c2 * scale, self.gm, self.gain,
+        c2_scale = scale if c2_scale is None else c2_scale
+        return Section(self.r1, self.r2, self.c1 * scale, self.c2 * c2_scale, self.gm, self.gain,
                        self.cg, self.vn_white, self.vn_corner_hz, self.k3)
 
     # design quantities
@@ -258,10 +329,17 @@ class Channel:
     def __init__(self, first, second, buffer, code):
         self.first, self.second, self.buffer, self.code = first, second, buffer, code
 
-    def at_code(self, code, rc_scale=1.0):
-        """The channel at another trim code, with every RC product scaled by rc_scale."""
-        scale = rc_scale * bank_scale(code) / bank_scale(self.code)
-        return Channel(self.first.scaled(scale), self.second.scaled(scale), self.buffer, code)
+    def at_code(self, code, rc_scale=1.0, law=None):
+        """The channel at another trim code, each capacitor on its bank's law, every RC product
+        also scaled by rc_scale."""
+        law = drawn_law() if law is None else law
+
+        def section(name):
+            return getattr(self, name).scaled(
+                rc_scale * law.ratio(name, "c1", code, self.code),
+                rc_scale * law.ratio(name, "c2", code, self.code))
+
+        return Channel(section("first"), section("second"), self.buffer, code)
 
     def response(self, freq):
         return self.first.response(freq) * self.second.response(freq) * self.buffer.response(freq)

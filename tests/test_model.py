@@ -146,10 +146,11 @@ def test_im3_rises_two_db_per_db():
 
 def test_code_scales_capacitors():
     base = channel()
+    law = model.drawn_law()
     moved = base.at_code(13)
-    scale = model.bank_scale(13) / model.bank_scale(6)
-    assert moved.first.c1 == pytest.approx(base.first.c1 * scale)
-    assert moved.second.c2 == pytest.approx(base.second.c2 * scale)
+    assert moved.first.c1 == pytest.approx(base.first.c1 * law.ratio("first", "c1", 13, 6))
+    assert moved.second.c2 == pytest.approx(base.second.c2 * law.ratio("second", "c2", 13, 6))
+    assert moved.second.c2 > base.second.c2
     with pytest.raises(ValueError):
         base.at_code(16)
 
