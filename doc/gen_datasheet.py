@@ -1,6 +1,7 @@
 """Writes the datasheet's generated tables, doc/characteristics.rst and doc/levels.rst, from the runs.
 
-Run `signoff run signoff/secaf.toml`, `signoff run signoff/secaf_biquad2.toml` and `make crossings` first.
+Run `signoff run` on signoff/secaf.toml, signoff/secaf_biquad2.toml and signoff/secaf_datasheet.toml,
+and `make crossings`, first.
 """
 import csv
 import json
@@ -18,9 +19,14 @@ CROSSINGS = "secaf-crossings"
 COMMANDS = {
     "secaf": "signoff run signoff/secaf.toml",
     "secaf_biquad2": "signoff run signoff/secaf_biquad2.toml",
+    "secaf_datasheet": "signoff run signoff/secaf_datasheet.toml",
     CROSSINGS: "make crossings",
 }
-LIMITS = {"secaf": "signoff/secaf.limits.toml", "secaf_biquad2": "signoff/secaf_biquad2.limits.toml"}
+LIMITS = {
+    "secaf": "signoff/secaf.limits.toml",
+    "secaf_biquad2": "signoff/secaf_biquad2.limits.toml",
+    "secaf_datasheet": "signoff/secaf_datasheet.limits.toml",
+}
 
 # process, its folder in a run and that run; slow and fast carry res and cap high and low, which
 # move no DC level
@@ -78,6 +84,8 @@ def limit_text(row, unit):
 def source(row):
     if row["name"].startswith("model"):
         return "model against transistors, biquad2 extracted"
+    if row["name"].startswith("bank_law"):
+        return "biquad2's banks extracted"
     return "transistors, biquad2 extracted"
 
 
@@ -106,8 +114,9 @@ def characteristics():
                 limit = f"{limit} (stretch)"
             lines.append([row["about"], limit, typical_text, figure, unit, margin_text, point, run, source(row)])
     header = ["Row", "Limit", "tt", "Worst", "Unit", "Margin", "Where", "Run", "Source"]
-    return list_table("Electrical characteristics after trim; runs secaf (signoff run signoff/secaf.toml) and "
-                 "secaf_biquad2 (signoff run signoff/secaf_biquad2.toml)", header, lines)
+    return list_table("Electrical characteristics after trim; runs secaf (signoff run signoff/secaf.toml), "
+                 "secaf_biquad2 (signoff run signoff/secaf_biquad2.toml) and secaf_datasheet "
+                 "(signoff run signoff/secaf_datasheet.toml)", header, lines)
 
 
 def levels():
