@@ -2,7 +2,7 @@ BENCHES := ac noise im3 selectivity step startup power model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model \
+.PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png mim-unit check-model \
 	records jammer-sweep trim-statistics noise-scaling plots
 
 all: sim
@@ -60,6 +60,10 @@ plots:
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_biquad2.tcl
+
+# one trim unit of each biquad2 bank extracted alone, at the drawn contact coverage and the default
+mim-unit:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/mim_unit.tcl
 
 # the model fitted at tt, held to the Butterworth match
 check-model: layout
