@@ -1,75 +1,78 @@
-# follower and current source
-set FOLLOWER_W 1000
-set FOLLOWER_L 1.5
-set FOLLOWER_NF 50
-set SOURCE_W 600
-set SOURCE_L 2
-set SOURCE_NF 12
-
-# Magic extracts the bar as drawn l, which the generator draws as l - 0.16 between its end contacts
-set RES_L 154.86
-
-# trim banks: square sides and switch finger width come from the banks' netlist, which the
-# capacitor fit rewrites, so a refit redraws the arrays; the arrays below hold 16 fixed squares
-# and 1 + 2 + 4 + 8 units a half
-set MIM_SIDE_MAX 30.0
-
 # Magic in batch ends with status 0 after a Tcl error, so a stop must exit 1
 proc fail {message} {
     puts stderr $message
     exit 1
 }
 
-proc bank_sizes {subckt} {
-    global MIM_SIDE_MAX
-    set f [open netlist/secaf_trim_bank.sp]
+proc read_text {path} {
+    set f [open $path]
     set text [read $f]
     close $f
-    if {![regexp "\.subckt $subckt \[^\n\]*\n(.*?)\.ends $subckt" $text -> body]} {
+    return $text
+}
+
+# parameters of one device line, nf 1 unless given
+proc device {text name} {
+    if {![regexp -line "^$name \[^\n\]*" $text line]} {
+        fail "no device $name"
+    }
+    set params [dict create nf 1]
+    foreach {match key value} [regexp -all -inline {(\w+)=([\d.]+)} $line] {
+        dict set params $key $value
+    }
+    return $params
+}
+
+# device sizes come from the netlists, so a refit or a resize redraws
+set BIQUAD [read_text netlist/secaf_biquad2.sp]
+set FOLLOWER [device $BIQUAD xfp]
+set SOURCE [device $BIQUAD xsp]
+set FOLLOWER_W [dict get $FOLLOWER w]
+set FOLLOWER_L [dict get $FOLLOWER l]
+set FOLLOWER_NF [dict get $FOLLOWER nf]
+set SOURCE_W [dict get $SOURCE w]
+set SOURCE_L [dict get $SOURCE l]
+set SOURCE_NF [dict get $SOURCE nf]
+
+# Magic extracts the bar as drawn l, which the generator draws as l - 0.16 between its end contacts
+set RES_L [dict get [device $BIQUAD xr1p] l]
+foreach name {xr2p xr1n xr2n} {
+    if {[dict get [device $BIQUAD $name] l] != $RES_L} {fail "$name differs from xr1p, the bars are drawn alike"}
+}
+
+# the kit's mim generator clamps a larger side to 30 um without a warning
+proc bank_sizes {subckt} {
+    if {![regexp "\.subckt $subckt \[^\n\]*\n(.*?)\.ends $subckt" [read_text netlist/secaf_trim_bank.sp] -> body]} {
         fail "no subcircuit $subckt in netlist/secaf_trim_bank.sp"
     }
-    set fixed [regexp -all -inline -line {^xcf\d+ .* w=([\d.]+) l=\1$} $body]
-    set units [regexp -all -inline -line {^xcu\d+_\d+ .* w=([\d.]+) l=\1$} $body]
-    if {[llength $fixed] != 32 || [llength $units] != 30} {
-        fail "$subckt: the arrays hold 16 fixed squares and 15 units"
-    }
-    # the kit's mim generator clamps a larger side to 30 um without a warning
-    foreach {match side} [concat $fixed $units] {
-        if {$side > $MIM_SIDE_MAX} {
-            fail "$subckt: square side $side um exceeds the $MIM_SIDE_MAX um bound of the kit's mim generator"
+    set fixed [dict get [device $body xcf0] w]
+    set unit [dict get [device $body xcu0_0] w]
+    if {[llength [regexp -all -inline -line {^xcf\d+ } $body]] != 16} {fail "$subckt: the arrays hold 16 fixed squares"}
+    foreach side [list $fixed $unit] {
+        if {$side > [dict get [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] wmax]} {
+            fail "$subckt: square side $side um exceeds the kit's mim generator"
         }
     }
-    if {![regexp -line {^xsw0 .* w=([\d.]+) l=([\d.]+)} $body -> finger length]} {
-        fail "$subckt: no switch of bit 0"
+    set switch [device $body xsw0]
+    set nf [dict get $switch nf]
+    set finger [expr {[dict get $switch w] / $nf}]
+    for {set k 0} {$k < 4} {incr k} {
+        set count [llength [regexp -all -inline -line "^xcu${k}_\\d+ " $body]]
+        set sw [device $body xsw$k]
+        if {$count != (1 << $k) || [dict get $sw nf] != ($nf << $k) || [dict get $sw w] / [dict get $sw nf] != $finger} {
+            fail "$subckt: bit $k is not binary in units and switch fingers"
+        }
     }
-    set nf 1
-    if {[regexp -line {^xsw0 .* nf=(\d+)} $body -> nf]} {set finger [expr {$finger / $nf}]}
-    return [list [lindex $fixed 1] [lindex $units 1] $finger $length $nf]
+    set tie [device $body xtie0]
+    return [list $fixed $unit $finger [dict get $switch l] $nf [dict get $tie w] [dict get $tie l]]
 }
-lassign [bank_sizes secaf_trim_bank_c1q2] SIDE_FIX_C1 SIDE_UNIT_C1 FINGER_W_C1 SWITCH_L FINGERS_C1
-lassign [bank_sizes secaf_trim_bank_c2q2] SIDE_FIX_C2 SIDE_UNIT_C2 FINGER_W_C2 switch_l FINGERS_C2
-puts "banks: c1 fixed $SIDE_FIX_C1 unit $SIDE_UNIT_C1 finger $FINGER_W_C1 x $FINGERS_C1, c2 fixed $SIDE_FIX_C2 unit $SIDE_UNIT_C2 finger $FINGER_W_C2 x $FINGERS_C2"
+set C1_SIZES [bank_sizes secaf_trim_bank_c1q2]
+set C2_SIZES [bank_sizes secaf_trim_bank_c2q2]
+puts "banks: c1 $C1_SIZES, c2 $C2_SIZES (fixed, unit, finger, length, fingers of bit 0, tie w and l)"
 
 # p+ rings: n-well edge to ring, ring width
 set PGAP 0.6
 set TAP 0.17
-
-# bank arrays, the gap is metal3 to metal3 and held by capm.11 and the via4 tab room
-set GAP 1.6
-set M5_PITCH 3.2
-set M2_PITCH 0.8
-set BUS_OFFSET 3.0
-set BUS_PITCH 2.4
-set BUS_W 1.6
-set LINE_PITCH 2.0
-
-# the kit's mim generator draws metal3 0.2 beyond capm on three sides and 1.66 on the contact side
-set MIM_BOT 0.2
-set MIM_END 1.66
-
-# the kit's nfet generator puts fingers on a 0.48 pitch, guard li 0.485 outside the last stripe
-set FINGER_PITCH 0.48
-set GUARD_IN 0.485
 
 # top level wires
 set WIRE 1.0
@@ -377,372 +380,430 @@ proc front_res {{cell secaf_biquad2_res}} {
     select clear
 }
 
-proc place_cap {side x y} {
-    place_device cap[string map {. p} $side] sky130::sky130_fd_pr__cap_mim_m3_1 \
-        [list w $side l $side] $x $y
-}
-
-proc half_x {side} {
-    global MIM_BOT MIM_END
-    return [expr {($side + $MIM_BOT + $MIM_END) / 2.0}]
-}
-
-proc half_y {side} {
-    global MIM_BOT
-    return [expr {$side / 2.0 + $MIM_BOT}]
-}
-
-# top plate first
-proc bank_nets {bank role half} {
-    if {$bank eq "c1"} {
-        if {$role eq "F"} {return [list x$half out$half]}
-        return [list u$role$half out$half]
+# kit generator figures
+proc generator_rule {device key} {
+    if {![regexp "\[\{\\s\]$key\\s+(\[\\d.\]+)" [info body sky130::${device}_draw] -> value]} {
+        fail "no $key in the kit's $device generator"
     }
-    if {$role eq "F"} {return [list y$half vss]}
-    return [list y$half u$role$half]
+    return $value
 }
 
-proc track_nets {bank half} {
-    if {$bank eq "c1"} {
-        return [list [list x$half u0$half u1$half u2$half u3$half] [list out$half vss]]
+proc generator_default {device key} {
+    return [dict get [sky130::${device}_defaults] $key]
+}
+
+set MIM sky130_fd_pr__cap_mim_m3_1
+set MIM_GAP [generator_rule $MIM cap_spacing]
+set MIM_BOTTOM [generator_rule $MIM bot_surround]
+set MIM_CAP_SURROUND [generator_rule $MIM cap_surround]
+set MIM_TOP_SURROUND [generator_rule $MIM top_surround]
+set MIM_CUT [generator_rule $MIM contact_size]
+set MIM_CUT_SURROUND [generator_rule $MIM metal_surround]
+set MIM_END_SURROUND [generator_rule $MIM end_surround]
+set MIM_MIN_WIDTH [generator_default $MIM wmin]
+
+# the m4 over the top plate is screened from the bottom plate by capm, yet Magic extracts it as
+# a capacitor between the plates; 3 % coverage keeps the contact strip at or near the kit's
+# minimum cut, which leaves that term near 0.4 % of a C1 unit and 1.3 % of a C2 unit
+set MIM_COVERAGE 3
+
+# well and ring margins of the kit's MOS generators
+set WELL_MARGIN [expr {[dict get $sky130::ruleset sub_surround] + [dict get $sky130::ruleset contact_size] / 2.0}]
+set GATE_PAD [dict get $sky130::ruleset gate_to_polycont]
+
+# strip rows: pitch and width of the m3 rows beside a bank array
+set ROW_PITCH 1.2
+set ROW_W 0.6
+
+# generated master with its bounding box in its own coordinates
+proc master {key gencell params} {
+    global MASTER MASTER_BOX
+    if {![info exists MASTER($key)]} {
+        box values 0 0 0 0
+        magic::gencell $gencell tmp_$key {*}$params
+        select cell tmp_$key
+        set MASTER($key) [lindex [lindex [lindex [what -list] 2] 0] 1]
+        delete
+        box values 0 0 0 0
+        getcell $MASTER($key) child 0 0 parent 0 0
+        set units [units]
+        units microns
+        set MASTER_BOX($key) [box values]
+        units {*}$units
+        select cell
+        delete
+        select clear
     }
-    return [list [list y$half] [list vss u0$half u1$half u2$half u3$half]]
+    return $MASTER_BOX($key)
 }
 
-proc track_offset {i n pitch} {
-    return [expr {($i - ($n - 1) / 2.0) * $pitch}]
+proc put {key x y} {
+    global MASTER
+    box values 0 0 0 0
+    getcell $MASTER($key) child 0 0 parent [um $x] [um $y]
+    select clear
 }
 
-# array with a ring of dummies, core rows bottom first, entries "role half" or D
-# via4 can't sit on the generator's mimcc, so each top plate is tapped from a tab in the gap on its left
-proc draw_array {bank x0 y0 rows} {
-    global GAP M5_PITCH M2_PITCH SIDE_FIX_C1 SIDE_UNIT_C1 SIDE_FIX_C2 SIDE_UNIT_C2 ARR
-    if {$bank eq "c1"} {
-        set fixed $SIDE_FIX_C1
-        set unit $SIDE_UNIT_C1
+proc mim_key {side anchor} {
+    return mim[string map {. p} $side]$anchor
+}
+
+# mim with its capm centred on (x, y), contact strip centred or on the left (anchor +)
+proc put_mim {side anchor x y} {
+    global MIM MIM_BOTTOM MIM_COVERAGE
+    set key [mim_key $side $anchor]
+    lassign [master $key sky130::$MIM [list w $side l $side ccov $anchor$MIM_COVERAGE]] bx1
+    put $key [expr {$x - ($bx1 + $MIM_BOTTOM + $side / 2.0)}] $y
+}
+
+# x range of the contact strip and of the end line, relative to the capm centre
+proc mim_strip {side anchor} {
+    global MIM_CAP_SURROUND MIM_TOP_SURROUND MIM_CUT MIM_COVERAGE
+    set full [expr {$side - 2 * $MIM_CAP_SURROUND}]
+    set cut [expr {max($full * $MIM_COVERAGE / 100.0, $MIM_CUT)}]
+    if {$anchor eq "+"} {
+        set x1 [expr {-$side / 2.0 + $MIM_CAP_SURROUND - $MIM_TOP_SURROUND}]
     } else {
-        set fixed $SIDE_FIX_C2
-        set unit $SIDE_UNIT_C2
+        set x1 [expr {-$cut / 2.0 - $MIM_TOP_SURROUND}]
     }
-    set big [expr {max($fixed, $unit)}]
-    set px [expr {2 * [half_x $big] + $GAP}]
-    set py [expr {2 * [half_y $big] + $GAP}]
-    set ncol [llength [lindex $rows 0]]
-    set nrow [llength $rows]
-    set hxd [half_x $unit]
-    set hyd [half_y $unit]
-    set x1 [expr {$x0 + ($ncol + 2) * $px}]
-    set tracks {}
+    return [list $x1 [expr {$x1 + $cut + 2 * $MIM_TOP_SURROUND}]]
+}
 
-    for {set j 0} {$j < $nrow + 2} {incr j} {
-        set cy [expr {$y0 + ($j + 0.5) * $py}]
-        set row {}
-        if {$j > 0 && $j <= $nrow} {set row [lindex $rows [expr {$j - 1}]]}
-        set half ""
-        foreach entry $row {
-            if {$entry ne "D"} {set half [lindex $entry 1]}
-        }
-        if {$half ne ""} {lassign [track_nets $bank $half] nets5 nets2}
+proc mim_end {side} {
+    global MIM MIM_BOTTOM MIM_CUT MIM_CUT_SURROUND MIM_END_SURROUND
+    lassign [master [mim_key $side ""] sky130::$MIM [list w $side l $side ccov $::MIM_COVERAGE]] bx1 by1 bx2
+    set right [expr {$bx2 - ($bx1 + $MIM_BOTTOM + $side / 2.0) - ($MIM_END_SURROUND - $MIM_CUT_SURROUND)}]
+    return [list [expr {$right - $MIM_CUT - 2 * $MIM_CUT_SURROUND}] $right]
+}
 
-        for {set i 0} {$i < $ncol + 2} {incr i} {
-            set cx [expr {$x0 + ($i + 0.5) * $px}]
-            set ring [expr {$i == 0 || $j == 0 || $i == $ncol + 1 || $j == $nrow + 1}]
-            set entry D
-            if {!$ring} {set entry [lindex $row [expr {$i - 1}]]}
-
-            # dummy, both plates on vss
-            if {$entry eq "D"} {
-                place_cap $unit $cx $cy
-                rect m4 [expr {$cx - $hxd}] [expr {$cy - $hyd}] [expr {$cx + $hxd}] [expr {$cy + $hyd}]
-                if {$ring && $i < $ncol + 1 && ($j == 0 || $j == $nrow + 1)} {
-                    rect m4 [expr {$cx + $hxd}] [expr {$cy - 2}] [expr {$cx + $px - $hxd}] [expr {$cy + 2}]
-                }
-                if {$ring && $j < $nrow + 1 && ($i == 0 || $i == $ncol + 1)} {
-                    rect m4 [expr {$cx - 2}] [expr {$cy + $hyd}] [expr {$cx + 2}] [expr {$cy + $py - $hyd}]
-                }
-                if {$half ne ""} {
-                    set k [lsearch $nets2 vss]
-                    stack [expr {$cx + $hxd - 1.32}] [expr {$cy + [track_offset $k [llength $nets2] $M2_PITCH]}] 2 3
-                }
-                continue
-            }
-
-            # active unit
-            lassign $entry role
-            set side [expr {$role eq "F" ? $fixed : $unit}]
-            place_cap $side $cx $cy
-            lassign [bank_nets $bank $role $half] top bottom
-            set k [lsearch $nets5 $top]
-            set y [expr {$cy + [track_offset $k [llength $nets5] $M5_PITCH]}]
-            set xv [expr {$cx - [half_x $side] - 0.39}]
-            rect m4 $xv [expr {$y - 0.65}] [expr {$xv + 1.5}] [expr {$y + 0.65}]
-            stack $xv $y 4 5
-            set k [lsearch $nets2 $bottom]
-            stack [expr {$cx + [half_x $side] - 1.32}] [expr {$cy + [track_offset $k [llength $nets2] $M2_PITCH]}] 2 3
-        }
-
-        # tracks, vss on m2 stays inside the array
-        if {$half ne ""} {
-            set n [llength $nets5]
-            for {set k 0} {$k < $n} {incr k} {
-                lappend tracks [list $half [lindex $nets5 $k] m5 [expr {$cy + [track_offset $k $n $M5_PITCH]}]]
-            }
-            set n [llength $nets2]
-            for {set k 0} {$k < $n} {incr k} {
-                set y [expr {$cy + [track_offset $k $n $M2_PITCH]}]
-                if {[lindex $nets2 $k] eq "vss"} {
-                    rect m2 [expr {$x0 + $px / 2}] [expr {$y - 0.2}] [expr {$x1 - $px / 2}] [expr {$y + 0.2}]
-                } else {
-                    lappend tracks [list $half [lindex $nets2 $k] m2 $y]
-                }
-            }
+# bank nets: centre (top plate) and end (bottom plate) of a role in one half
+proc plate_nets {bank role half} {
+    if {$bank eq "c1"} {
+        switch $role {
+            F {return [list x$half out$half]}
+            D {return [list out$half out$half]}
+            default {return [list u$role$half out$half]}
         }
     }
-
-    # ring tabs down to the vss line
-    set ARR(tabs) [list [expr {$x0 + 1.5 * $px}] [expr {$x1 - 1.5 * $px}]]
-    set ARR(tabtop) [expr {$y0 + $py / 2 - $hyd + 0.5}]
-    return [list $x0 $y0 $x1 [expr {$y0 + ($nrow + 2) * $py}] $tracks]
+    switch $role {
+        F {return [list y$half vss]}
+        D {return [list y$half y$half]}
+        default {return [list y$half u$role$half]}
+    }
 }
 
-proc switch_params {bank k} {
-    global FINGER_W_C1 FINGER_W_C2 FINGERS_C1 FINGERS_C2
-    if {$bank eq "c1"} {return [list $FINGER_W_C1 [expr {$FINGERS_C1 << $k}]]}
-    return [list $FINGER_W_C2 [expr {$FINGERS_C2 << $k}]]
+# net of each strip row: the common plate, then the four bits
+proc row_index {bank net} {
+    if {[regexp {^(out|y)} $net]} {return 0}
+    if {[regexp {^u(\d)} $net -> k]} {return [expr {$k + 1}]}
+    return -1
 }
 
-proc guard_half {nf} {
-    global FINGER_PITCH GUARD_IN
-    return [expr {$nf / 2.0 * $FINGER_PITCH + $GUARD_IN}]
+proc nfet_key {w l nf} {
+    return nf[string map {. p} "${w}_${l}_$nf"]
 }
 
-# switch of bit k with its straps, d pointing away from the array
-proc draw_switch {bank k x y d lane gate_lane gate_y_list ubus sbus} {
-    global SWITCH_L FINGER_PITCH
-    lassign [switch_params $bank $k] w nf
-    place_device nf${bank}_$k sky130::sky130_fd_pr__nfet_01v8 \
-        [list w $w l $SWITCH_L nf $nf guard 1] $x $y
-    set gx [guard_half $nf]
+# switch of one bit, u stripes toward the array (direction -d), b stripes away from it
+proc put_switch {x y d w l nf xu yu xb yb yt yv} {
+    global WELL_MARGIN GATE_PAD FINGER_PITCH
+    set key [nfet_key $w $l $nf]
+    lassign [master $key sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf $nf guard 1]] bx1 by1 bx2 by2
+    put $key $x $y
     set hw [expr {$w / 2.0}]
-    set xin [expr {$x - $d * ($gx + 0.67)}]
+    set ring [expr {$bx2 - $WELL_MARGIN}]
+    set first [expr {$x - $nf / 2.0 * $FINGER_PITCH}]
+    set last [expr {$x + $nf / 2.0 * $FINGER_PITCH}]
 
-    # stripes to straps, drains up and sources down
+    # stripes onto straps
+    set ys_u [expr {$y - $d * ($hw + 1.0)}]
+    set ys_b [expr {$y + $d * ($hw + 1.0)}]
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$x + ($i - $nf / 2.0) * $FINGER_PITCH}]
-        rect m1 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw}]
+        set sx [expr {$first + $i * $FINGER_PITCH}]
         rect via1 [expr {$sx - 0.13}] [expr {$y - $hw + 0.06}] [expr {$sx + 0.13}] [expr {$y + $hw - 0.06}]
-        if {$i % 2 == 0} {
-            rect m2 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw + 1.5}]
-        } else {
-            rect m2 [expr {$sx - 0.13}] [expr {$y - $hw - 1.5}] [expr {$sx + 0.13}] [expr {$y + $hw}]
-        }
+        rect m1 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw}]
+        set strap [expr {$i % 2 == 0 ? $ys_u : $ys_b}]
+        rect m2 [expr {$sx - 0.13}] [expr {min($strap, $y - $hw)}] [expr {$sx + 0.13}] [expr {max($strap, $y + $hw)}]
     }
-    set xs0 [expr {$x - $nf / 2.0 * $FINGER_PITCH}]
-    set xs1 [expr {$x + $nf / 2.0 * $FINGER_PITCH}]
-    set yd [expr {$y + $hw + 1.25}]
-    set ys [expr {$y - $hw - 1.25}]
-    rect m2 [expr {$d < 0 ? $xs0 - 0.13 : $xs1 + 0.13}] [expr {$yd - 0.25}] $xin [expr {$yd + 0.25}]
-    stack $xin $yd 2 3
-    rect m3 $xin [expr {$yd - 0.25}] $ubus [expr {$yd + 0.25}]
-    stack $ubus $yd 3 4
-    if {$sbus eq ""} {
-        rect m2 [expr {$d < 0 ? $xs0 - 0.13 : $xs1 + 0.13}] [expr {$ys - 0.25}] $lane [expr {$ys + 0.25}]
-        stack $lane $ys 1 2
-    } else {
-        rect m2 [expr {$d < 0 ? $xs0 - 0.13 : $xs1 + 0.13}] [expr {$ys - 0.25}] $xin [expr {$ys + 0.25}]
-        stack $xin $ys 2 3
-        rect m3 $xin [expr {$ys - 0.25}] $sbus [expr {$ys + 0.25}]
-        stack $sbus $ys 3 4
+    foreach strap [list $ys_u $ys_b] {
+        rect m2 [expr {$first - 0.13}] [expr {$strap - 0.25}] [expr {$last + 0.13}] [expr {$strap + 0.25}]
     }
 
-    # gates, pads alternate top and bottom
-    set xg0 [expr {$x - ($nf - 1) / 2.0 * $FINGER_PITCH - 0.145}]
-    set xg1 [expr {$x + ($nf - 1) / 2.0 * $FINGER_PITCH + 0.145}]
-    set xj [expr {$x + $d * ($gx + 0.52)}]
-    set xgin [expr {$d < 0 ? $xg1 : $xg0}]
-    rect m1 $xgin [expr {$y + $hw + 0.16}] $gate_lane [expr {$y + $hw + 0.39}]
-    rect m1 $xgin [expr {$y - $hw - 0.39}] [expr {$xj + $d * 0.15}] [expr {$y - $hw - 0.16}]
-    rect m1 [expr {$xj - 0.15}] [expr {$y - $hw - 0.39}] [expr {$xj + 0.15}] [expr {$y + $hw + 0.39}]
-    set yg [expr {$y + $hw + 0.275}]
-    stack $gate_lane $yg 1 3
-    set yt [lindex $gate_y_list $k]
-    rect m3 [expr {$gate_lane - 0.2}] $yt [expr {$gate_lane + 0.2}] $yg
-    stack $gate_lane $yt 2 3
+    # u down to its track, b up to its bus
+    rect m2 [expr {$xu - 0.15}] $ys_u [expr {$xu + 0.15}] $yu
+    stack $xu $yu 2 3
+    rect m2 [expr {$xb - 0.15}] $ys_b [expr {$xb + 0.15}] $yb
+    stack $xb $yb 2 3
 
-    # guard tie on the inner side
-    set xt [expr {$x - $d * ($gx + 0.085)}]
-    rect viali [expr {$xt - 0.085}] [expr {$y - $hw - 0.3}] [expr {$xt + 0.085}] [expr {$y + $hw + 0.3}]
-    rect m1 [expr {$xt - 0.115}] [expr {$y - $hw - 0.36}] [expr {$xt + 0.115}] [expr {$y + $hw + 0.36}]
-    rect m1 $xt [expr {$y - 0.15}] $lane [expr {$y + 0.15}]
+    # gates: pads on both sides joined beyond the ring, riser on m4 to the bit line
+    set xj [expr {$x + $ring + 0.435}]
+    set gate0 [expr {$first + $FINGER_PITCH / 2.0 - 0.145}]
+    foreach s {-1 1} {
+        set yg [expr {$y + $s * ($hw + $GATE_PAD)}]
+        rect m1 $gate0 [expr {$yg - 0.115}] [expr {$xj + 0.15}] [expr {$yg + 0.115}]
+    }
+    rect m1 [expr {$xj - 0.15}] [expr {$y - $hw - $GATE_PAD - 0.115}] [expr {$xj + 0.15}] [expr {$y + $hw + $GATE_PAD + 0.115}]
+    set yg [expr {$y + $d * ($hw + $GATE_PAD)}]
+    stack $xj $yg 1 4
+    rect m4 [expr {$xj - 0.3}] $yg [expr {$xj + 0.3}] $yt
+    stack $xj $yt 3 4
+
+    # guard ring to vss
+    set xr [expr {$x - $ring}]
+    mcon_via1 $xr [expr {$y - $hw}] [expr {$y + $hw}]
+    rect m2 [expr {$xr - 0.15}] $y [expr {$xr + 0.15}] $yv
+    stack $xr $yv 2 3
+    return [list [expr {$x + $bx1}] [expr {$x + $bx2 + 0.9}]]
 }
 
-proc switch_height {bank k} {
-    lassign [switch_params $bank $k] w nf
-    return [expr {$w + 3.0}]
-}
-
-# buses, switches and lanes of one half, returning the outer x of that side
-proc draw_side {cell bank half d xedge tracks ysw ylines ybottom} {
-    global BUS_OFFSET BUS_PITCH BUS_W ARR
-    if {$bank eq "c1"} {
-        set buses [list out$half x$half u0$half u1$half u2$half u3$half]
-        set ports [list out$half x$half]
-    } else {
-        set buses [list y$half u0$half u1$half u2$half u3$half]
-        set ports [list y$half]
-    }
-    set i 0
-    foreach net $buses {
-        set BX($net) [expr {$xedge + $d * ($BUS_OFFSET + $i * $BUS_PITCH)}]
-        incr i
-    }
-    set lane [expr {$xedge + $d * ($BUS_OFFSET + ($i - 1) * $BUS_PITCH + $BUS_W / 2 + 1.5)}]
-    set gmax [guard_half [lindex [switch_params $bank 3] 1]]
-    set xouter [expr {$lane + $d * (3.0 + 2 * ($gmax + 0.17) + 1.5)}]
-
-    # tracks onto buses
-    foreach t $tracks {
-        lassign $t h net layer y
-        if {$h ne $half} continue
-        if {$layer eq "m5"} {
-            rect m5 $BX($net) [expr {$y - 0.8}] $ARR(far,$half) [expr {$y + 0.8}]
-            stack $BX($net) $y 4 5
-        } else {
-            rect m2 $BX($net) [expr {$y - 0.2}] $ARR(far,$half) [expr {$y + 0.2}]
-            stack $BX($net) $y 2 4
-        }
-        if {![info exists TOP($net)] || $y > $TOP($net)} {set TOP($net) [expr {$y + 1.0}]}
-    }
-
-    # switches, lane and gate lanes
+# the four ties of one bank in one n-well, stripes toward the array
+proc put_ties {x0 y d w l rows ya yt} {
+    global WELL_MARGIN
+    set key tie[string map {. p} ${w}_$l]
+    lassign [master $key sky130::sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 guard 1]] bx1 by1 bx2 by2
+    set ring [expr {$bx2 - $WELL_MARGIN}]
+    set pitch [expr {2 * $ring}]
+    set hw [expr {$w / 2.0}]
+    set half_pitch [expr {$bx2 - $::MOS_MARGIN}]
     for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$lane + $d * (1.5 + [guard_half [lindex [switch_params $bank $k] 1]] + 0.17)}]
-        set gate_lane [expr {$xouter + $d * (1.0 + $k * 1.2)}]
-        set sbus [expr {$bank eq "c1" ? $BX(x$half) : ""}]
-        draw_switch $bank $k $x [lindex $ysw $k] $d $lane $gate_lane $ylines $BX(u$k$half) $sbus
-        set BOT(u$k$half) [expr {[lindex $ysw $k] + [switch_height $bank $k] / 2.0 - 2.0}]
-    }
-    rect m1 [expr {$lane - 0.25}] [lindex $ylines 4] [expr {$lane + 0.25}] [expr {[lindex $ysw 0] + 0.15}]
-    stack $lane [lindex $ylines 4] 1 2
-
-    # buses, port buses run to the bottom edge
-    foreach net $buses {
-        set yb [expr {[lsearch $ports $net] >= 0 ? $ybottom : $BOT($net)}]
-        rect m4 [expr {$BX($net) - $BUS_W / 2}] $yb [expr {$BX($net) + $BUS_W / 2}] $TOP($net)
-        label $net c m4
-        if {[lsearch $ports $net] >= 0} {
-            terminal $cell $net m4 [expr {$BX($net) - $BUS_W / 2}] $ybottom \
-                [expr {$BX($net) + $BUS_W / 2}] [expr {$ybottom + 2.0}]
+        set x [expr {$x0 - $bx1 + $k * $pitch}]
+        put $key $x $y
+        foreach i {0 1} yr [list $ya [lindex $rows $k]] {
+            set sx [expr {$x + ($i - 0.5) * $half_pitch * 2}]
+            rect via1 [expr {$sx - 0.13}] [expr {$y - $hw + 0.06}] [expr {$sx + 0.13}] [expr {$y + $hw - 0.06}]
+            rect m1 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw}]
+            rect m2 [expr {$sx - 0.13}] [expr {$y + $d * $hw}] [expr {$sx + 0.13}] $yr
+            stack $sx $yr 2 3
         }
+        set ypad [expr {$y + $d * ($hw + 0.2)}]
+        set yout [expr {$y + $d * ($by2 + 0.6)}]
+        rect m1 [expr {$x - 0.115}] $ypad [expr {$x + 0.115}] $yout
+        stack $x $yout 1 4
+        rect m4 [expr {$x - 0.3}] $yout [expr {$x + 0.3}] [lindex $yt $k]
+        stack $x [lindex $yt $k] 3 4
     }
-    return [expr {$xouter + $d * (1.0 + 3 * 1.2 + 1.5)}]
+
+    # n-well to terminal a
+    set xr [expr {$x0 - $bx1 - $ring}]
+    mcon_via1 $xr [expr {$y - $hw}] [expr {$y + $hw}]
+    rect m2 [expr {$xr - 0.6}] $y $xr $ya
+    stack [expr {$xr - 0.3}] $ya 2 3
+    return [expr {$x0 + 4 * $pitch + 2 * $WELL_MARGIN}]
 }
 
-proc switch_stack {bank ytop} {
-    set ysw {}
-    set y [expr {$ytop - 3.0}]
-    for {set k 0} {$k < 4} {incr k} {
-        set h [switch_height $bank $k]
-        lappend ysw [expr {$y - $h / 2.0}]
-        set y [expr {$y - $h - 2.0}]
-    }
-    return [list $ysw $y]
-}
+# column contents of the P half, top row first; the N half holds each turned upside down in the
+# column mirrored about the array's centre, so both halves share one centroid
+set COLUMNS {0 {F F F F} 3 {F F F F} 5 {3 3 3 3} 6 {3 3 3 3} 8 {1 1 0 D} 11 {2 2 2 2} 13 {F F F F} 14 {F F F F}}
+set COLUMN_COUNT 16
 
-# sides, bit and vss lines and ring ties of a bank cell
-proc finish_cell {cell bank arrays} {
-    global LINE_PITCH
-    set xl [lindex [lindex $arrays 0] 0]
-    set xr [lindex [lindex $arrays end] 2]
-    set yb [lindex [lindex $arrays 0] 1]
-    lassign [switch_stack $bank $yb] ysw ylow
-    set ylines {}
-    for {set k 0} {$k < 4} {incr k} {lappend ylines [expr {$ylow - 2.0 - $k * $LINE_PITCH}]}
-    set yvss [expr {$ylow - 2.0 - 4 * $LINE_PITCH - 0.5}]
-    lappend ylines $yvss
-    set ybottom [expr {$yvss - 1.0}]
-
-    set tracks {}
-    foreach a $arrays {set tracks [concat $tracks [lindex $a 4]]}
-    set x0 [draw_side $cell $bank p -1 $xl $tracks $ysw $ylines $ybottom]
-    set x1 [draw_side $cell $bank n 1 $xr $tracks $ysw $ylines $ybottom]
-
-    # gate and vss lines, terminals at both edges
-    for {set k 0} {$k < 4} {incr k} {
-        set y [lindex $ylines $k]
-        rect m2 $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
-        terminal $cell t$k m2 $x0 [expr {$y - 0.5}] [expr {$x0 + 2.0}] [expr {$y + 0.5}]
-        terminal $cell t$k m2 [expr {$x1 - 2.0}] [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
-    }
-    rect m2 $x0 [expr {$yvss - 1.0}] $x1 [expr {$yvss + 1.0}]
-    terminal $cell vss m2 $x0 [expr {$yvss - 1.0}] [expr {$x0 + 2.0}] [expr {$yvss + 1.0}]
-    terminal $cell vss m2 [expr {$x1 - 2.0}] [expr {$yvss - 1.0}] $x1 [expr {$yvss + 1.0}]
-    foreach a $arrays {
-        foreach x [lindex $a 5] {
-            rect m3 [expr {$x - 1.0}] $yvss [expr {$x + 1.0}] [lindex $a 6]
-            stack $x $yvss 2 3
-        }
-    }
-}
-
-proc mirror_row {row} {
-    return [lreverse $row]
-}
-
-proc with_half {row half} {
-    set out {}
-    foreach role $row {lappend out [expr {$role eq "D" ? "D" : [list $role $half]}]}
-    return $out
-}
-
-# both c1 banks in one common-centroid array, p rows 0 3 5 6 and n rows point-mirrored
-proc draw_c1_array {{cell secaf_biquad2_c1}} {
-    global ARR
+proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
+    global MIM MIM_GAP MIM_BOTTOM MIM_CAP_SURROUND MIM_MIN_WIDTH MIM_COVERAGE ROW_PITCH ROW_W
+    global COLUMNS COLUMN_COUNT FINGER_PITCH MOS_MARGIN
     new_cell $cell
-    set prows {
-        0 {F 3 F 2 1 F 3 F}
-        3 {3 F F 0 2 F F 3}
-        5 {F F 3 2 D 3 F F}
-        6 {3 F F 1 2 F F 3}
-    }
-    foreach {r row} $prows {
-        set ROW($r) [with_half $row p]
-        set ROW([expr {7 - $r}]) [with_half [mirror_row $row] n]
-    }
-    set rows {}
-    for {set r 0} {$r < 8} {incr r} {lappend rows $ROW($r)}
-    set a [draw_array c1 0 0 $rows]
-    set ARR(far,p) [lindex $a 2]
-    set ARR(far,n) [lindex $a 0]
-    lappend a $ARR(tabs) $ARR(tabtop)
-    finish_cell $cell c1 [list $a]
-}
 
-# each c2 bank in its own array with a ring, n mirrored beside p
-proc draw_c2_array {{cell secaf_biquad2_c2}} {
-    global ARR
-    new_cell $cell
-    set rows {
-        {F 3 F 2 2 F 3 F}
-        {3 F F 1 0 F F 3}
-        {F F 3 D 1 3 F F}
-        {F 3 F 2 2 F 3 F}
-    }
-    set prows {}
-    set nrows {}
-    foreach row $rows {
-        lappend prows [with_half $row p]
-        lappend nrows [with_half [mirror_row $row] n]
-    }
-    set a [draw_array c2 0 0 $prows]
-    lappend a $ARR(tabs) $ARR(tabtop)
-    set ARR(far,p) [lindex $a 2]
-    set b [draw_array c2 [expr {[lindex $a 2] + 4.0}] 0 $nrows]
-    lappend b $ARR(tabs) $ARR(tabtop)
-    set ARR(far,n) [lindex $b 0]
-    finish_cell $cell c2 [list $a $b]
-}
+    # finger pitch and ring margin of the switch from two generated widths
+    lassign [master [nfet_key $w $l 2] sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf 2 guard 1]] a1 - a2
+    lassign [master [nfet_key $w $l 4] sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf 4 guard 1]] b1 - b2
+    set FINGER_PITCH [expr {(($b2 - $b1) - ($a2 - $a1)) / 2.0}]
+    set MOS_MARGIN [expr {(($a2 - $a1) - 2 * $FINGER_PITCH) / 2.0}]
 
+
+    # slots from the unit's master
+    set big [expr {max($fixed, $unit)}]
+    lassign [master [mim_key $big ""] sky130::$MIM [list w $big l $big ccov $MIM_COVERAGE]] ux1 uy1 ux2 uy2
+    set left [expr {$MIM_BOTTOM + $big / 2.0}]
+    set right [expr {$ux2 - $ux1 - $left}]
+    set px [expr {$ux2 - $ux1 + $MIM_GAP}]
+    set py [expr {$uy2 - $uy1 + $MIM_GAP}]
+    set rows 4
+    set bottom_edge [expr {-$rows * $py}]
+
+    # contents of every column
+    foreach {i content} $COLUMNS {
+        set COL($i) [list p $content]
+        set COL([expr {$COLUMN_COUNT - 1 - $i}]) [list n [lreverse $content]]
+    }
+
+    # caps and their joins
+    set lines {}
+    for {set i 0} {$i < $COLUMN_COUNT} {incr i} {
+        lassign $COL($i) half content
+        set cx [expr {$i * $px}]
+        set previous {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set role [lindex $content $r]
+            set side [expr {$role eq "F" ? $fixed : $unit}]
+            set anchor [expr {$bank eq "c1" && $role eq "0" ? "+" : ""}]
+            set cy [expr {-($r + 0.5) * $py}]
+            put_mim $side $anchor $cx $cy
+            lassign [plate_nets $bank $role $half] centre end
+            lassign [mim_strip $side $anchor] s1 s2
+            lassign [mim_end $side] e1 e2
+            set cap [list $r $cy $centre $end $s1 $s2 $e1 $e2 $side]
+            if {$previous ne ""} {
+                lassign $previous pr pcy pcentre pend ps1 ps2 pe1 pe2
+                if {$pcentre eq $centre && $ps1 == $s1} {
+                    rect m4 [expr {$cx + $s1}] $pcy [expr {$cx + $s2}] $cy
+                }
+                if {$pend eq $end && $pe1 == $e1} {
+                    rect m4 [expr {$cx + $e1}] $pcy [expr {$cx + $e2}] $cy
+                }
+            }
+            set previous $cap
+            lappend CAPS($i) $cap
+
+            # dummy: top plate onto its own bottom plate on the side away from its half's strip
+            if {$role eq "D"} {
+                set ys [expr {$half eq "p" ? -1 : 1}]
+                set yj [expr {$cy + $ys * ($side / 2.0 - $MIM_CAP_SURROUND)}]
+                rect m4 [expr {$cx + $s1}] $yj [expr {$cx + $e2}] [expr {$yj - $ys * 0.5}]
+            }
+        }
+    }
+
+    # dummy strips on both sides, both plates on vss
+    set dw $MIM_MIN_WIDTH
+    lassign [master dummy[mim_key $unit ""] sky130::$MIM [list w $dw l $unit ccov $MIM_COVERAGE]] dx1 dy1 dx2 dy2
+    set dleft [expr {$MIM_BOTTOM + $dw / 2.0}]
+    set dright [expr {$dx2 - $dx1 - $dleft}]
+    set dcut [expr {max(($dw - 2 * $MIM_CAP_SURROUND) * $MIM_COVERAGE / 100.0, $::MIM_CUT) / 2.0 + $::MIM_TOP_SURROUND}]
+    set dend [expr {$dright - ($::MIM_END_SURROUND - $::MIM_CUT_SURROUND)}]
+    set dends [list [expr {$dend - $::MIM_CUT - 2 * $::MIM_CUT_SURROUND}] $dend]
+    set xdl [expr {-$left - $MIM_GAP - $dright}]
+    set xdr [expr {($COLUMN_COUNT - 1) * $px + $right + $MIM_GAP + $dleft}]
+    set dummy_lines {}
+    foreach xd [list $xdl $xdr] {
+        for {set r 0} {$r < $rows} {incr r} {
+            set cy [expr {-($r + 0.5) * $py}]
+            box values 0 0 0 0
+            getcell $::MASTER(dummy[mim_key $unit ""]) child 0 0 parent [um [expr {$xd - ($dx1 + $dleft)}]] [um $cy]
+            select clear
+        }
+        set ytop [expr {-0.5 * $py}]
+        set ybot [expr {-($rows - 0.5) * $py}]
+        for {set r 1} {$r < $rows} {incr r} {
+            set y1 [expr {-($r - 0.5) * $py - $unit / 2.0 + 0.3}]
+            set y2 [expr {-($r + 0.5) * $py + $unit / 2.0 - 0.3}]
+            rect m4 [expr {$xd - $dcut}] $y1 [expr {$xd + $dcut}] $y2
+            rect m4 [expr {$xd + [lindex $dends 0]}] $y1 [expr {$xd + [lindex $dends 1]}] $y2
+        }
+        set yj [expr {$ytop + $unit / 2.0 - $MIM_CAP_SURROUND}]
+        rect m4 [expr {$xd - $dcut}] $yj [expr {$xd + [lindex $dends 1]}] [expr {$yj - 0.5}]
+        lappend dummy_lines [expr {$xd + ([lindex $dends 0] + [lindex $dends 1]) / 2.0}] $ytop
+    }
+    set x_left [expr {$xdl - $dleft - 1.0}]
+    set x_right [expr {$xdr + $dright + 1.0}]
+
+    # strips: p above the array, n below
+    foreach half {p n} d {1 -1} edge [list 0 $bottom_edge] {
+        set row_y {}
+        for {set k 0} {$k < 5} {incr k} {lappend row_y [expr {$edge + $d * $ROW_PITCH * ($k + 2)}]}
+
+        # device heights
+        set hmax 0
+        for {set k 0} {$k < 4} {incr k} {
+            set fingers [expr {$nf << $k}]
+            lassign [master [nfet_key [expr {$w}] $l $fingers] sky130::sky130_fd_pr__nfet_01v8 \
+                [list w $w l $l nf $fingers guard 1]] bx1 by1 bx2 by2
+            set hmax [expr {max($hmax, $by2)}]
+            set width($k) [expr {$bx2 - $bx1}]
+        }
+        lassign [master tie[string map {. p} ${tie_w}_$tie_l] sky130::sky130_fd_pr__pfet_01v8_lvt [list w $tie_w l $tie_l nf 1 guard 1]] tx1 ty1 tx2 ty2
+        set hmax [expr {max($hmax, $ty2)}]
+        set yc [expr {[lindex $row_y 4] + $d * ($hmax + 0.8)}]
+        set ybus [expr {$yc + $d * ($hmax + 1.8)}]
+        set yt {}
+        for {set k 0} {$k < 4} {incr k} {lappend yt [expr {$ybus + $d * $ROW_PITCH * ($k + 1)}]}
+        set yv [expr {$bank eq "c1" ? $ybus + $d * $ROW_PITCH * 5 : $ybus}]
+
+        # cluster centred on the array: switches of bits 3 to 0, then the ties
+        set total [expr {$width(0) + $width(1) + $width(2) + $width(3) + 4 * 1.6 + 4 * 2 * ($tx2 - $::WELL_MARGIN) + 0.6}]
+        set x [expr {($COLUMN_COUNT - 1) * $px / 2.0 - $total / 2.0}]
+        set cluster_left $x
+        for {set k 3} {$k >= 0} {incr k -1} {
+            set fingers [expr {$nf << $k}]
+            set xc [expr {$x + $width($k) / 2.0}]
+            put_switch $xc $yc $d $w $l $fingers $xc [lindex $row_y [expr {$k + 1}]] $xc $ybus \
+                [lindex $yt $k] $yv
+            lappend span($half,$k) $xc
+            set x [expr {$x + $width($k) + 1.6}]
+        }
+        set tie_rows [lrange $row_y 1 4]
+        put_ties $x $yc $d $tie_w $tie_l $tie_rows [lindex $row_y 0] $yt
+        for {set k 0} {$k < 4} {incr k} {
+            lappend span($half,$k) [expr {$x - $tx1 + $k * 2 * ($tx2 - $::WELL_MARGIN) + ($tx2 - $::MOS_MARGIN)}]
+        }
+        set cluster_right [expr {$x + 4 * 2 * ($tx2 - $::WELL_MARGIN) + 0.6}]
+
+        # column lines of this half up to their rows
+        for {set i 0} {$i < $COLUMN_COUNT} {incr i} {
+            lassign $COL($i) h content
+            if {$h ne $half} continue
+            set cx [expr {$i * $px}]
+            set caps $CAPS($i)
+            if {$half eq "n"} {set caps [lreverse $caps]}
+            set seen {}
+            foreach cap $caps role [expr {$half eq "n" ? [lreverse $content] : $content}] {
+                if {$role eq "D"} continue
+                lassign $cap r cy centre end s1 s2 e1 e2 side
+                foreach net [list $centre $end] x1 [list $s1 $e1] x2 [list $s2 $e2] {
+                    if {[lsearch $seen $net,$x1] >= 0} continue
+                    lappend seen $net,$x1
+                    set xm [expr {$cx + ($x1 + $x2) / 2.0}]
+                    set k [row_index $bank $net]
+                    if {[string match u* $net] && $bank eq "c2" && $net eq "u0$half"} {
+                        # the single unit's bottom plate leaves under the plates of bit 1 on m2
+                        set xe [expr {$cx + $side / 2.0 + 0.55}]
+                        stack $xe $cy 2 3
+                        set yj [expr {$edge + $d * $ROW_PITCH}]
+                        set ye [lindex $row_y 1]
+                        rect m2 [expr {$xe - 0.15}] $cy [expr {$xe + 0.15}] $yj
+                        stack $xe $yj 2 4
+                        rect m4 [expr {$xe - 0.3}] $yj [expr {$xe + 0.3}] $ye
+                        stack $xe $ye 3 4
+                        lappend span($half,0) $xe
+                        continue
+                    }
+                    if {$net eq "vss" || [string match x* $net]} {
+                        set ye $ybus
+                    } elseif {$k >= 0} {
+                        set ye [lindex $row_y $k]
+                        if {$k > 0} {lappend span($half,[expr {$k - 1}]) $xm}
+                    } else {
+                        continue
+                    }
+                    rect m4 [expr {$cx + $x1}] $cy [expr {$cx + $x2}] $ye
+                    stack $xm $ye 3 4
+                }
+            }
+        }
+
+        # dummy strips to vss on the p side
+        if {$half eq "p"} {
+            foreach {xd yd} $dummy_lines {
+                rect m4 [expr {$xd - 0.24}] [expr {$yd + $unit / 2.0}] [expr {$xd + 0.24}] $yv
+                stack $xd $yv 3 4
+            }
+        }
+
+        # rows: common plate and bus across, bit tracks between their ends, bit and vss lines across
+        lassign [expr {$bank eq "c1" ? [list out$half x$half] : [list y$half vss]}] common bus
+        set full [list [list [lindex $row_y 0] $common] [list $ybus $bus]]
+        for {set k 0} {$k < 4} {incr k} {lappend full [list [lindex $yt $k] t$k]}
+        if {$bank eq "c1"} {lappend full [list $yv vss]}
+        foreach item $full {
+            lassign $item y net
+            rect m3 $x_left [expr {$y - $ROW_W / 2}] $x_right [expr {$y + $ROW_W / 2}]
+            terminal $cell $net m3 $x_left [expr {$y - $ROW_W / 2}] [expr {$x_left + 1.0}] [expr {$y + $ROW_W / 2}]
+            terminal $cell $net m3 [expr {$x_right - 1.0}] [expr {$y - $ROW_W / 2}] $x_right [expr {$y + $ROW_W / 2}]
+        }
+        for {set k 0} {$k < 4} {incr k} {
+            set xs [lsort -real $span($half,$k)]
+            set y [lindex $row_y [expr {$k + 1}]]
+            rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $ROW_W / 2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $ROW_W / 2}]
+        }
+    }
+    select clear
+}
 proc cell_bbox {cell} {
     load $cell
     select top cell
@@ -754,13 +815,14 @@ proc cell_bbox {cell} {
     return $bbox
 }
 
-# a piece with its origin at (x, y), flipped upside down if flip is set
-proc place_piece {cell x y flip} {
+
+# a piece with its origin at (x, y), turned a quarter clockwise if turn is set
+proc place_piece {cell x y turn} {
     global PLACE
-    set PLACE($cell) [list $x $y $flip]
+    set PLACE($cell) [list $x $y $turn]
     box values 0 0 0 0
-    if {$flip} {
-        getcell $cell v child 0 0 parent [um $x] [um $y]
+    if {$turn} {
+        getcell $cell 90 child 0 0 parent [um $x] [um $y]
     } else {
         getcell $cell child 0 0 parent [um $x] [um $y]
     }
@@ -769,10 +831,10 @@ proc place_piece {cell x y flip} {
 # terminal i of a placed piece: layer x1 y1 x2 y2 in the top cell
 proc pin {cell net {i 0}} {
     global PLACE TERM
-    lassign $PLACE($cell) x y flip
+    lassign $PLACE($cell) x y turn
     lassign [lindex $TERM($cell,$net) $i] layer x1 y1 x2 y2
-    if {$flip} {
-        return [list $layer [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+    if {$turn} {
+        return [list $layer [expr {$x + $y1}] [expr {$y - $x2}] [expr {$x + $y2}] [expr {$y - $x1}]]
     }
     return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
@@ -785,6 +847,17 @@ proc pin_x {cell net {i 0}} {
 proc pin_y {cell net {i 0}} {
     lassign [pin $cell $net $i] layer x1 y1 x2 y2
     return [expr {($y1 + $y2) / 2.0}]
+}
+
+# a row of a piece carried on at its own width to x
+proc extend {cell net i x} {
+    lassign [pin $cell $net $i] layer x1 y1 x2 y2
+    rect $layer [expr {min($x1, $x)}] $y1 [expr {max($x2, $x)}] $y2
+}
+
+proc pin_edge {cell net i side} {
+    lassign [pin $cell $net $i] layer x1 y1 x2 y2
+    return [dict get [dict create left $x1 bottom $y1 right $x2 top $y2] $side]
 }
 
 # straight wire of the top level width along x or y
@@ -806,127 +879,165 @@ proc port_label {net layer x y} {
 # pieces
 front_mos
 front_res
-draw_c1_array
-draw_c2_array
-
-# top cell, from the top: c1, resistors, MOS flipped, c2 flipped
-set PORTS {vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3}
+draw_bank c1 secaf_biquad2_c1 {*}$C1_SIZES
+draw_bank c2 secaf_biquad2_c2 {*}$C2_SIZES
 foreach cell {secaf_biquad2_c1 secaf_biquad2_c2 secaf_biquad2_mos secaf_biquad2_res} {
     set BBOX($cell) [cell_bbox $cell]
 }
+
+# floorplan: c1 across the top; below it the resistors, turned, over c2 on the left and the MOS row
+# on the right, with a channel between; bit and vss spines on the left, outputs on the right
+set PORTS {vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3}
 new_cell secaf_biquad2
+set channel [expr {5 * $TRACK + 2.0}]
 
 lassign $BBOX(secaf_biquad2_c1) x0 y0 x1 y1
-place_piece secaf_biquad2_c1 [expr {-($x0 + $x1) / 2.0}] [expr {-$y0}] 0
-set yout [expr {-$TRACK}]
-set yx [expr {-2 * $TRACK}]
+place_piece secaf_biquad2_c1 [expr {-$x0}] [expr {-$y1}] 0
+set c1_right [expr {$x1 - $x0}]
+set c1_bottom [expr {$y0 - $y1}]
+set row_top [expr {$c1_bottom - $channel}]
+for {set k 0} {$k < 5} {incr k} {lappend channel_y [expr {$c1_bottom - $TRACK * ($k + 0.8)}]}
+lassign $channel_y y_xn y_xp y_vss y_yp y_yn
 
 lassign $BBOX(secaf_biquad2_res) x0 y0 x1 y1
-place_piece secaf_biquad2_res 0 [expr {$yx - 3.0 - $y1}] 0
-set yres [expr {$yx - 3.0 - $y1 + $y0}]
-
-lassign $BBOX(secaf_biquad2_mos) x0 y0 x1 y1
-place_piece secaf_biquad2_mos 0 [expr {$yres - 4.0 + $y0}] 1
-set yvss [expr {$yres - 4.0 + $y0 - $y1 - 2.0}]
-set yp [expr {$yvss - $TRACK}]
-set yn [expr {$yp - $TRACK}]
+place_piece secaf_biquad2_res [expr {-$y0}] [expr {$row_top + $x0}] 1
+set res_right [expr {$y1 - $y0}]
+set res_bottom [expr {$row_top - ($x1 - $x0)}]
 
 lassign $BBOX(secaf_biquad2_c2) x0 y0 x1 y1
-place_piece secaf_biquad2_c2 [expr {-($x0 + $x1) / 2.0}] [expr {$yn - 3.0 + $y0}] 1
+place_piece secaf_biquad2_c2 [expr {-$x0}] [expr {$res_bottom - 3.0 - $y1}] 0
+set c2_right [expr {$x1 - $x0}]
+set c2_bottom [expr {$res_bottom - 3.0 - $y1 + $y0}]
 
-# x: resistor junction up to the c1 bank
-foreach half {p n} {
-    set xr [pin_x secaf_biquad2_res x$half]
-    set xb [pin_x secaf_biquad2_c1 x$half]
-    lassign [pin secaf_biquad2_res x$half] layer a b c top
-    stack $xr [expr {$top - 0.5}] 2 3
-    wire m3 $xr [expr {$top - 0.5}] $xr $yx
-    wire m3 $xr $yx $xb $yx
-    stack $xb $yx 3 4
-    wire m4 $xb $yx $xb [pin_y secaf_biquad2_c1 x$half]
-}
+lassign $BBOX(secaf_biquad2_mos) x0 y0 x1 y1
+set mos_left [expr {max($res_right, $c2_right) + 8.0}]
+place_piece secaf_biquad2_mos [expr {$mos_left - $x0}] [expr {$row_top - $y1}] 0
+set mos_right [expr {$mos_left + $x1 - $x0}]
+set mos_bottom [expr {$row_top - $y1 + $y0}]
 
-# out: follower source up to the c1 bank
-foreach half {p n} {
-    set xm [pin_x secaf_biquad2_mos out$half]
-    set xb [pin_x secaf_biquad2_c1 out$half]
-    wire m2 $xm [pin_y secaf_biquad2_mos out$half] $xm $yout
-    stack $xm $yout 2 3
-    wire m3 $xm $yout $xb $yout
-    stack $xb $yout 3 4
-    wire m4 $xb $yout $xb [pin_y secaf_biquad2_c1 out$half]
-}
+set right [expr {max($c1_right, $mos_right)}]
+set bottom [expr {min($c2_bottom, $mos_bottom - 3 * $TRACK)}]
 
-# y: resistor end down across the MOS to the follower gate and the c2 bank
-foreach half {p n} line [list $yp $yn] {
-    set xr [pin_x secaf_biquad2_res y$half]
-    set xm [pin_x secaf_biquad2_mos y$half]
-    set xb [pin_x secaf_biquad2_c2 y$half]
-    lassign [pin secaf_biquad2_res y$half] layer a bottom
-    stack $xr [expr {$bottom + 0.5}] 2 4
-    wire m4 $xr [expr {$bottom + 0.5}] $xr $line
-    stack $xr $line 3 4
-    wire m3 $xr $line $xb $line
-    wire m2 $xm [pin_y secaf_biquad2_mos y$half] $xm $line
-    stack $xm $line 2 3
-    stack $xb $line 3 4
-    wire m4 $xb $line $xb [pin_y secaf_biquad2_c2 y$half]
-}
+# left: y risers next to the block, then vss and the bit spines
+set x_yp -1.5
+set x_yn -3.5
+foreach net {vss t0 t1 t2 t3} k {0 1 2 3 4} {set SPINE($net) [expr {-6.0 - $k * $TRACK}]}
+set left [expr {$SPINE(t3) - 2.0}]
 
-# bit and vss spines on both sides, vss innermost
-set edge [expr {max(-[lindex [pin secaf_biquad2_c1 vss 0] 1], -[lindex [pin secaf_biquad2_c2 vss 0] 1])}]
-foreach side {-1 1} i {0 1} {
-    set k 0
-    foreach net {vss t3 t2 t1 t0} {
-        set xs [expr {$side * ($edge + 2.0 + $k * $TRACK)}]
-        foreach cell {secaf_biquad2_c1 secaf_biquad2_c2} {
-            set yb($cell) [pin_y $cell $net $i]
-            wire m2 [pin_x $cell $net $i] $yb($cell) $xs $yb($cell)
-            stack $xs $yb($cell) 2 3
+# right: outputs and xp
+foreach net {outp outn xp} k {0 1 2} {set SPINE($net) [expr {$right + 2.5 + $k * $TRACK}]}
+set edge_right [expr {$SPINE(xp) + 2.0}]
+
+# bit and vss lines of both banks, both strips, to the left spines
+foreach cell {secaf_biquad2_c1 secaf_biquad2_c2} {
+    foreach net {vss t0 t1 t2 t3} {
+        foreach i {0 2} {
+            set y [pin_y $cell $net $i]
+            extend $cell $net $i $SPINE($net)
+            stack $SPINE($net) $y 3 4
+            lappend SPAN($net) $y
         }
-        wire m3 $xs $yb(secaf_biquad2_c1) $xs $yb(secaf_biquad2_c2)
-        set spine($net,$side) $xs
-        incr k
     }
 }
 
-# vss: MOS rings and resistor guard onto the line between the MOS and c2
-wire m3 $spine(vss,-1) $yvss $spine(vss,1) $yvss
+# resistor vss and MOS vss on the channel's vss track
+lappend SPAN(vss) $y_vss
+stack $SPINE(vss) $y_vss 3 4
 set xm [pin_x secaf_biquad2_mos vss]
-wire m2 $xm [pin_y secaf_biquad2_mos vss] $xm $yvss
-stack $xm $yvss 2 3
-set xr [pin_x secaf_biquad2_res vss]
-set yr [pin_y secaf_biquad2_res vss]
-stack $xr $yr 2 4
-wire m4 $xr $yr $xr $yvss
-stack $xr $yvss 3 4
-
-# in: resistor ends out to either side below the resistors
-set yin [expr {$yres - 2.0}]
-foreach net {inp inn} side {-1 1} {
-    set xr [pin_x secaf_biquad2_res $net]
-    stack $xr [expr {$yres + 0.5}] 2 3
-    wire m3 $xr [expr {$yres + 0.5}] $xr $yin
-    wire m3 $xr $yin [expr {$side * 20.0}] $yin
-    set xin($net) [expr {$side * 20.0}]
+wire m3 $SPINE(vss) $y_vss $xm $y_vss
+foreach cell {secaf_biquad2_res secaf_biquad2_mos} {
+    set x [pin_x $cell vss]
+    wire m2 $x [pin_edge $cell vss 0 top] $x $y_vss
+    stack $x $y_vss 2 3
+}
+foreach net {vss t0 t1 t2 t3} {
+    set ys [lsort -real $SPAN($net)]
+    wire m4 $SPINE($net) [lindex $ys 0] $SPINE($net) [lindex $ys end]
 }
 
-# ports, spread out so that the labels stay apart
-lassign [pin secaf_biquad2_mos vdd] layer x0 y0 x1 y1
-port_label vdd m3 [expr {$x1 - 0.5}] [expr {($y0 + $y1) / 2.0}]
-port_label vss m3 $spine(vss,-1) $yvss
-lassign [pin secaf_biquad2_mos vbp] layer x0 y0 x1 y1
-port_label vbp m3 [expr {$x0 + 0.5}] [expr {($y0 + $y1) / 2.0}]
+# inputs: resistor ends straight out to the left edge
 foreach net {inp inn} {
-    port_label $net m3 $xin($net) $yin
+    set y [pin_y secaf_biquad2_res $net]
+    wire m2 [pin_edge secaf_biquad2_res $net 0 left] $y $left $y
 }
-foreach half {p n} line [list $yp $yn] {
-    port_label out$half m3 [pin_x secaf_biquad2_mos out$half] $yout
-    port_label x$half m3 [pin_x secaf_biquad2_c1 x$half] $yx
-    port_label y$half m3 [pin_x secaf_biquad2_c2 y$half] $line
+
+# y: resistor ends to their risers, down to the c2 strips and up to the channel, over to the followers
+foreach net {yp yn} x [list $x_yp $x_yn] ytrack [list $y_yp $y_yn] {
+    set y [pin_y secaf_biquad2_res $net]
+    wire m2 [pin_edge secaf_biquad2_res $net 0 left] $y $x $y
+    stack $x $y 2 4
+    set yb [pin_y secaf_biquad2_c2 $net 0]
+    extend secaf_biquad2_c2 $net 0 $x
+    stack $x $yb 3 4
+    wire m4 $x $yb $x $ytrack
+    stack $x $ytrack 3 4
+    set xm [pin_x secaf_biquad2_mos $net]
+    wire m3 $left $ytrack $xm $ytrack
+    stack $xm $ytrack 2 3
+    wire m2 $xm $ytrack $xm [pin_edge secaf_biquad2_mos $net 0 top]
 }
-foreach net {t0 t1 t2 t3} k {0 1 2 3} {
-    port_label $net m3 $spine($net,-1) [expr {$yres + 20.0 * $k}]
+
+# x: resistor ends up to the channel; xn rises into c1's lower strip beside its switches, xp runs
+# to the right spine and up to c1's upper strip
+set xr [pin_edge secaf_biquad2_res xp 0 right]
+foreach net {xp xn} x [list [expr {$xr + 1.5}] [expr {$xr + 4.0}]] ytrack [list $y_xp $y_xn] {
+    set y [pin_y secaf_biquad2_res $net]
+    wire m2 [pin_edge secaf_biquad2_res $net 0 right] $y $x $y
+    wire m2 $x $y $x $ytrack
+    stack $x $ytrack 2 3
+    set XR($net) $x
+}
+set yb [pin_y secaf_biquad2_c1 xn 0]
+set x_rise [expr {[pin_edge secaf_biquad2_c1 xn 0 left] + 3.0}]
+wire m3 $x_rise $y_xn $edge_right $y_xn
+stack $x_rise $y_xn 3 4
+wire m4 $x_rise $y_xn $x_rise $yb
+stack $x_rise $yb 3 4
+wire m3 $XR(xp) $y_xp $SPINE(xp) $y_xp
+stack $SPINE(xp) $y_xp 3 4
+set yb [pin_y secaf_biquad2_c1 xp 1]
+extend secaf_biquad2_c1 xp 1 $SPINE(xp)
+stack $SPINE(xp) $yb 3 4
+wire m4 $SPINE(xp) $y_xp $SPINE(xp) $yb
+
+# out: follower sources down below the MOS row and out to the right spines, up to c1's strips
+foreach net {outp outn} k {1 2} {
+    set xm [pin_x secaf_biquad2_mos $net]
+    set y [expr {$mos_bottom - $k * $TRACK}]
+    wire m2 $xm [pin_edge secaf_biquad2_mos $net 0 bottom] $xm $y
+    stack $xm $y 2 3
+    wire m3 $xm $y $edge_right $y
+    stack $SPINE($net) $y 3 4
+    set yb [pin_y secaf_biquad2_c1 $net 1]
+    extend secaf_biquad2_c1 $net 1 $SPINE($net)
+    stack $SPINE($net) $yb 3 4
+    wire m4 $SPINE($net) $y $SPINE($net) $yb
+    set YOUT($net) $y
+}
+
+# supplies: MOS bars out to the right edge
+foreach net {vdd vbp} {
+    lassign [pin secaf_biquad2_mos $net] layer x1 y1 x2 y2
+    rect m3 $x2 $y1 $edge_right $y2
+}
+
+# ports on the edges: inputs left, outputs right, both in signal order
+foreach net {inp inn} {
+    port_label $net m2 [expr {$left + 0.5}] [pin_y secaf_biquad2_res $net]
+}
+foreach net {yp yn} y [list $y_yp $y_yn] {
+    port_label $net m3 [expr {$left + 0.5}] $y
+}
+foreach net {vss t0 t1 t2 t3} {
+    port_label $net m4 $SPINE($net) [lindex [lsort -real $SPAN($net)] 0]
+}
+foreach net {outp outn} {
+    port_label $net m3 [expr {$edge_right - 0.5}] $YOUT($net)
+}
+port_label xn m3 [expr {$edge_right - 0.5}] $y_xn
+port_label xp m4 $SPINE(xp) $y_xp
+foreach net {vdd vbp} {
+    port_label $net m3 [expr {$edge_right - 0.5}] [pin_y secaf_biquad2_mos $net]
 }
 select clear
 
