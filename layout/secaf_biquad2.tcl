@@ -952,7 +952,7 @@ foreach cell {secaf_biquad2_res secaf_biquad2_mos} {
 }
 foreach net {vss t0 t1 t2 t3} {
     set ys [lsort -real $SPAN($net)]
-    wire m4 $SPINE($net) [lindex $ys 0] $SPINE($net) [lindex $ys end]
+    wire m4 $SPINE($net) [expr {$bottom + 0.5}] $SPINE($net) [lindex $ys end]
 }
 
 # inputs: resistor ends straight out to the left edge
@@ -1029,7 +1029,7 @@ foreach net {yp yn} y [list $y_yp $y_yn] {
     port_label $net m3 [expr {$left + 0.5}] $y
 }
 foreach net {vss t0 t1 t2 t3} {
-    port_label $net m4 $SPINE($net) [lindex [lsort -real $SPAN($net)] 0]
+    port_label $net m4 $SPINE($net) [expr {$bottom + 0.5}]
 }
 foreach net {outp outn} {
     port_label $net m3 [expr {$edge_right - 0.5}] $YOUT($net)
