@@ -238,7 +238,7 @@ proc mos_half {side suffix} {
     set vss2 [expr {$hf - 1.0}]
     set vdd1 1.0
     set vdd2 [expr {$hs - 1.0}]
-    rect m2 [expr {$xs + $side * ($SOURCE_NF * $ps / 2.0 + 0.3)}] $out1 \
+    rect m2 $outer $out1 \
         [expr {$xf - $side * ($gxf / 2.0 + 0.3)}] $out2
     rect m2 [expr {$xf - $ringf - 0.1}] $vss1 [expr {$xf + $ringf + 0.1}] $vss2
     rect m2 [expr {$xs - $gxs / 2.0 - 0.3}] $vdd1 [expr {$xs + $gxs / 2.0 + 0.3}] $vdd2
@@ -286,6 +286,9 @@ proc mos_half {side suffix} {
     }
 
     set mos_geometry(top) $top
+    set mos_geometry(out) [list $out1 $out2]
+    set mos_geometry(band$suffix) [expr {$shared - $side * $TAP}]
+    set mos_geometry(band_top) [expr {-$yf}]
     set mos_geometry(outer$suffix) $outer
     set mos_geometry(xf$suffix) $xf
     set mos_geometry(xs$suffix) $xs
@@ -302,7 +305,6 @@ proc front_mos {{cell secaf_biquad2_mos}} {
     set top $mos_geometry(top)
     set bar [expr {$top + 1.5}]
     set ytop [expr {$bar + 4.2}]
-    set ybot [expr {-$top - 0.5}]
     set left $mos_geometry(outerp)
     set right $mos_geometry(outern)
     foreach s {p n} {
@@ -320,7 +322,9 @@ proc front_mos {{cell secaf_biquad2_mos}} {
     foreach s {p n} {
         set xf $mos_geometry(xf$s)
         terminal $cell y$s m2 [expr {$xf - 1.0}] [expr {$top + 0.3}] [expr {$xf + 1.0}] $ytop
-        terminal $cell out$s m2 [expr {$xf - 1.0}] $ybot [expr {$xf + 1.0}] -1.0
+        set outer $mos_geometry(outer$s)
+        terminal $cell out$s m2 $outer [lindex $mos_geometry(out) 0] \
+            [expr {$outer + ($s eq "p" ? 2.0 : -2.0)}] [lindex $mos_geometry(out) 1]
     }
     select clear
 }
@@ -885,38 +889,44 @@ foreach cell {secaf_biquad2_c1 secaf_biquad2_c2 secaf_biquad2_mos secaf_biquad2_
     set BBOX($cell) [cell_bbox $cell]
 }
 
-# floorplan: c1 across the top; below it the resistors, turned, over c2 on the left and the MOS row
-# on the right, with a channel between; bit and vss spines on the left, outputs on the right
+# floorplan: c1 across the top, c2 and the MOS row below it with a channel between, the resistors
+# turned into the band under the followers; bit and vss spines on the left, outputs on the right
 set PORTS {vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3}
 new_cell secaf_biquad2
-set channel [expr {5 * $TRACK + 2.0}]
+set channel [expr {7 * $TRACK + 2.0}]
 
 lassign $BBOX(secaf_biquad2_c1) x0 y0 x1 y1
 place_piece secaf_biquad2_c1 [expr {-$x0}] [expr {-$y1}] 0
 set c1_right [expr {$x1 - $x0}]
 set c1_bottom [expr {$y0 - $y1}]
 set row_top [expr {$c1_bottom - $channel}]
-for {set k 0} {$k < 5} {incr k} {lappend channel_y [expr {$c1_bottom - $TRACK * ($k + 0.8)}]}
-lassign $channel_y y_xn y_xp y_vss y_yp y_yn
-
-lassign $BBOX(secaf_biquad2_res) x0 y0 x1 y1
-place_piece secaf_biquad2_res [expr {-$y0}] [expr {$row_top + $x0}] 1
-set res_right [expr {$y1 - $y0}]
-set res_bottom [expr {$row_top - ($x1 - $x0)}]
+for {set k 0} {$k < 7} {incr k} {lappend channel_y [expr {$c1_bottom - $TRACK * ($k + 0.8)}]}
+lassign $channel_y y_xn y_xp y_vss y_yp y_yn y_inp y_inn
 
 lassign $BBOX(secaf_biquad2_c2) x0 y0 x1 y1
-place_piece secaf_biquad2_c2 [expr {-$x0}] [expr {$res_bottom - 3.0 - $y1}] 0
+place_piece secaf_biquad2_c2 [expr {-$x0}] [expr {$row_top - $y1}] 0
 set c2_right [expr {$x1 - $x0}]
-set c2_bottom [expr {$res_bottom - 3.0 - $y1 + $y0}]
+set c2_bottom [expr {$row_top - $y1 + $y0}]
 
 lassign $BBOX(secaf_biquad2_mos) x0 y0 x1 y1
-set mos_left [expr {max($res_right, $c2_right) + 8.0}]
-place_piece secaf_biquad2_mos [expr {$mos_left - $x0}] [expr {$row_top - $y1}] 0
+set mos_left [expr {$c2_right + 4.0}]
+set mos_x [expr {$mos_left - $x0}]
+set mos_y [expr {$row_top - $y1}]
+place_piece secaf_biquad2_mos $mos_x $mos_y 0
 set mos_right [expr {$mos_left + $x1 - $x0}]
-set mos_bottom [expr {$row_top - $y1 + $y0}]
+set mos_bottom [expr {$mos_y + $y0}]
+
+# resistors centred in the band, clear of the follower rings
+lassign $BBOX(secaf_biquad2_res) x0 y0 x1 y1
+set band_left [expr {$mos_x + $mos_geometry(bandp)}]
+set band_right [expr {$mos_x + $mos_geometry(bandn)}]
+if {$y1 - $y0 > $band_right - $band_left - 20.0} {fail "the resistors do not fit beside the followers"}
+set res_top [expr {$mos_y + $mos_geometry(band_top) - 0.4}]
+place_piece secaf_biquad2_res [expr {($band_left + $band_right - $y0 - $y1) / 2.0}] [expr {$res_top + $x0}] 1
+set res_bottom [expr {$res_top - ($x1 - $x0)}]
 
 set right [expr {max($c1_right, $mos_right)}]
-set bottom [expr {min($c2_bottom, $mos_bottom - 3 * $TRACK)}]
+set bottom [expr {min($c2_bottom, $res_bottom, $mos_bottom - 3 * $TRACK)}]
 
 # left: y risers next to the block, then vss and the bit spines
 set x_yp -1.5
@@ -925,7 +935,7 @@ foreach net {vss t0 t1 t2 t3} k {0 1 2 3 4} {set SPINE($net) [expr {-6.0 - $k * 
 set left [expr {$SPINE(t3) - 2.0}]
 
 # right: outputs and xp
-foreach net {outp outn xp} k {0 1 2} {set SPINE($net) [expr {$right + 2.5 + $k * $TRACK}]}
+foreach net {outp outn xp} k {0 1 2} {set SPINE($net) [expr {$right + 4.0 + $k * $TRACK}]}
 set edge_right [expr {$SPINE(xp) + 2.0}]
 
 # bit and vss lines of both banks, both strips, to the left spines
@@ -940,79 +950,96 @@ foreach cell {secaf_biquad2_c1 secaf_biquad2_c2} {
     }
 }
 
-# resistor vss and MOS vss on the channel's vss track
+# MOS vss and the resistors' guard on the channel's vss track
 lappend SPAN(vss) $y_vss
 stack $SPINE(vss) $y_vss 3 4
 set xm [pin_x secaf_biquad2_mos vss]
 wire m3 $SPINE(vss) $y_vss $xm $y_vss
-foreach cell {secaf_biquad2_res secaf_biquad2_mos} {
-    set x [pin_x $cell vss]
-    wire m2 $x [pin_edge $cell vss 0 top] $x $y_vss
-    stack $x $y_vss 2 3
-}
+wire m2 $xm [pin_edge secaf_biquad2_mos vss 0 top] $xm $y_vss
+stack $xm $y_vss 2 3
+set x [pin_x secaf_biquad2_res vss]
+set y [pin_y secaf_biquad2_res vss]
+stack $x $y 2 4
+wire m4 $x $y $x $y_vss
+stack $x $y_vss 3 4
 foreach net {vss t0 t1 t2 t3} {
     set ys [lsort -real $SPAN($net)]
     wire m4 $SPINE($net) [expr {$bottom + 0.5}] $SPINE($net) [lindex $ys end]
 }
 
-# inputs: resistor ends straight out to the left edge
-foreach net {inp inn} {
+# resistor ends: risers on m4 beside the bars, up across the followers to the channel
+set xl [pin_edge secaf_biquad2_res inp 0 left]
+foreach net {inp inn yn yp} k {1 2 3 4} {
+    set X($net) [expr {$xl - 2.0 * $k}]
     set y [pin_y secaf_biquad2_res $net]
-    wire m2 [pin_edge secaf_biquad2_res $net 0 left] $y $left $y
+    wire m2 $xl $y $X($net) $y
+    stack $X($net) $y 2 4
+}
+set xr [pin_edge secaf_biquad2_res xp 0 right]
+foreach net {xp xn} k {1 2} {
+    set X($net) [expr {$xr + 2.0 * $k}]
+    set y [pin_y secaf_biquad2_res $net]
+    wire m2 $xr $y $X($net) $y
+    stack $X($net) $y 2 4
+}
+foreach net {inp inn yn yp xp xn} {
+    set ytrack [set y_$net]
+    wire m4 $X($net) [pin_y secaf_biquad2_res $net] $X($net) $ytrack
+    stack $X($net) $ytrack 3 4
 }
 
-# y: resistor ends to their risers, down to the c2 strips and up to the channel, over to the followers
-foreach net {yp yn} x [list $x_yp $x_yn] ytrack [list $y_yp $y_yn] {
-    set y [pin_y secaf_biquad2_res $net]
-    wire m2 [pin_edge secaf_biquad2_res $net 0 left] $y $x $y
-    stack $x $y 2 4
+# inputs: straight out to the left edge
+foreach net {inp inn} {
+    wire m3 $left [set y_$net] $X($net) [set y_$net]
+}
+
+# y: to the follower gates, and down the left side to the c2 strips
+foreach net {yp yn} x [list $x_yp $x_yn] {
+    set ytrack [set y_$net]
+    set xm [pin_x secaf_biquad2_mos $net]
+    wire m3 $left $ytrack [expr {max($xm, $X($net))}] $ytrack
+    stack $xm $ytrack 2 3
+    wire m2 $xm $ytrack $xm [pin_edge secaf_biquad2_mos $net 0 top]
     set yb [pin_y secaf_biquad2_c2 $net 0]
     extend secaf_biquad2_c2 $net 0 $x
     stack $x $yb 3 4
     wire m4 $x $yb $x $ytrack
     stack $x $ytrack 3 4
-    set xm [pin_x secaf_biquad2_mos $net]
-    wire m3 $left $ytrack $xm $ytrack
-    stack $xm $ytrack 2 3
-    wire m2 $xm $ytrack $xm [pin_edge secaf_biquad2_mos $net 0 top]
 }
 
-# x: resistor ends up to the channel; xn rises into c1's lower strip beside its switches, xp runs
-# to the right spine and up to c1's upper strip
-set xr [pin_edge secaf_biquad2_res xp 0 right]
-foreach net {xp xn} x [list [expr {$xr + 1.5}] [expr {$xr + 4.0}]] ytrack [list $y_xp $y_xn] {
-    set y [pin_y secaf_biquad2_res $net]
-    wire m2 [pin_edge secaf_biquad2_res $net 0 right] $y $x $y
-    wire m2 $x $y $x $ytrack
-    stack $x $ytrack 2 3
-    set XR($net) $x
-}
+# x: xn rises into c1's lower strip beside the dummies, xp runs to the right spine and up to c1's
+# upper strip
 set yb [pin_y secaf_biquad2_c1 xn 0]
 set x_rise [expr {[pin_edge secaf_biquad2_c1 xn 0 left] + 3.0}]
 wire m3 $x_rise $y_xn $edge_right $y_xn
 stack $x_rise $y_xn 3 4
 wire m4 $x_rise $y_xn $x_rise $yb
 stack $x_rise $yb 3 4
-wire m3 $XR(xp) $y_xp $SPINE(xp) $y_xp
+wire m3 $X(xp) $y_xp $SPINE(xp) $y_xp
 stack $SPINE(xp) $y_xp 3 4
 set yb [pin_y secaf_biquad2_c1 xp 1]
 extend secaf_biquad2_c1 xp 1 $SPINE(xp)
 stack $SPINE(xp) $yb 3 4
 wire m4 $SPINE(xp) $y_xp $SPINE(xp) $yb
 
-# out: follower sources down below the MOS row and out to the right spines, up to c1's strips
-foreach net {outp outn} k {1 2} {
-    set xm [pin_x secaf_biquad2_mos $net]
-    set y [expr {$mos_bottom - $k * $TRACK}]
-    wire m2 $xm [pin_edge secaf_biquad2_mos $net 0 bottom] $xm $y
-    stack $xm $y 2 3
-    wire m3 $xm $y $edge_right $y
-    stack $SPINE($net) $y 3 4
+# out: follower sources leave the MOS row at its sides, run under it to the right spines and up
+# to c1's strips
+foreach net {outp outn} k {1 2} side {-1 1} {
+    set y [pin_y secaf_biquad2_mos $net]
+    set x [expr {[pin_edge secaf_biquad2_mos $net 0 [expr {$side < 0 ? "left" : "right"}]] + $side * 1.5}]
+    set yo [expr {$mos_bottom - $k * $TRACK}]
+    extend secaf_biquad2_mos $net 0 $x
+    stack $x $y 2 3
+    wire m3 $x $y $x $yo
+    stack $x $yo 3 4
+    wire m4 $x $yo $SPINE($net) $yo
+    stack $SPINE($net) $yo 3 4
+    wire m3 [expr {$SPINE($net) - 0.5}] $yo $edge_right $yo
     set yb [pin_y secaf_biquad2_c1 $net 1]
     extend secaf_biquad2_c1 $net 1 $SPINE($net)
     stack $SPINE($net) $yb 3 4
-    wire m4 $SPINE($net) $y $SPINE($net) $yb
-    set YOUT($net) $y
+    wire m4 $SPINE($net) $yo $SPINE($net) $yb
+    set YOUT($net) $yo
 }
 
 # supplies: MOS bars out to the right edge
@@ -1022,11 +1049,8 @@ foreach net {vdd vbp} {
 }
 
 # ports on the edges: inputs left, outputs right, both in signal order
-foreach net {inp inn} {
-    port_label $net m2 [expr {$left + 0.5}] [pin_y secaf_biquad2_res $net]
-}
-foreach net {yp yn} y [list $y_yp $y_yn] {
-    port_label $net m3 [expr {$left + 0.5}] $y
+foreach net {inp inn yp yn} {
+    port_label $net m3 [expr {$left + 0.5}] [set y_$net]
 }
 foreach net {vss t0 t1 t2 t3} {
     port_label $net m4 $SPINE($net) [expr {$bottom + 0.5}]
