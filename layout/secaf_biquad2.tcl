@@ -160,20 +160,6 @@ proc place {device name x y args} {
     select clear
 }
 
-# one generated master per parameter set, copies placed by origin
-proc place_device {key gencell params x y} {
-    global MASTER
-    if {![info exists MASTER($key)]} {
-        box values 0 0 0 0
-        magic::gencell $gencell tmp_$key {*}$params
-        select cell tmp_$key
-        set MASTER($key) [lindex [lindex [lindex [what -list] 2] 0] 1]
-        delete
-    }
-    box values 0 0 0 0
-    getcell $MASTER($key) child 0 0 parent [um $x] [um $y]
-}
-
 # p+ substrate ring with its outer edge on the given box
 proc ptap_ring {x1 y1 x2 y2} {
     global TAP
@@ -194,12 +180,13 @@ proc ptap_ring {x1 y1 x2 y2} {
     }
 }
 
-# pfet outline from the generator rules: finger pitch, guard ring centerline box, nwell half size
-proc pfet_outline {w l nf} {
-    set pitch [expr {$l + 0.29}]
-    set ringx [expr {$nf * $pitch + 0.29 + 0.85}]
-    set ringy [expr {$w + 1.66}]
-    return [list $pitch $ringx $ringy [expr {$ringx / 2.0 + 0.265}] [expr {$ringy / 2.0 + 0.265}]]
+# pfet outline from its generated master: finger pitch, guard ring centerline box, n-well half size
+proc pfet_outline {device w l nf} {
+    global WELL_MARGIN
+    set key $device[string map {. p} _${w}_${l}_$nf]
+    lassign [master $key sky130::$device [list w $w l $l nf $nf viagl 100 viagr 100]] x1 y1 x2 y2
+    set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    return [list $pitch [expr {2 * ($x2 - $WELL_MARGIN)}] [expr {2 * ($y2 - $WELL_MARGIN)}] $x2 $y2 $key]
 }
 
 # one half of the MOS pair, side -1 for p (left) and 1 for n (right)
@@ -209,8 +196,8 @@ proc mos_half {side suffix} {
 
     set wf [expr {double($FOLLOWER_W) / $FOLLOWER_NF}]
     set ws [expr {double($SOURCE_W) / $SOURCE_NF}]
-    lassign [pfet_outline $wf $FOLLOWER_L $FOLLOWER_NF] pf gxf gyf hxf hyf
-    lassign [pfet_outline $ws $SOURCE_L $SOURCE_NF] ps gxs gys hxs hys
+    lassign [pfet_outline sky130_fd_pr__pfet_01v8_lvt $wf $FOLLOWER_L $FOLLOWER_NF] pf gxf gyf hxf hyf follower
+    lassign [pfet_outline sky130_fd_pr__pfet_01v8 $ws $SOURCE_L $SOURCE_NF] ps gxs gys hxs hys source
     set hf [expr {$wf / 2.0}]
     set hs [expr {$ws / 2.0}]
 
@@ -224,10 +211,8 @@ proc mos_half {side suffix} {
     set yf [expr {$hyf + $PGAP + $TAP}]
     set ys [expr {$hys + $PGAP + $TAP}]
 
-    place sky130_fd_pr__pfet_01v8_lvt xf$suffix $xf 0 \
-        w $wf l $FOLLOWER_L nf $FOLLOWER_NF viagl 100 viagr 100
-    place sky130_fd_pr__pfet_01v8 xs$suffix $xs 0 \
-        w $ws l $SOURCE_L nf $SOURCE_NF viagl 100 viagr 100
+    put $follower $xf 0
+    put $source $xs 0
     ptap_ring [expr {$xf - $ringf}] -$yf [expr {$xf + $ringf}] $yf
     ptap_ring [expr {$xs - $rings}] -$ys [expr {$xs + $rings}] $ys
 
