@@ -525,7 +525,7 @@ proc put_switch {x y d w l nf xu yu xb yb yt yv} {
 
     # gates: pads on both sides joined beyond the ring, riser on m4 to the bit line
     set xj [expr {$x + $ring + 0.435}]
-    set gate0 [expr {$first + $FINGER_PITCH / 2.0 - 0.145}]
+    set gate0 [expr {$first + $FINGER_PITCH / 2.0 - [dict get $sky130::ruleset gate_to_diffcont]}]
     foreach s {-1 1} {
         set yg [expr {$y + $s * ($hw + $GATE_PAD)}]
         rect m1 $gate0 [expr {$yg - 0.115}] [expr {$xj + 0.15}] [expr {$yg + 0.115}]
