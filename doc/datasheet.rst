@@ -278,11 +278,15 @@ Integration
 Layout
 ------
 
-Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. The P and N halves
-mirror about the vertical axis, each pfet follower sits in its own n-well tied to its source, the
-four resistors are interleaved bars with a dummy at each end, and both halves' C1 banks share one
-common-centroid array with a ring of dummy units. ``signoff run signoff/secaf_biquad2.toml`` runs
-Magic's and KLayout's DRC, LVS (148 devices, 15 ports) and extraction, and ends in SIGNOFF PASS.
+Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 440.5
+by 228.3 um (100,555 um²). Both halves' C1 banks share one array and both C2 banks another, P and
+N columns alternating about one centroid, each bit's units strapped within their own column, and a
+narrow column of dummies at each side. Each pfet follower sits in its own n-well tied to its
+source, and the four resistors, interleaved bars with a dummy at each end, lie in the band under
+the followers. The MIM top plates are contacted over 3 % of their width, so Magic's extraction
+counts 0.43 % (C1 unit) and 1.26 % (C2 unit) of screened plate capacitance instead of 4.4 % and
+4.8 % (``make mim-unit``). ``signoff run signoff/secaf_biquad2.toml`` runs Magic's and KLayout's
+DRC, LVS (164 devices, 15 ports) and extraction, and ends in SIGNOFF PASS.
 
 .. figure:: layout_biquad2.png
 

@@ -358,3 +358,35 @@ The script now reads each bank's finger count of bit 0 from the banks' netlist. 
 banks it draws the same layout as before (KLayout's layout comparison of the two GDS files reads
 equal). Magic in batch also ends with status 0 after a Tcl error, so the script's stops now exit
 with status 1.
+
+Screened MIM plate capacitance in the extraction
+------------------------------------------------
+The kit's MIM generator contacts the whole top plate by default, with the contact and its metal4
+over 100 % of the plate's width. Magic extracts that metal4 as capacitance to the metal3 bottom
+plate, although the capm plate between them screens it. One unit drawn alone reads 41.35 fF on a
+21.53 um C1 unit (4.4 %) and 3.96 fF on a 6.27 um C2 unit (4.8 %), and on the first drawing most of
+the 681.6 fF between x and out of each half was this term. The banks were fitted on it.
+
+Fix: the units are drawn with the generator's contact coverage at 3 %, metal4 reaches a top plate
+only over its contact, and the straps between units cross the gaps between plates. The term falls
+to 4.01 fF (0.43 %) and 1.04 fF (1.26 %) (``make mim-unit``). What remains is the fringe of the
+contact strip's edges, and a C2 unit is already at the kit's minimum cut. Between x and out of
+each half 67.7 fF remain (``signoff extract signoff/secaf_biquad2.toml secaf_biquad2``). The bank
+values still carry the old term, so the redrawn biquad2 trims to code 7 at tt (631.4 kHz), code 2
+at slow (647.6 kHz) and code 15 at fast (607.6 kHz) in ``signoff run signoff/secaf_biquad2.toml``
+(extracted). The banks must be refitted to bring tt back to code 6.
+
+Trim ties shorted the bit lines to vss
+--------------------------------------
+On the first redrawn layout, LVS found t0 to t3 shorted to vss while Magic's DRC read zero. The
+strip outside each array had been sized from the height of the bank's switches alone. In C2 the
+switches are 0.42 um wide, so the tie pfets, with their n-well and guard ring, are taller than the
+switches. Each tie's gate via stack then landed on C2's vss bus. Metal of two nets that overlaps is
+one net to Magic's DRC, not a violation. Fix: the strip's height counts the ties as well.
+
+Switch finger pitch from generated widths
+-----------------------------------------
+The layout script takes the switches' finger pitch from the widths of generated devices. Taken
+from one and two fingers it read 0.52 um against the true 0.48 um, because a one-finger nfet is
+0.04 um narrower than the pitch predicts. The stripe straps of C1's switches then missed their
+stripes and broke metal1 and metal2 spacing. The pitch is now taken from two and four fingers.

@@ -11,6 +11,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/secaf_biquad2.gds"
 PNG = ROOT / "doc/layout_biquad2.png"
+WIDTH = 1600
 
 # layer, datatype, colour, dither pattern, bottom first
 LAYERS = [
@@ -48,7 +49,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "6")
+    view.set_config("default-text-size", "1.6")
     view.set_config("apply-text-trans", "false")
     view.set_config("text-font", "1")
     number = view.show_layout(layout, False)
@@ -72,7 +73,8 @@ def main():
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(PNG), 900, 1400)
+    box = top.dbbox()
+    view.save_image(str(PNG), WIDTH, round(WIDTH * box.height() / box.width()) + 40)
 
 
 if __name__ == "__main__":

@@ -1037,8 +1037,8 @@ foreach net {vdd vbp} {
 foreach net {inp inn yp yn} {
     port_label $net m3 [expr {$left + 0.5}] [set y_$net]
 }
-foreach net {vss t0 t1 t2 t3} {
-    port_label $net m4 $SPINE($net) [expr {$bottom + 0.5}]
+foreach net {t3 t2 t1 t0 vss} k {0 1 2 3 4} {
+    port_label $net m4 $SPINE($net) [expr {$bottom + 0.5 + 2.0 * $k}]
 }
 foreach net {outp outn} {
     port_label $net m3 [expr {$edge_right - 0.5}] $YOUT($net)

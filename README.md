@@ -67,11 +67,12 @@ temperature, every row with its margin, the poles and zeros of each section, the
 the model, integration notes and the change history.
 
 biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
-and KLayout's DRC, LVS (148 devices, 15 ports), extraction (10.1 pF of wiring capacitance), and the
+and KLayout's DRC, LVS (164 devices, 15 ports), extraction (4.22 pF of wiring capacitance), and the
 row biquad2_f0, the -90 degree point of out2/out1 in the trimmed channel around the extracted
-biquad2: 612.8 kHz at tt, 638.7 kHz at slow and 610.1 kHz at fast, at codes 6, 1 and 13, the same
-codes as the channel's ac bench at each corner. The same run plants the layout fault (one trim
-switch's gate left off its bit line) and LVS catches it.
+biquad2: 631.4 kHz at tt, 647.6 kHz at slow and 607.6 kHz at fast, at codes 7, 2 and 15. The bank
+values were fitted on the earlier drawing, whose extraction counted the screened MIM term (see the
+design notes), so these codes sit above code 6 until the banks are refitted. The same run plants
+the layout fault (one trim switch's gate left off its bit line) and LVS catches it.
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
@@ -138,13 +139,53 @@ Butterworth error (doc/design_notes.rst).
 
 biquad2 is drawn by `layout/secaf_biquad2.tcl`, a Magic script run in batch by `make layout`, which
 writes build/layout/secaf_biquad2.gds after Magic's full DRC reads zero. It places the kit's
-generated devices and draws straight wires: the P and N halves mirror about the vertical axis;
-each pfet follower sits in its own n-well tied to its source, apart from the sources' n-well at vdd,
-inside a p+ guard ring; the four resistors are parallel bars with P and N interleaved and a dummy
-bar at each end; both halves' C1 banks form one common-centroid array, and each C2 bank its own
-array, each with a ring of dummy units and each switch beside its unit group. The arrays take
-their square sides and switch widths from the banks' netlist, so a refit redraws them. The
-picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
+generated devices and draws straight wires. Device sizes are read from netlist/secaf_biquad2.sp and
+netlist/secaf_trim_bank.sp each time the script runs, and pitches, plate offsets and ring margins
+come from the kit's generator procedures or from the bounding boxes of the generated devices, so a
+resize or a bank refit redraws the block. The block measures 440.5 by 228.3 um (100,555 um², from
+`signoff run signoff/secaf_biquad2.toml`), and MIM covers 30 % of it.
+
+Both C1 banks form one array across the top, and both C2 banks a smaller array of the same pattern
+at the lower left. A channel of straight tracks runs under C1. The MOS row sits at the lower right:
+the two pfet followers in the middle, each in its own n-well tied to its source, and the pfet
+sources at the ends in n-wells at vdd, each device inside a p+ guard ring. The four resistors
+(res_high_po_1p41, P and N bars interleaved with a dummy bar at each end) lie turned in the band
+under the followers, and the follower outputs leave the row at its sides.
+
+Each array has 4 rows and 16 columns. A column belongs to one half, and P and N columns alternate so
+that both halves share one centroid, with each N column holding the contents of the mirrored P
+column upside down. A column holds fixed squares or the units of one bit, except one column a half
+that holds bit 1, bit 0 and a dummy unit whose plates are tied together. The units of a column are
+strapped straight down the column on metal4, and every strap leaves the array at its half's edge,
+the P half's at the top and the N half's at the bottom. C1's bit-0 unit is strapped along its left
+edge past the two bit-1 units, and C2's leaves on metal2 under them, so no bit's wiring passes
+under a plate on vss. Outside each edge of an array, in this order, run the common-plate bus (out
+for C1, y for C2), one short track per bit to that bank's four switches, the switches with the
+bank's four ties in one n-well tapped to the bank's terminal a (out for C1, y for C2), and then
+the bus of terminal b (x for C1, vss for C2), the bit lines and vss. A column of 2 um wide MIM
+dummies with both plates on vss flanks each array on the left and right.
+
+The top plates are contacted over 3 % of their width, which for a C2 unit is the kit's minimum
+cut, and metal4 reaches a top plate only over that contact. Magic extracts metal4 over a top plate
+as capacitance to the bottom plate although capm screens it, so a fully contacted plate reads
+about 4.4 % high. `make mim-unit` draws one unit of each bank alone and extracts it (Magic,
+capacitance only):
+
+| Unit | Device | Term at 3 % | Term at the kit's default (100 %) |
+|---|---|---|---|
+| C1, 21.53 um | 940.0 fF | 4.01 fF (0.43 %) | 41.35 fF (4.40 %) |
+| C2, 6.27 um | 82.4 fF | 1.04 fF (1.26 %) | 3.96 fF (4.81 %) |
+
+What is left at 3 % is the fringe of the contact strip's edges, which does not shrink below the
+minimum cut.
+
+| Edge | Ports, in order |
+|---|---|
+| left | yp, yn, inp, inn (top to bottom) |
+| bottom, at the left corner | t3, t2, t1, t0, vss (on their spines) |
+| right | xn, xp, vdd, vbp, outp, outn (top to bottom) |
+
+The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 
 ![biquad2 as drawn](doc/layout_biquad2.png)
 
