@@ -147,19 +147,6 @@ proc new_cell {cell} {
     box values 0 0 0 0
 }
 
-# place a kit device with its center at (x, y)
-proc place {device name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set units [units]
-    units microns
-    lassign [box values] bx1 by1 bx2 by2
-    units {*}$units
-    move to [um [expr {$x - ($bx2 - $bx1) / 2.0}]] [um [expr {$y - ($by2 - $by1) / 2.0}]]
-    select clear
-}
-
 # p+ substrate ring with its outer edge on the given box
 proc ptap_ring {x1 y1 x2 y2} {
     global TAP
@@ -316,18 +303,34 @@ proc front_mos {{cell secaf_biquad2_mos}} {
 
 # six bars: dummy, r1p, r1n, r2n, r2p, dummy
 proc front_res {{cell secaf_biquad2_res}} {
-    global RES_L
-    new_cell $cell
-
+    global RES_L WELL_MARGIN MASTER
+    set device sky130_fd_pr__res_high_po_1p41
     set bars 6
-    set pitch [expr {1.41 + 0.48}]
-    set corex [expr {$bars * $pitch - 0.48}]
-    set ringx [expr {($corex + 0.96 + 0.17) / 2.0}]
-    set ringy [expr {($RES_L - 0.16 + 2 * 2.16 + 0.96 + 0.17) / 2.0}]
-    set head [expr {$RES_L / 2.0 - 0.08 + 1.08}]
-    place sky130_fd_pr__res_high_po_1p41 xr 0 0 l $RES_L nx $bars viagl 100 viagr 100
+
+    # bar pitch, ring and end contacts from generated masters
+    foreach n [list 1 2 $bars] {
+        set BOX($n) [master res$n sky130::$device [list l $RES_L nx $n viagl 100 viagr 100]]
+    }
+    set pitch [expr {2 * ([lindex $BOX(2) 2] - [lindex $BOX(1) 2])}]
+    set bar [dict get [sky130::${device}_defaults] w]
+    set corex [expr {$bars * $pitch - ($pitch - $bar)}]
+    lassign $BOX($bars) x1 y1 x2 y2
+    set ringx [expr {$x2 - $WELL_MARGIN}]
+    set ringy [expr {$y2 - $WELL_MARGIN}]
+    load $MASTER(res$bars)
+    set units [units]
+    units microns
+    box values $x1 0 $x2 $y2
+    select area xpc
+    lassign [select bbox] - ya - yb
+    units {*}$units
+    select clear
+    set head [expr {($ya + $yb) / 2.0}]
+
+    new_cell $cell
+    put res$bars 0 0
     for {set k 0} {$k < $bars} {incr k} {
-        lappend x [expr {-$corex / 2.0 + 0.705 + $k * $pitch}]
+        lappend x [expr {-$corex / 2.0 + $bar / 2.0 + $k * $pitch}]
     }
 
     # dummies to the guard ring
