@@ -167,13 +167,36 @@ proc ptap_ring {x1 y1 x2 y2} {
     }
 }
 
-# pfet outline from its generated master: finger pitch, guard ring centerline box, n-well half size
+# an empty cell to return to after looking into a generated master, so the next master is not made
+# inside it
+proc scratch {} {
+    catch {cellname create secaf_biquad2_scratch}
+    load secaf_biquad2_scratch
+}
+
+# pfet outline from its generated master: finger pitch, guard ring centerline box, n-well half size,
+# the master, and the centre line and half span of the upper gate contacts' metal1
 proc pfet_outline {device w l nf} {
-    global WELL_MARGIN
+    global WELL_MARGIN MASTER
     set key $device[string map {. p} _${w}_${l}_$nf]
     lassign [master $key sky130::$device [list w $w l $l nf $nf viagl 100 viagr 100]] x1 y1 x2 y2
     set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
-    return [list $pitch [expr {2 * ($x2 - $WELL_MARGIN)}] [expr {2 * ($y2 - $WELL_MARGIN)}] $x2 $y2 $key]
+    load $MASTER($key)
+    set units [units]
+    units microns
+    box values $x1 0 $x2 $y2
+    select area polycont
+    lassign [select bbox] - ya - yb
+    set yg [expr {($ya + $yb) / 2.0}]
+    set inside [expr {$x2 - $WELL_MARGIN - 0.3}]
+    box values -$inside [expr {$yg - 0.05}] $inside [expr {$yg + 0.05}]
+    select area m1
+    lassign [select bbox] xa - xb
+    units {*}$units
+    select clear
+    scratch
+    return [list $pitch [expr {2 * ($x2 - $WELL_MARGIN)}] [expr {2 * ($y2 - $WELL_MARGIN)}] $x2 $y2 $key \
+        $yg [expr {max(-$xa, $xb)}]]
 }
 
 # one half of the MOS pair, side -1 for p (left) and 1 for n (right)
@@ -183,8 +206,8 @@ proc mos_half {side suffix} {
 
     set wf [expr {double($FOLLOWER_W) / $FOLLOWER_NF}]
     set ws [expr {double($SOURCE_W) / $SOURCE_NF}]
-    lassign [pfet_outline sky130_fd_pr__pfet_01v8_lvt $wf $FOLLOWER_L $FOLLOWER_NF] pf gxf gyf hxf hyf follower
-    lassign [pfet_outline sky130_fd_pr__pfet_01v8 $ws $SOURCE_L $SOURCE_NF] ps gxs gys hxs hys source
+    lassign $mos_geometry(follower) pf gxf gyf hxf hyf follower ygf spanf
+    lassign $mos_geometry(source) ps gxs gys hxs hys source ygs spans
     set hf [expr {$wf / 2.0}]
     set hs [expr {$ws / 2.0}]
 
@@ -248,10 +271,7 @@ proc mos_half {side suffix} {
 
     # gates: bar along the top contact row, then a column up past the rings
     set top [expr {max($yf, $ys)}]
-    foreach {x l nf h} [list $xf $FOLLOWER_L $FOLLOWER_NF $hf $xs $SOURCE_L $SOURCE_NF $hs] {
-        set p [expr {$l + 0.29}]
-        set span [expr {($nf - 1) * $p / 2.0 + ($l - 0.16) / 2.0 + 0.06}]
-        set yg [expr {$h + 0.32}]
+    foreach {x yg span} [list $xf $ygf $spanf $xs $ygs $spans] {
         rect m1 [expr {$x - $span}] [expr {$yg - 0.115}] [expr {$x + $span}] [expr {$yg + 0.115}]
         rect m1 [expr {$x - 1.0}] [expr {$yg - 0.115}] [expr {$x + 1.0}] [expr {$top + 0.9}]
         via1 [expr {$x - 0.75}] [expr {$top + 0.4}] [expr {$x + 0.75}] [expr {$top + 0.8}]
@@ -268,7 +288,11 @@ proc mos_half {side suffix} {
 }
 
 proc front_mos {{cell secaf_biquad2_mos}} {
-    global mos_geometry
+    global mos_geometry FOLLOWER_W FOLLOWER_L FOLLOWER_NF SOURCE_W SOURCE_L SOURCE_NF
+    set mos_geometry(follower) [pfet_outline sky130_fd_pr__pfet_01v8_lvt \
+        [expr {double($FOLLOWER_W) / $FOLLOWER_NF}] $FOLLOWER_L $FOLLOWER_NF]
+    set mos_geometry(source) [pfet_outline sky130_fd_pr__pfet_01v8 \
+        [expr {double($SOURCE_W) / $SOURCE_NF}] $SOURCE_L $SOURCE_NF]
     new_cell $cell
     mos_half -1 p
     mos_half 1 n
@@ -325,6 +349,7 @@ proc front_res {{cell secaf_biquad2_res}} {
     lassign [select bbox] - ya - yb
     units {*}$units
     select clear
+    scratch
     set head [expr {($ya + $yb) / 2.0}]
 
     new_cell $cell
