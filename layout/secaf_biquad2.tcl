@@ -419,9 +419,9 @@ set MIM_CUT_SURROUND [generator_rule $MIM metal_surround]
 set MIM_END_SURROUND [generator_rule $MIM end_surround]
 set MIM_MIN_WIDTH [generator_default $MIM wmin]
 
-# the m4 over the top plate is screened from the bottom plate by capm, yet Magic extracts it as
-# a capacitor between the plates; 3 % coverage keeps the contact strip at or near the kit's
-# minimum cut, which leaves that term near 0.4 % of a C1 unit and 1.3 % of a C2 unit
+# Magic extracts the m4 over a top plate as capacitance to the bottom plate, although capm screens
+# it. At 3 % the contact strip, and the m4 over it, sit at or near the kit's minimum cut, which
+# leaves that term near 0.4 % of a C1 unit and 1.3 % of a C2 unit (make mim-unit).
 set MIM_COVERAGE 3
 
 # well and ring margins of the kit's MOS generators
@@ -510,7 +510,7 @@ proc plate_nets {bank role half} {
 }
 
 # net of each strip row: the common plate, then the four bits
-proc row_index {bank net} {
+proc row_index {net} {
     if {[regexp {^(out|y)} $net]} {return 0}
     if {[regexp {^u(\d)} $net -> k]} {return [expr {$k + 1}]}
     return -1
@@ -623,7 +623,6 @@ proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
     set FINGER_PITCH [expr {(($b2 - $b1) - ($a2 - $a1)) / 2.0}]
     set MOS_MARGIN [expr {(($a2 - $a1) - 2 * $FINGER_PITCH) / 2.0}]
 
-
     # slots from the unit's master
     set big [expr {max($fixed, $unit)}]
     lassign [master [mim_key $big ""] sky130::$MIM [list w $big l $big ccov $MIM_COVERAGE]] ux1 uy1 ux2 uy2
@@ -641,7 +640,6 @@ proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
     }
 
     # caps and their joins
-    set lines {}
     for {set i 0} {$i < $COLUMN_COUNT} {incr i} {
         lassign $COL($i) half content
         set cx [expr {$i * $px}]
@@ -696,7 +694,6 @@ proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
             select clear
         }
         set ytop [expr {-0.5 * $py}]
-        set ybot [expr {-($rows - 0.5) * $py}]
         for {set r 1} {$r < $rows} {incr r} {
             set y1 [expr {-($r - 0.5) * $py - $unit / 2.0 + 0.3}]
             set y2 [expr {-($r + 0.5) * $py + $unit / 2.0 - 0.3}]
@@ -766,8 +763,8 @@ proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
                     if {[lsearch $seen $net,$x1] >= 0} continue
                     lappend seen $net,$x1
                     set xm [expr {$cx + ($x1 + $x2) / 2.0}]
-                    set k [row_index $bank $net]
-                    if {[string match u* $net] && $bank eq "c2" && $net eq "u0$half"} {
+                    set k [row_index $net]
+                    if {$bank eq "c2" && $net eq "u0$half"} {
                         # the single unit's bottom plate leaves under the plates of bit 1 on m2
                         set xe [expr {$cx + $side / 2.0 + 0.55}]
                         stack $xe $cy 2 3
@@ -781,6 +778,9 @@ proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
                         continue
                     }
                     if {$net eq "vss" || [string match x* $net]} {
+                        if {$xm > $cluster_left - 1.0 && $xm < $cluster_right + 1.0} {
+                            fail "$cell: a fixed column's strap would cross the switches"
+                        }
                         set ye $ybus
                     } elseif {$k >= 0} {
                         set ye [lindex $row_y $k]
