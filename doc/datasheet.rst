@@ -280,7 +280,7 @@ Layout
 
 Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 440.5
 by 228.3 um (100,555 um²). Both halves' C1 banks share one array and both C2 banks another, P and
-N columns alternating about one centroid, each bit's units strapped within their own column, and a
+N columns interleaved about one centroid, each bit's units strapped within their own column, and a
 narrow column of dummies at each side. Each pfet follower sits in its own n-well tied to its
 source, and the four resistors, interleaved bars with a dummy at each end, lie in the band under
 the followers. The MIM top plates are contacted over 3 % of their width, so Magic's extraction

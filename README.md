@@ -152,9 +152,9 @@ sources at the ends in n-wells at vdd, each device inside a p+ guard ring. The f
 (res_high_po_1p41, P and N bars interleaved with a dummy bar at each end) lie turned in the band
 under the followers, and the follower outputs leave the row at its sides.
 
-Each array has 4 rows and 16 columns. A column belongs to one half, and P and N columns alternate so
-that both halves share one centroid, with each N column holding the contents of the mirrored P
-column upside down. A column holds fixed squares or the units of one bit, except one column a half
+Each array has 4 rows and 16 columns. A column belongs to one half, and P and N columns are
+interleaved so that both halves share one centroid, with each N column holding the contents of the
+mirrored P column upside down. A column holds fixed squares or the units of one bit, except one column a half
 that holds bit 1, bit 0 and a dummy unit whose plates are tied together. The units of a column are
 strapped straight down the column on metal4, and every strap leaves the array at its half's edge,
 the P half's at the top and the N half's at the bottom. C1's bit-0 unit is strapped along its left
