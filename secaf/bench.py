@@ -3,11 +3,15 @@ import sys
 from secaf import measure, spice, trim
 
 
-def trimmed_run(name, title, control, environment=None):
-    """Trims the run's sample, then runs `control` on the same circuit text at the run's point."""
+def trimmed_run(name, title, control, environment=None, result=None):
+    """Trims the run's sample, then runs `control` on the same circuit text at the run's point.
+
+    A bench that needs the code to write its control lines trims first and passes the result.
+    """
     if environment is None:
         environment = spice.Environment.from_signoff()
-    result = trim.trim(environment)
+    if result is None:
+        result = trim.trim(environment)
     text = spice.deck(
         title,
         environment.header_text(),

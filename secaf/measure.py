@@ -418,3 +418,16 @@ def worst(values, key="max"):
     if not np.all(np.isfinite(array)):
         raise ValueError("values contain NaN or inf")
     return float(np.max(array) if key == "max" else np.min(array))
+
+
+# large signals
+
+def extremes(time, value, start=None):
+    """Least and greatest sample of a transient record from `start` (default: its beginning)."""
+    time = _axis(time, "time axis")
+    value = _waveform(value, time.size)
+    start = time[0] if start is None else _number(start, "start time", positive=False)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.6g} s is outside the record")
+    inside = value[time >= start]
+    return float(inside.min()), float(inside.max())

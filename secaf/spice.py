@@ -69,33 +69,119 @@ def channel_circuit(schematic_blocks=()):
     return "\n".join(lines) + "\n"
 
 
-def mos_devices(netlist_text, cell):
-    """MOS instances of the kit inside `.subckt cell`, as (name, drain, gate, source, body, model)."""
+def _joined_lines(netlist_text):
     lines = []
     for line in netlist_text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
-    devices = []
+
+def subckt(netlist_text, cell):
+    """Ports and instance lines (as token lists, parameters dropped) of `.subckt cell`."""
+    ports, instances = None, []
     inside = False
-    for line in lines:
+    for line in _joined_lines(netlist_text):
         tokens = line.split()
-        if not tokens:
+        if not tokens or tokens[0].startswith("*"):
             continue
         word = tokens[0].lower()
         if word == ".subckt":
             inside = len(tokens) > 1 and tokens[1] == cell
+            if inside:
+                if ports is not None:
+                    raise SimulationError(f"subcircuit {cell} is defined twice")
+                ports = [token for token in tokens[2:] if "=" not in token]
         elif word == ".ends":
             inside = False
-        elif inside and word.startswith("x") and len(tokens) >= 6:
+        elif inside and word.startswith("x"):
+            instances.append([token for token in tokens if "=" not in token])
+    if ports is None:
+        raise SimulationError(f"no subcircuit {cell} in the netlist")
+    return ports, instances
+
+
+def mos_devices(netlist_text, cell):
+    """MOS instances of the kit inside `.subckt cell`, as (name, drain, gate, source, body, model)."""
+    devices = []
+    for tokens in subckt(netlist_text, cell)[1]:
+        if len(tokens) >= 6:
             model = tokens[5]
             if model.startswith("sky130_fd_pr__") and "fet_" in model:
                 devices.append((tokens[0].lower(), *tokens[1:6]))
     if not devices:
         raise SimulationError(f"no kit MOS devices found in subcircuit {cell}")
     return devices
+
+
+BANK = "secaf_trim_bank_"
+BITS = 4
+SWITCH = "sky130_fd_pr__nfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def trim_banks(netlist_text, cell):
+    """Bank instances inside `.subckt cell`, as {instance: (bank, a, b)}."""
+    banks = {}
+    for tokens in subckt(netlist_text, cell)[1]:
+        if tokens[-1].startswith(BANK):
+            if len(tokens) != BITS + 5:
+                raise SimulationError(f"bank instance {tokens[0]} in {cell} has {len(tokens) - 2} nodes")
+            banks[tokens[0].lower()] = (tokens[-1], tokens[1], tokens[2])
+    return banks
+
+
+def free_plates(netlist_text, cell, schematic_text):
+    """Free plate of every unit of every bank in `cell`, as {(instance, bit): node inside cell}.
+
+    Where the netlist instances the banks, the plate is the bank's own node uK. An extracted
+    cell is flat, so there the plate is the net between a switch on tK and a MIM, and it is
+    named after the schematic's instance whose terminals a (the MIM's other plate) and b (the
+    switch's other side) it shares. Every unit must be found, once.
+    """
+    banks = trim_banks(netlist_text, cell)
+    if banks:
+        return {(instance, bit): f"{instance}.u{bit}" for instance in banks for bit in range(BITS)}
+
+    schematic = trim_banks(schematic_text, cell)
+    if not schematic:
+        raise SimulationError(f"the schematic of {cell} holds no trim bank")
+    by_terminals = {(a, b): instance for instance, (_, a, b) in schematic.items()}
+    ports, instances = subckt(netlist_text, cell)
+    gates = {f"t{bit}": bit for bit in range(BITS)}
+
+    mims = {}
+    for tokens in instances:
+        if len(tokens) >= 4 and tokens[3] == MIM:
+            for plate, other in ((tokens[1], tokens[2]), (tokens[2], tokens[1])):
+                mims.setdefault(plate, set()).add(other)
+
+    found = {}
+    for tokens in instances:
+        if len(tokens) < 6 or tokens[5] != SWITCH or tokens[2] not in gates:
+            continue
+        sides = [tokens[1], tokens[3]]
+        inner = [net for net in sides if net not in ports]
+        if len(inner) != 1:
+            continue
+        plate = inner[0]
+        b = sides[1] if sides[0] == plate else sides[0]
+        plates = mims.get(plate, set())
+        if len(plates) != 1:
+            raise SimulationError(f"{cell}: net {plate} of switch {tokens[0]} meets MIM plates {sorted(plates)}")
+        key = (by_terminals.get((next(iter(plates)), b)), gates[tokens[2]])
+        if key[0] is None:
+            raise SimulationError(f"{cell}: switch {tokens[0]} joins no bank of the schematic")
+        if found.setdefault(key, plate) != plate:
+            raise SimulationError(f"{cell}: unit {key[1]} of {key[0]} has two free plates, {found[key]} and {plate}")
+
+    missing = [f"{instance} u{bit}" for instance in schematic for bit in range(BITS)
+               if (instance, bit) not in found]
+    if missing:
+        raise SimulationError(f"{cell}: no free plate found for {', '.join(missing)}")
+    return found
 
 
 def mos_probe(path, model, parameter):

@@ -1,0 +1,123 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from secaf import measure, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCHEMATIC = (CASES / "banks_schematic.sp").read_text()
+EXTRACTED = (CASES / "banks_extracted.spice").read_text()
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("jammer_bench", ROOT / "benches" / "jammer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# extremes
+
+def test_extremes_of_an_offset_sine():
+    time = np.linspace(0, 10e-6, 2001)
+    value = 0.6 + 0.25 * np.sin(2 * math.pi * 1e6 * time)
+    low, high = measure.extremes(time, value)
+    assert low == pytest.approx(0.35, abs=1e-4)
+    assert high == pytest.approx(0.85, abs=1e-4)
+
+
+def test_extremes_keep_an_early_dip_and_drop_it_after_start():
+    time = np.linspace(0, 10e-6, 1001)
+    value = np.full_like(time, 1.1)
+    value[100] = -0.31
+    value[900] = 1.7
+    assert measure.extremes(time, value) == (-0.31, 1.7)
+    assert measure.extremes(time, value, start=2e-6) == (1.1, 1.7)
+
+
+@pytest.mark.parametrize("time, value, start, message", [
+    ([0, 1e-6, 2e-6], [0.1, float("nan"), 0.2], None, "NaN"),
+    ([0, 1e-6, 2e-6], [0.1, 0.2], None, "points but its axis"),
+    ([0, 2e-6, 1e-6], [0.1, 0.2, 0.3], None, "strictly increasing"),
+    ([0, 1e-6, 2e-6], [0.1, 0.2, 0.3], 3e-6, "outside the record"),
+    ([0, 1e-6, 2e-6], ["a", "b", "c"], None, "not numeric"),
+])
+def test_extremes_refuse_a_garbled_record(time, value, start, message):
+    with pytest.raises(ValueError, match=message):
+        measure.extremes(time, value, start)
+
+
+# free plates
+
+def test_free_plates_of_instanced_banks_are_their_own_nodes():
+    plates = spice.free_plates(SCHEMATIC, "secaf_biquad2", SCHEMATIC)
+    assert len(plates) == 8
+    assert plates["xc1p", 0] == "xc1p.u0"
+    assert plates["xc2p", 3] == "xc2p.u3"
+
+
+def test_free_plates_of_a_flat_extraction_follow_the_terminals():
+    plates = spice.free_plates(EXTRACTED, "secaf_biquad2", SCHEMATIC)
+    assert plates == {
+        ("xc1p", 0): "net_n145_51_48",
+        ("xc1p", 1): "net_n146_47_37",
+        ("xc1p", 2): "net_n148_39_26",
+        ("xc1p", 3): "net_n152_23_15",
+        ("xc2p", 0): "net_n116_96_n277_88",
+        ("xc2p", 1): "net_n117_46_n272_46",
+        ("xc2p", 2): "net_n118_42_n267_04",
+        ("xc2p", 3): "net_n120_34_n261_62",
+    }
+
+
+def test_free_plates_tell_the_banks_apart_by_their_terminals():
+    # the same nets with the banks' a terminals exchanged in the schematic
+    exchanged = SCHEMATIC.replace("xc1p outp xp", "xc1p yp xp").replace("xc2p yp vss", "xc2p outp vss")
+    with pytest.raises(spice.SimulationError, match="joins no bank"):
+        spice.free_plates(EXTRACTED, "secaf_biquad2", exchanged)
+
+
+def test_free_plates_refuse_a_missing_unit():
+    cut = EXTRACTED.replace("X15 vss t2 net_n118_42_n267_04", "X15 vss t2 vss")
+    with pytest.raises(spice.SimulationError, match="xc2p u2"):
+        spice.free_plates(cut, "secaf_biquad2", SCHEMATIC)
+
+
+def test_free_plates_refuse_a_unit_split_in_two():
+    split = EXTRACTED.replace("X8 net_n152_23_15 t3 xp", "X8 net_n152_23_16 t3 xp")
+    split = split.replace("X9 xp outp", "X9 net_n152_23_16 outp")
+    with pytest.raises(spice.SimulationError, match="two free plates"):
+        spice.free_plates(split, "secaf_biquad2", SCHEMATIC)
+
+
+def test_free_plates_refuse_a_missing_cell():
+    with pytest.raises(spice.SimulationError, match="no subcircuit secaf_biquad1"):
+        spice.free_plates(EXTRACTED, "secaf_biquad1", SCHEMATIC)
+
+
+# the bench's choice of nodes
+
+class Place:
+    def __init__(self, netlist):
+        self.netlist = netlist
+
+
+def test_off_plates_are_the_low_bits_of_both_biquads(tmp_path, monkeypatch):
+    bench = load_bench()
+    first = SCHEMATIC.replace("secaf_biquad2", "secaf_biquad1")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED + first)
+    monkeypatch.setattr(bench, "SCHEMATIC", CASES / "banks_schematic.sp")
+
+    nodes = bench.off_plates(Place(netlist), 6)
+    assert sorted(nodes.values()) == sorted([
+        "xdut.xq1.xc1p.u0", "xdut.xq1.xc1p.u3", "xdut.xq1.xc2p.u0", "xdut.xq1.xc2p.u3",
+        "xdut.xq2.net_n145_51_48", "xdut.xq2.net_n152_23_15",
+        "xdut.xq2.net_n116_96_n277_88", "xdut.xq2.net_n120_34_n261_62",
+    ])
+    assert {bench.bank_label(cell, instance) for cell, instance, _ in nodes} == {"c1q1", "c2q1", "c1q2", "c2q2"}
+    assert bench.off_plates(Place(netlist), 15) == {}
