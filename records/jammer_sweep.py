@@ -32,7 +32,7 @@ LIMIT_DBC = -55.0
 # peak differential volts, both jammers at the same level
 TABLE_LEVELS = np.logspace(-2, 0, 13)
 CURVE_LEVELS = np.logspace(-2, 0, 121)
-SEARCH = (1e-3, 100.0)
+SEARCH = (1e-3, TABLE_LEVELS[-1])
 
 
 def im3_dbc(channel, level):
@@ -41,13 +41,19 @@ def im3_dbc(channel, level):
 
 
 def level_at(channel, limit_dbc=LIMIT_DBC, search=SEARCH):
-    """Peak differential level at which the model's IM3 reaches `limit_dbc`."""
+    """Peak differential level inside `search` at which the model's IM3 reaches `limit_dbc`, or None.
+
+    The search stops at the sweep's top, the largest level that the transistors are tested at, so the
+    third-order term is never extrapolated beyond it.
+    """
     def excess(log_level):
         return im3_dbc(channel, math.exp(log_level)) - limit_dbc
 
     low, high = (math.log(value) for value in search)
-    if excess(low) * excess(high) > 0:
-        raise ValueError(f"model IM3 does not cross {limit_dbc:g} dBc from {search[0]:g} to {search[1]:g} V")
+    if excess(low) > 0:
+        raise ValueError(f"model IM3 is above {limit_dbc:g} dBc already at {search[0]:g} V")
+    if excess(high) < 0:
+        return None
     return math.exp(optimize.brentq(excess, low, high, xtol=1e-12))
 
 
@@ -84,7 +90,7 @@ def collect(model_path):
     return config["name"], run, channel, corners
 
 
-def draw(channel, corners, limit_level):
+def draw(channel, corners):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -93,9 +99,6 @@ def draw(channel, corners, limit_level):
     figure, axis = plt.subplots(figsize=(7, 4.5))
     axis.semilogx(CURVE_LEVELS * 1e3, [im3_dbc(channel, level) for level in CURVE_LEVELS], "C0",
                   label="model fitted at tt")
-    beyond = np.logspace(0, math.log10(max(limit_level, 1.0)), 40)
-    axis.semilogx(beyond * 1e3, [im3_dbc(channel, level) for level in beyond], "C0", ls=":",
-                  label="model beyond the sweep")
     for row, marker in zip(corners, "osv^D"):
         if row["transistors"] is not None:
             axis.plot(BENCH_LEVEL * 1e3, row["transistors"], marker, ms=6, mfc="none",
@@ -121,13 +124,13 @@ def dbc(value):
 
 def page(name, run, channel, corners, limit_level, rejection):
     tt = next(row for row in corners if row["name"] == "tt")
-    if limit_level <= TABLE_LEVELS[-1]:
-        where = "inside the sweep."
-    elif limit_level > tt["vdd"]:
-        where = (f"beyond the sweep. Each side would then swing more than the {tt['vdd']:g} V supply, so the "
-                 "figure extrapolates the third-order term and predicts nothing of the circuit.")
+    top = TABLE_LEVELS[-1]
+    if limit_level is None:
+        where = (f"The model stays below {LIMIT_DBC:g} dBc up to {top:.1f} V peak differential, the top of the "
+                 f"sweep ({im3_dbc(channel, top):.1f} dBc there). The sweep stops at the largest level that the "
+                 "transistors are tested at, and the third-order term is not extrapolated beyond it.")
     else:
-        where = "beyond the sweep, where the third-order term is extrapolated."
+        where = f"The model reaches {LIMIT_DBC:g} dBc at {limit_level:.2f} V peak differential."
     sweep = [(f"{level * 1e3:.1f}", f"{level * 500:.1f}", f"{im3_dbc(channel, level):.1f}") for level in TABLE_LEVELS]
     points = [(row["name"], f"{row['temp']:g}", f"{row['vdd']:g}", dbc(row["model"]), dbc(row["transistors"]),
                "" if row["miss"] else f"{row['model'] - row['transistors']:+.1f}")
@@ -148,8 +151,8 @@ def page(name, run, channel, corners, limit_level, rejection):
         *paragraph(
             "The model's product rises 3 dB per dB of jammer level, so IM3 in dBc rises 2 dB per dB. At the "
             f"bench level of {BENCH_LEVEL * 1e3:.0f} mV peak differential the model reads {tt['model']:.1f} dBc "
-            f"and the transistors {tt['transistors']:.1f} dBc. The model reaches {LIMIT_DBC:g} dBc at "
-            f"{limit_level:.2f} V peak differential, {where}"),
+            f"and the transistors {tt['transistors']:.1f} dBc. {where} The transistors at 0.3, 0.6 and "
+            "1.0 V, beside this model, are in the large-jammer record."),
         *list_table("Model IM3 at tt, both jammers at the same level",
                     ["Level (mV peak differential)", "Level (mV peak a side)", "IM3 (dBc)"], sweep),
         ".. figure:: im3_level.png",
@@ -192,14 +195,16 @@ def main():
     for level in TABLE_LEVELS:
         print(f"{level * 1e3:14.1f} {im3_dbc(channel, level):9.2f} {rejection[0]:12.2f} {rejection[1]:12.2f}")
     print("rejection is level-independent: the model's followers do not compress the tones")
-    print(f"level at {LIMIT_DBC:g} dBc: {limit_level:.3f} V peak differential"
-          + ("" if limit_level <= TABLE_LEVELS[-1] else ", beyond the sweep (extrapolated)"))
+    if limit_level is None:
+        print(f"model below {LIMIT_DBC:g} dBc up to {TABLE_LEVELS[-1]:g} V peak differential, the top of the sweep")
+    else:
+        print(f"level at {LIMIT_DBC:g} dBc: {limit_level:.3f} V peak differential")
     print(f"IM3 at {BENCH_LEVEL * 1e3:.0f} mV peak differential:")
     for row in corners:
         print(f"  {row['name']:10s} model {dbc(row['model']):>7} dBc  transistors {dbc(row['transistors']):>7} dBc"
               + (f"  ({row['miss']})" if row["miss"] else ""))
 
-    draw(channel, corners, limit_level)
+    draw(channel, corners)
     page(name, run, channel, corners, limit_level, rejection)
     print(f"wrote {PAGE.relative_to(ROOT)} and {PNG.relative_to(ROOT)}")
     return 0

@@ -27,18 +27,25 @@ def channel(k3=0.02, code=6):
     return model.Channel(first, second, buffer, code)
 
 
-@pytest.mark.parametrize("k3", [0.02, -0.5, 3.0])
+@pytest.mark.parametrize("k3", [30.0, -300.0])
 def test_limit_level_follows_the_im3_slope(k3):
     known = channel(k3)
     reference = jammer_sweep.im3_dbc(known, 0.150)
     predicted = 0.150 * 10 ** ((jammer_sweep.LIMIT_DBC - reference) / 40)
+    assert predicted < jammer_sweep.TABLE_LEVELS[-1]
     assert jammer_sweep.level_at(known) == pytest.approx(predicted, rel=1e-6)
     assert jammer_sweep.im3_dbc(known, predicted) == pytest.approx(jammer_sweep.LIMIT_DBC, abs=1e-6)
 
 
-def test_limit_level_refuses_a_linear_channel():
-    with pytest.raises(ValueError, match="does not cross"):
-        jammer_sweep.level_at(channel(0.0))
+@pytest.mark.parametrize("k3", [0.0, 0.02, 3.0])
+def test_limit_level_is_not_extrapolated_past_the_sweep(k3):
+    # k3 = 3 would reach the limit at 1.75 V, beyond the 1.0 V top of the sweep
+    assert jammer_sweep.level_at(channel(k3)) is None
+
+
+def test_limit_level_refuses_a_channel_over_the_limit_everywhere():
+    with pytest.raises(ValueError, match="already at"):
+        jammer_sweep.level_at(channel(1e8))
 
 
 def test_level_is_split_over_both_sides():
