@@ -358,3 +358,82 @@ The script now reads each bank's finger count of bit 0 from the banks' netlist. 
 banks it draws the same layout as before (KLayout's layout comparison of the two GDS files reads
 equal). Magic in batch also ends with status 0 after a Tcl error, so the script's stops now exit
 with status 1.
+
+Floating free plate of an off trim unit
+---------------------------------------
+Each trim unit is a MIM from the bank's terminal a to its own node, with an nfet switch from that
+node to terminal b. While the unit's bit is low, nothing but the switch's off junction and
+leakage held that node, so its level was set by the jammers. On their negative peaks the node
+went below vss, forward-biased the switch's drain junction and let its channel conduct, and the
+charge so pumped moved the node's mean over tens of microseconds. The 100 kHz product then
+depended on the signal's history, and did not settle within 60 us.
+
+The fix is a tie in every unit: a pfet_01v8_lvt of W = 1 um, L = 0.5 um from the unit's node to
+terminal a, gate on the unit's bit and n-well on a. It conducts while the bit is low and holds the
+node at a's level, so the node follows a and stays above vss. While the bit is high its gate sits
+at vdd. With 1.0 V jammers a rises at most 0.1 V above vdd (slow, 1.62 V), well short of the
+pfet's threshold, so the tie stays off. It only has to hold dc against leakage, so it is small.
+The switches keep their Ron x C (at most 2.33 ns, against 5.19 ns for
+1/(2 pi x 50 x 613.5 kHz)).
+
+The large-jammer bench (``signoff sim signoff/secaf_datasheet.toml jammer --corner CORNER
+--samples 0``, biquad2 extracted) was run with the banks before the tie and with the tie. The
+drawn biquad2 does not yet hold the ties, so in both runs its banks (c1q2, c2q2) are untied, and the
+tie acts on biquad1's banks alone. The same bench with ``--schematic`` simulates biquad2 with its
+ties.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, banks
+     - Code
+     - IM3 at 0.3 / 0.6 / 1.0 V
+     - Drift at 1.0 V
+     - Least free plate, c1q1 / c2q1 / c1q2 / c2q2
+   * - tt, no tie
+     - 6
+     - -94.3 / -76.7 / -69.3 dBc
+     - 0.84 dB
+     - -0.380 / -0.359 / -0.211 / -0.234 V
+   * - tt, tie
+     - 6
+     - -95.2 / -82.8 / -72.8 dBc
+     - 0.001 dB
+     - 0.497 / 0.737 / -0.219 / -0.240 V
+   * - slow, no tie
+     - 1
+     - -97.6 / -74.8 / -67.9 dBc
+     - 1.23 dB
+     - -0.454 / -0.379 / -0.275 / -0.261 V
+   * - slow, tie
+     - 1
+     - -96.8 / -84.2 / -72.9 dBc
+     - 0.001 dB
+     - 0.488 / 0.720 / -0.288 / -0.273 V
+   * - fast, tie
+     - 13
+     - -92.0 / -79.7 / -70.1 dBc
+     - 0.001 dB
+     - 0.506 / 0.748 / -0.181 / -0.160 V
+   * - tt, tie, biquad2 schematic
+     - 9
+     - -95.6 / -83.3 / -73.5 dBc
+     - 0.001 dB
+     - 0.536 / 0.781 / 0.823 / 0.319 V
+   * - slow, tie, biquad2 schematic
+     - 4
+     - -97.8 / -85.4 / -74.7 dBc
+     - 0.002 dB
+     - 0.534 / 0.778 / 0.951 / 0.243 V
+   * - fast, tie, biquad2 schematic
+     - 15
+     - -92.1 / -79.8 / -70.2 dBc
+     - 0.001 dB
+     - 0.330 / 0.508 / 0.338 / 0.011 V
+
+The drift is the change of the product between the 40 us windows that end at 100 us and at 140 us.
+At code 15 no unit is off, so the bench watches the free plates in runs of their own at code 0,
+where every unit is off. The wanted tone's gain moved by at most 0.021 dB without the tie and
+0.012 dB with it. With the tie every tied plate stays above 0.01 V at every corner, and the
+product at 1.0 V improves by 3.5 dB at tt and 5.0 dB at slow. Until biquad2 is drawn with its
+ties, the datasheet's free-plate row fails on biquad2's untied plates (-0.288 V at slow).
