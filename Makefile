@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all sim test pytest signoff banks switches fit crossings layout layout-png check-model \
-	records jammer-sweep trim-statistics noise-scaling plots
+	records jammer-sweep jammer-record trim-statistics noise-scaling plots
 
 all: sim
 
@@ -39,6 +39,13 @@ records: layout
 # long records on the fitted model, written to doc/
 jammer-sweep: records
 	python3 records/jammer_sweep.py
+
+# the large-jammer bench at tt and at every crossing, beside the model of the last records run (minutes);
+# JOBS=4 leaves cores free on a shared machine
+JOBS ?= 8
+jammer-record: layout
+	signoff run records/secaf_jammer.toml -j $(JOBS) -v || test $$? -eq 1
+	python3 doc/gen_jammer_record.py
 
 trim-statistics: records
 	python3 records/trim_statistics.py

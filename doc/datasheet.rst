@@ -167,9 +167,12 @@ Linearity
 Two jammers at 900 kHz and 1.7 MHz make a product at 100 kHz, inside the channel. At 150 mV peak
 differential per tone the transistors give -107.6 dBc at tt and -103.1 dBc at fast, against the
 row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 1.0 to 1.2 dB
-below the transistors at every records point. It would reach -55 dBc only at 3.3 V peak
-differential, beyond the supply, so the IM3 row is not the limit on jammer level. The jammer sweep
-is recorded in the Jammer level sweep record (``make jammer-sweep``).
+below the transistors at every records point. With jammers of 0.3, 0.6 and 1.0 V peak
+differential each the transistors give -95.2, -82.8 and -72.8 dBc at tt, and at 1.0 V at most
+-57.3 dBc over every crossing (fs, 85 C, 1.62 V), so the level at which IM3 reaches -55 dBc lies
+beyond 1.0 V, the largest level tested (signoff run records/secaf_jammer.toml, biquad2 extracted).
+The model's sweep is recorded in the Jammer level sweep record (``make jammer-sweep``), and the
+transistors beside the model in the Large-jammer record (``make jammer-record``).
 
 .. figure:: im3_level.png
 

@@ -121,3 +121,52 @@ def test_off_plates_are_the_low_bits_of_both_biquads(tmp_path, monkeypatch):
     ])
     assert {bench.bank_label(cell, instance) for cell, instance, _ in nodes} == {"c1q1", "c2q1", "c1q2", "c2q2"}
     assert bench.off_plates(Place(netlist), 15) == {}
+
+
+# the record's reading of the points
+
+def load_record():
+    spec = importlib.util.spec_from_file_location("gen_jammer_record", ROOT / "doc" / "gen_jammer_record.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def points(im3, model=None):
+    row = {"im3": dict(zip(["0p3", "0p6", "1p0"], im3))}
+    if model is not None:
+        row["model"] = dict(zip(["0p3", "0p6", "1p0"], model))
+    return row
+
+
+def test_limit_level_is_read_between_the_tested_points():
+    record = load_record()
+    # -55 dBc lies halfway in dB between 0.6 V (-65) and 1.0 V (-45), so at their geometric mean
+    assert record.limit_level(points([-90.0, -65.0, -45.0])) == pytest.approx(math.sqrt(0.6), rel=1e-9)
+    assert record.limit_level(points([-95.0, -83.0, -73.0])) is None
+    assert record.limit_level(points([-50.0, -40.0, -30.0])) == 0.3
+
+
+def test_model_limit_is_the_first_level_off_by_more_than_3_db():
+    record = load_record()
+    assert record.model_limit(points([-95.0, -80.0, -70.0], [-96.0, -82.0, -72.9])) is None
+    assert record.model_limit(points([-95.0, -80.0, -70.0], [-96.0, -83.5, -73.0])) == 0.6
+    assert record.model_limit(points([-95.0, -80.0, -70.0], [-91.5, -80.0, -70.0])) == 0.3
+
+
+def test_rise_against_a_third_order_term():
+    record = load_record()
+    measured, third_order = record.rise(points([-95.0, -82.0, -72.0]))
+    assert measured == pytest.approx(10.0)
+    assert third_order == pytest.approx(40 * math.log10(1.0 / 0.6))
+
+
+def test_ties_are_seen_in_the_extracted_biquad2(tmp_path):
+    record = load_record()
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "secaf_biquad2.spice").write_text(EXTRACTED)
+    assert record.ties_drawn(tmp_path)
+    untied = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith(("X22", "+")))
+    (netlists / "secaf_biquad2.spice").write_text(untied)
+    assert not record.ties_drawn(tmp_path)

@@ -202,6 +202,7 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
     make check-model  # fits the model at tt and holds it to the Butterworth row
     make records      # model fits and transistor IM3 at tt and the ends of temperature and supply
     make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
+    make jammer-record    # the jammer bench at tt and every crossing beside the model, doc/jammer_record.rst
     make trim-statistics  # trim residual over RC spread on the model, doc/trim_statistics.rst
     make noise-scaling    # the noise stretch row against impedance on the model
     make plots        # the datasheet's plots and tables from the last runs
