@@ -437,3 +437,17 @@ where every unit is off. The wanted tone's gain moved by at most 0.021 dB withou
 0.012 dB with it. With the tie every tied plate stays above 0.01 V at every corner, and the
 product at 1.0 V improves by 3.5 dB at tt and 5.0 dB at slow. Until biquad2 is drawn with its
 ties, the datasheet's free-plate row fails on biquad2's untied plates (-0.288 V at slow).
+
+Buffer sink under 1.0 V jammers at fs, 85 C, 1.62 V
+---------------------------------------------------
+The jammer record (``make jammer-record``, biquad2 extracted) meets the -55 dBc row at every
+crossing, but at fs, 85 C, 1.62 V only by 2.3 dB: the product reads -93.1, -77.5 and -57.3 dBc at
+0.3, 0.6 and 1.0 V, a rise of 20.2 dB over the last step where a third-order term gives 8.9 dB. The
+same crossing at 1.98 V reads -72.4 dBc. A transient of that crossing at 1.0 V with the channel's
+nodes saved (a deck that is not kept) puts out2 at 0.85 V and the output at 0.36 V at rest, and
+the n output swings down to 0.10 V. The buffer's sink has 0.245 V of margin at rest there (the
+crossings record), so it leaves saturation on the jammers' peaks and clips. The other followers
+and sources keep their room in the same run; the nearest are biquad1's sinks, whose source-side
+node falls to 0.27 V against a saturation voltage near 0.09 V. A change that moves out2 down, as
+the design review proposes for the in-band signal range, takes the buffer's margin with it and
+must be checked with the jammer record at this crossing.
