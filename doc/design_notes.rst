@@ -447,7 +447,7 @@ same crossing at 1.98 V reads -72.4 dBc. A transient of that crossing at 1.0 V w
 nodes saved (a deck that is not kept) puts out2 at 0.85 V and the output at 0.36 V at rest, and
 the n output swings down to 0.10 V. The buffer's sink has 0.245 V of margin at rest there (the
 crossings record), so it leaves saturation on the jammers' peaks and clips. The other followers
-and sources keep their room in the same run; the nearest are biquad1's sinks, whose source-side
-node falls to 0.27 V against a saturation voltage near 0.09 V. A change that moves out2 down, as
+and sources keep their room in the same run. The nearest are biquad1's sinks, whose drains (out1)
+fall to 0.27 V against a saturation voltage near 0.09 V. A change that moves out2 down, as
 the design review proposes for the in-band signal range, takes the buffer's margin with it and
 must be checked with the jammer record at this crossing.
