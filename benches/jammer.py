@@ -7,10 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from secaf import bench, measure, spice, trim  # noqa: E402
 
-# Jammers of equal level at 900 kHz and 1.7 MHz after 100 us, with a small wanted tone, after the
-# trim. Each level gives the 100 kHz product against a 100 kHz tone of that level, the wanted
-# tone's gain against a run without jammers, and the least and greatest level of every free plate
-# of the off trim units over the whole record.
+# Large jammers at 900 kHz and 1.7 MHz after trim, with a small wanted tone and the off units' free plates.
 
 # peak differential volts of each jammer, half of it on each side
 LEVELS = [0.3, 0.6, 1.0]
@@ -30,6 +27,7 @@ STOP = SETTLE + WINDOW
 TRAN = f"tran 10n {STOP * 1e6:g}u 0 10n"
 
 BIQUADS = {"secaf_biquad1": "xdut.xq1", "secaf_biquad2": "xdut.xq2"}
+# names the banks of an extracted biquad2 by their terminals
 SCHEMATIC = spice.NETLIST / "secaf_biquad2.sp"
 
 
