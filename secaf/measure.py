@@ -418,3 +418,94 @@ def worst(values, key="max"):
     if not np.all(np.isfinite(array)):
         raise ValueError("values contain NaN or inf")
     return float(np.max(array) if key == "max" else np.min(array))
+
+
+# harmonic distortion
+
+def harmonic_amplitudes(time, value, frequency, highest, start=None):
+    """Peak amplitudes of the `frequency` tone and its harmonics up to `highest`, first entry the tone.
+
+    The window holds whole periods of the tone and ends at the record end, so every harmonic
+    falls on a bin of the resampled record.
+    """
+    time = _axis(time, "time axis")
+    value = _waveform(value, time.size)
+    frequency = _number(frequency, "tone frequency")
+    if isinstance(highest, bool) or not isinstance(highest, (int, np.integer)) or highest < 2:
+        raise ValueError(f"highest harmonic must be an integer of at least 2, got {highest!r}")
+    start = time[0] if start is None else _number(start, "start time", positive=False)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.6g} s is outside the record")
+
+    periods = math.floor((time[-1] - start) * frequency + 1e-9)
+    if periods < MIN_TONE_PERIODS:
+        raise ValueError(
+            f"record after {start:.6g} s holds {periods} periods of {frequency:.6g} Hz, "
+            f"fewer than {MIN_TONE_PERIODS}")
+    span = periods / frequency
+    begin = max(time[-1] - span, time[0])
+
+    first = max(np.searchsorted(time, begin, side="right") - 1, 0)
+    step = np.max(np.diff(time[first:]))
+    shortest = 1.0 / (highest * frequency)
+    if step > shortest / MIN_POINTS_PER_PERIOD:
+        raise ValueError(
+            f"time step up to {step:.3g} s cannot resolve harmonic {highest} of {frequency:.6g} Hz; "
+            f"it needs at most {shortest / MIN_POINTS_PER_PERIOD:.3g} s")
+
+    count = max(time.size - 1 - first, RESAMPLE_POINTS_PER_PERIOD * periods * highest)
+    uniform = np.interp(time[-1] - span + np.arange(count) * (span / count), time, value)
+    spectrum = np.fft.rfft(uniform) * (2.0 / count)
+    return np.abs(spectrum[periods * np.arange(1, highest + 1)])
+
+
+def thd_pct(time, value, frequency, highest=5, start=None):
+    """Total harmonic distortion in percent, harmonics 2 to `highest` against the tone."""
+    amplitudes = harmonic_amplitudes(time, value, frequency, highest, start)
+    if amplitudes[0] <= 1e-9 * max(np.max(np.abs(np.asarray(value, dtype=float))), 1e-30):
+        raise ValueError(f"no tone at {frequency:.6g} Hz, so THD is undefined")
+    return float(100.0 * math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def level_at_thd(levels, thd, target):
+    """Lowest level at which THD reaches `target`, between the measured points that bracket it.
+
+    THD is interpolated linearly in its logarithm against level. Returns (level, bound): bound 0
+    when a pair of points brackets the target, 1 when every point stays below it (level is then
+    the highest point, a lower bound), -1 when the lowest point already reaches it (level is then
+    the lowest point, an upper bound).
+    """
+    try:
+        levels = np.asarray(levels, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("levels must be numbers") from error
+    if levels.ndim != 1:
+        raise ValueError("levels must be one-dimensional")
+    thd = _samples(thd, levels.size, "THD")
+    if levels.size < 2:
+        raise ValueError(f"needs at least two measured levels, got {levels.size}")
+    if not np.all(np.isfinite(levels)) or np.any(levels <= 0.0):
+        raise ValueError("levels must be positive and finite")
+    thd = thd.astype(float)
+    if np.any(thd < 0.0):
+        raise ValueError("THD must not be negative")
+    target = _number(target, "target THD")
+
+    order = np.argsort(levels)
+    levels, thd = levels[order], thd[order]
+    if np.any(np.diff(levels) == 0.0):
+        raise ValueError("levels must be distinct")
+
+    reached = np.nonzero(thd >= target)[0]
+    if reached.size == 0:
+        return float(levels[-1]), 1
+    upper = reached[0]
+    if upper == 0:
+        return float(levels[0]), -1
+
+    lower = upper - 1
+    if thd[lower] > 0.0:
+        fraction = math.log(target / thd[lower]) / math.log(thd[upper] / thd[lower])
+    else:
+        fraction = target / thd[upper]
+    return float(levels[lower] + fraction * (levels[upper] - levels[lower])), 0
