@@ -26,12 +26,12 @@ MARGINS = ["q1_sink_margin_v", "q2_source_margin_v", "buffer_sink_margin_v"]
 DROPS = ["q1_follower_vgs_v", "q2_follower_vsg_v", "buffer_follower_vgs_v"]
 # the devices behind each figure, as the ac bench reads them (both sides, the least one counts)
 DEVICES = {
-    "q1_sink_margin_v": "biquad1 sinks xsp, xsn (nfet_01v8, W 130 um, L 2 um)",
+    "q1_sink_margin_v": "biquad1 sinks xsp, xsn (nfet_01v8, W 200 um, L 2 um)",
     "q2_source_margin_v": "biquad2 sources xsp, xsn (pfet_01v8, W 600 um, L 2 um), every finger as extracted",
-    "buffer_sink_margin_v": "buffer sinks xsp, xsn (nfet_01v8, W 80 um, L 2 um)",
-    "q1_follower_vgs_v": "biquad1 follower xfp (nfet_01v8_lvt, W 100 um, L 0.5 um)",
+    "buffer_sink_margin_v": "buffer sinks xsp, xsn (nfet_01v8, W 30 um, L 2 um)",
+    "q1_follower_vgs_v": "biquad1 follower xfp (nfet_01v8_lvt, W 20 um, L 0.5 um)",
     "q2_follower_vsg_v": "biquad2 follower, out2 - y2 on the p side (pfet_01v8_lvt, W 1000 um, L 1.5 um)",
-    "buffer_follower_vgs_v": "buffer follower xfp (nfet_01v8_lvt, W 80 um, L 0.5 um)",
+    "buffer_follower_vgs_v": "buffer follower xfp (nfet_01v8_lvt, W 400 um, L 0.5 um)",
 }
 FORMATS = {"kHz": ".1f", "dB": ".1f", "dBc": ".1f", "uV": ".1f", "%": ".2f", "us": ".2f", "V": ".3f",
            "": ".0f"}
@@ -209,6 +209,13 @@ def stretch_text(config, table, run):
     return f"Stretch rows gate nothing. In run {run}, " + ", and ".join(parts) + "." if parts else ""
 
 
+def full_scale_text(config, table, run):
+    (low, low_corner), (high, high_corner) = extremes(config, table, "full_scale")
+    return (f"The full scale (full_scale, the 100 kHz input level at which THD reaches 1 %, in V peak "
+            f"differential) lies between {low:.3f} V at {low_corner} and {high:.3f} V at {high_corner} "
+            f"in run {run}.")
+
+
 def levels_table(config, table, run):
     units = {row["name"]: row.get("unit", "") for row in config["spec"]}
     header = ["Crossing", *(f"{name} ({units[name]})" if units[name] else name for name in LEVELS)]
@@ -250,7 +257,8 @@ def page(config, report, table, failures, origin):
               "processes at both ends of supply and temperature, and the slow and fast transistors with "
               "resistors and capacitors moved the other way. "
               f"The run is made from the project's root with ``{COMMAND}``, which holds the binding rows "
-              f"({', '.join(binding)}) to the limits of signoff/secaf.limits.toml. The rows butterworth "
+              f"({', '.join(binding)}) to the limits of signoff/secaf.limits.toml, and thd_full_scale to "
+              "that of signoff/secaf_datasheet.limits.toml. The rows butterworth "
               "and power hold at tt alone and are left out. "
               f"Every figure on this page is from run {run}, simulated on {origin}. "
               f"The verdict of the run was SIGNOFF {report['verdict']}."),
@@ -263,6 +271,7 @@ def page(config, report, table, failures, origin):
         rows_table(config, table, failures, run),
         failure_notes(failures),
         prose(stretch_text(config, table, run)),
+        prose(full_scale_text(config, table, run)),
         "Operating point",
         "---------------",
         "",
