@@ -5,7 +5,7 @@ SECAF is a fourth-order Butterworth low-pass channel filter for one I or Q baseb
 narrowband receiver on SKY130 (sky130A). Its -3 dB frequency is 613.5 kHz, and it rejects jammers
 at 900 kHz and 1.7 MHz ahead of the baseband ADC. The path is pseudo-differential, with its input
 common mode of 1.1 V set by the mixer, and runs from one supply of 1.62 to 1.98 V over -40 to
-85 C. It draws 0.823 mW at tt.
+85 C. It draws 0.857 mW at tt.
 
 Two unity-gain Sallen-Key biquads, each with a MOS source follower in place of the op-amp, give
 the fourth-order response. Biquad1 (Q 0.541) uses nfet_01v8_lvt followers in isolated p-wells and
@@ -47,15 +47,15 @@ four code pins.
      - 30 uA
    * - secaf_biquad1
      - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.55 pF and C2 5.63 pF at code 6, nfet_01v8_lvt
-       followers W 100 um L 0.5 um, nfet_01v8 sinks
-     - 65 uA a side
+       followers W 20 um L 0.5 um, nfet_01v8 sinks
+     - 100 uA a side
    * - secaf_biquad2
      - R1, R2 of 36 kOhm, C1 20.01 pF and C2 1.75 pF at code 6, pfet_01v8_lvt followers W 1000 um
        L 1.5 um, pfet_01v8 sources; drawn in Magic
      - 100 uA a side
    * - secaf_buffer
-     - nfet_01v8_lvt followers into 2 pF, nfet_01v8 sinks
-     - 40 uA a side
+     - nfet_01v8_lvt followers W 400 um L 0.5 um into 2 pF, nfet_01v8 sinks
+     - 15 uA a side
    * - secaf_trim_bank_*
      - fixed part of 0.72 C and binary units of 0.047 C, each switched by an nfet_01v8
      - none
@@ -101,10 +101,74 @@ DC levels
 The levels below are printed by the ac bench after trim at each point. The specification's
 corners give tt, ss and ff at both ends of temperature and supply, and the crossings run gives sf
 and fs. The least Vds - Vdsat is the smallest of the biquad1 sink, the biquad2 source and the
-buffer sink. The output common mode is lowest where the nfet is fast and the pfet slow, and
-highest at sf, cold and high supply.
+buffer sink. The output common mode is lowest at fs, hot and low supply, where the nfet followers
+have their largest Vgs and the pfet follower its smallest, and highest at sf, cold and high supply.
 
 .. include:: levels.rst
+
+Signal range
+------------
+
+The full scale is the 100 kHz input level at which THD (second to fifth harmonic of the
+differential output) reaches 1 %, in V peak differential. The full-scale bench trims, then finds it
+by bisection between 0.2 and 1.6 V. It also gives the THD of a 0.6 V tone, which must be at most
+1 % at tt, slow, fast and the crossings. The range is set at the low supply by biquad2's pfet
+source at sf, -40 C (out2 near the supply) and by the buffer sink at fs, 85 C (the output near
+ground). At tt the biquad1 sink has the least margin (0.38 V). The figures below are from ``signoff sim
+signoff/secaf_datasheet.toml full_scale --corner tt,slow,fast --samples 0`` and ``signoff sim
+crossings/secaf_crossings.toml full_scale --corner NAME --samples 0``, with biquad2 extracted.
+
+.. list-table:: Full scale after trim
+   :header-rows: 1
+
+   * - Point
+     - Full scale (V)
+     - THD at 0.6 V (%)
+   * - tt
+     - 0.909
+     - 0.044
+   * - slow
+     - 0.790
+     - 0.124
+   * - fast
+     - 0.969
+     - 0.044
+   * - sf_cold_low
+     - 0.639
+     - 0.616
+   * - sf_cold_high
+     - 0.956
+     - 0.025
+   * - sf_hot_low
+     - 0.923
+     - 0.082
+   * - sf_hot_high
+     - 1.014
+     - 0.062
+   * - fs_cold_low
+     - 0.773
+     - 0.146
+   * - fs_cold_high
+     - 0.785
+     - 0.130
+   * - fs_hot_low
+     - 0.664
+     - 0.558
+   * - fs_hot_high
+     - 0.691
+     - 0.427
+   * - ss_rclow_cold
+     - 0.785
+     - 0.125
+   * - ss_rclow_hot
+     - 0.856
+     - 0.094
+   * - ff_rchigh_cold
+     - 0.917
+     - 0.042
+   * - ff_rchigh_hot
+     - 0.949
+     - 0.134
 
 Electrical characteristics
 --------------------------
@@ -115,7 +179,7 @@ and supply named are the same process with the code of its 27 C trim. Margin is 
 worst figure from the limit, in the row's unit. The figures come from the channel with biquad2
 drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
 as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
-(148.3 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
+(150.0 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
 (113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept. Dividing
 biquad2's impedance alone keeps the margin but gives 120.9 uV, with MIM squares larger than the
 kit's generator draws (Design notes, "Noise stretch row missed").
@@ -322,3 +386,8 @@ Change history
    * - Follower third-order coefficient from a two-tone transient
      - The static curve left out the product made by the jammers' current into C1 and read
        22 dB low.
+   * - biquad1 follower from W 100 um at 65 uA to W 20 um at 100 uA, buffer follower from W 80 um
+       at 40 uA to W 400 um at 15 uA
+     - The full scale at sf, -40 C, 1.62 V was 0.415 V peak differential, where biquad2's pfet
+       source left saturation. out2 now rests 0.1 V lower and the buffer's Vgs 0.13 V lower, so
+       the worst 1.62 V crossing reads 0.639 V. The supply rises by 34 uW to 0.857 mW.

@@ -358,3 +358,249 @@ The script now reads each bank's finger count of bit 0 from the banks' netlist. 
 banks it draws the same layout as before (KLayout's layout comparison of the two GDS files reads
 equal). Magic in batch also ends with status 0 after a Tcl error, so the script's stops now exit
 with status 1.
+
+Full scale at the low-supply crossings
+--------------------------------------
+The full scale is the 100 kHz input level, in V peak differential, at which THD (second to fifth
+harmonic of the differential output) reaches 1 %. The full-scale bench finds it by bisection
+between 0.2 and 1.6 V after trim. Before the change below it read 1.139 V at tt but 0.415 V at
+sf, -40 C, 1.62 V (``signoff sim crossings/secaf_crossings.toml full_scale --corner sf_cold_low
+--samples 0``, extracted biquad2). There biquad2's pfet source leaves saturation first: out2 rests
+at 1.338 V, 0.28 V under the supply, and the source keeps 0.194 V above its vdsat.
+
+out2 is 1.1 V less the Vgs of biquad1's nfet follower plus the Vsg of biquad2's pfet follower, and
+the output sits one buffer Vgs lower. The kit moves the pfet_01v8_lvt threshold by about 0.15 V
+each way between sf and fs, against 0.027 V for the nfet_01v8_lvt, and the wide pfet follower in
+weak inversion adds a drop of 1.8 mV/K. Over the 1.62 V crossings out2 therefore spans 0.85 to
+1.34 V, and the output falls to 0.357 V at fs, 85 C, where the buffer sink keeps 0.245 V. Moving
+out2 down alone trades sf, -40 C for fs, 85 C, since fs, 85 C read only 0.668 V. The room at both
+ends grows only where the buffer's Vgs falls (a wider follower at less current), and the shift of
+out2 is then taken from biquad1's Vgs. A narrower biquad1 follower raises its Vgs, and raising its
+current with it keeps its gm, and with it the floor 1/(gm R1) and the follower's noise. biquad2
+and its layout are unchanged in every attempt.
+
+Three changes were tried, each from the schematic of biquad2 with the banks as fitted on the
+extracted layout, so tt trims to code 9 and the noise and Butterworth figures sit above those of
+the extracted channel. They are compared with the same schematic before the change. The full
+scale is from ``signoff sim crossings/secaf_crossings.toml full_scale --corner
+sf_cold_low,fs_hot_low --samples 0 --schematic``, the rows from ``signoff sim signoff/secaf.toml
+ac noise im3 selectivity step startup power --corner tt,slow,fast --samples 0 --schematic``.
+
+.. list-table:: Full-scale attempts (schematic of biquad2)
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - 1
+     - 2
+     - 3 (kept)
+   * - biquad1 follower, a side
+     - W 100 um at 65 uA
+     - W 15 um at 65 uA
+     - W 20 um at 100 uA
+     - W 20 um at 100 uA
+   * - buffer follower, a side
+     - W 80 um at 40 uA
+     - W 320 um at 20 uA
+     - W 320 um at 20 uA
+     - W 400 um at 15 uA
+   * - full scale at sf_cold_low
+     - 0.415 V
+     - 0.633 V
+     - 0.639 V
+     - 0.639 V
+   * - full scale at fs_hot_low
+     - not run
+     - 0.622 V
+     - 0.612 V
+     - 0.663 V
+   * - biquad2 source margin at sf_cold_low
+     - 0.194 V
+     - 0.292 V
+     - not run
+     - not run
+   * - buffer sink margin at fs_hot_low
+     - 0.246 V
+     - 0.225 V
+     - not run
+     - not run
+   * - noise, slow, 85 C
+     - 160.7 uV
+     - 166.2 uV
+     - 161.9 uV
+     - 162.4 uV
+   * - Butterworth error at tt
+     - 0.610 dB
+     - 0.901 dB
+     - 0.596 dB
+     - 0.599 dB
+   * - least rejection, 5 to 30 MHz
+     - 59.2 dB (fast)
+     - 56.7 dB (fast)
+     - 60.3 dB (fast)
+     - 61.0 dB (fast)
+   * - IM3, worst
+     - not run
+     - -103.4 dBc (fast)
+     - not run
+     - -111.2 dBc (fast)
+   * - supply power at tt
+     - 0.823 mW
+     - 0.747 mW
+     - 0.876 mW
+     - 0.857 mW
+
+The followers' Vgs and gm were first read from a lone follower at the models of each crossing
+(an operating point, by a script that is not kept). The first attempt narrowed biquad1's follower
+at its old current. Its gm fell from 1.58 to 1.04 mS at sf, -40 C, which cost 5.5 uV of noise at slow, 85 C, 0.29 dB of Butterworth error and
+2.5 dB of stopband, so it was dropped. The second keeps biquad1's gm near 1.56 mS by running
+100 uA in W = 20 um, and spends the 72 uW that the buffer saves. Its noise, Butterworth and
+stopband figures stay within 1.2 uV, 0.02 dB and 1.1 dB of the channel before, but fs, 85 C fell
+to 0.612 V, because biquad1's Vgs there rises by 0.131 V against 0.101 V at sf, -40 C. The third
+takes the buffer to W = 400 um at 15 uA, whose Vgs at fs, 85 C is 0.362 V against 0.490 V before
+(ac bench, extracted biquad2), and balances the two ends. The schematic rows of the third were run before the estimated well
+capacitors of the followers were scaled to their new sizes. Every figure below is from the
+netlists as committed.
+
+The kept change, every size of it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - biquad1 followers xfp, xfn (nfet_01v8_lvt, L 0.5 um)
+     - W 100 um, 10 fingers, 65 uA
+     - W 20 um, 2 fingers, 100 uA
+   * - biquad1 sinks xsp, xsn (nfet_01v8, L 2 um)
+     - W 130 um, 4 fingers
+     - W 200 um, 4 fingers
+   * - biquad1 follower well (estimate)
+     - 256 um2, 64 um
+     - 128 um2, 48 um
+   * - buffer followers xfp, xfn (nfet_01v8_lvt, L 0.5 um)
+     - W 80 um, 8 fingers, 40 uA
+     - W 400 um, 40 fingers, 15 uA
+   * - buffer sinks xsp, xsn (nfet_01v8, L 2 um)
+     - W 80 um, 2 fingers
+     - W 30 um, 1 finger
+   * - buffer follower well (estimate)
+     - 182 um2, 54 um
+     - 614 um2, 118 um
+
+With biquad2 extracted, the kept change reads as follows at the corners of the specification
+(``signoff sim signoff/secaf.toml ac noise im3 selectivity step startup power model --corner
+tt,slow,fast --samples 0``). tt trims to code 6 with a residual of -0.22 % (612.16 kHz), slow to
+code 1 and fast to code 13. The Butterworth error at tt is 0.095 dB. The -3 dB frequency lies
+between 595.0 and 647.5 kHz after trim and between 588.8 and 649.4 kHz at the ends of supply and
+temperature. Rejection at 1.7 MHz is at least 33.7 dB and from 5 to 30 MHz at least 62.4 dB. The
+noise is at most 150.0 uV (slow, 85 C, against 148.3 uV before), IM3 at most -109.8 dBc,
+selectivity at least 33.7 dB, overshoot at most 10.95 %, start-up at most 7.75 us, supply power
+0.857 mW at tt, and the model's 1.7 MHz rejection within 0.07 dB of the transistors. At fs,
+85 C, 1.62 V the buffer sink keeps 0.243 V (0.245 V before) with the output at 0.355 V, and at
+sf, -40 C, 1.62 V the biquad2 source keeps 0.294 V with out2 at 1.238 V (``signoff sim
+crossings/secaf_crossings.toml ac --corner fs_hot_low,sf_cold_low --samples 0``).
+
+The full scale before and after the change, with biquad2 extracted, from ``signoff sim
+signoff/secaf_datasheet.toml full_scale --corner tt,slow,fast --samples 0`` and ``signoff sim
+crossings/secaf_crossings.toml full_scale --corner NAME --samples 0`` (the crossings at 1.98 V
+were run after the change alone):
+
+.. list-table:: Full scale (V peak differential) and THD at 0.6 V, extracted biquad2
+   :header-rows: 1
+
+   * - Point
+     - Before
+     - THD at 0.6 V, before
+     - After
+     - THD at 0.6 V, after
+   * - tt
+     - 1.139
+     - 0.032 %
+     - 0.909
+     - 0.044 %
+   * - slow
+     - 0.659
+     - 0.477 %
+     - 0.790
+     - 0.124 %
+   * - fast
+     - 1.091
+     - 0.019 %
+     - 0.969
+     - 0.044 %
+   * - sf_cold_low
+     - 0.415
+     - 4.53 %
+     - 0.639
+     - 0.616 %
+   * - sf_hot_low
+     - 0.689
+     - 0.381 %
+     - 0.923
+     - 0.082 %
+   * - fs_cold_low
+     - 0.849
+     - 0.061 %
+     - 0.773
+     - 0.146 %
+   * - fs_hot_low
+     - 0.668
+     - 0.534 %
+     - 0.664
+     - 0.558 %
+   * - ss_rclow_cold
+     - 0.662
+     - 0.453 %
+     - 0.785
+     - 0.125 %
+   * - ss_rclow_hot
+     - 0.911
+     - 0.053 %
+     - 0.856
+     - 0.094 %
+   * - ff_rchigh_cold
+     - 0.910
+     - 0.061 %
+     - 0.917
+     - 0.042 %
+   * - ff_rchigh_hot
+     - 1.022
+     - 0.151 %
+     - 0.949
+     - 0.134 %
+   * - sf_cold_high
+     - not run
+     -
+     - 0.956
+     - 0.025 %
+   * - sf_hot_high
+     - not run
+     -
+     - 1.014
+     - 0.062 %
+   * - fs_cold_high
+     - not run
+     -
+     - 0.785
+     - 0.130 %
+   * - fs_hot_high
+     - not run
+     -
+     - 0.691
+     - 0.427 %
+
+Every 1.62 V crossing now passes 0.6 V, the least being 0.639 V at sf_cold_low. The middle of the
+range is given up for it: out1 sits 0.1 V lower, so biquad1's sink keeps 0.38 V at tt instead of
+0.50 V, and the full scale at tt falls from 1.139 to 0.909 V. At the crossings that the noise row
+reads hot, the noise is at most 150.7 uV (ff_rchigh_hot, 149.1 uV before, ``signoff sim
+crossings/secaf_crossings.toml noise --corner NAME --samples 0``).
+
+Search state lost with its plot
+-------------------------------
+The full-scale bench bisects inside one ngspice run. ngspice keeps a vector in the plot that made
+it, so the THD computed after each transient was gone once the search went back to the const plot
+to move its bounds, and the branch read nothing (``vector thd is not available``). The THD now
+crosses ``setplot const`` and ``destroy all`` in a shell variable. Python reads every step's
+written record again, and the bench stops if its THD and the search's lie on opposite sides of 1 %.

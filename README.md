@@ -27,34 +27,37 @@ per process corner.
 
 The figures below come from the channel with biquad2 drawn and extracted (capacitance only, by
 Magic through `signoff`) and the bias block, biquad1, the buffer and the trim banks of biquad1 as
-schematics (transistors, the kit's passives, junction areas and estimated wire loads), from the
-run `signoff run signoff/secaf.toml`. Each row is judged after the trim at its corner. The corners
+schematics (transistors, the kit's passives, junction areas and estimated wire loads). They were
+made bench by bench with `signoff sim signoff/secaf.toml ac noise im3 selectivity step startup
+power model --corner tt,slow,fast --samples 0`, and the mismatch rows with `signoff sim
+signoff/secaf.toml ac --corner tt`. Each row is judged after the trim at its corner. The corners
 are tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low,
 1.98 V, 85 C).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| -3 dB frequency | 552.15 to 674.85 kHz | 612.3 kHz | 646.8 kHz | slow |
-| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 588.7 / 649.5 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
-| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.8 to 613.0 kHz | tt |
+| -3 dB frequency | 552.15 to 674.85 kHz | 612.2 kHz | 647.5 kHz | slow |
+| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 588.8 / 649.4 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
+| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.0 to 612.4 kHz | tt |
 | Rejection at 1.7 MHz | at least 30 dB | 36.5 dB | 33.7 dB | slow |
-| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.4 dB | tt |
-| Least rejection, 5 to 30 MHz | at least 50 dB | 64.4 dB | 60.6 dB | fast |
-| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.094 dB | | tt only |
-| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 148.3 uV | slow, 85 C |
-| IM3 at 100 kHz | at most -55 dBc | -107.6 dBc | -103.1 dBc | fast |
+| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.5 dB | tt |
+| Least rejection, 5 to 30 MHz | at least 50 dB | 65.8 dB | 62.4 dB | fast |
+| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.095 dB | | tt only |
+| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 150.0 uV | slow, 85 C |
+| IM3 at 100 kHz | at most -55 dBc | -111.3 dBc | -109.8 dBc | slow |
 | Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.5 dB | 33.7 dB | slow |
 | Step overshoot | at most 16 % | 10.8 % | 10.9 % | slow |
-| Start-up after a 10 us supply ramp | at most 50 us | 7.3 us | 8.0 us | slow |
-| Supply power | at most 0.9 mW | 0.823 mW | | tt only |
-| Untrimmed -3 dB frequency (reported) | | 612.3 kHz | 506.3 / 761.4 kHz | slow / fast |
-| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.061 % | | tt |
-| Noise stretch | at most 120 uV | | 148.3 uV (missed) | slow, 85 C |
-| IM3 stretch | at most -65 dBc | | -103.1 dBc | fast |
-| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.011 dB | 0.057 dB | fast |
+| Start-up after a 10 us supply ramp | at most 50 us | 7.3 us | 7.8 us | slow |
+| Supply power | at most 0.9 mW | 0.857 mW | | tt only |
+| Untrimmed -3 dB frequency (reported) | | 612.2 kHz | 506.5 / 761.6 kHz | slow / fast |
+| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.077 % | | tt |
+| Noise stretch | at most 120 uV | | 150.0 uV (missed) | slow, 85 C |
+| IM3 stretch | at most -65 dBc | | -109.8 dBc | slow |
+| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.025 dB | 0.072 dB | fast |
+| Full scale, 1 % THD at 100 kHz (reported, datasheet configuration) | | 0.909 V | 0.639 V | sf, -40 C, 1.62 V |
 
-The trim picks code 6 at tt (residual -0.20 %), code 1 at slow (+1.81 %) and code 13 at fast
-(+0.71 %). What the IM3 figure covers: the followers, the trim switches and the capacitors that
+The trim picks code 6 at tt (residual -0.22 %), code 1 at slow (+1.81 %) and code 13 at fast
+(+0.67 %). What the IM3 figure covers: the followers, the trim switches and the capacitors that
 stand in for the p-well junctions. The kit's res_high_po card that ngspice simulates is linear, so
 the resistors add nothing to it; the kit's coefficients for the 1.41 um card (-1.24e-4 /V and
 2.41e-4 /V^2) bound their third-order product near -100 dBc at 75 mV a side. The model row
@@ -69,8 +72,9 @@ the model, integration notes and the change history.
 biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
 and KLayout's DRC, LVS (148 devices, 15 ports), extraction (10.1 pF of wiring capacitance), and the
 row biquad2_f0, the -90 degree point of out2/out1 in the trimmed channel around the extracted
-biquad2: 612.8 kHz at tt, 638.7 kHz at slow and 610.1 kHz at fast, at codes 6, 1 and 13, the same
-codes as the channel's ac bench at each corner. The same run plants the layout fault (one trim
+biquad2. With the present biquad1 and buffer around it, it reads 612.4 kHz at tt, 638.6 kHz at
+slow and 609.5 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac bench at each
+corner (`signoff sim signoff/secaf_biquad2.toml biquad2 --corner tt,slow,fast --samples 0`). The same run plants the layout fault (one trim
 switch's gate left off its bit line) and LVS catches it.
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
@@ -84,21 +88,20 @@ temperature and supply, ss with res and cap low and ff with res and cap high) ar
 
 ### Operating point
 
-Node levels, follower currents and gate-source drops are printed by the ac bench, from the run
-`signoff run signoff/secaf.toml` (biquad2 extracted, the rest schematic). The input common mode
-is 1.1 V.
+Node levels, follower currents and gate-source drops are printed by the ac bench, from the same
+runs as the results above (biquad2 extracted, the rest schematic). The input common mode is 1.1 V.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| out1 (biquad1 output, X2, Y2) | 0.593 V | 0.524 V | 0.654 V |
-| out2 (biquad2 output) | 1.092 V | 1.228 V | 0.968 V |
-| outp, outn | 0.597 V | 0.661 V | 0.539 V |
+| out1 (biquad1 output, X2, Y2) | 0.476 V | 0.421 V | 0.525 V |
+| out2 (biquad2 output) | 0.976 V | 1.127 V | 0.840 V |
+| outp, outn | 0.592 V | 0.652 V | 0.537 V |
 | vbn | 0.630 V | 0.688 V | 0.581 V |
 | vbp | 0.691 V | 0.398 V | 0.973 V |
-| biquad1 nfet follower: current, Vgs | 67.3 uA, 0.507 V | 67.7 uA, 0.576 V | 67.0 uA, 0.445 V |
-| biquad2 pfet follower: current, Vsg | 104.6 uA, 0.498 V | 101.7 uA, 0.705 V | 106.6 uA, 0.314 V |
-| buffer nfet follower: current, Vgs | 41.4 uA, 0.494 V | 42.4 uA, 0.568 V | 40.8 uA, 0.430 V |
-| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.499, 0.605, 0.503 V | 0.448, 0.303, 0.585 V | 0.543, 0.896, 0.427 V |
+| biquad1 nfet follower: current, Vgs | 102.4 uA, 0.623 V | 103.2 uA, 0.678 V | 102.0 uA, 0.575 V |
+| biquad2 pfet follower: current, Vsg | 104.8 uA, 0.500 V | 102.0 uA, 0.706 V | 106.8 uA, 0.315 V |
+| buffer nfet follower: current, Vgs | 15.5 uA, 0.385 V | 15.8 uA, 0.475 V | 15.3 uA, 0.302 V |
+| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.382, 0.720, 0.497 V | 0.346, 0.404, 0.577 V | 0.414, 1.025, 0.426 V |
 
 ### Sections
 
@@ -106,21 +109,21 @@ Each section's fitted poles and its follower feedthrough, from the same run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| biquad1 f0, Q (fit of out1/in) | 828.8 kHz, 0.449 | 866.9 kHz, 0.450 | 802.7 kHz, 0.448 |
-| biquad1 floor at 30 MHz | -34.8 dB | -37.0 dB | -32.7 dB |
-| biquad2 f0, Q (fit of out2/out1) | 610.2 kHz, 1.244 | 637.0 kHz, 1.266 | 607.1 kHz, 1.222 |
-| biquad2 -90 degree point | 612.8 kHz | 638.7 kHz | 610.1 kHz |
-| biquad2 floor at 30 MHz | -30.3 dB | -31.6 dB | -29.1 dB |
-| biquad2 notch | 2.90 MHz | 3.39 MHz | 2.63 MHz |
+| biquad1 f0, Q (fit of out1/in) | 829.9 kHz, 0.448 | 868.6 kHz, 0.449 | 804.3 kHz, 0.448 |
+| biquad1 floor at 30 MHz | -34.8 dB | -37.0 dB | -32.9 dB |
+| biquad2 f0, Q (fit of out2/out1) | 609.8 kHz, 1.245 | 636.9 kHz, 1.268 | 606.6 kHz, 1.222 |
+| biquad2 -90 degree point | 612.4 kHz | 638.6 kHz | 609.5 kHz |
+| biquad2 floor at 30 MHz | -30.7 dB | -31.8 dB | -29.7 dB |
+| biquad2 notch | 2.90 MHz | 3.40 MHz | 2.63 MHz |
 
 ## Blocks
 
 | Cell | File | Contents | Design current |
 |---|---|---|---|
 | secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling | 30 uA (reference, vbp branch, two 5 uA cascode biases) |
-| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 100 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm | 65 uA a side |
+| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm | 100 uA a side |
 | secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 | 100 uA a side |
-| secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers into 2 pF, nfet_01v8 sinks | 40 uA a side |
+| secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers (W 400 um, L 0.5 um) into 2 pF, nfet_01v8 sinks | 15 uA a side |
 | secaf_trim_bank_c1q1, _c2q1, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8 | none |
 | secaf (top) | netlist/secaf.sp | the channel | |
 
