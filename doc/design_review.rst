@@ -84,7 +84,7 @@ Review of the plan
        stability escapes.
      - moderate
      - The circuit faults name butterworth. The body fault was planted in biquad1, which stays
-       schematic, with its follower body on vss: the Butterworth error reads 0.91 dB at tt.
+       schematic, with its follower body on vss: the Butterworth error reads 0.95 dB at tt.
      - The [[fault]] entries of signoff/secaf.toml.
    * - R9
      - An nfet cascode bias fed from the pfet mirror that the nfet mirror feeds can rest at zero.
@@ -161,8 +161,8 @@ Review of the first transistor cut
      - The layout fault leaves one trim switch's gate off its bit line in a patched copy of the
        layout script (tests/faults/c2_switch_gate_off_bit.patch) and must fail lvs. The two
        circuit faults go into biquad1, which stays schematic: its C1 and C2 banks exchanged
-       (Butterworth error 1.17 dB at tt, and the model fitted on that copy misses the Butterworth
-       match, checked by ``make check-model``), and its follower body on vss (0.91 dB).
+       (Butterworth error 1.16 dB at tt, and the model fitted on that copy misses the Butterworth
+       match, checked by ``make check-model``), and its follower body on vss (0.95 dB).
      - The [[fault]] entries of signoff/secaf_biquad2.toml and signoff/secaf.toml.
    * - R16
      - The startup figure took each output's final level from its own record, so a channel that
