@@ -424,6 +424,16 @@ ac noise im3 selectivity step startup power --corner tt,slow,fast --samples 0 --
      - 0.225 V
      - not run
      - not run
+   * - -3 dB frequency at tt, slow, fast
+     - 606.7, 621.9, 617.0 kHz
+     - 602.5, 651.7, 611.6 kHz
+     - 607.0, 622.7, 617.2 kHz
+     - 607.0, 622.8, 617.2 kHz
+   * - trim code at tt, residual
+     - 9, -1.11 %
+     - 9, -1.80 %
+     - 9, -1.07 %
+     - 9, -1.06 %
    * - noise, slow, 85 C
      - 160.7 uV
      - 166.2 uV
