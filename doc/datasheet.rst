@@ -76,7 +76,7 @@ Ports
      - differential input, driven through 200 ohm per side
    * - outp, outn
      - output
-     - 0.357 to 0.837 V common mode (crossings), gain near 0.96 at DC
+     - 0.355 to 0.828 V common mode (crossings), gain near 0.96 at DC
      - differential output into 2 pF per side
    * - iref
      - input
@@ -332,9 +332,10 @@ Integration
   channel is used and held. SECAF holds no logic, register or clock; the host stores the code.
   A code change moves every capacitor at once and settles like a step of the channel.
 - Input: 1.1 V common mode from the mixer. The figures hold with 200 ohm per side; a larger source
-  resistance adds to R1 of biquad1 and lowers its Q.
+  resistance adds to R1 of biquad1 and lowers its Q. An in-band tone of 0.6 V peak differential
+  stays under 1 % THD at every corner and crossing (see Signal range).
 - Load: 2 pF per side, the ADC's input. The output common mode moves with process and temperature
-  over 0.357 to 0.837 V and must be within the ADC's input range. The gain at DC is near 0.96
+  over 0.355 to 0.828 V and must be within the ADC's input range. The gain at DC is near 0.96
   (model at tt, product of the three followers' gains).
 - Supply: one supply of 1.62 to 1.98 V. The deep n-wells of biquad1's and the buffer's followers
   and the n-well of biquad2's pfet sources tie to vdd.

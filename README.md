@@ -156,20 +156,22 @@ picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side |
-| outp, outn | output | 0.357 to 0.837 V common mode over the crossings (0.539 to 0.661 V over tt, slow and fast) | differential output, 2 pF load per side |
+| outp, outn | output | 0.355 to 0.828 V common mode over the crossings (0.537 to 0.652 V over tt, slow and fast) | differential output, 2 pF load per side |
 | iref | input | about 0.6 V | 10 uA reference current into the pin |
 | t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all eight banks |
 | vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here |
 | vss | supply | 0 V | ground and substrate |
 
-The output range is from the run `make crossings` (doc/crossings.rst): 0.357 V at fs, 85 C, 1.62 V
-and 0.837 V at sf, -40 C, 1.98 V.
+The output range is from the ac bench at every crossing (`signoff sim crossings/secaf_crossings.toml
+ac --corner NAME --samples 0`, biquad2 extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
+-40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.639 V peak differential at every
+corner and crossing (sf, -40 C, 1.62 V), and 0.909 V at tt; the datasheet gives it at each point.
 
 ## Trim
 
 `secaf/trim.py` runs the channel's .ac at 27 C and 1.8 V at the process of the run, over the 16
 codes in one ngspice process, and picks the code whose -3 dB frequency lies nearest 613.5 kHz.
-Every command bench (ac, noise, im3, selectivity, step) calls it first and then applies the code
+Every command bench (ac, noise, im3, selectivity, step, full_scale) calls it first and then applies the code
 at the temperature and supply of its own point, on the same circuit text and seed, so a mismatch
 sample is trimmed on itself. Each prints trim_code and trim_residual_pct beside its figures.
 SECAF holds no logic: the trim pins t0 to t3 are static levels that the host sets once per part
