@@ -370,8 +370,8 @@ at 1.338 V, 0.28 V under the supply, and the source keeps 0.194 V above its vdsa
 
 out2 is 1.1 V less the Vgs of biquad1's nfet follower plus the Vsg of biquad2's pfet follower, and
 the output sits one buffer Vgs lower. The kit moves the pfet_01v8_lvt threshold by about 0.15 V
-each way between sf and fs, against 0.027 V for the nfet_01v8_lvt, and the wide pfet follower in
-weak inversion adds a drop of 1.8 mV/K. Over the 1.62 V crossings out2 therefore spans 0.85 to
+each way between sf and fs, against 0.027 V for the nfet_01v8_lvt, and the Vsg of the wide pfet
+follower, in weak inversion, falls by 1.8 mV/K. Over the 1.62 V crossings out2 therefore spans 0.85 to
 1.34 V, and the output falls to 0.357 V at fs, 85 C, where the buffer sink keeps 0.245 V. Moving
 out2 down alone trades sf, -40 C for fs, 85 C, since fs, 85 C read only 0.668 V. The room at both
 ends grows only where the buffer's Vgs falls (a wider follower at less current), and the shift of
