@@ -364,20 +364,20 @@ Full scale at the low-supply crossings
 The full scale is the 100 kHz input level, in V peak differential, at which THD (second to fifth
 harmonic of the differential output) reaches 1 %. The full-scale bench finds it by bisection
 between 0.2 and 1.6 V after trim. Before the change below it read 1.139 V at tt but 0.415 V at
-sf, -40 C, 1.62 V (``signoff sim crossings/secaf_crossings.toml full_scale --corner sf_cold_low
---samples 0``, extracted biquad2). There biquad2's pfet source leaves saturation first: out2 rests
+sf, -40 C, 1.62 V, with biquad2 extracted (the runs are named under the last table of this
+entry). There biquad2's pfet source leaves saturation first: out2 rests
 at 1.338 V, 0.28 V under the supply, and the source keeps 0.194 V above its vdsat.
 
 out2 is 1.1 V less the Vgs of biquad1's nfet follower plus the Vsg of biquad2's pfet follower, and
-the output sits one buffer Vgs lower. The kit moves the pfet_01v8_lvt threshold by about 0.15 V
-each way between sf and fs, against 0.027 V for the nfet_01v8_lvt, and the Vsg of the wide pfet
-follower, in weak inversion, falls by 1.8 mV/K. Over the 1.62 V crossings out2 therefore spans 0.85 to
-1.34 V, and the output falls to 0.357 V at fs, 85 C, where the buffer sink keeps 0.245 V. Moving
-out2 down alone trades sf, -40 C for fs, 85 C, since fs, 85 C read only 0.668 V. The room at both
-ends grows only where the buffer's Vgs falls (a wider follower at less current), and the shift of
-out2 is then taken from biquad1's Vgs. A narrower biquad1 follower raises its Vgs, and raising its
-current with it keeps its gm, and with it the floor 1/(gm R1) and the follower's noise. biquad2
-and its layout are unchanged in every attempt.
+the output sits one buffer Vgs lower. The kit moves the pfet_01v8_lvt threshold by about 0.15 V each
+way between sf and fs, against 0.027 V for the nfet_01v8_lvt, and the Vsg of the wide pfet follower,
+in weak inversion, falls by 1.8 mV/K. Over the 1.62 V crossings out2 therefore spans 0.85 to 1.34 V,
+and the output falls to 0.357 V at fs, 85 C, where the buffer sink keeps 0.245 V. Moving out2 down
+alone trades sf, -40 C for fs, 85 C, since fs, 85 C read only 0.668 V. The room at both ends grows
+only where the buffer's Vgs falls (a wider follower at less current), and the shift of out2 is then
+taken from biquad1's Vgs. A narrower biquad1 follower raises its Vgs, and raising its current with
+it keeps its gm, and with it the floor 1/(gm R1) and the follower's noise. biquad2 and its layout
+are unchanged in every attempt.
 
 Three changes were tried, each from the schematic of biquad2 with the banks as fitted on the
 extracted layout, so tt trims to code 9 and the noise and Butterworth figures sit above those of
