@@ -460,17 +460,17 @@ ac noise im3 selectivity step startup power --corner tt,slow,fast --samples 0 --
      - 0.876 mW
      - 0.857 mW
 
-The followers' Vgs and gm were first read from a lone follower at the models of each crossing
-(an operating point, by a script that is not kept). The first attempt narrowed biquad1's follower
-at its old current. Its gm fell from 1.58 to 1.04 mS at sf, -40 C, which cost 5.5 uV of noise at slow, 85 C, 0.29 dB of Butterworth error and
-2.5 dB of stopband, so it was dropped. The second keeps biquad1's gm near 1.56 mS by running
-100 uA in W = 20 um, and spends the 72 uW that the buffer saves. Its noise, Butterworth and
-stopband figures stay within 1.2 uV, 0.02 dB and 1.1 dB of the channel before, but fs, 85 C fell
-to 0.612 V, because biquad1's Vgs there rises by 0.131 V against 0.101 V at sf, -40 C. The third
-takes the buffer to W = 400 um at 15 uA, whose Vgs at fs, 85 C is 0.362 V against 0.490 V before
-(ac bench, extracted biquad2), and balances the two ends. The schematic rows of the third were run before the estimated well
-capacitors of the followers were scaled to their new sizes. Every figure below is from the
-netlists as committed.
+The followers' Vgs and gm were first read from a lone follower at the models of each crossing (an
+operating point, by a script that is not kept). The first attempt narrowed biquad1's follower at its
+old current. Its gm fell from 1.58 to 1.04 mS at sf, -40 C, which cost 5.5 uV of noise at slow, 85
+C, 0.29 dB of Butterworth error and 2.5 dB of stopband, so it was dropped. The second keeps
+biquad1's gm near 1.56 mS by running 100 uA in W = 20 um, and spends the 72 uW that the buffer
+saves. Its noise, Butterworth and stopband figures stay within 1.2 uV, 0.02 dB and 1.1 dB of the
+channel before, but fs, 85 C fell to 0.612 V, because biquad1's Vgs there rises by 0.131 V against
+0.101 V at sf, -40 C. The third takes the buffer to W = 400 um at 15 uA, whose Vgs at fs, 85 C is
+0.362 V against 0.490 V before (ac bench, extracted biquad2), and balances the two ends. The
+schematic rows of the third were run before the estimated well capacitors of the followers were
+scaled to their new sizes. Every figure below is from the netlists as committed.
 
 The kept change, every size of it:
 
