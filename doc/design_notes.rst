@@ -414,6 +414,77 @@ drawn biquad2 does not yet hold the ties, so in both runs its banks (c1q2, c2q2)
 tie acts on biquad1's banks alone. The same bench with ``--schematic`` simulates biquad2 with its
 ties.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, banks
+     - Code
+     - IM3 at 0.3 / 0.6 / 1.0 V
+     - Drift at 1.0 V
+     - Least free plate, c1q1 / c2q1 / c1q2 / c2q2
+   * - tt, no tie
+     - 6
+     - -94.3 / -76.7 / -69.3 dBc
+     - 0.84 dB
+     - -0.380 / -0.359 / -0.211 / -0.234 V
+   * - tt, tie
+     - 6
+     - -95.2 / -82.8 / -72.8 dBc
+     - 0.001 dB
+     - 0.497 / 0.737 / -0.219 / -0.240 V
+   * - slow, no tie
+     - 1
+     - -97.6 / -74.8 / -67.9 dBc
+     - 1.23 dB
+     - -0.454 / -0.379 / -0.275 / -0.261 V
+   * - slow, tie
+     - 1
+     - -96.8 / -84.2 / -72.9 dBc
+     - 0.001 dB
+     - 0.488 / 0.720 / -0.288 / -0.273 V
+   * - fast, tie
+     - 13
+     - -92.0 / -79.7 / -70.1 dBc
+     - 0.001 dB
+     - 0.506 / 0.748 / -0.181 / -0.160 V
+   * - tt, tie, biquad2 schematic
+     - 9
+     - -95.6 / -83.3 / -73.5 dBc
+     - 0.001 dB
+     - 0.536 / 0.781 / 0.823 / 0.319 V
+   * - slow, tie, biquad2 schematic
+     - 4
+     - -97.8 / -85.4 / -74.7 dBc
+     - 0.002 dB
+     - 0.534 / 0.778 / 0.951 / 0.243 V
+   * - fast, tie, biquad2 schematic
+     - 15
+     - -92.1 / -79.8 / -70.2 dBc
+     - 0.001 dB
+     - 0.330 / 0.508 / 0.338 / 0.011 V
+
+The drift is the change of the product between the 40 us windows that end at 100 us and at 140 us.
+At code 15 no unit is off, so the bench watches the free plates in runs of their own at code 0,
+where every unit is off. The wanted tone's gain moved by at most 0.021 dB without the tie and
+0.012 dB with it. With the tie every tied plate stays above 0.01 V at every corner, and the
+product at 1.0 V improves by 3.5 dB at tt and 5.0 dB at slow. Until biquad2 is drawn with its
+ties, the datasheet's free-plate row fails on biquad2's untied plates (-0.288 V at slow).
+
+Buffer sink under 1.0 V jammers at fs, 85 C, 1.62 V
+---------------------------------------------------
+The jammer record (``make jammer-record``, biquad2 extracted) meets the -55 dBc row at every
+crossing, but at fs, 85 C, 1.62 V only by 2.3 dB: the product reads -93.1, -77.5 and -57.3 dBc at
+0.3, 0.6 and 1.0 V, a rise of 20.2 dB over the last step where a third-order term gives 8.9 dB. The
+same crossing at 1.98 V reads -72.4 dBc. A transient of that crossing at 1.0 V with the channel's
+nodes saved (a deck that is not kept) puts out2 at 0.85 V and the output at 0.36 V at rest, and
+the n output swings down to 0.10 V. The buffer's sink has 0.245 V of margin at rest there (the
+crossings record), so it leaves saturation on the jammers' peaks and clips. The other followers
+and sources keep their room in the same run. The nearest are biquad1's sinks, whose drains (out1)
+fall to 0.27 V against a saturation voltage near 0.09 V. A change that moves out2 down, as
+the design review proposes for the in-band signal range, takes the buffer's margin with it and
+must be checked with the jammer record at this crossing.
+
+
 Full scale at the low-supply crossings
 --------------------------------------
 The full scale is the 100 kHz input level, in V peak differential, at which THD (second to fifth
@@ -531,73 +602,6 @@ The kept change, every size of it:
 
 .. list-table::
    :header-rows: 1
-
-   * - Corner, banks
-     - Code
-     - IM3 at 0.3 / 0.6 / 1.0 V
-     - Drift at 1.0 V
-     - Least free plate, c1q1 / c2q1 / c1q2 / c2q2
-   * - tt, no tie
-     - 6
-     - -94.3 / -76.7 / -69.3 dBc
-     - 0.84 dB
-     - -0.380 / -0.359 / -0.211 / -0.234 V
-   * - tt, tie
-     - 6
-     - -95.2 / -82.8 / -72.8 dBc
-     - 0.001 dB
-     - 0.497 / 0.737 / -0.219 / -0.240 V
-   * - slow, no tie
-     - 1
-     - -97.6 / -74.8 / -67.9 dBc
-     - 1.23 dB
-     - -0.454 / -0.379 / -0.275 / -0.261 V
-   * - slow, tie
-     - 1
-     - -96.8 / -84.2 / -72.9 dBc
-     - 0.001 dB
-     - 0.488 / 0.720 / -0.288 / -0.273 V
-   * - fast, tie
-     - 13
-     - -92.0 / -79.7 / -70.1 dBc
-     - 0.001 dB
-     - 0.506 / 0.748 / -0.181 / -0.160 V
-   * - tt, tie, biquad2 schematic
-     - 9
-     - -95.6 / -83.3 / -73.5 dBc
-     - 0.001 dB
-     - 0.536 / 0.781 / 0.823 / 0.319 V
-   * - slow, tie, biquad2 schematic
-     - 4
-     - -97.8 / -85.4 / -74.7 dBc
-     - 0.002 dB
-     - 0.534 / 0.778 / 0.951 / 0.243 V
-   * - fast, tie, biquad2 schematic
-     - 15
-     - -92.1 / -79.8 / -70.2 dBc
-     - 0.001 dB
-     - 0.330 / 0.508 / 0.338 / 0.011 V
-
-The drift is the change of the product between the 40 us windows that end at 100 us and at 140 us.
-At code 15 no unit is off, so the bench watches the free plates in runs of their own at code 0,
-where every unit is off. The wanted tone's gain moved by at most 0.021 dB without the tie and
-0.012 dB with it. With the tie every tied plate stays above 0.01 V at every corner, and the
-product at 1.0 V improves by 3.5 dB at tt and 5.0 dB at slow. Until biquad2 is drawn with its
-ties, the datasheet's free-plate row fails on biquad2's untied plates (-0.288 V at slow).
-
-Buffer sink under 1.0 V jammers at fs, 85 C, 1.62 V
----------------------------------------------------
-The jammer record (``make jammer-record``, biquad2 extracted) meets the -55 dBc row at every
-crossing, but at fs, 85 C, 1.62 V only by 2.3 dB: the product reads -93.1, -77.5 and -57.3 dBc at
-0.3, 0.6 and 1.0 V, a rise of 20.2 dB over the last step where a third-order term gives 8.9 dB. The
-same crossing at 1.98 V reads -72.4 dBc. A transient of that crossing at 1.0 V with the channel's
-nodes saved (a deck that is not kept) puts out2 at 0.85 V and the output at 0.36 V at rest, and
-the n output swings down to 0.10 V. The buffer's sink has 0.245 V of margin at rest there (the
-crossings record), so it leaves saturation on the jammers' peaks and clips. The other followers
-and sources keep their room in the same run. The nearest are biquad1's sinks, whose drains (out1)
-fall to 0.27 V against a saturation voltage near 0.09 V. A change that moves out2 down, as
-the design review proposes for the in-band signal range, takes the buffer's margin with it and
-must be checked with the jammer record at this crossing.
 
    * - Device
      - Before
