@@ -740,3 +740,29 @@ it, so the THD computed after each transient was gone once the search went back 
 to move its bounds, and the branch read nothing (``vector thd is not available``). The THD now
 crosses ``setplot const`` and ``destroy all`` in a shell variable. Python reads every step's
 written record again, and the bench stops if its THD and the search's lie on opposite sides of 1 %.
+
+Ideal reference in the testbench
+--------------------------------
+The testbench fed iref from an ideal 10 uA source on the supply node. During start-up that source
+drove the reference node to 1.39 V against 0.69 V at rest, and present during the supply ramp it
+drove the node to 594 V and the run stopped, so the start-up bench could only bring the reference
+in after the supply. A host's reference is a mirror with a compliance.
+
+Fix: the testbench now holds a host reference, a 10 uA current into an nfet_01v8 mirror whose copy
+feeds a pfet_01v8 mirror from the supply (W 60 um, L 2 um), so iref sees the compliance and the
+output resistance of a long pfet and can never rise above the supply. The host's mirrors run from
+the supply but are measured apart from SECAF's own pin (vdd_pin), and the power deck adds the
+reference's current entering iref to that pin's current, as before. The start-up deck now runs
+both orders, the reference 2 us after a 10 us supply ramp and the reference ramping with the
+supply, against the same record from the operating point, and the figure is the slower of the
+two.
+
+Re-centring after the compact drawing
+-------------------------------------
+The compact biquad2 drops the screened MIM term and most of the wiring beside its banks, and the
+full-scale change moved biquad1's and the buffer's followers, so tt trimmed to code 7 with 645.9
+kHz at code 6 and biquad2's -90 degree point at 631.0 kHz. The banks were scaled by hand to a
+starting point (biquad2's by 1.0285, biquad1's by 1.04) and refitted with ``make fit`` twice, 14
+trials each (tt, biquad2 extracted). The fit kept C1 and C2 at 4.676 and 5.811 pF in biquad1 and
+21.327 and 1.888 pF in biquad2: code 6 at 615.74 kHz (+0.37 %), a Butterworth error of 0.109 dB
+and biquad2's -90 degree point at 617.7 kHz.
