@@ -766,3 +766,14 @@ starting point (biquad2's by 1.0285, biquad1's by 1.04) and refitted with ``make
 trials each (tt, biquad2 extracted). The fit kept C1 and C2 at 4.676 and 5.811 pF in biquad1 and
 21.327 and 1.888 pF in biquad2: code 6 at 615.74 kHz (+0.37 %), a Butterworth error of 0.109 dB
 and biquad2's -90 degree point at 617.7 kHz.
+
+Body fault below the Butterworth row
+------------------------------------
+The planted slip that ties biquad1's follower bodies to vss read 0.91 dB of Butterworth error at
+tt on the weak-inversion follower (W 100 um, 65 uA). With the follower at W 20 um and 100 uA,
+kept for the full scale, its body transconductance is a smaller part of its gm and the source
+sits 0.1 V lower, so the slip lowers the channel's gain by 1.2 dB and biquad1's fitted Q from
+0.448 to 0.426. The trim takes back the 2.1 % drop of f3db, and the Butterworth error at tt is
+0.343 dB, inside the 0.5 dB row (``signoff run signoff/secaf.toml``, faults, biquad2 extracted).
+The slip's THD at 0.6 V stays at 0.14 % at slow. No row of the specification reaches it, so the
+fault is kept and listed in signoff/pending as a miss. The follower was not weakened to catch it.
