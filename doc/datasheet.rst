@@ -5,7 +5,7 @@ SECAF is a fourth-order Butterworth low-pass channel filter for one I or Q baseb
 narrowband receiver on SKY130 (sky130A). Its -3 dB frequency is 613.5 kHz, and it rejects jammers
 at 900 kHz and 1.7 MHz ahead of the baseband ADC. The path is pseudo-differential, with its input
 common mode of 1.1 V set by the mixer, and runs from one supply of 1.62 to 1.98 V over -40 to
-85 C. It draws 0.857 mW at tt.
+85 C. It draws 0.863 mW at tt, the reference included.
 
 Two unity-gain Sallen-Key biquads, each with a MOS source follower in place of the op-amp, give
 the fourth-order response. Biquad1 (Q 0.541) uses nfet_01v8_lvt followers in isolated p-wells and
@@ -46,18 +46,19 @@ four code pins.
      - 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp filtered
      - 30 uA
    * - secaf_biquad1
-     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.55 pF and C2 5.63 pF at code 6, nfet_01v8_lvt
+     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.68 pF and C2 5.81 pF at code 6, nfet_01v8_lvt
        followers W 20 um L 0.5 um, nfet_01v8 sinks
      - 100 uA a side
    * - secaf_biquad2
-     - R1, R2 of 36 kOhm, C1 20.01 pF and C2 1.75 pF at code 6, pfet_01v8_lvt followers W 1000 um
+     - R1, R2 of 36 kOhm, C1 21.33 pF and C2 1.89 pF at code 6, pfet_01v8_lvt followers W 1000 um
        L 1.5 um, pfet_01v8 sources; drawn in Magic
      - 100 uA a side
    * - secaf_buffer
      - nfet_01v8_lvt followers W 400 um L 0.5 um into 2 pF, nfet_01v8 sinks
      - 15 uA a side
    * - secaf_trim_bank_*
-     - fixed part of 0.72 C and binary units of 0.047 C, each switched by an nfet_01v8
+     - fixed part of 0.72 C and binary units of 0.047 C, each switched by an nfet_01v8, its
+       free plate tied to the bank's terminal a by a pfet_01v8_lvt while the bit is low
      - none
 
 Ports
@@ -114,9 +115,9 @@ differential output) reaches 1 %, in V peak differential. The full-scale bench t
 by bisection between 0.2 and 1.6 V. It also gives the THD of a 0.6 V tone, which must be at most
 1 % at tt, slow, fast and the crossings. The range is set at the low supply by biquad2's pfet
 source at sf, -40 C (out2 near the supply) and by the buffer sink at fs, 85 C (the output near
-ground). At tt the biquad1 sink has the least margin (0.38 V). The figures below are from ``signoff sim
-signoff/secaf_datasheet.toml full_scale --corner tt,slow,fast --samples 0`` and ``signoff sim
-crossings/secaf_crossings.toml full_scale --corner NAME --samples 0``, with biquad2 extracted.
+ground). At tt the biquad1 sink has the least margin (0.38 V). The figures below are from
+``signoff run signoff/secaf_datasheet.toml`` (tt, slow, fast) and ``make crossings``, with biquad2
+extracted.
 
 .. list-table:: Full scale after trim
    :header-rows: 1
@@ -125,50 +126,50 @@ crossings/secaf_crossings.toml full_scale --corner NAME --samples 0``, with biqu
      - Full scale (V)
      - THD at 0.6 V (%)
    * - tt
-     - 0.909
-     - 0.044
+     - 0.900
+     - 0.063
    * - slow
-     - 0.790
-     - 0.124
+     - 0.791
+     - 0.120
    * - fast
-     - 0.969
-     - 0.044
+     - 0.959
+     - 0.058
    * - sf_cold_low
-     - 0.639
-     - 0.616
+     - 0.640
+     - 0.604
    * - sf_cold_high
-     - 0.956
-     - 0.025
+     - 0.950
+     - 0.036
    * - sf_hot_low
-     - 0.923
-     - 0.082
+     - 0.920
+     - 0.067
    * - sf_hot_high
-     - 1.014
-     - 0.062
-   * - fs_cold_low
-     - 0.773
-     - 0.146
-   * - fs_cold_high
-     - 0.785
-     - 0.130
-   * - fs_hot_low
-     - 0.664
-     - 0.558
-   * - fs_hot_high
-     - 0.691
-     - 0.427
-   * - ss_rclow_cold
-     - 0.785
-     - 0.125
-   * - ss_rclow_hot
-     - 0.856
-     - 0.094
-   * - ff_rchigh_cold
-     - 0.917
+     - 0.998
      - 0.042
+   * - fs_cold_low
+     - 0.777
+     - 0.138
+   * - fs_cold_high
+     - 0.780
+     - 0.135
+   * - fs_hot_low
+     - 0.659
+     - 0.601
+   * - fs_hot_high
+     - 0.679
+     - 0.502
+   * - ss_rclow_cold
+     - 0.790
+     - 0.119
+   * - ss_rclow_hot
+     - 0.855
+     - 0.100
+   * - ff_rchigh_cold
+     - 0.922
+     - 0.051
    * - ff_rchigh_hot
-     - 0.949
-     - 0.134
+     - 0.946
+     - 0.067
 
 Electrical characteristics
 --------------------------
@@ -179,15 +180,15 @@ and supply named are the same process with the code of its 27 C trim. Margin is 
 worst figure from the limit, in the row's unit. The figures come from the channel with biquad2
 drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
 as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
-(150.0 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
+(151.3 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
 (113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept. Dividing
 biquad2's impedance alone keeps the margin but gives 120.9 uV, with MIM squares larger than the
 kit's generator draws (Design notes, "Noise stretch row missed").
 
 .. include:: characteristics.rst
 
-The IM3 figure covers the followers, the trim switches and the capacitors that stand in for the
-p-well junctions. The simulated res_high_po card is linear. The kit's coefficients for the 1.41 um
+The IM3 figure covers the followers and the trim switches. The capacitors that stand in for the
+p-well junctions are linear, and so is the simulated res_high_po card. The kit's coefficients for the 1.41 um
 card bound the resistors' third-order product near -100 dBc at 75 mV a side.
 
 .. figure:: response_corners.png
@@ -202,8 +203,9 @@ card bound the resistors' third-order product near -100 dBc at 75 mV a side.
 
 The crossings of process, supply and temperature that CI does not run are listed figure by figure
 in the Crossings record (``make crossings``, biquad2 extracted). Every binding row holds at all 12.
-The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them, with 149.1 uV of
-noise, -100.4 dBc of IM3, 11.1 % overshoot and 8.4 us of start-up. Rejection and the -3 dB
+The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them for noise
+(151.8 uV), overshoot (10.8 %) and start-up (8.6 us); IM3 is at most -107.9 dBc (ss with res and
+cap low, -40 C). Rejection and the -3 dB
 frequency stay inside the spread of the three corners.
 
 Sections
@@ -216,27 +218,33 @@ raises its output impedance at high frequency, so biquad2's zero pair lies near 
 the estimate f0·sqrt(A) of the Sallen-Key Low Pass Filter Design Routine (section on the
 feedthrough transfer function), and its floor at 30 MHz sits about 4 dB above 1/A. Biquad1's Q is
 below 0.5 once the follower's loss is in, so its pole pair splits into two real poles. Biquad2's
-dominant pair sits at 598 kHz with Q 1.32, above the design Q of 1.307, which makes up for
+dominant pair sits at 604 kHz with Q 1.35, above the design Q of 1.307, which makes up for
 biquad1's droop and the zeros' phase lead.
 
 .. include:: sections.rst
 
 Each section's floor at 30 MHz and biquad2's notch as simulated on transistors are printed by the
-ac bench: at tt biquad1's floor is -34.8 dB, biquad2's -30.3 dB and its notch 2.90 MHz (signoff run
+ac bench: at tt biquad1's floor is -34.8 dB, biquad2's -30.3 dB and its notch 2.95 MHz (signoff run
 signoff/secaf.toml, biquad2 extracted).
 
 Linearity
 ---------
 
 Two jammers at 900 kHz and 1.7 MHz make a product at 100 kHz, inside the channel. At 150 mV peak
-differential per tone the transistors give -107.6 dBc at tt and -103.1 dBc at fast, against the
-row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 1.0 to 1.2 dB
-below the transistors at every records point. With jammers of 0.3, 0.6 and 1.0 V peak
-differential each the transistors give -95.2, -82.8 and -72.8 dBc at tt, and at 1.0 V at most
--57.3 dBc over every crossing (fs, 85 C, 1.62 V), so the level at which IM3 reaches -55 dBc lies
-beyond 1.0 V, the largest level tested (signoff run records/secaf_jammer.toml, biquad2 extracted).
-The model's sweep is recorded in the Jammer level sweep record (``make jammer-sweep``), and the
-transistors beside the model in the Large-jammer record (``make jammer-record``).
+differential per tone the transistors give -111.8 dBc at tt and -110.2 dBc at slow, against the
+row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 0.5 to 0.8 dB
+below the transistors at every records point (Jammer level sweep record, ``make jammer-sweep``).
+
+The jammer bench drives jammers of 0.3, 0.6 and 1.0 V peak differential each, settles for 100 us
+after trim and reads the product against a 100 kHz tone of the jammers' level. At tt the
+transistors give -99.2, -86.3 and -73.8 dBc, and at 1.0 V -68.0 dBc at slow and -75.9 dBc at fast
+(rows jammer_im3, ``signoff run signoff/secaf_datasheet.toml``). Over the twelve crossings the
+product at 1.0 V is highest at fs, 85 C, 1.62 V, with -57.6 dBc, where the buffer's sink leaves
+saturation on the jammers' peaks (Large-jammer record, ``make jammer-record``). The level at which
+IM3 reaches -55 dBc therefore lies beyond 1.0 V, the largest level tested, at every corner. The
+model holds within 3 dB of the transistors up to 0.6 V at tt and reads 5.7 dB low at 1.0 V. A
+150 mV tone at 125 kHz keeps its gain within 0.075 dB with the jammers present, and the free plate
+of every off trim unit stays above 0.14 V (row free_plate, slow).
 
 .. figure:: im3_level.png
 
@@ -256,12 +264,26 @@ about 4.7 % of f3db. The trim procedure is:
 2. Take the -3 dB frequency of each code's differential response normalised to DC.
 3. Apply the code whose -3 dB frequency lies nearest 613.5 kHz on t3 to t0.
 
-The trimmed code is 6 at tt (612.3 kHz, -0.20 %), 1 at slow (+1.81 %) and 13 at fast (+0.71 %),
+The trimmed code is 6 at tt (615.7 kHz, +0.36 %), 1 at slow (+1.70 %) and 13 at fast (+0.55 %),
 and at the crossings 1, 6 or 14 (signoff run signoff/secaf.toml and ``make crossings``). With
-every RC product drawn from 0.7 to 1.3 of nominal, the model's trim leaves a residual within
-±2.9 % at 27 C, and every draw holds the -3 dB row at both ends of temperature and supply
-(``make trim-statistics``, 2000 draws, seed 2026, model). Draws below 0.703 of nominal lie beyond
-code 15.
+every RC product drawn from 0.7 to 1.3 of nominal, the model's trim on the drawn bank law leaves
+a residual within ±2.93 % at 27 C, and every draw holds the -3 dB row at both ends of
+temperature and supply (``make trim-statistics``, 2000 draws, seed 2026, model). Draws below
+0.704 of nominal lie beyond code 15.
+
+Banks as drawn
+~~~~~~~~~~~~~~
+
+A bank is its fixed part and four binary units. Each unit's MIM runs from the bank's terminal a
+to the unit's own node, an nfet_01v8 switch joins that node to terminal b when the bit is high,
+and a small pfet_01v8_lvt on the same bit ties the node to terminal a when the bit is low, so an
+off unit follows terminal a and never floats. The bank_law bench reads every bank of the drawn
+biquad2 at its 16 codes from the extracted netlist, C1 across from x to out and C2 as the
+admittance of y, and compares each bit's step with its binary weight of the mean step. The worst
+bit departs by 1.51 % in C1 and 5.45 % in C2 (row bank_law, at most 10 %), and every bank rises
+with the code (``signoff run signoff/secaf_datasheet.toml``, extracted). biquad1's banks, from
+their schematic, depart by 0.16 %. The model takes each bank's law from this table
+(netlist/bank_law.csv, ``make bank-law``).
 
 .. figure:: trim_codes.png
 
@@ -292,67 +314,76 @@ cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker
      - slow
      - fast
    * - rejection at 1.7 MHz, model (dB)
-     - 36.50
-     - 33.75
-     - 38.28
+     - 36.59
+     - 34.03
+     - 38.61
    * - rejection at 1.7 MHz, transistors (dB)
-     - 36.51
-     - 33.72
-     - 38.34
+     - 36.62
+     - 34.02
+     - 38.68
    * - difference (row: at most 1.5 dB)
-     - 0.011
-     - 0.033
-     - 0.057
+     - 0.030
+     - 0.010
+     - 0.069
    * - output noise, model (uV)
-     - 127.0
-     - 117.7
-     - 132.7
+     - 130.7
+     - 120.5
+     - 135.6
    * - output noise, transistors .noise (uV)
-     - 128.9
-     - 118.6
-     - 135.5
+     - 132.2
+     - 121.1
+     - 137.8
    * - the routine's lumped estimate 4kT(R1+R2)+Vn² through the low-pass shape (uV)
-     - 68.5
-     - 64.1
-     - 70.9
+     - 71.4
+     - 66.0
+     - 74.2
    * - IM3 at 150 mV, model (dBc)
-     - -108.8
-     - -111.2
-     - -104.3
+     - -112.5
+     - -110.7
+     - -112.1
 
 The routine's lumped noise term reads about 5.5 dB low, because R2's noise reaches the output
 through (1 + sR1C1)/D, which peaks with biquad2's large C1, and the follower's noise through its
-own gain. The model carries each source through its own transfer. In biquad2 R2 gives about
-103 uV of the 127 uV at tt.
+own gain. The model carries each source through its own transfer, and R2 of biquad2 is the largest
+source.
 
 Integration
 -----------
 
-- Reference: 10 uA into iref from a current source that stays in saturation at about 0.6 V. With
-  no reference every bias rests at zero and the channel draws no follower current. The channel
-  settles within 8.0 us of the end of a 10 us supply ramp (slow).
+- Reference: 10 uA into iref from a current source that stays in saturation at about 0.7 V. The
+  testbench feeds it from a host mirror, a pfet_01v8 of W 60 um and L 2 um from the supply, which
+  cannot drive the pin above the supply. With no reference every bias rests at zero and the
+  channel draws no follower current. The channel settles within 7.8 us of the end of a 10 us
+  supply ramp (slow) with the reference arriving 2 us after the ramp, and within 3.0 us with the
+  reference ramping with the supply. The supply power of 0.863 mW at tt counts the reference's
+  18.1 uW.
 - Trim pins: t0 to t3 are static logic levels from the host, at 0 V or vdd, set before the
   channel is used and held. SECAF holds no logic, register or clock; the host stores the code.
   A code change moves every capacitor at once and settles like a step of the channel.
 - Input: 1.1 V common mode from the mixer. The figures hold with 200 ohm per side; a larger source
   resistance adds to R1 of biquad1 and lowers its Q. An in-band tone of 0.6 V peak differential
-  stays under 1 % THD at every corner and crossing (see Signal range).
+  stays under 1 % THD at every corner and crossing (see Signal range), and jammers of 1.0 V peak
+  differential each leave the wanted tone's gain within 0.03 dB (see Linearity).
 - Load: 2 pF per side, the ADC's input. The output common mode moves with process and temperature
   over 0.355 to 0.828 V and must be within the ADC's input range. The gain at DC is near 0.96
   (model at tt, product of the three followers' gains).
 - Supply: one supply of 1.62 to 1.98 V. The deep n-wells of biquad1's and the buffer's followers
-  and the n-well of biquad2's pfet sources tie to vdd.
+  and the n-well of biquad2's pfet sources tie to vdd. The output common mode follows the supply
+  at -30.6 dB at 100 kHz and -23.0 dB at 1 MHz (tt, no mismatch), which the ADC must reject; the
+  differential output follows it through mismatch at -81.5 dB and -67.6 dB at worst over 10
+  samples at tt (rows psrr_cm and psrr_diff, ``signoff run signoff/secaf_datasheet.toml``). Slow
+  and fast read within 1 dB of tt for the common mode.
 
 Layout
 ------
 
-Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 440.5
-by 228.3 um (100,555 um²). Both halves' C1 banks share one array and both C2 banks another, P and
+Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 445.7
+by 232.1 um (103,440 um²). Both halves' C1 banks share one array and both C2 banks another, P and
 N columns interleaved about one centroid, each bit's units strapped within their own column, and a
 narrow column of dummies at each side. Each pfet follower sits in its own n-well tied to its
 source, and the four resistors, interleaved bars with a dummy at each end, lie in the band under
 the followers. The MIM top plates are contacted over 3 % of their width, so Magic's extraction
-counts 0.43 % (C1 unit) and 1.26 % (C2 unit) of screened plate capacitance instead of 4.4 % and
+counts 0.42 % (C1 unit) and 1.22 % (C2 unit) of screened plate capacitance instead of 4.4 % and
 4.8 % (``make mim-unit``). ``signoff run signoff/secaf_biquad2.toml`` runs Magic's and KLayout's
 DRC, LVS (164 devices, 15 ports) and extraction, and ends in SIGNOFF PASS.
 
@@ -398,4 +429,16 @@ Change history
        at 40 uA to W 400 um at 15 uA
      - The full scale at sf, -40 C, 1.62 V was 0.415 V peak differential, where biquad2's pfet
        source left saturation. out2 now rests 0.1 V lower and the buffer's Vgs 0.13 V lower, so
-       the worst 1.62 V crossing reads 0.639 V. The supply rises by 34 uW to 0.857 mW.
+       the worst 1.62 V crossing reads 0.640 V. The supply rises by 34 uW.
+   * - Each trim unit's free plate tied to its bank's terminal a by a pfet_01v8_lvt while its bit
+       is low
+     - Under jammers of 1.0 V peak differential the floating plates of off units went to -0.45 V,
+       forward-biased the switch junctions and pumped charge, so the 100 kHz product drifted.
+   * - Biquad2 redrawn compact (217,646 to 103,440 um²), each bit's units strapped in their own
+       columns, MIM top plates contacted over 3 % of their width, banks refitted (C1 4.68 and
+       21.33 pF, C2 5.81 and 1.89 pF)
+     - Every array row carried every bit's track, so the drawn banks were not binary, and Magic
+       counted the metal4 over each plate as 4.4 % of capacitance that capm screens.
+   * - Testbench reference from a host pfet mirror, start-up with the reference late and with it
+       ramping with the supply
+     - The ideal reference drove the iref node to 594 V during a supply ramp.

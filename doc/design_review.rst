@@ -1,8 +1,9 @@
 Design review
 =============
 
-Two reviews are kept here: the review of the plan before design work (R1 to R10), and the review
-of the first transistor cut (R11 to R17). Each finding came with a failing case. The tables keep
+Three reviews are kept here: the review of the plan before design work (R1 to R10), the review
+of the first transistor cut (R11 to R17), and the review of the drawn biquad2, the model and the
+datasheet (R18 to R26). Each finding came with a failing case. The tables keep
 the finding, its severity, what was done about it and the test or run that covers it. Runs are
 named by the command that makes them, and each figure says whether it is from the schematic or
 from the channel with biquad2 extracted.
@@ -195,3 +196,105 @@ Review of the first transistor cut
        takes them from it. The filter resistor is res_high_po_0p69. The comment reads 0.5 uA/um.
        The code at slow is printed at every run and in the crossings page.
      - The ac bench; doc/crossings.rst.
+
+Review of the drawn biquad2, the model and the datasheet
+--------------------------------------------------------
+
+Figures below are from ``signoff run signoff/secaf.toml``, ``signoff run
+signoff/secaf_biquad2.toml`` and ``signoff run signoff/secaf_datasheet.toml`` on the compact
+biquad2, drawn and extracted (capacitance only), with the other blocks as schematics, unless a
+record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - Magic extracts the metal4 over every MIM top plate as capacitance to the bottom plate,
+       41.35 fF on a 21.53 um unit (4.4 %), which the capm plate screens. The banks were fitted on
+       it, so silicon would run biquad2 about 4 % high at code 6.
+     - serious
+     - The top plates are contacted over 3 % of their width with the generator's own coverage
+       parameter, so metal4 reaches a plate only over its contact. The term left is 0.42 % of a
+       C1 unit and 1.22 % of a C2 unit, the fringe of the minimum contact, and signoff/pending
+       states it as a 'tool:' row. Before the refit the redrawn biquad2 trimmed to codes 7, 2 and
+       15; after it, 6, 1 and 13.
+     - ``make mim-unit`` (tests/cases/mim_unit.tcl, one unit alone at 3 % and at the kit's
+       full contact). Row biquad2_f0: 617.7, 641.5 and 605.5 kHz at tt, slow and fast.
+   * - R19
+     - Every array row carried a track for every bit, so the extracted steps ran 41 to 122 fF in
+       C2 against an 82.4 fF unit, and the model's law and trim statistics described banks that
+       were not drawn.
+     - serious
+     - Each bit's units sit in their own columns and are strapped down them on metal4, and no
+       bit's wiring passes under a plate on vss. The bank_law bench reads every bank of the drawn
+       biquad2 at its 16 codes, and the model takes each bank's law from that table
+       (netlist/bank_law.csv, ``make bank-law``). The trim statistics were rerun on it.
+     - Rows bank_law (worst bit 5.45 %, limit 10 %) and bank_law_monotonic at tt.
+       tests/test_banks.py (a swapped bit order is not monotonic, the committed table is).
+   * - R20
+     - biquad2 was 217,646 um², a third of it empty, with its inputs labelled in the middle.
+     - moderate
+     - Resistors turned under the followers, C2 beside the MOS row, 2 um dummy columns at the
+       array sides, ports on the block's edges: inp and inn on the left, outp and outn on the
+       right. The block is 103,440 um².
+     - Figure secaf_biquad2.area_um2 of ``signoff run signoff/secaf_biquad2.toml``.
+   * - R21
+     - The in-band range fell to 0.415 V peak differential at 1 % THD at sf, -40 C, 1.62 V, where
+       biquad2's pfet source left saturation, and the datasheet gave no maximum signal.
+     - serious
+     - biquad1's follower runs at W 20 um and 100 uA, which puts out2 0.1 V lower, and the
+       buffer's follower at W 400 um and 15 uA, which keeps the output where it was at fs, 85 C,
+       1.62 V. Three attempts are in the design notes. The full scale is now at least 0.640 V at every corner and crossing (sf, -40 C, 1.62 V), and 0.900 V at tt.
+     - Rows thd_full_scale and full_scale at tt, slow and fast, and at the 12 crossings
+       (``make crossings``).
+   * - R22
+     - The off units' free plates floated and swung to -0.31 V under 1.0 V jammers, forward-biasing
+       the switch junction, and the 100 kHz product drifted over 200 us.
+     - serious
+     - An lvt pfet on each unit's bit ties its free plate to the bank's terminal a while the bit is
+       low. The least free-plate level at 1.0 V jammers is now 0.20, 0.14 and 0.25 V at tt, slow
+       and fast, and the product moves by at most 0.05 dB between windows.
+     - Rows jammer_im3 (-73.8, -68.0 and -75.9 dBc) and free_plate at tt, slow and fast.
+   * - R23
+     - The model's jammer sweep was 7 to 11 dB optimistic above 0.3 V and extrapolated the
+       -55 dBc level beyond the supply.
+     - moderate
+     - The jammer record gives transistor points at 0.3, 0.6 and 1.0 V at tt and every crossing
+       beside the model and says where the model stops holding. The sweep no longer extrapolates.
+       At tt the model holds within 3 dB up to 0.6 V and reads 5.7 dB low at 1.0 V. At fs,
+       85 C, 1.62 V, the worst crossing (-57.6 dBc at 1.0 V, where the buffer's sink leaves
+       saturation on the peaks), it reads 4.9 dB low at 0.3 V already. The -55 dBc level lies
+       beyond 1.0 V at every corner.
+     - ``make jammer-record`` (doc/jammer_record.rst).
+   * - R24
+     - The testbench's reference was an ideal 10 uA source, which drove the reference node to
+       594 V when present during the supply ramp.
+     - moderate
+     - The testbench holds a host reference, a 10 uA current mirrored by nfet and pfet pairs from
+       the supply, and the start-up deck runs the reference after the supply and ramping with it.
+     - Row startup at tt, slow and fast: 7.35, 7.85 and 6.39 us with the reference after the supply, 0.36 and 3.04 us at tt and slow with both ramping (fast settles within the ramp).
+   * - R25
+     - Supply rejection was not characterised.
+     - minor
+     - The psrr bench gives the supply to output common mode without mismatch and to the
+       differential output over 10 samples, at 100 kHz and 1 MHz, after trim.
+     - Reported rows psrr_cm_100k and psrr_cm_1m (-30.6 and -23.0 dB at tt), psrr_diff_100k and
+       psrr_diff_1m (worst -81.5 and -67.6 dB over 10 samples at tt).
+   * - R26
+     - Trim tests mapped a code straight to a response; the start-up and power decks ran at code
+       6 without saying so; stale comments on biquad2's floor, biquad1's Q and the IM3 figure;
+       README and datasheet described a layout that was not drawn; typed-in generator constants;
+       the sweep's -55 dBc at 3.3 V; the pw2dn note's cause.
+     - minor
+     - tests/test_banks.py holds the simulated code table monotonic. Both decks say that they run
+       at code 6. The comments carry the run's figures. The layout text describes the compact
+       drawing, whose pitches and margins come from the generated devices. The sweep stops at
+       1.0 V. The design note on the well junction names the series resistance as the cause.
+     - tests/test_banks.py; the ac bench's section figures; ``make layout``.
+

@@ -27,59 +27,68 @@ per process corner.
 
 The figures below come from the channel with biquad2 drawn and extracted (capacitance only, by
 Magic through `signoff`) and the bias block, biquad1, the buffer and the trim banks of biquad1 as
-schematics (transistors, the kit's passives, junction areas and estimated wire loads). They were
-made bench by bench with `signoff sim signoff/secaf.toml ac noise im3 selectivity step startup
-power model --corner tt,slow,fast --samples 0`, and the mismatch rows with `signoff sim
-signoff/secaf.toml ac --corner tt`. Each row is judged after the trim at its corner. The corners
-are tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low,
+schematics (transistors, the kit's passives, junction areas and estimated wire loads), from the
+run `signoff run signoff/secaf.toml`, and for the last rows from `signoff run
+signoff/secaf_datasheet.toml`. Each row is judged after the trim at its corner. The corners are
+tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low,
 1.98 V, 85 C).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| -3 dB frequency | 552.15 to 674.85 kHz | 612.2 kHz | 647.5 kHz | slow |
-| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 588.8 / 649.4 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
-| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.0 to 612.4 kHz | tt |
-| Rejection at 1.7 MHz | at least 30 dB | 36.5 dB | 33.7 dB | slow |
+| -3 dB frequency | 552.15 to 674.85 kHz | 615.7 kHz | 646.2 kHz | slow |
+| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 592.1 / 649.4 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
+| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 614.4 to 616.4 kHz | tt |
+| Rejection at 1.7 MHz | at least 30 dB | 36.6 dB | 34.0 dB | slow |
 | Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.5 dB | tt |
-| Least rejection, 5 to 30 MHz | at least 50 dB | 65.8 dB | 62.4 dB | fast |
-| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.095 dB | | tt only |
-| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 150.0 uV | slow, 85 C |
-| IM3 at 100 kHz | at most -55 dBc | -111.3 dBc | -109.8 dBc | slow |
-| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.5 dB | 33.7 dB | slow |
-| Step overshoot | at most 16 % | 10.8 % | 10.9 % | slow |
-| Start-up after a 10 us supply ramp | at most 50 us | 7.3 us | 7.8 us | slow |
-| Supply power | at most 0.9 mW | 0.857 mW | | tt only |
-| Untrimmed -3 dB frequency (reported) | | 612.2 kHz | 506.5 / 761.6 kHz | slow / fast |
-| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.077 % | | tt |
-| Noise stretch | at most 120 uV | | 150.0 uV (missed) | slow, 85 C |
-| IM3 stretch | at most -65 dBc | | -109.8 dBc | slow |
-| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.025 dB | 0.072 dB | fast |
-| Full scale, 1 % THD at 100 kHz (reported, datasheet configuration) | | 0.909 V | 0.639 V | sf, -40 C, 1.62 V |
+| Least rejection, 5 to 30 MHz | at least 50 dB | 65.7 dB | 62.6 dB | fast |
+| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.109 dB | | tt only |
+| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 151.3 uV | slow, 85 C |
+| IM3 at 100 kHz | at most -55 dBc | -111.8 dBc | -110.2 dBc | slow |
+| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.6 dB | 34.0 dB | slow |
+| Step overshoot | at most 16 % | 10.5 % | 10.6 % | slow |
+| Start-up, reference after the supply or ramping with it | at most 50 us | 7.4 us | 7.8 us | slow |
+| Supply power, reference included | at most 0.9 mW | 0.863 mW | | tt only |
+| Untrimmed -3 dB frequency (reported) | | 615.7 kHz | 506.4 / 771.3 kHz | slow / fast |
+| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.11 % | | tt |
+| Noise stretch | at most 120 uV | | 151.3 uV (missed) | slow, 85 C |
+| IM3 stretch | at most -65 dBc | | -110.2 dBc | slow |
+| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.030 dB | 0.069 dB | fast |
+| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.063 % | 0.120 % | slow |
+| Full scale, 1 % THD at 100 kHz (reported) | | 0.900 V | 0.791 V | slow |
+| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -73.8 dBc | -68.0 dBc | slow |
+| Least level of an off trim unit's free plate, same run | at least -0.1 V | 0.203 V | 0.143 V | slow |
+| Supply to output common mode, 100 kHz / 1 MHz (reported) | | -30.6 / -23.0 dB | -30.2 / -22.3 dB | slow / fast |
+| Supply to differential output, 100 kHz / 1 MHz, 10 mismatch samples (reported) | | | -81.5 / -67.6 dB | tt |
+| Worst bit step of biquad2's extracted banks against its binary weight | at most 10 %, monotonic | 5.45 % | | tt only |
 
-The trim picks code 6 at tt (residual -0.22 %), code 1 at slow (+1.81 %) and code 13 at fast
-(+0.67 %). What the IM3 figure covers: the followers, the trim switches and the capacitors that
-stand in for the p-well junctions. The kit's res_high_po card that ngspice simulates is linear, so
-the resistors add nothing to it; the kit's coefficients for the 1.41 um card (-1.24e-4 /V and
-2.41e-4 /V^2) bound their third-order product near -100 dBc at 75 mV a side. The model row
-compares the fitted model's rejection at 1.7 MHz with the transistors' at each corner. The one
-row that is not met, the noise stretch row, is listed in `signoff/pending` with the attempts made
-at it in doc/design_notes.rst.
+The trim picks code 6 at tt (residual +0.36 %), code 1 at slow (+1.70 %) and code 13 at fast
+(+0.55 %). What the IM3 figure covers: the followers and the trim switches; the capacitors that
+stand in for the p-well junctions are linear, and so is the kit's res_high_po card that ngspice
+simulates. The kit's coefficients for the 1.41 um card (-1.24e-4 /V and 2.41e-4 /V^2) bound the
+resistors' third-order product near -100 dBc at 75 mV a side. The model row compares the fitted
+model's rejection at 1.7 MHz with the transistors' at each corner. Over the twelve crossings the
+full scale is at least 0.640 V peak differential (sf, -40 C, 1.62 V) and the 1.0 V jammer product
+at most -57.6 dBc (fs, 85 C, 1.62 V, [doc/jammer_record.rst](doc/jammer_record.rst)). Two items stand in
+`signoff/pending`: the noise stretch row, not met, with the attempts made at it in
+doc/design_notes.rst, and the planted fault that ties biquad1's follower bodies to vss, which no
+row of the specification catches any longer (0.343 dB of Butterworth error at tt against 0.5 dB).
+A third row there states the part of the MIM plate capacitance that Magic still counts although
+it is screened.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
-temperature, every row with its margin, the poles and zeros of each section, the trim procedure,
-the model, integration notes and the change history.
+temperature, every row with its margin, the signal range, the poles and zeros of each section,
+the trim procedure, the model, integration notes and the change history.
 
 biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
-and KLayout's DRC, LVS (164 devices, 15 ports), extraction (4.22 pF of wiring capacitance), and the
-row biquad2_f0, the -90 degree point of out2/out1 in the trimmed channel around the extracted
-biquad2: 631.4 kHz at tt, 647.6 kHz at slow and 607.6 kHz at fast, at codes 7, 2 and 15. The bank
-values were fitted on the earlier drawing, whose extraction counted the screened MIM term (see the
-design notes), so these codes sit above code 6 until the banks are refitted. The same run plants
-the layout fault (one trim switch's gate left off its bit line) and LVS catches it.
+and KLayout's DRC, LVS (164 devices, 15 ports), extraction, and the row biquad2_f0, the -90 degree
+point of out2/out1 in the trimmed channel around the extracted biquad2: 617.7 kHz at tt,
+641.5 kHz at slow and 605.5 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac
+bench at each corner. The same run plants the layout fault (one trim switch's gate left off its
+bit line) and LVS catches it.
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
-The plot is drawn by `doc/plot_response.py` from the run `signoff sim signoff/secaf.toml ac --corner tt`
+The plot is drawn by `doc/plot_response.py` from the run `signoff run signoff/secaf.toml`
 (biquad2 extracted).
 
 The process, supply and temperature crossings that CI does not run (sf and fs at both ends of
@@ -88,20 +97,21 @@ temperature and supply, ss with res and cap low and ff with res and cap high) ar
 
 ### Operating point
 
-Node levels, follower currents and gate-source drops are printed by the ac bench, from the same
-runs as the results above (biquad2 extracted, the rest schematic). The input common mode is 1.1 V.
+Node levels, follower currents and gate-source drops are printed by the ac bench, from the run
+`signoff run signoff/secaf.toml` (biquad2 extracted, the rest schematic). The input common mode
+is 1.1 V.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| out1 (biquad1 output, X2, Y2) | 0.476 V | 0.421 V | 0.525 V |
-| out2 (biquad2 output) | 0.976 V | 1.127 V | 0.840 V |
-| outp, outn | 0.592 V | 0.652 V | 0.537 V |
-| vbn | 0.630 V | 0.688 V | 0.581 V |
-| vbp | 0.691 V | 0.398 V | 0.973 V |
-| biquad1 nfet follower: current, Vgs | 102.4 uA, 0.623 V | 103.2 uA, 0.678 V | 102.0 uA, 0.575 V |
-| biquad2 pfet follower: current, Vsg | 104.8 uA, 0.500 V | 102.0 uA, 0.706 V | 106.8 uA, 0.315 V |
-| buffer nfet follower: current, Vgs | 15.5 uA, 0.385 V | 15.8 uA, 0.475 V | 15.3 uA, 0.302 V |
-| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.382, 0.720, 0.497 V | 0.346, 0.404, 0.577 V | 0.414, 1.025, 0.426 V |
+| out1 (biquad1 output, X2, Y2) | 0.476 V | 0.424 V | 0.522 V |
+| out2 (biquad2 output) | 0.976 V | 1.128 V | 0.839 V |
+| outp, outn | 0.591 V | 0.653 V | 0.535 V |
+| vbn | 0.631 V | 0.686 V | 0.584 V |
+| vbp | 0.691 V | 0.400 V | 0.970 V |
+| biquad1 nfet follower: current, Vgs | 103.1 uA, 0.624 V | 99.4 uA, 0.676 V | 105.7 uA, 0.578 V |
+| biquad2 pfet follower: current, Vsg | 105.5 uA, 0.500 V | 98.3 uA, 0.704 V | 110.7 uA, 0.318 V |
+| buffer nfet follower: current, Vgs | 15.6 uA, 0.385 V | 15.2 uA, 0.474 V | 15.9 uA, 0.304 V |
+| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.381, 0.720, 0.496 V | 0.349, 0.405, 0.579 V | 0.409, 1.023, 0.423 V |
 
 ### Sections
 
@@ -109,12 +119,12 @@ Each section's fitted poles and its follower feedthrough, from the same run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| biquad1 f0, Q (fit of out1/in) | 829.9 kHz, 0.448 | 868.6 kHz, 0.449 | 804.3 kHz, 0.448 |
-| biquad1 floor at 30 MHz | -34.8 dB | -37.0 dB | -32.9 dB |
-| biquad2 f0, Q (fit of out2/out1) | 609.8 kHz, 1.245 | 636.9 kHz, 1.268 | 606.6 kHz, 1.222 |
-| biquad2 -90 degree point | 612.4 kHz | 638.6 kHz | 609.5 kHz |
-| biquad2 floor at 30 MHz | -30.7 dB | -31.8 dB | -29.7 dB |
-| biquad2 notch | 2.90 MHz | 3.40 MHz | 2.63 MHz |
+| biquad1 f0, Q (fit of out1/in) | 805.8 kHz, 0.448 | 843.8 kHz, 0.449 | 781.1 kHz, 0.447 |
+| biquad1 floor at 30 MHz | -34.8 dB | -36.7 dB | -33.1 dB |
+| biquad2 f0, Q (fit of out2/out1) | 615.3 kHz, 1.276 | 639.9 kHz, 1.286 | 602.6 kHz, 1.260 |
+| biquad2 -90 degree point | 617.7 kHz | 641.5 kHz | 605.5 kHz |
+| biquad2 floor at 30 MHz | -30.3 dB | -31.5 dB | -29.3 dB |
+| biquad2 notch | 2.95 MHz | 3.41 MHz | 2.67 MHz |
 
 ## Blocks
 
@@ -124,18 +134,20 @@ Each section's fitted poles and its follower feedthrough, from the same run:
 | secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm | 100 uA a side |
 | secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 | 100 uA a side |
 | secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers (W 400 um, L 0.5 um) into 2 pF, nfet_01v8 sinks | 15 uA a side |
-| secaf_trim_bank_c1q1, _c2q1, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8 | none |
+| secaf_trim_bank_c1q1, _c2q1, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8, free plates tied by pfet_01v8_lvt while off | none |
 | secaf (top) | netlist/secaf.sp | the channel | |
 
 The trim banks are generated by `netlist/gen_trim_banks.py` (`make banks`) from two generated
 tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit
 (`make fit`, netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance
-written by `make switches` (netlist/characterise_switches.py). C1 and C2 are 4.549 and 5.631 pF in
-biquad1 (fitted on the schematic) and 20.010 and 1.751 pF in biquad2 (refitted with biquad2 drawn
-and extracted, whose wiring puts about 0.7 pF beside C1, couples C1's switched units to both plates
-and adds 0.26 pF to C2 on each half). The fit holds tt at
-the centre of code 6, holds the -90 degree point of biquad2 at 613.5 kHz and minimises the
-Butterworth error (doc/design_notes.rst).
+written by `make switches` (netlist/characterise_switches.py). C1 and C2 are 4.676 and 5.811 pF in
+biquad1 and 21.327 and 1.888 pF in biquad2, fitted on the channel with the compact biquad2 drawn
+and extracted. The fit holds tt near the centre of code 6, holds the -90 degree point of biquad2
+near 613.5 kHz and minimises the Butterworth error (doc/design_notes.rst). Every unit carries a
+small lvt pfet on its bit that ties its free plate to the bank's terminal a while the bit is low,
+so an off unit follows that terminal under large jammers instead of floating. The banks' 16-code
+table, read from the extracted biquad2 by the bank_law bench (`make bank-law`), is in
+netlist/bank_law.csv, and the model takes each bank's law from it.
 
 ## Layout
 
@@ -144,7 +156,7 @@ writes build/layout/secaf_biquad2.gds after Magic's full DRC reads zero. It plac
 generated devices and draws straight wires. Device sizes are read from netlist/secaf_biquad2.sp and
 netlist/secaf_trim_bank.sp each time the script runs, and pitches, plate offsets and ring margins
 come from the kit's generator procedures or from the bounding boxes of the generated devices, so a
-resize or a bank refit redraws the block. The block measures 440.5 by 228.3 um (100,555 um², from
+resize or a bank refit redraws the block. The block measures 445.7 by 232.1 um (103,440 um², from
 `signoff run signoff/secaf_biquad2.toml`), and MIM covers 30 % of it.
 
 Both C1 banks form one array across the top, and both C2 banks a smaller array of the same pattern
@@ -175,8 +187,8 @@ capacitance only):
 
 | Unit | Device | Term at 3 % | Term at the kit's default (100 %) |
 |---|---|---|---|
-| C1, 21.53 um | 940.0 fF | 4.01 fF (0.43 %) | 41.35 fF (4.40 %) |
-| C2, 6.27 um | 82.4 fF | 1.04 fF (1.26 %) | 3.96 fF (4.81 %) |
+| C1, 22.24 um | 1002.6 fF | 4.20 fF (0.42 %) | 44.04 fF (4.39 %) |
+| C2, 6.51 um | 88.7 fF | 1.08 fF (1.22 %) | 4.25 fF (4.79 %) |
 
 What is left at 3 % is the fringe of the contact strip's edges, which does not shrink below the
 minimum cut.
@@ -196,16 +208,15 @@ The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side |
-| outp, outn | output | 0.355 to 0.828 V common mode over the crossings (0.537 to 0.652 V over tt, slow and fast) | differential output, 2 pF load per side |
-| iref | input | about 0.6 V | 10 uA reference current into the pin |
+| outp, outn | output | 0.355 to 0.828 V common mode over the crossings (0.535 to 0.653 V over tt, slow and fast) | differential output, 2 pF load per side |
+| iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) |
 | t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all eight banks |
 | vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here |
 | vss | supply | 0 V | ground and substrate |
 
-The output range is from the ac bench at every crossing (`signoff sim crossings/secaf_crossings.toml
-ac --corner NAME --samples 0`, biquad2 extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
--40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.639 V peak differential at every
-corner and crossing (sf, -40 C, 1.62 V), and 0.909 V at tt; the datasheet gives it at each point.
+The output range is from the ac bench at every crossing (`make crossings`, biquad2 extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
+-40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.640 V peak differential at every
+corner and crossing (sf, -40 C, 1.62 V), and 0.900 V at tt; the datasheet gives it at each point.
 
 ## Trim
 
@@ -234,29 +245,36 @@ residual over RC spread) and the noise trials of the design notes.
 
 The project needs `signoff`, the project's sign-off command, which is installed on the machine
 image together with ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`) and the sky130A PDK
-under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/run`.
+under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/run`; the plots of
+`make plots` and the records also need matplotlib.
 
     make              # draws biquad2, trims and runs every bench at tt through signoff sim, and prints the figures
     make test         # pytest, make layout, signoff run on each configuration in signoff/, then signoff/pending
     make layout       # biquad2's GDS in build/layout
     make layout-png   # doc/layout_biquad2.png from that GDS
+    make mim-unit     # one MIM unit of each biquad2 bank drawn alone and extracted, its screened plate term
     make fit          # refits the bank values on the channel with biquad2 extracted (BANKS="..." for some)
+    make bank-law     # the banks' 16-code table that the model reads, netlist/bank_law.csv
     make switches     # characterises the trim switches and regenerates the banks
     make banks        # regenerates the banks from the two tables
-    make crossings    # the crossings run and doc/crossings.rst (about 4 minutes on 8 cores)
+    make crossings    # the crossings run and doc/crossings.rst (about 11 minutes on 8 cores)
     make check-model  # fits the model at tt and holds it to the Butterworth row
     make records      # model fits and transistor IM3 at tt and the ends of temperature and supply
     make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
     make jammer-record    # the jammer bench at tt and every crossing beside the model, doc/jammer_record.rst
-    make trim-statistics  # trim residual over RC spread on the model, doc/trim_statistics.rst
+    make trim-statistics  # trim residual over RC spread on the model's drawn bank law, doc/trim_statistics.rst
     make noise-scaling    # the noise stretch row against impedance on the model
     make plots        # the datasheet's plots and tables from the last runs
 
-The two commands that sign SECAF off are
+The three commands that sign SECAF off are
 
     signoff run signoff/secaf.toml            # the channel, with biquad2 extracted, and the circuit faults
     signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction and its f0, and the layout fault
+    signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection and the drawn bank law
 
-Only a last line of SIGNOFF PASS is signed off. Both end in SIGNOFF PASS. `signoff/pending` lists
-the noise stretch row, which gates nothing and is not met. A single bench at a single corner runs
-as `signoff sim signoff/secaf.toml ac --corner tt`.
+Only a last line of SIGNOFF PASS is signed off. signoff/secaf_biquad2.toml and
+signoff/secaf_datasheet.toml end in SIGNOFF PASS. signoff/secaf.toml ends in SIGNOFF OPEN, because
+the planted fault that ties biquad1's follower bodies to vss is no longer caught by any row of the
+specification; it is listed in `signoff/pending` with the noise stretch row, which gates nothing
+and is not met, and with a 'tool:' row on the screened MIM term that Magic's extraction still
+counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
