@@ -242,7 +242,8 @@ record is named.
      - moderate
      - Resistors turned under the followers, C2 beside the MOS row, 2 um dummy columns at the
        array sides, ports on the block's edges: inp and inn on the left, outp and outn on the
-       right. The block is 103,440 um².
+       right. The block is 103,440 um². The arrays carry dummies at their sides only, because the
+       straps leave through their top and bottom edges.
      - Figure secaf_biquad2.area_um2 of ``signoff run signoff/secaf_biquad2.toml``.
    * - R21
      - The in-band range fell to 0.415 V peak differential at 1 % THD at sf, -40 C, 1.62 V, where
@@ -294,7 +295,9 @@ record is named.
      - minor
      - tests/test_banks.py holds the simulated code table monotonic. Both decks say that they run
        at code 6. The comments carry the run's figures. The layout text describes the compact
-       drawing, whose pitches and margins come from the generated devices. The sweep stops at
+       drawing, whose pitches, plate offsets and ring margins come from the generated devices;
+       the well-to-ring gap and ring width of the MOS row and the wiring clearances remain typed
+       in. The sweep stops at
        1.0 V. The design note on the well junction names the series resistance as the cause.
      - tests/test_banks.py; the ac bench's section figures; ``make layout``.
 
