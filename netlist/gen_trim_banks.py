@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import csv
 import math
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
+from secaf import banks  # noqa: E402
 # the bank law C = Cnom (FIXED_FRACTION + UNIT_FRACTION code), one statement for the model and the banks
 from secaf.model import FIXED_FRACTION, UNIT_FRACTION  # noqa: E402
 
@@ -53,20 +53,9 @@ def square_capacitance(side):
     return MIM_DENSITY * (side + MIM_EDGE) ** 2
 
 
-def table(path, columns):
-    """Rows of a generated csv table, keyed by the first column."""
-    if not path.is_file():
-        raise ValueError(f"missing {path}")
-    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    reader = list(csv.DictReader(rows))
-    if not reader or list(reader[0].keys()) != columns:
-        raise ValueError(f"{path} must have the columns {','.join(columns)}")
-    return reader
-
-
 def nominal_values():
     """Nominal capacitance of each bank in pF, as fitted by netlist/fit_banks.py."""
-    values = {row["name"]: float(row["nominal_pf"]) for row in table(VALUES, ["name", "nominal_pf"])}
+    values = banks.nominal_values(VALUES)
     missing = [name for name, *_ in BANKS if name not in values]
     if missing:
         raise ValueError(f"{VALUES} has no value for {' '.join(missing)}")
@@ -86,7 +75,7 @@ def finger_table():
     Raised sources sit near threshold, where a 6 um finger has about four times the
     conductance per width of a 1 um finger, so those switches use 6 um fingers.
     """
-    rows = table(SWITCHES, ["source_v", "finger_um", "worst_ron_ohm", "process", "temp_c"])
+    rows = banks.generated_table(SWITCHES, ["source_v", "finger_um", "worst_ron_ohm", "process", "temp_c"])
     return {float(row["source_v"]): (float(row["finger_um"]), float(row["worst_ron_ohm"])) for row in rows}
 
 

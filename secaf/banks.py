@@ -70,3 +70,24 @@ def read_table(path):
     for table in tables.values():
         _check(table)
     return tables
+
+
+def generated_table(path, columns):
+    """Rows of a generated csv table with exactly `columns`, comment lines allowed."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"missing {path}")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    reader = list(csv.DictReader(rows))
+    if not reader or list(reader[0].keys()) != columns:
+        raise ValueError(f"{path} must have the columns {','.join(columns)}")
+    return reader
+
+
+def nominal_values(path):
+    """Nominal capacitance of each bank in pF, from the capacitor fit's table."""
+    try:
+        return {row["name"]: float(row["nominal_pf"]) for row in generated_table(path, ["name", "nominal_pf"])}
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{path}: {error}") from None
+

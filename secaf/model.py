@@ -67,16 +67,7 @@ class BankLaw:
 
     @classmethod
     def from_files(cls, table=BANK_TABLE, nominal=NOMINAL_TABLE):
-        nominal = Path(nominal)
-        if not nominal.is_file():
-            raise ValueError(f"missing {nominal}")
-        rows = [line.split(",") for line in nominal.read_text().splitlines()
-                if line and not line.startswith("#") and not line.startswith("name,")]
-        try:
-            nominal_pf = {name: float(value) for name, value in rows}
-        except ValueError:
-            raise ValueError(f"{nominal} is not a table of name,nominal_pf") from None
-        return cls(banks.read_table(table), nominal_pf)
+        return cls(banks.read_table(table), banks.nominal_values(nominal))
 
     def mean_scale(self, code):
         """Geometric mean of the four section capacitors' scales, which sets the corner frequency."""

@@ -65,6 +65,20 @@ def test_short_or_garbled_table_fails(tmp_path):
         banks.read_table(tmp_path / "missing.csv")
 
 
+def test_nominal_values_read_and_garbled_fail(tmp_path):
+    path = tmp_path / "nominal.csv"
+    path.write_text("# generated\nname,nominal_pf\nsecaf_trim_bank_c1q1,4.5\nsecaf_trim_bank_c2q1,5.25\n")
+    assert banks.nominal_values(path) == {"secaf_trim_bank_c1q1": 4.5, "secaf_trim_bank_c2q1": 5.25}
+    path.write_text("name,nominal_pf\nsecaf_trim_bank_c1q1,oops\n")
+    with pytest.raises(ValueError):
+        banks.nominal_values(path)
+    path.write_text("name,value\nsecaf_trim_bank_c1q1,4.5\n")
+    with pytest.raises(ValueError, match="columns"):
+        banks.nominal_values(path)
+    with pytest.raises(ValueError, match="missing"):
+        banks.nominal_values(tmp_path / "absent.csv")
+
+
 def test_table_round_trips(tmp_path):
     path = tmp_path / "law.csv"
     banks.write_table(path, {"c1": table([1, 2, 4, 8]), "c2": table([1, 2, 4, 9])})
