@@ -311,8 +311,12 @@ def ratio_db(top, bottom, top_name, bottom_name):
     return 20.0 * math.log10(top / bottom)
 
 
-def tone_phasor(time, value, frequency, start=None):
-    """Complex amplitude X of the `frequency` tone, value = Re(X exp(j 2 pi f t)), t from zero."""
+def _whole_periods(time, value, frequency, start, highest=1):
+    """Checked record and its window of whole periods of `frequency` that ends at the record end.
+
+    Returns (time, value, periods, span, first), first being the index of the last sample at or
+    before the window's start. The step must resolve harmonic `highest` of the tone.
+    """
     time = _axis(time, "time axis")
     value = _waveform(value, time.size)
     frequency = _number(frequency, "tone frequency")
@@ -321,22 +325,28 @@ def tone_phasor(time, value, frequency, start=None):
         raise ValueError(f"start {start:.6g} s is outside the record")
 
     # the window ends at the record end, so the earliest samples are the ones dropped
-    period = 1.0 / frequency
     periods = math.floor((time[-1] - start) * frequency + 1e-9)
     if periods < MIN_TONE_PERIODS:
         raise ValueError(
             f"record after {start:.6g} s holds {periods} periods of {frequency:.6g} Hz, "
             f"fewer than {MIN_TONE_PERIODS}")
-    span = periods * period
+    span = periods / frequency
     begin = max(time[-1] - span, time[0])
 
     first = max(np.searchsorted(time, begin, side="right") - 1, 0)
     step = np.max(np.diff(time[first:]))
-    if step > period / MIN_POINTS_PER_PERIOD:
+    shortest = 1.0 / (highest * frequency)
+    if step > shortest / MIN_POINTS_PER_PERIOD:
+        tone = f"{frequency:.6g} Hz" if highest == 1 else f"harmonic {highest} of {frequency:.6g} Hz"
         raise ValueError(
-            f"time step up to {step:.3g} s cannot resolve {frequency:.6g} Hz; "
-            f"it needs at most {period / MIN_POINTS_PER_PERIOD:.3g} s")
+            f"time step up to {step:.3g} s cannot resolve {tone}; "
+            f"it needs at most {shortest / MIN_POINTS_PER_PERIOD:.3g} s")
+    return time, value, periods, span, first
 
+
+def tone_phasor(time, value, frequency, start=None):
+    """Complex amplitude X of the `frequency` tone, value = Re(X exp(j 2 pi f t)), t from zero."""
+    time, value, periods, span, first = _whole_periods(time, value, frequency, start)
     count = max(time.size - first, RESAMPLE_POINTS_PER_PERIOD * periods)
     offset = np.arange(count) * (span / count)
     uniform = np.interp(time[-1] - span + offset, time, value)
@@ -440,31 +450,9 @@ def harmonic_amplitudes(time, value, frequency, highest, start=None):
     The window holds whole periods of the tone and ends at the record end, so every harmonic
     falls on a bin of the resampled record.
     """
-    time = _axis(time, "time axis")
-    value = _waveform(value, time.size)
-    frequency = _number(frequency, "tone frequency")
     if isinstance(highest, bool) or not isinstance(highest, (int, np.integer)) or highest < 2:
         raise ValueError(f"highest harmonic must be an integer of at least 2, got {highest!r}")
-    start = time[0] if start is None else _number(start, "start time", positive=False)
-    if not time[0] <= start < time[-1]:
-        raise ValueError(f"start {start:.6g} s is outside the record")
-
-    periods = math.floor((time[-1] - start) * frequency + 1e-9)
-    if periods < MIN_TONE_PERIODS:
-        raise ValueError(
-            f"record after {start:.6g} s holds {periods} periods of {frequency:.6g} Hz, "
-            f"fewer than {MIN_TONE_PERIODS}")
-    span = periods / frequency
-    begin = max(time[-1] - span, time[0])
-
-    first = max(np.searchsorted(time, begin, side="right") - 1, 0)
-    step = np.max(np.diff(time[first:]))
-    shortest = 1.0 / (highest * frequency)
-    if step > shortest / MIN_POINTS_PER_PERIOD:
-        raise ValueError(
-            f"time step up to {step:.3g} s cannot resolve harmonic {highest} of {frequency:.6g} Hz; "
-            f"it needs at most {shortest / MIN_POINTS_PER_PERIOD:.3g} s")
-
+    time, value, periods, span, first = _whole_periods(time, value, frequency, start, highest)
     count = max(time.size - 1 - first, RESAMPLE_POINTS_PER_PERIOD * periods * highest)
     uniform = np.interp(time[-1] - span + np.arange(count) * (span / count), time, value)
     spectrum = np.fft.rfft(uniform) * (2.0 / count)
