@@ -52,19 +52,6 @@ def bank_label(cell, instance):
     return f"{instance[1:3]}q{cell[-1]}"
 
 
-def record(parameters, name, nodes):
-    probes = " ".join(f"v({node})" for node in nodes)
-    steps = [f"alterparam {parameter}={value:g}" for parameter, value in parameters.items()]
-    return steps + [
-        "reset",
-        f"save v(outp) v(outn) {probes}".strip(),
-        TRAN,
-        "let differential = v(outp)-v(outn)",
-        f"wrdata {name} differential {probes}".strip(),
-        "destroy all",
-    ]
-
-
 def read(environment, name, nodes):
     data = measure.read_table(environment.folder / name, 2 + len(nodes))
     return data[:, 0], data[:, 1], data[:, 2:]
@@ -91,19 +78,20 @@ def run():
 
     quiet = {"tone_b": 0, "tone_c": 0}
     control = ["set wr_singlescale"]
-    control += record({"tone_a": WANTED_LEVEL / 2, "freq_a": WANTED, **quiet}, "jammer_wanted.txt", [])
+    control += bench.transient({"tone_a": WANTED_LEVEL / 2, "freq_a": WANTED, **quiet}, TRAN, "jammer_wanted.txt")
     for level in LEVELS:
         name = level_name(level)
         jammers = {"tone_a": WANTED_LEVEL / 2, "freq_a": WANTED,
                    "tone_b": level / 2, "freq_b": JAMMER_LOW, "tone_c": level / 2, "freq_c": JAMMER_HIGH}
         if watch_code == trimmed.code:
-            control += record(jammers, f"jammer_{name}.txt", list(nodes.values()))
+            control += bench.transient(jammers, TRAN, f"jammer_{name}.txt", nodes.values())
         else:
-            control += record(jammers, f"jammer_{name}.txt", [])
+            control += bench.transient(jammers, TRAN, f"jammer_{name}.txt")
             control += [f"alterparam code={watch_code}"]
-            control += record(jammers, f"jammer_plates_{name}.txt", list(nodes.values()))
+            control += bench.transient(jammers, TRAN, f"jammer_plates_{name}.txt", nodes.values())
             control += [f"alterparam code={trimmed.code}"]
-        control += record({"tone_a": level / 2, "freq_a": PRODUCT, **quiet}, f"jammer_reference_{name}.txt", [])
+        control += bench.transient({"tone_a": level / 2, "freq_a": PRODUCT, **quiet}, TRAN,
+                                   f"jammer_reference_{name}.txt")
     environment, result, _ = bench.trimmed_run("jammer", "secaf large jammers", control, environment,
                                                 result=trimmed)
 

@@ -23,15 +23,17 @@ def trimmed_run(name, title, control, environment=None, result=None):
     return environment, result, log
 
 
-def transient(parameters, analysis, name):
-    """Control lines that set the drive parameters, run `analysis` and write the differential output."""
+def transient(parameters, analysis, name, nodes=()):
+    """Control lines that set the drive parameters, run `analysis` and write the differential
+    output, then the voltage of each of `nodes`."""
+    probes = "".join(f" v({node})" for node in nodes)
     steps = [f"alterparam {parameter}={value:g}" for parameter, value in parameters.items()]
     return steps + [
         "reset",
-        "save v(outp) v(outn)",
+        f"save v(outp) v(outn){probes}",
         analysis,
         "let differential = v(outp)-v(outn)",
-        f"wrdata {name} differential",
+        f"wrdata {name} differential{probes}",
         "destroy all",
     ]
 
