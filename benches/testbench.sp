@@ -33,6 +33,15 @@ xhost_p_diode host_p host_p supply supply sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17
 xhost_p_copy host_out host_p supply supply sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 vref_pin host_out iref dc 0
 
+* enable and bandwidth pins, static levels from the host's register file, in fractions of the
+* supply so that they ramp with it; a pin's time above zero moves it from its level before to its
+* level there, with a 10 ns edge, for the wake and mode-change benches
+.param en=1 en_before={en} en_time=0 wide=0 wide_before={wide} wide_time=0
+ven_level en_level 0 pwl(0 {en_before} {max(en_time, 1n)} {en_before} {max(en_time, 1n) + 10n} {en})
+ben en 0 v=v(supply)*v(en_level)
+vwide_level wide_level 0 pwl(0 {wide_before} {max(wide_time, 1n)} {wide_before} {max(wide_time, 1n) + 10n} {wide})
+bwide wide 0 v=v(supply)*v(wide_level)
+
 * differential drive, amplitudes in volts peak per side
 * each side is a series stack: common mode, ac drive, three tones and a step, n side in antiphase
 .param input_ac=0.5 tone_a=0 freq_a=100k tone_b=0 freq_b=900k tone_c=0 freq_c=1.7meg
@@ -51,6 +60,6 @@ vstepn inn_source inn_c pulse(0 {-step_size} {step_delay} 10n 10n 1 2)
 rsourcen inn_source inn 200
 
 * channel and its load
-xdut vdd 0 iref inp inn outp outn t0 t1 t2 t3 secaf
+xdut vdd 0 iref inp inn outp outn t0 t1 t2 t3 en wide secaf
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -1,5 +1,5 @@
 * secaf_bias
-.subckt secaf_bias vdd vss iref vbn vbp
+.subckt secaf_bias vdd vss iref en vbn vbp
 
 * nfet reference
 * 10 uA at 0.5 uA/um and L=2, the density of every vbn sink

@@ -1,5 +1,5 @@
 * secaf_biquad1: Sallen-Key section, nfet followers, fitted Q 0.448 in the trimmed channel
-.subckt secaf_biquad1 vdd vss vbn inp inn outp outn t0 t1 t2 t3
+.subckt secaf_biquad1 vdd vss vbn inp inn outp outn t0 t1 t2 t3 wide
 
 * p side
 xr1p inp xp vss sky130_fd_pr__res_high_po_1p41 l=154.86
