@@ -134,6 +134,11 @@ class Section:
         return Section(self.r1, self.r2, self.c1 * scale, self.c2 * c2_scale, self.gm, self.gain,
                        self.cg, self.vn_white, self.vn_corner_hz, self.k3)
 
+    def with_resistors(self, r1, r2):
+        """The same section with other resistors, as biquad2's mode switches leave it."""
+        return Section(r1, r2, self.c1, self.c2, self.gm, self.gain,
+                       self.cg, self.vn_white, self.vn_corner_hz, self.k3)
+
     # design quantities
 
     @property
@@ -331,6 +336,13 @@ class Channel:
                 rc_scale * law.ratio(name, "c2", code, self.code))
 
         return Channel(section("first"), section("second"), self.buffer, code)
+
+    def wide(self, first_c1_share, first_c2_share, second_r1, second_r2):
+        """The channel with `wide` high: biquad1 keeps the given share of each capacitor, its
+        half banks that stay connected, and biquad2 runs on the resistors left in circuit."""
+        first = self.first.scaled(first_c1_share, first_c2_share)
+        second = self.second.with_resistors(second_r1, second_r2)
+        return Channel(first, second, self.buffer, self.code)
 
     def response(self, freq):
         return self.first.response(freq) * self.second.response(freq) * self.buffer.response(freq)

@@ -170,3 +170,27 @@ def test_missing_or_garbled_fit_fails(tmp_path):
     garbled.write_text('{"code": 6, "first": {}}')
     with pytest.raises(ValueError, match="not a fitted channel"):
         model.load(garbled)
+
+
+@pytest.mark.parametrize("halved", ["capacitors", "resistors"])
+def test_halving_r_or_c_doubles_f0_and_keeps_q(halved):
+    section = ideal(*parts_for(613.5e3, 1.3066))
+    if halved == "capacitors":
+        wide = section.scaled(0.5)
+    else:
+        wide = section.with_resistors(section.r1 / 2, section.r2 / 2)
+    assert wide.pole_hz == pytest.approx(2 * 613.5e3, rel=1e-9)
+    assert wide.q == pytest.approx(1.3066, rel=1e-9)
+
+
+def test_wide_channel_doubles_the_corner():
+    first = ideal(*parts_for(613.5e3, 0.5412))
+    second = ideal(*parts_for(613.5e3, 1.3066))
+    narrow = model.Channel(first, second, model.Buffer(1.0, 1e12), 6)
+    wide = narrow.wide(0.5, 0.5, second.r1 / 2, second.r2 / 2)
+    freq = np.logspace(4, 7, 3001)
+    assert measure.f3db(freq, narrow.response(freq)) == pytest.approx(613.5e3, rel=1e-3)
+    assert measure.f3db(freq, wide.response(freq)) == pytest.approx(1227e3, rel=1e-3)
+    assert wide.first.q == pytest.approx(narrow.first.q, rel=1e-9)
+    uneven = narrow.wide(0.6, 0.5, second.r1 / 2, second.r2 / 2)
+    assert uneven.first.q != pytest.approx(narrow.first.q, rel=1e-3)
