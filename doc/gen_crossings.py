@@ -166,8 +166,12 @@ def corner_table(config, run):
     return "\n".join(list_table(f"Crossings of run {run}", header, lines))
 
 
-def rows_table(config, table, failures, run):
-    binding = [row for row in config["spec"] if not row.get("stretch")]
+def wide_row(row):
+    return row["name"].startswith("wide_") or row["name"] == "wake"
+
+
+def rows_table(config, table, failures, run, rows, title):
+    binding = [row for row in rows if not row.get("stretch")]
     marks = {(name, corner): index + 1 for index, (name, corner, *_) in enumerate(failures)}
     header = ["Crossing"] + [f"{row['name']} ({row.get('unit', '')})" for row in binding] + ["Status"]
     lines = [["Limit"] + [limit(row) for row in binding] + [""]]
@@ -188,7 +192,7 @@ def rows_table(config, table, failures, run):
                   if not passes(row, table[row["name"]][corner["name"]])]
         status.append(f"fail at {len(missed)} crossings" if missed else "pass")
     lines.append(status + [""])
-    return "\n".join(list_table(f"Binding rows at every crossing, run {run}", header, lines))
+    return "\n".join(list_table(f"{title}, run {run}", header, lines))
 
 
 def failure_notes(failures):
@@ -257,9 +261,9 @@ def page(config, report, table, failures, origin):
               "processes at both ends of supply and temperature, and the slow and fast transistors with "
               "resistors and capacitors moved the other way. "
               f"The run is made from the project's root with ``{COMMAND}``, which holds the binding rows "
-              f"({', '.join(binding)}) to the limits of signoff/secaf.limits.toml, and thd_full_scale to "
-              "that of signoff/secaf_datasheet.limits.toml. The rows butterworth "
-              "and power hold at tt alone and are left out. "
+              f"({', '.join(binding)}) to the limits of signoff/secaf.limits.toml, and thd_full_scale, the "
+              "wide-mode rows and wake to those of signoff/secaf_datasheet.limits.toml. The rows "
+              "butterworth, wide_butterworth and power hold at tt alone and are left out. "
               f"Every figure on this page is from run {run}, simulated on {origin}. "
               f"The verdict of the run was SIGNOFF {report['verdict']}."),
         corner_table(config, run),
@@ -268,7 +272,12 @@ def page(config, report, table, failures, origin):
         "",
         prose("A value outside its limit is marked fail. A crossing whose bench gave no value is counted "
               "as failed, and the note under the table gives the error and its log."),
-        rows_table(config, table, failures, run),
+        rows_table(config, table, failures, run, [row for row in config["spec"] if not wide_row(row)],
+                   "Binding rows of the narrow mode at every crossing"),
+        prose("The wide-mode rows run with wide high on the code trimmed with wide low, and wake is the "
+              "start-up of the channel from the rising edge of en."),
+        rows_table(config, table, failures, run, [row for row in config["spec"] if wide_row(row)],
+                   "Binding rows of the wide mode and wake at every crossing"),
         failure_notes(failures),
         prose(stretch_text(config, table, run)),
         prose(full_scale_text(config, table, run)),
