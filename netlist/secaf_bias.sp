@@ -36,6 +36,19 @@ xcasn_feed vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=6
 * long and narrow, vgs near 1.0 V puts ref_mid near 0.3 V
 xcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* power-down
+* en low pulls every bias to its off rail and sinks the host's reference inside the block
+* long minimum-width inverter, its speed does not matter and L=0.5 keeps its leakage low
+xen_invert_p en_bar en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_invert_n en_bar en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* holds iref within 6 mV of vss with the host's 10 uA at tt, slow and fast
+xoff_iref iref en_bar vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the rest carry no current once off, so they are small and long to keep leakage and load low
+xoff_vbn vbn en_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcasn vcasn en_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vcasp vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads
 cwire_iref iref vss 5f
 cwire_vbn vbn vss 5f
@@ -44,4 +57,5 @@ cwire_vcasn vcasn vss 3f
 cwire_vcasp vcasp vss 3f
 cwire_ref_mid ref_mid vss 2f
 cwire_pfet_mid pfet_mid vss 2f
+cwire_en_bar en_bar vss 3f
 .ends secaf_bias
