@@ -1,0 +1,22 @@
+* secaf power-down current, en low with the supply and the host's reference present
+.include netlist/secaf.sp
+.include benches/testbench.sp
+
+.param en=0
+
+* the transient starts from the power-down operating point, where every floating node (follower
+* outputs, capacitor plates) already rests at the balance of its leakages, so the current is flat
+* and no window catches a node still charging; the two windows a decade of time apart print the
+* drift, which stays far below the figure when that operating point holds
+* a supply current of 10 nA into tens of pF has time constants of milliseconds, so the run is long
+.option method=gear
+.tran 1u 2m 0 20u
+.meas tran pin_early avg i(vdd_pin) from=100u to=200u
+.meas tran pin_current avg i(vdd_pin) from=1m to=2m
+.meas tran reference_current avg i(vref_pin) from=1m to=2m
+.meas tran iref_level avg v(iref) from=1m to=2m
+.meas tran pin_ua param='pin_current*1e6'
+.meas tran pin_drift_ua param='(pin_current-pin_early)*1e6'
+.meas tran reference_ua param='reference_current*1e6'
+.meas tran iref_mv param='iref_level*1e3'
+.end
