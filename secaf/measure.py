@@ -413,6 +413,27 @@ def settling_time(time, value, tolerance, start, final=None):
     return float(crossing - start)
 
 
+def drift(time, value, span):
+    """Mean of the last quarter of the record's final `span` less the mean of its first quarter.
+
+    A record that has reached its final level reads near zero; a level still moving reads the
+    distance it covered in three quarters of `span`, with its sign.
+    """
+    time = _axis(time, "time axis")
+    value = _waveform(value, time.size)
+    span = _number(span, "span")
+    if span > time[-1] - time[0]:
+        raise ValueError(f"span {span:.6g} s is longer than the record")
+    quarter = span / 4
+    begin = time[-1] - span
+    first = (time >= begin) & (time <= begin + quarter)
+    last = time >= time[-1] - quarter
+    if np.count_nonzero(first) < 2 or np.count_nonzero(last) < 2:
+        raise ValueError(f"span {span:.6g} s holds too few samples")
+    return float(np.trapezoid(value[last], time[last]) / np.ptp(time[last])
+                 - np.trapezoid(value[first], time[first]) / np.ptp(time[first]))
+
+
 # worst case
 
 def worst(values, key="max"):
