@@ -777,3 +777,27 @@ sits 0.1 V lower, so the slip lowers the channel's gain by 1.2 dB and biquad1's 
 0.343 dB, inside the 0.5 dB row (``signoff run signoff/secaf.toml``, faults, biquad2 extracted).
 The slip's THD at 0.6 V stays at 0.14 % at slow. No row of the specification reaches it, so the
 fault is kept and listed in signoff/pending as a miss. The follower was not weakened to catch it.
+
+Power-down current from the running channel
+-------------------------------------------
+A record that takes en low from the running channel does not give a power-down figure. With the
+sinks and sources off, each follower keeps charging its output and the capacitors on it in weak
+inversion, and the supply current falls roughly as the inverse of the time since the edge. At
+fast (schematic, en falling at 20 us, in a copy of the power-down deck that is not kept) the pin
+read 321 nA 5 us after the edge, 30 nA after 80 us, 5.1 nA after 1 ms and 3.35 nA after 5 ms,
+so the figure was set by the window and not by the circuit.
+
+Fix: the power-down deck starts its transient from the operating point with en low, where every
+floating node already rests at the balance of its leakages. It averages the pin current from
+1 ms to 2 ms and prints the change from the 100 us to 200 us window beside it. At fast that reads
+3.19 nA with a drift below 1e-14 A, the value the record from the running channel approaches.
+
+Mode-change settling judged against the record's own end
+--------------------------------------------------------
+The first mode-change bench took each output's final level from the last 5 % of its record, as
+the step bench does. A test record that relaxes with a 100 us time constant moves less than 5 mV
+over that window, so it passed as settled 60 us after the edge. The bench now also takes the
+drift of each output over the last 20 us of its record (the mean of the last quarter less that
+of the first) and stops when it exceeds 1 mV, a fifth of the tolerance. On the schematic both
+outputs step by 2.3 to 3.2 mV when wide changes, both ways, and drift by less than 1e-8 mV at
+the end, so the settling time is zero at tt, slow and fast.
