@@ -784,8 +784,8 @@ A record that takes en low from the running channel does not give a power-down f
 sinks and sources off, each follower keeps charging its output and the capacitors on it in weak
 inversion, and the supply current falls roughly as the inverse of the time since the edge. At
 fast (schematic, en falling at 20 us, in a copy of the power-down deck that is not kept) the pin
-read 321 nA 5 us after the edge, 30 nA after 80 us, 5.1 nA after 1 ms and 3.35 nA after 5 ms,
-so the figure was set by the window and not by the circuit.
+read 321 nA 5 us after the edge, 30 nA after 80 us, 5.1 nA after about 1 ms and 3.35 nA after
+about 5 ms, so the figure was set by the window and not by the circuit.
 
 Fix: the power-down deck starts its transient from the operating point with en low, where every
 floating node already rests at the balance of its leakages. It averages the pin current from
