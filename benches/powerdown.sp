@@ -5,10 +5,10 @@
 .param en=0
 
 * the transient starts from the power-down operating point, where every floating node (follower
-* outputs, capacitor plates) already rests at the balance of its leakages, so the current is flat
-* and no window catches a node still charging; the two windows a decade of time apart print the
-* drift, which stays far below the figure when that operating point holds
-* a supply current of 10 nA into tens of pF has time constants of milliseconds, so the run is long
+* outputs, capacitor plates) already rests at the balance of its leakages; a record that drops en
+* from the running channel decays for milliseconds, and its figure would depend on the window
+* the two windows a decade apart print the drift, which stays far below the figure while that
+* operating point holds
 .option method=gear
 .tran 1u 2m 0 20u
 .meas tran pin_early avg i(vdd_pin) from=100u to=200u
