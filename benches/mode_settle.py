@@ -8,9 +8,9 @@ from secaf import bench, measure  # noqa: E402
 TOLERANCE = 5e-3
 EDGE = 5e-6
 
-# 60 us after the edge, three times the row's 20 us; the drift over the last 20 us shows that the
-# level at the end, which the settling is judged against, no longer moves, and a record that still
-# drifts by a fifth of the tolerance is refused rather than measured
+# the record runs 60 us past the edge, three times the row's 20 us
+# its drift over the last 20 us shows that the level at the end, which the settling is judged
+# against, no longer moves, and a record that drifts by a fifth of the tolerance is refused
 STOP = 65e-6
 DRIFT_SPAN = 20e-6
 DRIFT_LIMIT = TOLERANCE / 5

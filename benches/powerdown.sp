@@ -5,8 +5,9 @@
 .param en=0
 
 * the transient starts from the power-down operating point, where every floating node (follower
-* outputs, capacitor plates) already rests at the balance of its leakages; a record that drops en
-* from the running channel decays for milliseconds, and its figure would depend on the window
+* outputs, capacitor plates) already rests at the balance of its leakages
+* a record that drops en from the running channel decays for milliseconds, so its figure would
+* depend on the window
 * the two windows a decade apart print the drift, which stays far below the figure while that
 * operating point holds
 .option method=gear
