@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from secaf import startup  # noqa: E402
 
-# the deck's en_time; its 10 ns edge counts as part of the wake
+# en rises at the deck's en_time, and its 10 ns edge counts as part of the wake
 EN_RISE = 10e-6
 
 
