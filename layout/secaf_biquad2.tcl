@@ -35,10 +35,21 @@ set SOURCE_L [dict get $SOURCE l]
 set SOURCE_NF [dict get $SOURCE nf]
 
 # Magic extracts the bar as drawn l, which the generator draws as l - 0.16 between its end contacts
-set RES_L [dict get [device $BIQUAD xr1p] l]
-foreach name {xr2p xr1n xr2n} {
-    if {[dict get [device $BIQUAD $name] l] != $RES_L} {fail "$name differs from xr1p, the bars are drawn alike"}
+set RES_L [dict get [device $BIQUAD xr1ap] l]
+foreach name {xr1bp xr2ap xr2bp xr1an xr1bn xr2an xr2bn} {
+    if {[dict get [device $BIQUAD $name] l] != $RES_L} {fail "$name differs from xr1ap, the halves are drawn alike"}
 }
+
+# wide-mode switches, w the total over nf fingers as in the banks
+set WIDE [device $BIQUAD xw1p]
+foreach name {xw2p xw1n xw2n} {
+    foreach key {w l nf} {
+        if {[dict get [device $BIQUAD $name] $key] != [dict get $WIDE $key]} {fail "$name differs from xw1p in $key"}
+    }
+}
+set WIDE_NF [dict get $WIDE nf]
+set WIDE_W [expr {double([dict get $WIDE w]) / $WIDE_NF}]
+set WIDE_L [dict get $WIDE l]
 
 # the kit's mim generator clamps a larger side to 30 um without a warning
 proc bank_sizes {subckt} {
@@ -325,8 +336,9 @@ proc front_mos {{cell secaf_biquad2_mos}} {
     select clear
 }
 
-# six bars: dummy, r1p, r1n, r2n, r2p, dummy
-proc front_res {{cell secaf_biquad2_res}} {
+# two rows of six bars end to end, each dummy, r1p, r1n, r2n, r2p, dummy: the lower row holds the
+# first halves of R1 and the second halves of R2, so every pair of halves meets across the middle
+proc front_res {spacing {cell secaf_biquad2_res}} {
     global RES_L WELL_MARGIN MASTER
     set device sky130_fd_pr__res_high_po_1p41
     set bars 6
@@ -352,46 +364,79 @@ proc front_res {{cell secaf_biquad2_res}} {
     scratch
     set head [expr {($ya + $yb) / 2.0}]
 
+    # rows abut at y = 0, their rings' facing sides stay apart by the margins outside the taps
+    set outer [expr {$y2 + $head}]
+    set inner [expr {$y2 - $head}]
     new_cell $cell
-    put res$bars 0 0
+    put res$bars 0 -$y2
+    put res$bars 0 $y2
     for {set k 0} {$k < $bars} {incr k} {
         lappend x [expr {-$corex / 2.0 + $bar / 2.0 + $k * $pitch}]
     }
 
-    # dummies to the guard ring
+    # dummies to the guard rings
     foreach k {0 5} edge [list -$ringx $ringx] {
-        foreach y [list -$head $head] {
+        foreach y [list -$outer -$inner $inner $outer] {
             rect m1 $edge [expr {$y - 0.5}] [lindex $x $k] [expr {$y + 0.5}]
         }
     }
 
-    set ybot [expr {-$ringy - 0.265 - 1.0}]
-    set yjump [expr {$head + 1.5}]
+    set ybot [expr {-$y2 - $ringy - 0.265 - 1.0}]
+    set yjump [expr {$outer + 1.5}]
     set ytop [expr {$yjump + 3.0}]
     set left [expr {-$ringx - 0.265 - 1.0}]
 
     # lower ends: in and y
     foreach k {1 2 3 4} net {inp inn yn yp} {
         set xb [lindex $x $k]
-        via1 [expr {$xb - 0.3}] [expr {-$head - 0.5}] [expr {$xb + 0.3}] [expr {-$head + 0.5}]
-        terminal $cell $net m2 [expr {$xb - 0.5}] $ybot [expr {$xb + 0.5}] [expr {-$head + 0.585}]
+        via1 [expr {$xb - 0.3}] [expr {-$outer - 0.5}] [expr {$xb + 0.3}] [expr {-$outer + 0.5}]
+        terminal $cell $net m2 [expr {$xb - 0.5}] $ybot [expr {$xb + 0.5}] [expr {-$outer + 0.585}]
     }
 
     # upper ends: xp jumps over xn on m2, xn rises on m1 and turns to m2 above the jump
     foreach k {1 4} {
         set xb [lindex $x $k]
-        via1 [expr {$xb - 0.3}] [expr {$head - 0.5}] [expr {$xb + 0.3}] [expr {$head + 0.5}]
-        rect m2 [expr {$xb - 0.5}] [expr {$head - 0.585}] [expr {$xb + 0.5}] [expr {$yjump + 1.0}]
+        via1 [expr {$xb - 0.3}] [expr {$outer - 0.5}] [expr {$xb + 0.3}] [expr {$outer + 0.5}]
+        rect m2 [expr {$xb - 0.5}] [expr {$outer - 0.585}] [expr {$xb + 0.5}] [expr {$yjump + 1.0}]
     }
     set x1 [lindex $x 1]
     rect m2 [expr {$x1 - 0.5}] $yjump [expr {[lindex $x 4] + 0.5}] [expr {$yjump + 1.0}]
     terminal $cell xp m2 [expr {$x1 - 0.5}] $yjump [expr {$x1 + 0.5}] $ytop
-    rect m1 [lindex $x 2] [expr {$head - 1.0}] [lindex $x 3] [expr {$head + 1.0}]
-    rect m1 -0.4 $head 0.4 [expr {$yjump + 1.8}]
+    rect m1 [lindex $x 2] [expr {$outer - 1.0}] [lindex $x 3] [expr {$outer + 1.0}]
+    rect m1 -0.4 $outer 0.4 [expr {$yjump + 1.8}]
     via1 -0.3 [expr {$yjump + 1.4}] 0.3 [expr {$yjump + 1.7}]
     terminal $cell xn m2 -0.5 [expr {$yjump + 1.315}] 0.5 $ytop
 
-    # substrate: left guard ring side out to the edge
+    # middle: each first half joined to its second half
+    foreach k {1 2 3 4} {
+        set xb [lindex $x $k]
+        rect m1 [expr {$xb - 0.5}] -$inner [expr {$xb + 0.5}] $inner
+    }
+
+    # switch taps, one switch a first half, in a row along the +x side spaced by spacing: the mid
+    # node follows its join on m1 and leaves on m2, the far end runs on m3 over the half itself and
+    # leaves on m4
+    foreach j {0 1 2 3} k {1 2 3 4} mid {m1p m1n m2n m2p} end {inp inn xn xp} {
+        set xb [lindex $x $k]
+        set side [expr {$j < 2 ? -1 : 1}]
+        set ys [expr {($j - 1.5) * $spacing}]
+        set ym [expr {$ys - $side * 0.6}]
+        set ye [expr {$ys + $side * 0.6}]
+
+        rect m1 [expr {$xb - 0.5}] [expr {min($ym - 0.3, -$inner)}] [expr {$xb + 0.5}] [expr {max($ym + 0.3, $inner)}]
+        via1 [expr {$xb - 0.13}] [expr {$ym - 0.13}] [expr {$xb + 0.13}] [expr {$ym + 0.13}]
+        rect m2 $xb [expr {$ym - 0.15}] $x2 [expr {$ym + 0.15}]
+        terminal $cell $mid m2 [expr {$x2 - 0.5}] [expr {$ym - 0.15}] $x2 [expr {$ym + 0.15}]
+
+        set yh [expr {$side * $outer}]
+        stack $xb $yh [expr {$end eq "xn" ? 1 : 2}] 3
+        rect m3 [expr {$xb - 0.3}] $yh [expr {$xb + 0.3}] $ye
+        stack $xb $ye 3 4
+        rect m4 $xb [expr {$ye - 0.3}] $x2 [expr {$ye + 0.3}]
+        terminal $cell $end m4 [expr {$x2 - 0.6}] [expr {$ye - 0.3}] $x2 [expr {$ye + 0.3}]
+    }
+
+    # substrate: left guard ring sides out to the edge where the rows meet
     via1 [expr {-$ringx - 0.13}] -0.5 [expr {-$ringx + 0.13}] 0.5
     terminal $cell vss m2 $left -0.585 [expr {-$ringx + 0.215}] 0.585
     select clear
@@ -570,6 +615,53 @@ proc put_switch {x y d w l nf xu yu xb yb yt yv} {
     rect m2 [expr {$xr - 0.15}] $y [expr {$xr + 0.15}] $yv
     stack $xr $yv 2 3
     return [list [expr {$x + $bx1}] [expr {$x + $bx2 + 0.9}]]
+}
+
+# wide-mode switch under the resistors: even stripes to the upper strap and the mid node at xm,
+# odd stripes to the lower strap and the far end, whose m4 comes down at xe past the device;
+# returns the x of the gate column, which carries a pad on m3
+proc put_wide_switch {x y w l nf pitch xm xe ytop yring} {
+    global WELL_MARGIN GATE_PAD
+    set key [nfet_key $w $l $nf]
+    lassign [master $key sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf $nf guard 1]] bx1 by1 bx2 by2
+    put $key $x $y
+    set hw [expr {$w / 2.0}]
+    set ring [expr {$bx2 - $WELL_MARGIN}]
+    set first [expr {$x - $nf / 2.0 * $pitch}]
+    set last [expr {$x + $nf / 2.0 * $pitch}]
+
+    # stripes onto straps
+    set upper [expr {$y + $hw + 1.0}]
+    set lower [expr {$y - $hw - 1.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$first + $i * $pitch}]
+        rect via1 [expr {$sx - 0.13}] [expr {$y - $hw + 0.06}] [expr {$sx + 0.13}] [expr {$y + $hw - 0.06}]
+        rect m1 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw}]
+        set strap [expr {$i % 2 == 0 ? $upper : $lower}]
+        rect m2 [expr {$sx - 0.13}] [expr {min($strap, $y - $hw)}] [expr {$sx + 0.13}] [expr {max($strap, $y + $hw)}]
+    }
+    foreach strap [list $upper $lower] {
+        rect m2 [expr {$first - 0.13}] [expr {$strap - 0.25}] [expr {$last + 0.13}] [expr {$strap + 0.25}]
+    }
+
+    # mid node and far end
+    rect m2 [expr {$xm - 0.15}] $upper [expr {$xm + 0.15}] $ytop
+    rect m4 [expr {$xe - 0.3}] $lower [expr {$xe + 0.3}] $ytop
+    stack $xe $lower 2 4
+
+    # gates: pads on both sides joined beyond the ring
+    set xj [expr {$x + $ring + 0.435}]
+    set gate0 [expr {$first + $pitch / 2.0 - [dict get $sky130::ruleset gate_to_diffcont]}]
+    foreach s {-1 1} {
+        set yg [expr {$y + $s * ($hw + $GATE_PAD)}]
+        rect m1 $gate0 [expr {$yg - 0.115}] [expr {$xj + 0.15}] [expr {$yg + 0.115}]
+    }
+    rect m1 [expr {$xj - 0.15}] [expr {$y - $hw - $GATE_PAD - 0.115}] [expr {$xj + 0.15}] [expr {$y + $hw + $GATE_PAD + 0.115}]
+    stack $xj $y 1 3
+
+    # guard ring onto the resistors' ring on li
+    rect li [expr {$x - 0.5}] [expr {$y + $by2 - $WELL_MARGIN}] [expr {$x + 0.5}] $yring
+    return $xj
 }
 
 # the four ties of one bank in one n-well, stripes toward the array
@@ -893,9 +985,17 @@ proc port_label {net layer x y} {
     port make [expr {[lsearch $PORTS $net] + 1}]
 }
 
+# wide-mode switch: finger pitch from two generated widths, as in the banks
+foreach nf [list 2 4 $WIDE_NF] {
+    set WIDE_BOX($nf) [master [nfet_key $WIDE_W $WIDE_L $nf] sky130::sky130_fd_pr__nfet_01v8 \
+        [list w $WIDE_W l $WIDE_L nf $nf guard 1]]
+}
+set WIDE_PITCH [expr {(([lindex $WIDE_BOX(4) 2] - [lindex $WIDE_BOX(4) 0]) - ([lindex $WIDE_BOX(2) 2] - [lindex $WIDE_BOX(2) 0])) / 2.0}]
+lassign $WIDE_BOX($WIDE_NF) wx1 wy1 wx2 wy2
+
 # pieces
 front_mos
-front_res
+front_res [expr {$wx2 - $wx1 + 2.5}]
 draw_bank c1 secaf_biquad2_c1 {*}$C1_SIZES
 draw_bank c2 secaf_biquad2_c2 {*}$C2_SIZES
 foreach cell {secaf_biquad2_c1 secaf_biquad2_c2 secaf_biquad2_mos secaf_biquad2_res} {
@@ -903,8 +1003,9 @@ foreach cell {secaf_biquad2_c1 secaf_biquad2_c2 secaf_biquad2_mos secaf_biquad2_
 }
 
 # floorplan: c1 across the top, c2 and the MOS row below it with a channel between, the resistors
-# turned into the band under the followers; bit and vss spines on the left, outputs on the right
-set PORTS {vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3}
+# turned into the band under the followers and their switches under them; bit and vss spines on the
+# left, outputs on the right, wide on the lower edge
+set PORTS {vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 wide}
 new_cell secaf_biquad2
 set channel [expr {7 * $TRACK + 2.0}]
 
@@ -927,19 +1028,38 @@ set mos_x [expr {$mos_left - $x0}]
 set mos_y [expr {$row_top - $y1}]
 place_piece secaf_biquad2_mos $mos_x $mos_y 0
 set mos_right [expr {$mos_left + $x1 - $x0}]
-set mos_bottom [expr {$mos_y + $y0}]
 
-# resistors centred in the band, clear of the follower rings
+# resistors in the band between the follower rings, with room for their four risers on the left
+# and two on the right
 lassign $BBOX(secaf_biquad2_res) x0 y0 x1 y1
 set band_left [expr {$mos_x + $mos_geometry(bandp)}]
 set band_right [expr {$mos_x + $mos_geometry(bandn)}]
-if {$y1 - $y0 > $band_right - $band_left - 20.0} {fail "the resistors do not fit beside the followers"}
+set room_left [expr {4 * 2.0 + $WIRE}]
+set room_right [expr {2 * 2.0 + $WIRE}]
+set spare [expr {$band_right - $band_left - $room_left - $room_right - ($y1 - $y0)}]
+if {$spare < 1.0} {fail "the resistors do not fit beside the followers"}
 set res_top [expr {$mos_y + $mos_geometry(band_top) - 0.4}]
-place_piece secaf_biquad2_res [expr {($band_left + $band_right - $y0 - $y1) / 2.0}] [expr {$res_top + $x0}] 1
+place_piece secaf_biquad2_res [expr {$band_left + $room_left + $spare / 2.0 - $y0}] [expr {$res_top + $x0}] 1
 set res_bottom [expr {$res_top - ($x1 - $x0)}]
 
+# wide-mode switches in a row under the resistors, their gates on one m3 line
+set y_wide [expr {$res_bottom - 0.4 - $wy2}]
+set gates {}
+foreach mid {m1p m1n m2n m2p} end {inp inn xn xp} {
+    set xm [pin_x secaf_biquad2_res $mid]
+    set xe [pin_x secaf_biquad2_res $end 1]
+    lappend gates [put_wide_switch [expr {($xm + $xe) / 2.0}] $y_wide $WIDE_W $WIDE_L $WIDE_NF $WIDE_PITCH \
+        $xm $xe [expr {$res_bottom + 0.5}] [expr {$res_bottom + $WELL_MARGIN}]]
+}
+rect m3 [lindex $gates 0] [expr {$y_wide - 0.3}] [lindex $gates end] [expr {$y_wide + 0.3}]
+set x_wide [pin_x secaf_biquad2_res vss]
+
+# output tracks under the switches
+set y_outp [expr {$y_wide - $WIDE_W / 2.0 - 1.0 - 0.8 - $WIRE / 2.0}]
+set y_outn [expr {$y_outp - $WIRE - 1.0}]
+
 set right [expr {max($c1_right, $mos_right)}]
-set bottom [expr {min($c2_bottom, $res_bottom, $mos_bottom - 3 * $TRACK)}]
+set bottom [expr {min($c2_bottom, $y_outn - $WIRE / 2.0)}]
 
 # left: y risers next to the block, then vss and the bit spines
 set x_yp -1.5
@@ -1037,10 +1157,9 @@ wire m4 $SPINE(xp) $y_xp $SPINE(xp) $yb
 
 # out: follower sources leave the MOS row at its sides, run under it to the right spines and up
 # to c1's strips
-foreach net {outp outn} k {1 2} side {-1 1} {
+foreach net {outp outn} yo [list $y_outp $y_outn] side {-1 1} {
     set y [pin_y secaf_biquad2_mos $net]
     set x [expr {[pin_edge secaf_biquad2_mos $net 0 [expr {$side < 0 ? "left" : "right"}]] + $side * 1.5}]
-    set yo [expr {$mos_bottom - $k * $TRACK}]
     extend secaf_biquad2_mos $net 0 $x
     stack $x $y 2 3
     wire m3 $x $y $x $yo
@@ -1076,6 +1195,8 @@ port_label xp m4 $SPINE(xp) $y_xp
 foreach net {vdd vbp} {
     port_label $net m3 [expr {$edge_right - 0.5}] [pin_y secaf_biquad2_mos $net]
 }
+rect m3 [expr {$x_wide - 0.3}] $bottom [expr {$x_wide + 0.3}] $y_wide
+port_label wide m3 $x_wide [expr {$bottom + 0.5}]
 select clear
 
 # GDS before DRC: once Magic has generated CIF layers in a session, it writes no RPM over the resistors
