@@ -381,11 +381,12 @@ Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. I
 by 232.1 um (103,440 um²). Both halves' C1 banks share one array and both C2 banks another, P and
 N columns interleaved about one centroid, each bit's units strapped within their own column, and a
 narrow column of dummies at each side. Each pfet follower sits in its own n-well tied to its
-source, and the four resistors, interleaved bars with a dummy at each end, lie in the band under
-the followers. The MIM top plates are contacted over 3 % of their width, so Magic's extraction
+source. The resistors' halves lie in the band under the followers, in two rows of interleaved bars
+with a dummy at each end that meet end to end, and the four wide-mode switches stand in a row under
+the middle. The MIM top plates are contacted over 3 % of their width, so Magic's extraction
 counts 0.42 % (C1 unit) and 1.22 % (C2 unit) of screened plate capacitance instead of 4.4 % and
 4.8 % (``make mim-unit``). ``signoff run signoff/secaf_biquad2.toml`` runs Magic's and KLayout's
-DRC, LVS (164 devices, 15 ports) and extraction, and ends in SIGNOFF PASS.
+DRC, LVS (172 devices, 16 ports) and extraction, and ends in SIGNOFF PASS.
 
 .. figure:: layout_biquad2.png
 

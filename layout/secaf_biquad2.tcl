@@ -1044,15 +1044,17 @@ set res_bottom [expr {$res_top - ($x1 - $x0)}]
 
 # wide-mode switches in a row under the resistors, their gates on one m3 line
 set y_wide [expr {$res_bottom - 0.4 - $wy2}]
+set centres {}
 set gates {}
 foreach mid {m1p m1n m2n m2p} end {inp inn xn xp} {
     set xm [pin_x secaf_biquad2_res $mid]
     set xe [pin_x secaf_biquad2_res $end 1]
-    lappend gates [put_wide_switch [expr {($xm + $xe) / 2.0}] $y_wide $WIDE_W $WIDE_L $WIDE_NF $WIDE_PITCH \
+    lappend centres [expr {($xm + $xe) / 2.0}]
+    lappend gates [put_wide_switch [lindex $centres end] $y_wide $WIDE_W $WIDE_L $WIDE_NF $WIDE_PITCH \
         $xm $xe [expr {$res_bottom + 0.5}] [expr {$res_bottom + $WELL_MARGIN}]]
 }
 rect m3 [lindex $gates 0] [expr {$y_wide - 0.3}] [lindex $gates end] [expr {$y_wide + 0.3}]
-set x_wide [pin_x secaf_biquad2_res vss]
+set x_wide [expr {([lindex $centres 1] + [lindex $centres 2]) / 2.0}]
 
 # output tracks under the switches
 set y_outp [expr {$y_wide - $WIDE_W / 2.0 - 1.0 - 0.8 - $WIRE / 2.0}]

@@ -80,9 +80,9 @@ temperature, every row with its margin, the signal range, the poles and zeros of
 the trim procedure, the model, integration notes and the change history.
 
 biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
-and KLayout's DRC, LVS (164 devices, 15 ports), extraction, and the row biquad2_f0, the -90 degree
-point of out2/out1 in the trimmed channel around the extracted biquad2: 617.7 kHz at tt,
-641.5 kHz at slow and 605.5 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac
+and KLayout's DRC, LVS (172 devices, 16 ports), extraction, and the row biquad2_f0, the -90 degree
+point of out2/out1 in the trimmed channel around the extracted biquad2: 615.8 kHz at tt,
+639.1 kHz at slow and 604.1 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac
 bench at each corner. The same run plants the layout fault (one trim switch's gate left off its
 bit line) and LVS catches it.
 
@@ -162,9 +162,13 @@ resize or a bank refit redraws the block. The block measures 445.7 by 232.1 um (
 Both C1 banks form one array across the top, and both C2 banks a smaller array of the same pattern
 at the lower left. A channel of straight tracks runs under C1. The MOS row sits at the lower right:
 the two pfet followers in the middle, each in its own n-well tied to its source, and the pfet
-sources at the ends in n-wells at vdd, each device inside a p+ guard ring. The four resistors
-(res_high_po_1p41, P and N bars interleaved with a dummy bar at each end) lie turned in the band
-under the followers, and the follower outputs leave the row at its sides.
+sources at the ends in n-wells at vdd, each device inside a p+ guard ring. The resistors lie
+turned in the band under the followers, in two rows of res_high_po_1p41 bars that meet end to end.
+Each row holds a dummy, P, N, N, P and a dummy, the left row the first halves of R1 and the second
+halves of R2, so each resistor's two halves are joined across the middle. The four wide-mode
+switches stand in a row under that join, each wired to the mid node and far end of the half it
+shorts, and their gates share one line down to the lower edge. The follower outputs leave the row
+at its sides.
 
 Each array has 4 rows and 16 columns. A column belongs to one half, and P and N columns are
 interleaved so that both halves share one centroid, with each N column holding the contents of the
@@ -197,6 +201,7 @@ minimum cut.
 |---|---|
 | left | yp, yn, inp, inn (top to bottom) |
 | bottom, at the left corner | t3, t2, t1, t0, vss (on their spines) |
+| bottom, under the resistors | wide |
 | right | xn, xp, vdd, vbp, outp, outn (top to bottom) |
 
 The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
