@@ -786,10 +786,10 @@ for four whole bars. It now reads the length of all eight halves and the size of
 switches from the schematic, and stops if they differ. The halves lie in two rows of six bars
 that meet end to end in the band under the followers, both in the order dummy, P, N, N, P, dummy.
 The lower row holds the first halves of R1 and the second halves of R2, so every pair meets across
-the middle, where its mid node is a short metal1 join. With its contact heads a half is 82.6 um
-long, and the two rows take 168.9 um of the band against 164.3 um for the single bars, more than
-the script's flat allowance of 20 um for the risers left. The check now counts the risers' own
-room (14 um for six risers at a 2 um pitch), and the rows fit with 2 um to spare.
+the middle, where its mid node is a short metal1 join. With its contact heads and guard ring a
+half is 82.6 um long, and the two rows take 168.9 um of the band against 164.3 um for the single
+bars, more than the script's flat allowance of 20 um for the risers left. The check now counts
+the risers' own room (14 um for six risers at a 2 um pitch), and the rows fit with 2 um to spare.
 
 The switches stand in a row under the middle. Each one's mid node leaves its join on metal2, and
 its far end (inp, inn, xn or xp) runs on metal3 over the half that the switch shorts and comes down
@@ -797,9 +797,10 @@ on metal4, so the block keeps its 445.7 by 232.1 um. Extraction
 (``signoff extract signoff/secaf_biquad2.toml secaf_biquad2``) gives every half as
 sky130_fd_pr__res_high_po_1p41 with l = 76.82, the schematic's card and length. At tt a pair reads
 35.856 kohm against 35.885 kohm for one 154.86 um bar (operating point of the two cards in
-ngspice). Against the drawing before the split, the wiring adds 13 fF to each in node and 12.5 fF
-to each x node, and each mid node carries 10 fF. The far-end wire puts 4.1 fF across each first
-half, and wide couples 0.8 to 1.1 fF into each mid node. In ``signoff run
+ngspice). Against the drawing before the split, the wiring adds 13.3 to 13.9 fF to the in nodes
+and 12.5 to 13.6 fF to the x nodes, and each mid node carries about 10 fF. The far-end wire puts
+4.1 fF across each first half, and wide couples 0.8 to 1.1 fF into each mid node. These are wiring
+capacitances alone, since the switches' junctions sit in their device cards. In ``signoff run
 signoff/secaf_biquad2.toml`` (extracted) biquad2_f0 reads 615.8, 639.1 and 604.1 kHz at tt, slow
 and fast, at codes 6, 1 and 13, against 617.7, 641.5 and 605.5 kHz at the same codes before the
 split.
