@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from secaf import bench, measure, spice, trim  # noqa: E402
+from secaf import bench, measure, modes, spice, trim  # noqa: E402
 
 LEVELS = {
     "out1_v": "v(xdut.out1p)",
@@ -72,10 +72,10 @@ def operating_figures(values, devices):
     }
 
 
-def sweep(name):
+def sweep(name, analysis):
     return [
         "reset",
-        trim.AC_SWEEP,
+        analysis,
         "let channel = v(outp)-v(outn)",
         "let first = v(xdut.out1p)-v(xdut.out1n)",
         "let second = (v(xdut.out2p)-v(xdut.out2n))/first",
@@ -85,17 +85,18 @@ def sweep(name):
 
 
 def run():
+    mode = modes.from_arguments(sys.argv[1:])
     environment = spice.Environment.from_signoff()
     devices = dict(SCHEMATIC_DEVICES)
     devices.update(biquad2_sources(environment.netlist))
     probes = dict(LEVELS)
     probes.update(operating_probes(devices))
 
-    control = ["reset", "op"]
+    control = mode.control() + ["reset", "op"]
     control += [f"print {probe}" for probe in probes.values()]
     control += ["destroy all"]
-    control += sweep("ac_trimmed.txt")
-    control += [f"alterparam code={trim.NOMINAL_CODE}", *sweep("ac_nominal.txt")]
+    control += sweep("ac_trimmed.txt", mode.sweep)
+    control += [f"alterparam code={trim.NOMINAL_CODE}", *sweep("ac_nominal.txt", mode.sweep)]
     environment, result, log = bench.trimmed_run("ac", "secaf ac at the point", control, environment)
 
     data = measure.read_table(environment.folder / "ac_trimmed.txt", 9)
@@ -105,13 +106,10 @@ def run():
     second = data[:, 7] + 1j * data[:, 8]
     nominal = measure.read_table(environment.folder / "ac_nominal.txt", 9)
 
-    first_f0, first_q, _ = measure.fit_biquad(freq, first, 900e3)
-    second_f0, second_q, _ = measure.fit_biquad(freq, second, 900e3)
-    figures = {
-        "f3db_khz": measure.f3db(freq, channel) / 1e3,
-        "rej_1p7_db": measure.rejection_db(freq, channel, 1.7e6),
-        "rej_stop_db": measure.least_rejection_db(freq, channel, 5e6, 30e6),
-        "butterworth_error_db": measure.butterworth_error_db(freq, channel),
+    first_f0, first_q, _ = measure.fit_biquad(freq, first, mode.butterworth_up_to)
+    second_f0, second_q, _ = measure.fit_biquad(freq, second, mode.butterworth_up_to)
+    figures = modes.channel_figures(freq, channel, mode)
+    figures.update({
         "f3db_untrimmed_khz": measure.f3db(nominal[:, 0], nominal[:, 1] + 1j * nominal[:, 2]) / 1e3,
         "biquad1_f0_khz": first_f0 / 1e3,
         "biquad1_q": first_q,
@@ -121,7 +119,7 @@ def run():
         "biquad2_f0_90_khz": measure.biquad_f0(freq, second) / 1e3,
         "biquad2_floor_db": measure.level_db(freq, second, FLOOR_HZ),
         "biquad2_notch_khz": measure.notch_frequency(freq, second, *NOTCH_BAND) / 1e3,
-    }
+    })
     values = spice.printed(log, probes)
     figures.update({name: values[name] for name in LEVELS})
     figures.update(operating_figures(values, devices))

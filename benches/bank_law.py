@@ -13,7 +13,8 @@ OUT1_LEVEL = 0.6
 OUT2_LEVEL = 1.1
 INPUT_LEVEL = 1.1
 
-# biquad2 with every port on a source; biquad1's banks alone from their schematic
+# biquad2 with every port on a source; biquad1's banks alone from their schematic, both halves
+# in parallel as in the narrow mode
 CIRCUIT = f"""
 vvdd vdd 0 {{vdd}}
 vvbp vbp 0 {{vdd - 1.0}}
@@ -29,10 +30,12 @@ xq2 vdd 0 vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 secaf_biquad2
 
 vc1q1_a c1q1_a 0 dc {INPUT_LEVEL} ac {{ac_x}}
 vc1q1_b c1q1_b 0 {OUT1_LEVEL}
-xc1q1 c1q1_a c1q1_b t0 t1 t2 t3 0 secaf_trim_bank_c1q1
+xc1q1a c1q1_a c1q1_b t0 t1 t2 t3 0 secaf_trim_bank_c1q1a
+xc1q1b c1q1_a c1q1_b t0 t1 t2 t3 0 secaf_trim_bank_c1q1b
 vc2q1_a c2q1_a 0 dc {INPUT_LEVEL} ac {{ac_y}}
 vc2q1_b c2q1_b 0 0
-xc2q1 c2q1_a c2q1_b t0 t1 t2 t3 0 secaf_trim_bank_c2q1
+xc2q1a c2q1_a c2q1_b t0 t1 t2 t3 0 secaf_trim_bank_c2q1a
+xc2q1b c2q1_a c2q1_b t0 t1 t2 t3 0 secaf_trim_bank_c2q1b
 
 .param code=6 ac_x=0 ac_y=0
 .param bit0={{floor(code/1)-2*floor(code/2)}}
@@ -78,7 +81,7 @@ def control():
 def run():
     environment = spice.Environment.from_signoff(circuit="")
     netlist_text = environment.netlist.read_text()
-    schematic = "" if ".subckt secaf_trim_bank_c1q1" in netlist_text.lower() else \
+    schematic = "" if ".subckt secaf_trim_bank_c1q1a" in netlist_text.lower() else \
         f".include {spice.NETLIST / 'secaf_trim_bank.sp'}\n"
     text = spice.deck("secaf trim banks at their 16 codes", environment.header_text(),
                       environment.netlist, schematic + CIRCUIT, "\n".join(control()))

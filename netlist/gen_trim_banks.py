@@ -15,8 +15,10 @@ SWITCHES = HERE / "trim_switches.csv"
 
 # name, switch source level (V), side of the MIM bottom plate, use
 BANKS = [
-    ("secaf_trim_bank_c1q1", 0.75, "b", "c1 of biquad1"),
-    ("secaf_trim_bank_c2q1", 0.0, "b", "c2 of biquad1"),
+    ("secaf_trim_bank_c1q1a", 0.75, "b", "c1 of biquad1, half in both modes"),
+    ("secaf_trim_bank_c1q1b", 0.75, "b", "c1 of biquad1, half in the narrow mode"),
+    ("secaf_trim_bank_c2q1a", 0.0, "b", "c2 of biquad1, half in both modes"),
+    ("secaf_trim_bank_c2q1b", 0.0, "b", "c2 of biquad1, half in the narrow mode"),
     ("secaf_trim_bank_c1q2", 0.75, "a", "c1 of biquad2"),
     ("secaf_trim_bank_c2q2", 0.0, "b", "c2 of biquad2"),
 ]
@@ -28,6 +30,11 @@ MIM_EDGE = 0.15  # um
 MIN_UNIT_SIDE = 5.0  # um
 
 TAU_TARGET = 2.5e-9  # s, limit 1/(2 pi 50 f0) = 5.19 ns
+
+# half banks that biquad1 connects through a mode switch, off in the wide mode; the switch is in
+# series with the trim switches, so its ron times the whole half bank stays a quarter of the target
+MODE_SWITCHED = ["secaf_trim_bank_c1q1b", "secaf_trim_bank_c2q1b"]
+MODE_TAU = TAU_TARGET / 4
 SWITCH_LENGTH = 0.15
 DIFFUSION = 0.29
 
@@ -116,6 +123,29 @@ def tie_line(name, node, bit):
             f"ad={number(area)} as={number(area)} pd={number(perimeter)} ps={number(perimeter)}")
 
 
+def largest_capacitance(nominal_pf):
+    """Designed capacitance of a bank at code 15, in fF."""
+    nominal_ff = nominal_pf * 1000
+    unit_ff = square_capacitance(square_side(UNIT_FRACTION * nominal_ff))
+    fixed_count = math.ceil(FIXED_FRACTION / UNIT_FRACTION)
+    fixed_ff = fixed_count * square_capacitance(square_side(FIXED_FRACTION * nominal_ff / fixed_count))
+    return fixed_ff + (2 ** BITS - 1) * unit_ff
+
+
+def mode_switch(name, nominal_pf, source_level, fingers):
+    """Least finger count and the finger width of the mode switch of a switched half bank."""
+    finger_width, finger_ron = finger_choice(source_level, fingers)
+    count = math.ceil(finger_ron * largest_capacitance(nominal_pf) * 1e-15 / MODE_TAU)
+    return count, finger_width
+
+
+def mode_switches(values):
+    """{half bank: (least fingers, finger width um)} for every mode-switched half bank."""
+    fingers = finger_table()
+    levels = {name: source_level for name, source_level, *_ in BANKS}
+    return {name: mode_switch(name, values[name], levels[name], fingers) for name in MODE_SWITCHED}
+
+
 def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
     nominal_ff = nominal_pf * 1000
     unit_side = square_side(UNIT_FRACTION * nominal_ff)
@@ -141,6 +171,10 @@ def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
         "",
         f"* fixed part, {fixed_count} squares near one unit each",
     ]
+    if name in MODE_SWITCHED:
+        count, width = mode_switch(name, nominal_pf, source_level, fingers)
+        lines[1:1] = [f"* its mode switch needs at least {count} x {number(width)} um, "
+                      f"ron x {largest_capacitance(nominal_pf):.0f} fF under {MODE_TAU * 1e9:.3g} ns"]
     top, bottom = plates(bottom_side, "b")
     lines += [mim_line(f"xcf{index}", top, bottom, fixed_side) for index in range(fixed_count)]
 

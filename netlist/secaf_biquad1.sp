@@ -4,8 +4,18 @@
 * p side
 xr1p inp xp vss sky130_fd_pr__res_high_po_1p41 l=154.86
 xr2p xp yp vss sky130_fd_pr__res_high_po_1p41 l=154.86
-xc1p xp outp t0 t1 t2 t3 vss secaf_trim_bank_c1q1
-xc2p yp vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1
+* each capacitor in two half banks on the same bits; the second reaches its node through a mode
+* switch, off in the wide mode, at the trim switches' level, sized for ron x c near a fifth of theirs
+xc1ap xp outp t0 t1 t2 t3 vss secaf_trim_bank_c1q1a
+xc1bp xp c1bp t0 t1 t2 t3 vss secaf_trim_bank_c1q1b
+xm1p c1bp narrow outp vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
+xc2ap yp vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1a
+xc2bp yp c2bp t0 t1 t2 t3 vss secaf_trim_bank_c2q1b
+xm2p c2bp narrow vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
+* in the wide mode the switched half's own terminal is held at its other plate, so no plate of it
+* floats under jammers; near minimum, as the banks' unit ties
+xh1p c1bp narrow xp xp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh2p c2bp narrow yp yp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 100 uA in a narrow device keeps gm near 1.5 mS and the floor 1/(gm R1) near -34 dB, and lifts vgs
 * to about 0.6 V, which keeps out2 clear of the supply at sf, -40 C
 xfp vdd yp outp outp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
@@ -15,10 +25,20 @@ xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=4 ad=58 as=58 pd=402.3
 * n side
 xr1n inn xn vss sky130_fd_pr__res_high_po_1p41 l=154.86
 xr2n xn yn vss sky130_fd_pr__res_high_po_1p41 l=154.86
-xc1n xn outn t0 t1 t2 t3 vss secaf_trim_bank_c1q1
-xc2n yn vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1
+xc1an xn outn t0 t1 t2 t3 vss secaf_trim_bank_c1q1a
+xc1bn xn c1bn t0 t1 t2 t3 vss secaf_trim_bank_c1q1b
+xm1n c1bn narrow outn vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
+xc2an yn vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1a
+xc2bn yn c2bn t0 t1 t2 t3 vss secaf_trim_bank_c2q1b
+xm2n c2bn narrow vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
+xh1n c1bn narrow xn xn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh2n c2bn narrow yn yn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn vdd yn outn outn sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=4 ad=58 as=58 pd=402.32 ps=402.32
+
+* complement of wide for the mode switches, a static level
+xinvp narrow wide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvn narrow wide vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 cwxp xp vss 20f

@@ -27,12 +27,13 @@ BANK_TABLE = Path(__file__).resolve().parent.parent / "netlist" / "bank_law.csv"
 NOMINAL_TABLE = Path(__file__).resolve().parent.parent / "netlist" / "trim_banks.csv"
 NOMINAL_CODE = 6
 
-# section capacitor to the banks that make it, both halves of a drawn bank averaged
+# section capacitor to the banks that make it (biquad1's half banks in parallel, as in the narrow
+# mode) and to its table columns, both sides of a drawn bank averaged
 SECTION_BANKS = {
-    ("first", "c1"): ("secaf_trim_bank_c1q1", ["c1q1"]),
-    ("first", "c2"): ("secaf_trim_bank_c2q1", ["c2q1"]),
-    ("second", "c1"): ("secaf_trim_bank_c1q2", ["c1q2_p", "c1q2_n"]),
-    ("second", "c2"): ("secaf_trim_bank_c2q2", ["c2q2_p", "c2q2_n"]),
+    ("first", "c1"): (["secaf_trim_bank_c1q1a", "secaf_trim_bank_c1q1b"], ["c1q1"]),
+    ("first", "c2"): (["secaf_trim_bank_c2q1a", "secaf_trim_bank_c2q1b"], ["c2q1"]),
+    ("second", "c1"): (["secaf_trim_bank_c1q2"], ["c1q2_p", "c1q2_n"]),
+    ("second", "c2"): (["secaf_trim_bank_c2q2"], ["c2q2_p", "c2q2_n"]),
 }
 
 
@@ -57,11 +58,12 @@ class BankLaw:
 
     def __init__(self, tables, nominal_pf):
         self.scales = {}
-        for key, (bank, columns) in SECTION_BANKS.items():
+        for key, (parts, columns) in SECTION_BANKS.items():
             missing = [column for column in columns if column not in tables]
-            if missing or bank not in nominal_pf:
-                raise ValueError(f"bank law lacks {' '.join(missing) or bank}")
-            nominal = nominal_pf[bank] * 1e-12
+            missing += [bank for bank in parts if bank not in nominal_pf]
+            if missing:
+                raise ValueError(f"bank law lacks {' '.join(missing)}")
+            nominal = sum(nominal_pf[bank] for bank in parts) * 1e-12
             table = np.mean([tables[column] for column in columns], axis=0)
             self.scales[key] = bank_scale(NOMINAL_CODE) + (table - table[NOMINAL_CODE]) / nominal
 

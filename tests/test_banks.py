@@ -93,10 +93,15 @@ def test_committed_bank_law_is_monotonic():
         assert banks.monotonic(values), name
 
 
+def split_nominal(nominal_pf):
+    """Each section's nominal value shared equally among the banks that make it."""
+    return {bank: nominal_pf / len(parts) for parts, _ in model.SECTION_BANKS.values() for bank in parts}
+
+
 def ideal_law(nominal_pf=1.0, offset=0.0):
     ideal = [nominal_pf * 1e-12 * model.bank_scale(code) + offset for code in range(16)]
     tables = {column: ideal for _, columns in model.SECTION_BANKS.values() for column in columns}
-    return model.BankLaw(tables, {bank: nominal_pf for bank, _ in model.SECTION_BANKS.values()})
+    return model.BankLaw(tables, split_nominal(nominal_pf))
 
 
 def test_law_takes_steps_not_fixed_capacitance():
@@ -113,7 +118,7 @@ def test_law_halves_a_doubled_nominal_step():
     law = ideal_law()
     tables = {column: [1e-12 * model.bank_scale(code) for code in range(16)]
               for _, columns in model.SECTION_BANKS.values() for column in columns}
-    doubled = model.BankLaw(tables, {bank: 2.0 for bank, _ in model.SECTION_BANKS.values()})
+    doubled = model.BankLaw(tables, split_nominal(2.0))
     assert doubled.ratio("first", "c2", 15, 6) - 1 == pytest.approx(
         (law.ratio("first", "c2", 15, 6) - 1) / 2, rel=1e-9)
     assert math.isclose(doubled.mean_scale(6), model.bank_scale(6))

@@ -80,7 +80,8 @@ def test_trim_range_from_the_bank_ends():
     assert math.isclose(model.bank_scale(6), 1.002)
     ideal = [1e-12 * model.bank_scale(code) for code in range(16)]
     tables = {column: ideal for _, columns in model.SECTION_BANKS.values() for column in columns}
-    law = model.BankLaw(tables, {bank: 1.0 for bank, _ in model.SECTION_BANKS.values()})
+    law = model.BankLaw(tables, {bank: 1.0 / len(parts) for parts, _ in model.SECTION_BANKS.values()
+                                  for bank in parts})
     low, high = trim_statistics.trim_range(channel(), law)
     assert low == pytest.approx(1.002 / 1.425)
     assert high == pytest.approx(1.002 / 0.72)
