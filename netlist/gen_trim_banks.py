@@ -32,9 +32,10 @@ MIN_UNIT_SIDE = 5.0  # um
 TAU_TARGET = 2.5e-9  # s, limit 1/(2 pi 50 f0) = 5.19 ns
 
 # half banks that biquad1 connects through a mode switch, off in the wide mode; the switch is in
-# series with the trim switches, so its ron times the whole half bank stays a quarter of the target
+# series with the trim switches (about 1.1 ns), so its ron times the whole half bank at code 15
+# stays under half the target and the sum under the target
 MODE_SWITCHED = ["secaf_trim_bank_c1q1b", "secaf_trim_bank_c2q1b"]
-MODE_TAU = TAU_TARGET / 4
+MODE_TAU = TAU_TARGET / 2
 SWITCH_LENGTH = 0.15
 DIFFUSION = 0.29
 

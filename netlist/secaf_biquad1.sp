@@ -5,13 +5,13 @@
 xr1p inp xp vss sky130_fd_pr__res_high_po_1p41 l=154.86
 xr2p xp yp vss sky130_fd_pr__res_high_po_1p41 l=154.86
 * each capacitor in two half banks on the same bits; the second reaches its node through a mode
-* switch, off in the wide mode, at the trim switches' level, sized for ron x c near a fifth of theirs
+* switch, off in the wide mode, at the trim switches' level; ron x c at code 15 stays under 1.25 ns
 xc1ap xp outp t0 t1 t2 t3 vss secaf_trim_bank_c1q1a
 xc1bp xp c1bp t0 t1 t2 t3 vss secaf_trim_bank_c1q1b
 xm1p c1bp narrow outp vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
 xc2ap yp vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1a
 xc2bp yp c2bp t0 t1 t2 t3 vss secaf_trim_bank_c2q1b
-xm2p c2bp narrow vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
+xm2p c2bp narrow vss vss sky130_fd_pr__nfet_01v8 w=16.38 l=0.15 nf=39 ad=4.7502 as=4.7502 pd=55.38 ps=55.38
 * in the wide mode the switched half's own terminal is held at its other plate, so no plate of it
 * floats under jammers; near minimum, as the banks' unit ties
 xh1p c1bp narrow xp xp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,7 +30,7 @@ xc1bn xn c1bn t0 t1 t2 t3 vss secaf_trim_bank_c1q1b
 xm1n c1bn narrow outn vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=32 ad=55.68 as=55.68 pd=402.56 ps=402.56
 xc2an yn vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1a
 xc2bn yn c2bn t0 t1 t2 t3 vss secaf_trim_bank_c2q1b
-xm2n c2bn narrow vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
+xm2n c2bn narrow vss vss sky130_fd_pr__nfet_01v8 w=16.38 l=0.15 nf=39 ad=4.7502 as=4.7502 pd=55.38 ps=55.38
 xh1n c1bn narrow xn xn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh2n c2bn narrow yn yn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn vdd yn outn outn sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
