@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all sim test pytest signoff banks switches fit bank-law crossings layout layout-png mim-unit check-model \
-	records jammer-sweep jammer-record trim-statistics noise-scaling plots
+	records jammer-sweep jammer-record trim-statistics noise-scaling plots wide-switch
 
 all: sim
 
@@ -25,10 +25,15 @@ switches:
 	python3 netlist/characterise_switches.py
 	python3 netlist/gen_trim_banks.py
 
-# re-centres tt on code 6 on the transistor channel with biquad2 drawn and extracted (minutes);
-# BANKS="secaf_trim_bank_c1q2 secaf_trim_bank_c2q2" refits those banks alone
+# re-centres tt on code 6 in both modes on the transistor channel with biquad2 drawn and extracted
+# (minutes); BANKS="secaf_trim_bank_c1q2 secaf_trim_bank_c2q2" refits those values alone, and
+# FIT_OPTIONS=--schematic runs biquad2 from its schematic without redrawing it
 fit:
-	python3 netlist/fit_banks.py $(BANKS)
+	python3 netlist/fit_banks.py $(FIT_OPTIONS) $(BANKS)
+
+# on-resistance of biquad2's wide-mode switches against 1 % of the resistor half, at 1.62 V
+wide-switch:
+	python3 netlist/check_wide_switch.py
 
 # the banks' 16-code table that the model reads, from biquad2 drawn and extracted
 bank-law: layout

@@ -154,3 +154,36 @@ def test_mode_switch_grows_with_the_half_bank():
     small, _ = gen_trim_banks.mode_switch("secaf_trim_bank_c1q1b", 1.0, 0.75, fingers)
     large, _ = gen_trim_banks.mode_switch("secaf_trim_bank_c1q1b", 2.0, 0.75, fingers)
     assert 1.9 < large / small < 2.1
+
+
+def test_wide_switch_deck_holds_the_switches_in_the_wide_mode():
+    import check_wide_switch
+    text = check_wide_switch.deck("ss", -40)
+    assert "alterparam wide=1" in text
+    assert "parameters_fet_ss.spice" in text and ".temp -40" in text and ".param vdd=1.62" in text
+    assert "xhalf half 0 0 sky130_fd_pr__res_high_po_1p41 l=76.82" in text
+    for name in check_wide_switch.SWITCHES:
+        assert f"print @m.xdut.xq2.{name}.msky130_fd_pr__nfet_01v8[gds]" in text
+
+
+def test_wide_switch_values_read_and_garbled_fail():
+    import check_wide_switch
+    probes = check_wide_switch.probes()
+    log = "\n".join(f"{probe} = {index + 1}.5e-03" for index, probe in enumerate(probes.values()))
+    read = check_wide_switch.values(log, 1)
+    assert read["out1"] == [1.5e-03]
+    assert read["half"] == [2.5e-03]
+    with pytest.raises(RuntimeError, match="expected 1 values"):
+        check_wide_switch.values(log.replace("v(xdut.out1p)", "v(xdut.out2p)"), 1)
+    with pytest.raises(ValueError):
+        check_wide_switch.values(log.replace("1.5e-03", "nan?"), 1)
+
+
+def test_finger_widths_land_on_the_model_bins():
+    # a total width whose quotient by nf is not exactly the drawn finger misses the kit's bins
+    for name in ("secaf_biquad1.sp", "secaf_trim_bank.sp", "secaf_biquad2.sp"):
+        for line in (ROOT / "netlist" / name).read_text().splitlines():
+            parameters = dict(token.split("=") for token in line.split()[1:] if "=" in token)
+            if "nf" in parameters:
+                finger = float(parameters["w"]) / int(parameters["nf"])
+                assert finger == round(finger, 6), line
