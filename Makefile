@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all sim test pytest signoff banks switches fit bank-law crossings layout layout-png mim-unit check-model \
-	records jammer-sweep jammer-record trim-statistics noise-scaling plots wide-switch
+	records jammer-sweep jammer-record trim-statistics noise-scaling plots wide-switch wide-plates
 
 all: sim
 
@@ -34,6 +34,10 @@ fit:
 # on-resistance of biquad2's wide-mode switches against 1 % of the resistor half, at 1.62 V
 wide-switch:
 	python3 netlist/check_wide_switch.py
+
+# biquad1's disconnected half banks in the wide mode under 1.0 V jammers (minutes)
+wide-plates:
+	python3 netlist/check_wide_plates.py
 
 # the banks' 16-code table that the model reads, from biquad2 drawn and extracted
 bank-law: layout

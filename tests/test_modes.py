@@ -187,3 +187,35 @@ def test_finger_widths_land_on_the_model_bins():
             if "nf" in parameters:
                 finger = float(parameters["w"]) / int(parameters["nf"])
                 assert finger == round(finger, 6), line
+
+
+def test_wide_plates_watch_every_node_of_the_switched_halves():
+    import check_wide_plates
+    watched = check_wide_plates.nodes()
+    assert len(watched) == 4 * (1 + spice.BITS)
+    assert watched["xdut.xq1.c1bp"] == "xdut.xq1.xp"
+    assert watched["xdut.xq1.xc2bn.u3"] == "xdut.xq1.yn"
+    text, columns = check_wide_plates.deck("slow")
+    assert "alterparam wide=1" in text and "parameters_fet_ss.spice" in text
+    assert "alterparam tone_b=0.5" in text and "alterparam freq_c=3.4e+06" in text
+
+
+def test_wide_plate_extremes_in_both_orders():
+    import check_wide_plates
+    nodes = list(check_wide_plates.nodes())
+    columns = list(dict.fromkeys([*nodes, *check_wide_plates.nodes().values()]))
+    time = np.linspace(0, 1e-6, 101)
+    levels = np.full((time.size, len(columns)), 1.1)
+    levels[:, columns.index("xdut.xq1.c2bn")] = 1.1 + 0.2 * np.sin(2e7 * time)
+    levels[:, columns.index("xdut.xq1.xc1bp.u0")] = 0.4
+    least, rise = check_wide_plates.extremes(time, levels, columns)
+    assert least == pytest.approx(0.4)
+    assert rise == pytest.approx(0.2, abs=1e-3)
+    # the same faults on other nodes, read the same
+    levels[:, columns.index("xdut.xq1.c2bn")] = 1.1
+    levels[:, columns.index("xdut.xq1.xc1bp.u0")] = 1.1
+    levels[:, columns.index("xdut.xq1.xc2bp.u2")] = 0.4
+    levels[:, columns.index("xdut.xq1.c1bn")] = 1.1 + 0.2 * np.sin(2e7 * time)
+    assert check_wide_plates.extremes(time, levels, columns) == pytest.approx((0.4, 0.2), abs=1e-3)
+    with pytest.raises(ValueError):
+        check_wide_plates.extremes(time, levels[:, :-1], columns)
