@@ -777,3 +777,44 @@ sits 0.1 V lower, so the slip lowers the channel's gain by 1.2 dB and biquad1's 
 0.343 dB, inside the 0.5 dB row (``signoff run signoff/secaf.toml``, faults, biquad2 extracted).
 The slip's THD at 0.6 V stays at 0.14 % at slow. No row of the specification reaches it, so the
 fault is kept and listed in signoff/pending as a miss. The follower was not weakened to catch it.
+
+Mode switch off its model bin
+-----------------------------
+The first C2 mode switch of biquad1 was 40 fingers of 0.42 um (w = 16.8 um). In floating point
+16.8/40 is 0.42000000000000004, which lies outside every bin of nfet_01v8 at l = 0.15 um, and
+ngspice stopped with ``could not find a valid modelname`` for xm2p. The capacitor fit that was
+running stopped on its fourth trial with a KeyError, because it read the figures of a failed bench.
+
+Fix: 39 fingers (w = 16.38 um), whose quotient is exactly 0.42 um. A test holds the finger width of
+every MOS of biquad1, biquad2 and the banks to its drawn value, and the fit now stops with the
+bench's output when a figure it needs is missing.
+
+Wide mode with equal half banks
+-------------------------------
+With biquad1's banks split into equal halves at the values fitted on the extracted biquad2, the
+schematic at tt trimmed to code 7 (653.0 kHz at code 6), and the wide mode read 1142.5 kHz and
+2.37 dB of Butterworth error against a 1227 kHz Butterworth. In the wide mode biquad2's Q fell
+from 1.335 to 1.229 and its notch from 4.65 to 3.42 times its f0, while biquad1's f0 rose by 1.83
+rather than 2 and its Q stayed at 0.459, because its wiring, its follower and the mode switches'
+junctions do not halve.
+
+Fix: the capacitor fit gained the wide mode's Butterworth error as a second term, and biquad1's
+shares that stay in the wide mode became free values of the table. The values were found on the
+schematic at tt by trials, each step set from the measured section responses with biquad1's and
+biquad2's f0 and Q moved as ideal sections. The step that raised biquad2's C2 by 15 % overshot
+(Q2 1.160, code 5, 1.60 dB) and was halved. The result is C1 and C2 of 6.157 and 5.915 pF in
+biquad1, with shares of 0.385 and 0.399, and 19.03 and 2.234 pF in biquad2. It puts code 6 at
+611.97 kHz with 0.332 dB of Butterworth error and the wide mode at 1227.2 kHz with 0.191 dB, so in
+the wide mode biquad1 runs at 1598 kHz with a Q of 0.500 and biquad2 at 1274 kHz with a Q of 1.136.
+Because the b half of C1 now holds 62 % of it, its mode switch is sized for ron x c at code 15
+under half the trim switches' target (1.25 ns) rather than a quarter. These values are fitted on
+the schematic, and the extracted biquad2 still needs its own fit (``make fit``).
+
+Switch check without the kit's start-up file
+--------------------------------------------
+The first in-circuit check of biquad2's wide-mode switches ran ngspice without the start-up file
+that signoff writes for this kit. At ss the 0.42 um trim-switch fingers then stopped on BSIM4's
+parameter check (Pclm -0.747 and Drout -1.66 in bin 24 of nfet_01v8). signoff gives ngspice
+``set ngbehavior=hsa`` for sky130, and the check now writes the same start-up file in its own
+folder. With it, every switch stays under 0.77 % of its 18.4 kohm half, the worst at ss, 85 C,
+with out1 at 0.470 V, so W stays at 15 um.
