@@ -802,10 +802,13 @@ Fix: the capacitor fit gained the wide mode's Butterworth error as a second term
 shares that stay in the wide mode became free values of the table. The values were found on the
 schematic at tt by trials, each step set from the measured section responses with biquad1's and
 biquad2's f0 and Q moved as ideal sections. The step that raised biquad2's C2 by 15 % overshot
-(Q2 1.160, code 5, 1.60 dB) and was halved. The result is C1 and C2 of 6.157 and 5.915 pF in
-biquad1, with shares of 0.385 and 0.399, and 19.03 and 2.234 pF in biquad2. It puts code 6 at
-611.97 kHz with 0.332 dB of Butterworth error and the wide mode at 1227.2 kHz with 0.191 dB, so in
-the wide mode biquad1 runs at 1598 kHz with a Q of 0.500 and biquad2 at 1274 kHz with a Q of 1.136.
+(Q2 1.160, code 5, 1.60 dB) and was halved. The trials ended at C1 and C2 of 6.157 and 5.915 pF
+in biquad1, with shares of 0.385 and 0.399, and 19.03 and 2.234 pF in biquad2 (0.332 dB narrow,
+0.191 dB wide). From there ``python3 netlist/fit_banks.py --schematic --trials 24`` kept C1 and C2
+of 6.247 and 5.899 pF in biquad1, with shares of 0.381 and 0.400, and 19.433 and 2.246 pF in
+biquad2. It puts code 6 at 610.83 kHz with 0.136 dB of Butterworth error and the wide mode at
+1219.5 kHz with 0.240 dB, so in the wide mode biquad1 runs at 1593 kHz with a Q of 0.500 and
+biquad2 at 1258 kHz with a Q of 1.140.
 Because the b half of C1 now holds 62 % of it, its mode switch is sized for ron x c at code 15
 under half the trim switches' target (1.25 ns) rather than a quarter. These values are fitted on
 the schematic, and the extracted biquad2 still needs its own fit (``make fit``).

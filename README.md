@@ -142,8 +142,8 @@ tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit
 (`make fit`, netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance
 written by `make switches` (netlist/characterise_switches.py). Each capacitor of biquad1 is two
 half banks in parallel on the same bits (the a half always connected, the b half through a mode
-switch), each with its share of the fixed part and of every unit. C1 and C2 are 6.157 and 5.915 pF
-in biquad1, of which 38.5 % and 39.9 % stay in the wide mode, and 19.030 and 2.234 pF in biquad2.
+switch), each with its share of the fixed part and of every unit. C1 and C2 are 6.247 and 5.899 pF
+in biquad1, of which 38.1 % and 40.0 % stay in the wide mode, and 19.433 and 2.246 pF in biquad2.
 These values were fitted at tt with biquad2 from its schematic, while its layout is redrawn with
 the wide-mode switches. The figures in the tables above were measured with the earlier values
 (4.676, 5.811, 21.327 and 1.888 pF, equal halves) on the extracted biquad2. The fit holds tt near
@@ -252,19 +252,19 @@ Figures at code 6 and the trimmed code, biquad2 from its schematic
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
 | trim code | | 6 | 1 | 13 |
-| -3 dB frequency | 1104.3 to 1349.7 kHz | 1227.2 kHz | 1299.3 kHz | 1174.9 kHz |
-| rejection at 3.4 MHz | at least 30 dB | 38.7 dB | 35.4 dB | 40.8 dB |
-| least rejection, 10 to 60 MHz | at least 50 dB | 63.7 dB | 62.7 dB | 61.7 dB |
-| Butterworth error up to 1.8 MHz | at most 0.5 dB (tt) | 0.191 dB | 2.00 dB | 1.34 dB |
-| noise, 10 kHz to 4 MHz, 27 C or the corner's own | at most 226 uV | 132.6 uV | 123.2 uV | 136.7 uV |
-| noise at the other end of temperature | at most 226 uV | 116.3 uV (-40 C), 146.0 uV (85 C) | 154.8 uV (85 C) | 108.9 uV (-40 C) |
-| IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -102.0 dBc | -96.4 dBc | -106.0 dBc |
+| -3 dB frequency | 1104.3 to 1349.7 kHz | 1219.5 kHz | 1291.6 kHz | 1167.3 kHz |
+| rejection at 3.4 MHz | at least 30 dB | 39.2 dB | 35.8 dB | 41.1 dB |
+| least rejection, 10 to 60 MHz | at least 50 dB | 63.8 dB | 62.8 dB | 61.7 dB |
+| Butterworth error up to 1.8 MHz | at most 0.5 dB (tt) | 0.240 dB | 1.72 dB | 1.65 dB |
+| noise, 10 kHz to 4 MHz, at the corner's temperature | at most 226 uV | 132.9 uV | 123.4 uV | 136.9 uV |
+| noise at the other end of temperature | at most 226 uV | 116.6 uV (-40 C), 146.3 uV (85 C) | 155.1 uV (85 C) | 109.1 uV (-40 C) |
+| IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -102.5 dBc | -96.5 dBc | -105.5 dBc |
 
-In the narrow mode the same values give code 6, 611.97 kHz and 0.332 dB of Butterworth error at
+In the narrow mode the same values give code 6, 610.83 kHz and 0.136 dB of Butterworth error at
 tt (`signoff sim signoff/secaf.toml ac --corner tt --samples 0 --schematic`). biquad2's switches
 stay under 0.77 % of their resistor half at every process at -40 and 85 C and 1.62 V
 (`make wide-switch`). Under jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide
-mode, no node of a disconnected half bank falls below 0.572 V or rises more than 0.033 V above the
+mode, no node of a disconnected half bank falls below 0.573 V or rises more than 0.033 V above the
 bank's other terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`).
 
 ## Model
