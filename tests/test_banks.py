@@ -127,3 +127,22 @@ def test_law_halves_a_doubled_nominal_step():
 def test_law_missing_bank_fails():
     with pytest.raises(ValueError, match="lacks"):
         model.BankLaw({"c1q1": [1e-12] * 16}, {"secaf_trim_bank_c1q1": 1.0})
+
+
+def test_law_sums_biquad1_half_banks():
+    # unequal halves in either order read as one bank of their sum
+    ideal = [1e-12 * model.bank_scale(code) for code in range(16)]
+    tables = {column: ideal for _, columns in model.SECTION_BANKS.values() for column in columns}
+    whole = model.BankLaw(tables, split_nominal(1.0))
+    for kept, switched in ((0.3, 0.7), (0.7, 0.3)):
+        nominal = split_nominal(1.0)
+        nominal.update({"secaf_trim_bank_c1q1a": kept, "secaf_trim_bank_c1q1b": switched})
+        law = model.BankLaw(tables, nominal)
+        assert law.ratio("first", "c1", 15, 6) == pytest.approx(whole.ratio("first", "c1", 15, 6))
+    halved = split_nominal(1.0)
+    halved["secaf_trim_bank_c1q1b"] = 1.5
+    assert model.BankLaw(tables, halved).ratio("first", "c1", 15, 6) != pytest.approx(
+        whole.ratio("first", "c1", 15, 6))
+    del halved["secaf_trim_bank_c1q1b"]
+    with pytest.raises(ValueError, match="secaf_trim_bank_c1q1b"):
+        model.BankLaw(tables, halved)
