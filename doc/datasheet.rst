@@ -86,7 +86,11 @@ Ports
    * - t0 to t3
      - input
      - 0 V or vdd, static
-     - trim code, t0 the least significant bit, shared by all eight banks
+     - trim code, t0 the least significant bit, shared by all twelve banks
+   * - wide
+     - input
+     - 0 V or vdd, static
+     - bandwidth: low 613.5 kHz, high 1227 kHz
    * - vdd
      - supply
      - 1.62 to 1.98 V
