@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from secaf import bench, measure, model, spice, trim  # noqa: E402
+from secaf import banks, bench, measure, model, spice, trim  # noqa: E402
 
 NOISE_SWEEP = "dec 50 10k 2meg"
 JAMMER_LEVEL = 0.075
@@ -17,6 +17,7 @@ PRODUCT = 2 * JAMMER_LOW - JAMMER_HIGH
 SETTLE = 20e-6
 TRAN = "tran 10n 60u 0 10n"
 REJECTION_HZ = 1.7e6
+WIDE_REJECTION_HZ = 3.4e6
 SOURCE_OHM = 200
 
 # above 10 MHz the blocks show poles that the sections leave out
@@ -30,26 +31,56 @@ NODES = {
 }
 
 
-def resistor_card(cell):
-    """Card and length of R2 on the p side of a biquad's schematic, which LVS ties to the drawing."""
+# out1 sits near 0.6 V, where biquad2's mode switches conduct
+RESISTOR_LEVEL = 0.6
+RESISTOR_STEP = 0.01
+
+
+def resistor_path(cell, name):
+    """Cards of R1 or R2 on the p side of a biquad's schematic, in series, and the mode switch
+    across any of them; LVS ties biquad2's drawing to the same cards."""
     text = (spice.NETLIST / f"{cell}.sp").read_text()
-    found = re.search(r"(?m)^xr2p\s+\S+\s+\S+\s+\S+\s+(\S+)\s+l=(\S+)", text)
-    if not found:
-        raise spice.SimulationError(f"no resistor xr2p in netlist/{cell}.sp")
-    return found.group(1), found.group(2)
+    cards = re.findall(rf"(?m)^(x{name}\w*p)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s+l=(\S+)", text)
+    if not cards:
+        raise spice.SimulationError(f"no resistor x{name}p in netlist/{cell}.sp")
+    switches = re.findall(rf"(?m)^(xw{name[1]}p)\s+(\S+)\s+wide\s+(\S+)\s+\S+\s+(\S+)\s+(.*)$", text)
+    return cards, switches
+
+
+def path_lines(label, cards, switches, wide):
+    """The path from node label_a to label_b, nodes renamed, switches on when wide."""
+    rename = {}
+    for index, (_, first, second, _, _) in enumerate(cards):
+        rename.setdefault(first, f"{label}_a" if index == 0 else f"{label}_{first}")
+        rename.setdefault(second, f"{label}_b" if index == len(cards) - 1 else f"{label}_{second}")
+    lines = [f"x{label}_{device} {rename[first]} {rename[second]} 0 {card} l={length}"
+             for device, first, second, card, length in cards]
+    for device, drain, source, model_name, size in switches:
+        if drain not in rename or source not in rename:
+            raise spice.SimulationError(f"switch {device} is not across the resistor's own nodes")
+        gate = "vdd_gate" if wide else "0"
+        lines.append(f"x{label}_{device} {rename[drain]} {gate} {rename[source]} 0 {model_name} {size}")
+    return lines
 
 
 def resistances(environment):
-    """Value of each biquad's R2 card at the run's corner and temperature, from an operating point."""
-    cards = {"first": resistor_card("secaf_biquad1"), "second": resistor_card("secaf_biquad2")}
-    lines = []
-    for name, (card, length) in cards.items():
-        lines += [f"v{name} {name} 0 1", f"xr{name} {name} 0 0 {card} l={length}"]
-    probes = {name: f"i(v{name})" for name in cards}
+    """Small-signal value of each biquad's R1 and R2 at the out1 level, at the run's corner and
+    temperature, with wide low and high."""
+    lines = ["vdd_gate vdd_gate 0 {vdd}"]
+    probes = {}
+    for section, cell in (("first", "secaf_biquad1"), ("second", "secaf_biquad2")):
+        for name in ("r1", "r2"):
+            cards, switches = resistor_path(cell, name)
+            for mode in ("narrow", "wide"):
+                label = f"{section}_{name}_{mode}"
+                lines += path_lines(label, cards, switches, mode == "wide")
+                lines += [f"v{label}_a {label}_a 0 {RESISTOR_LEVEL + RESISTOR_STEP:g}",
+                          f"v{label}_b {label}_b 0 {RESISTOR_LEVEL:g}"]
+                probes[label] = f"i(v{label}_a)"
     control = "op\n" + "\n".join(f"print {probe}" for probe in probes.values())
     text = spice.deck("secaf resistor values", environment.header_text(), environment.netlist, "\n".join(lines), control)
     log = spice.run(text, environment.folder, "model_resistors")
-    return {name: 1.0 / abs(current) for name, current in spice.printed(log, probes).items()}
+    return {label: RESISTOR_STEP / abs(current) for label, current in spice.printed(log, probes).items()}
 
 
 # follower gates and block outputs in the two-tone transient, differential
@@ -88,6 +119,12 @@ def control_lines():
         TRAN,
         "wrdata model_gates.txt " + " ".join(f"v({plus})-v({minus})" for plus, minus in GATES.values()),
         "destroy all",
+        "alterparam wide=1",
+        "reset",
+        trim.AC_SWEEP,
+        "let output = v(outp)-v(outn)",
+        "wrdata model_ac_wide.txt output",
+        "destroy all",
     ]
     return lines
 
@@ -106,12 +143,14 @@ def fit_channel(environment, code, temp_c):
     data = measure.read_table(folder / "model_ac.txt", 9)
     freq = data[:, 0]
     first, second, output = complex_columns(data, 3)
-    r2 = resistances(environment)
+    resistors = resistances(environment)
 
     # responses
     # R1 carries the source that drives it: the testbench's 200 ohm, then biquad1's follower
-    section1, error1 = model.fit_section(freq, first, r2["first"] + SOURCE_OHM, r2["first"], FIT_UP_TO)
-    section2, error2 = model.fit_section(freq, second / first, r2["second"] + 1 / section1.gm, r2["second"], FIT_UP_TO)
+    section1, error1 = model.fit_section(freq, first, resistors["first_r1_narrow"] + SOURCE_OHM,
+                                         resistors["first_r2_narrow"], FIT_UP_TO)
+    section2, error2 = model.fit_section(freq, second / first, resistors["second_r1_narrow"] + 1 / section1.gm,
+                                         resistors["second_r2_narrow"], FIT_UP_TO)
     buffer = model.fit_buffer(freq, output / second, FIT_UP_TO)
 
     # noise, each stage on top of the one before it, one side
@@ -150,14 +189,27 @@ def fit_channel(environment, code, temp_c):
 
     channel = model.Channel(section1, section2, buffer, code)
     simulated_noise = 1e6 * model.integrate_band(noise_freq, density_out)
-    return channel, freq, output, simulated_noise, max(error1, error2)
+    return channel, resistors, freq, output, simulated_noise, max(error1, error2)
+
+
+def wide_channel(channel, resistors):
+    """The fitted channel with wide high: biquad1 on its connected half banks, biquad2 on the
+    resistors that its switches leave in circuit."""
+    values = banks.nominal_values(model.NOMINAL_TABLE)
+    shares = [values[f"{bank}a"] / (values[f"{bank}a"] + values[f"{bank}b"])
+              for bank in ("secaf_trim_bank_c1q1", "secaf_trim_bank_c2q1")]
+    return channel.wide(*shares, resistors["second_r1_wide"] + 1 / channel.first.gm,
+                        resistors["second_r2_wide"])
 
 
 def run():
     environment = spice.Environment.from_signoff()
     environment, result, _ = bench.trimmed_run("model", "secaf model fit at the trimmed code", control_lines(), environment)
     temp_c = float(re.search(r"(?m)^\.temp\s+(\S+)", environment.header_text()).group(1))
-    channel, freq, output, simulated_noise, fit_error = fit_channel(environment, result.code, temp_c)
+    channel, resistors, freq, output, simulated_noise, fit_error = fit_channel(environment, result.code, temp_c)
+    wide = wide_channel(channel, resistors)
+    data = measure.read_table(environment.folder / "model_ac_wide.txt", 3)
+    wide_freq, wide_output = data[:, 0], data[:, 1] + 1j * data[:, 2]
 
     model_rejection = channel.rejection_db(REJECTION_HZ)
     simulated_rejection = measure.rejection_db(freq, output, REJECTION_HZ)
@@ -171,8 +223,13 @@ def run():
         "sim_noise_uv": simulated_noise,
         "worksheet_noise_uv": channel.noise_uv(temp_c, worksheet=True),
         "im3_dbc": channel.im3_dbc(JAMMER_LEVEL, JAMMER_LOW, JAMMER_HIGH),
+        "wide_rej_3p4_db": wide.rejection_db(WIDE_REJECTION_HZ),
+        "sim_wide_rej_3p4_db": measure.rejection_db(wide_freq, wide_output, WIDE_REJECTION_HZ),
+        "wide_f3db_khz": measure.f3db(wide_freq, wide.response(wide_freq)) / 1e3,
+        "sim_wide_f3db_khz": measure.f3db(wide_freq, wide_output) / 1e3,
         "fit_error": fit_error,
     }
+    figures["wide_rej_3p4_error_db"] = figures["wide_rej_3p4_db"] - figures["sim_wide_rej_3p4_db"]
     for prefix, section in (("q1", channel.first), ("q2", channel.second)):
         figures.update({
             f"{prefix}_f0_khz": section.pole_hz / 1e3,
