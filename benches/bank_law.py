@@ -13,7 +13,7 @@ OUT1_LEVEL = 0.6
 OUT2_LEVEL = 1.1
 INPUT_LEVEL = 1.1
 
-# biquad2 with every port on a source; biquad1's banks alone from their schematic, both halves
+# biquad2 with every port on a source and wide low; biquad1's banks alone from their schematic, both halves
 # in parallel as in the narrow mode
 CIRCUIT = f"""
 vvdd vdd 0 {{vdd}}
@@ -26,7 +26,7 @@ vyp yp 0 dc {OUT1_LEVEL} ac {{ac_y}}
 vyn yn 0 dc {OUT1_LEVEL} ac {{ac_y}}
 voutp outp 0 {OUT2_LEVEL}
 voutn outn 0 {OUT2_LEVEL}
-xq2 vdd 0 vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 secaf_biquad2
+xq2 vdd 0 vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 0 secaf_biquad2
 
 vc1q1_a c1q1_a 0 dc {INPUT_LEVEL} ac {{ac_x}}
 vc1q1_b c1q1_b 0 {OUT1_LEVEL}

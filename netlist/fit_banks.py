@@ -36,6 +36,11 @@ START_STEP = 0.02
 RESIDUAL_PCT_SCALE = 1.6
 F0_PCT_SCALE = 10.0
 
+# biquad1's fitted Q in the narrow mode stays near its design value, where its own layout is judged,
+# so a 2 % departure costs as much as 0.1 dB
+BIQUAD1_Q = 0.4485
+BIQUAD1_Q_PCT_SCALE = 2.0
+
 # section capacitor to its half banks, the first in both modes, the second in the narrow mode only
 HALVES = {
     "secaf_trim_bank_c1q1": ("secaf_trim_bank_c1q1a", "secaf_trim_bank_c1q1b"),
@@ -47,7 +52,7 @@ FREE = SECTIONS + SPLITS
 
 BENCHES = ("ac", "ac_wide")
 NEEDED = {
-    "ac": ["trim_code", "f3db_untrimmed_khz", "butterworth_error_db", "biquad2_f0_90_khz"],
+    "ac": ["trim_code", "f3db_untrimmed_khz", "butterworth_error_db", "biquad2_f0_90_khz", "biquad1_q"],
     "ac_wide": ["butterworth_error_db"],
 }
 
@@ -102,9 +107,9 @@ def parse_figures(output):
     return figures
 
 
-def figures(banks, schematic):
+def figures(banks, schematic, jobs):
     draw(banks, schematic)
-    command = ["signoff", "sim", "-j", "2", "fit/secaf_fit.toml", *BENCHES, "--corner", "tt", "--samples", "0"]
+    command = ["signoff", "sim", "-j", str(jobs), "fit/secaf_fit.toml", *BENCHES, "--corner", "tt", "--samples", "0"]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
@@ -123,10 +128,12 @@ def cost(figure):
     narrow, wide = figure["ac"], figure["ac_wide"]
     residual = 100.0 * (narrow["f3db_untrimmed_khz"] / TARGET_KHZ - 1.0)
     f0_error = 100.0 * (narrow["biquad2_f0_90_khz"] / TARGET_KHZ - 1.0)
+    q_error = 100.0 * (narrow["biquad1_q"] / BIQUAD1_Q - 1.0)
     total = (narrow["butterworth_error_db"] ** 2
              + wide["butterworth_error_db"] ** 2
              + (0.1 * residual / RESIDUAL_PCT_SCALE) ** 2
-             + (0.1 * f0_error / F0_PCT_SCALE) ** 2)
+             + (0.1 * f0_error / F0_PCT_SCALE) ** 2
+             + (0.1 * q_error / BIQUAD1_Q_PCT_SCALE) ** 2)
     if int(narrow["trim_code"]) != CODE:
         total += 1.0
     return total
@@ -138,6 +145,8 @@ def arguments():
                         help=f"values to fit, of {' '.join(FREE)}; all by default")
     parser.add_argument("--schematic", action="store_true", help="biquad2 from its schematic, not redrawn")
     parser.add_argument("--trials", type=int, default=TRIALS, help="number of trials")
+    parser.add_argument("--jobs", type=int, default=6, help="simulations at once")
+    parser.add_argument("--step", type=float, default=START_STEP, help="first step of each value, relative")
     options = parser.parse_args()
     unknown = sorted(set(options.free) - set(FREE))
     if unknown:
@@ -168,18 +177,18 @@ def main():
 
     def objective(steps):
         values = trial_values(steps)
-        figure = figures(bank_values(values), options.schematic)
+        figure = figures(bank_values(values), options.schematic, options.jobs)
         trials.append((cost(figure), values, figure))
         narrow, wide = figure["ac"], figure["ac_wide"]
         print(f"trial {len(trials):2d}: cost {trials[-1][0]:.5f} "
               + " ".join(f"{values[name]:.4f}" for name in FREE)
               + f" | code {narrow['trim_code']:.0f} f3db6 {narrow['f3db_untrimmed_khz']:.2f} kHz"
-              + f" bw {narrow['butterworth_error_db']:.3f} dB f0_90 {narrow['biquad2_f0_90_khz']:.1f} kHz"
+              + f" bw {narrow['butterworth_error_db']:.3f} dB f0_90 {narrow['biquad2_f0_90_khz']:.1f} kHz q1 {narrow['biquad1_q']:.3f}"
               + f" | wide f3db {wide['f3db_khz']:.1f} kHz bw {wide['butterworth_error_db']:.3f} dB",
               flush=True)
         return trials[-1][0]
 
-    simplex = np.vstack([np.zeros(len(free)), START_STEP * np.eye(len(free))])
+    simplex = np.vstack([np.zeros(len(free)), options.step * np.eye(len(free))])
     minimize(objective, np.zeros(len(free)), method="Nelder-Mead",
              options={"maxfev": options.trials, "initial_simplex": simplex})
 
