@@ -113,11 +113,20 @@ def test_fit_figures_need_both_modes():
 
 def test_fit_cost_counts_the_wide_error():
     narrow = {"butterworth_error_db": 0.3, "f3db_untrimmed_khz": 613.5, "biquad2_f0_90_khz": 613.5,
-              "trim_code": 6}
+              "trim_code": 6, "biquad1_q": fit_banks.BIQUAD1_Q}
     low = fit_banks.cost({"ac": narrow, "ac_wide": {"butterworth_error_db": 0.1}})
     high = fit_banks.cost({"ac": narrow, "ac_wide": {"butterworth_error_db": 0.4}})
     assert low == pytest.approx(0.09 + 0.01)
     assert high == pytest.approx(0.09 + 0.16)
+
+
+def test_fit_cost_holds_biquad1_q():
+    narrow = {"butterworth_error_db": 0.0, "f3db_untrimmed_khz": 613.5, "biquad2_f0_90_khz": 613.5,
+              "trim_code": 6, "biquad1_q": fit_banks.BIQUAD1_Q * 1.02}
+    wide = {"butterworth_error_db": 0.0}
+    assert fit_banks.cost({"ac": narrow, "ac_wide": wide}) == pytest.approx(0.01)
+    narrow["biquad1_q"] = fit_banks.BIQUAD1_Q * 0.98
+    assert fit_banks.cost({"ac": narrow, "ac_wide": wide}) == pytest.approx(0.01)
 
 
 def mode_devices():
