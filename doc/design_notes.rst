@@ -777,6 +777,9 @@ sits 0.1 V lower, so the slip lowers the channel's gain by 1.2 dB and biquad1's 
 0.343 dB, inside the 0.5 dB row (``signoff run signoff/secaf.toml``, faults, biquad2 extracted).
 The slip's THD at 0.6 V stays at 0.14 % at slow. No row of the specification reaches it, so the
 fault is kept and listed in signoff/pending as a miss. The follower was not weakened to catch it.
+After the refit for both bandwidth modes the trimmed channel at tt carries 0.319 dB of Butterworth
+error of its own, and the same slip reads 1.335 dB (``signoff run signoff/secaf.toml``, faults,
+biquad2 extracted), so the row catches it again and the listed miss was removed.
 
 Power-down current from the running channel
 -------------------------------------------
@@ -863,6 +866,30 @@ biquad2 at 1258 kHz with a Q of 1.140.
 Because the b half of C1 now holds 62 % of it, its mode switch is sized for ron x c at code 15
 under half the trim switches' target (1.25 ns) rather than a quarter. These values are fitted on
 the schematic, and the extracted biquad2 still needs its own fit (``make fit``).
+
+Refit of both modes on the extracted biquad2
+--------------------------------------------
+The schematic values above moved biquad1's narrow-mode Q to 0.510. biquad1's own layout will be
+judged on that Q against 0.426 to 0.471 (0.4485 within 5 %), and the trim cannot move it, so the
+fit's cost gained a third term that holds biquad1's narrow Q near 0.4485 (2 % of it costs as much
+as 0.1 dB). The fit was then restarted from the last values fitted on the extracted biquad2 (4.676,
+5.811, 21.327 and 1.888 pF, section totals) with the schematic shares of 0.381 and 0.400.
+
+With those totals held and the shares alone free (``python3 netlist/fit_banks.py
+secaf_trim_bank_c1q1_split secaf_trim_bank_c2q1_split --trials 12 --step 0.06``, biquad2
+extracted), the narrow mode stayed at 0.123 dB but the wide mode did not get below 0.516 dB: the
+response rose 0.45 dB above Butterworth near 800 kHz and fell 0.5 dB below it from 1.5 to 1.8 MHz,
+because biquad2's Q falls from 1.27 to 1.18 in the wide mode and biquad1's two shares can set its
+wide f0 and Q but not biquad2's. With every value free (``python3 netlist/fit_banks.py --trials 24
+--step 0.04``) the fit traded the two modes by lowering biquad2's C1. Its best cost was trial 9
+(0.364 dB narrow, 0.199 dB wide, code 6 at -1.25 %). Trial 23 was kept instead, because it
+centres code 6 within 0.1 % and leaves both Butterworth rows the same margin: C1 and C2 of 4.743
+and 5.932 pF in biquad1 with shares of 0.385 and 0.390, and 20.502 and 1.855 pF in biquad2. At tt
+(``signoff sim fit/secaf_fit.toml ac ac_wide --corner tt --samples 0``, biquad2 extracted) code 6
+reads 612.92 kHz (-0.09 %) with 0.319 dB of Butterworth error, biquad1 at 784.1 kHz and Q 0.448,
+biquad2 at 630.5 kHz and Q 1.259, and the wide mode 1227.9 kHz with 0.317 dB, biquad1 at
+1788.7 kHz and Q 0.454, biquad2 at 1238.5 kHz and Q 1.178. The banks' code table was then read
+again from the redrawn biquad2 (``make bank-law``).
 
 Switch check without the kit's start-up file
 --------------------------------------------
