@@ -1,9 +1,10 @@
 Design review
 =============
 
-Three reviews are kept here: the review of the plan before design work (R1 to R10), the review
-of the first transistor cut (R11 to R17), and the review of the drawn biquad2, the model and the
-datasheet (R18 to R26). Each finding came with a failing case. The tables keep
+Four reviews are kept here: the review of the plan before design work (R1 to R10), the review
+of the first transistor cut (R11 to R17), the review of the drawn biquad2, the model and the
+datasheet (R18 to R26), and the review of the plan for the enable pin, the wide mode and the
+whole channel drawn (R27 to R29). Each finding came with a failing case. The tables keep
 the finding, its severity, what was done about it and the test or run that covers it. Runs are
 named by the command that makes them, and each figure says whether it is from the schematic or
 from the channel with biquad2 extracted.
@@ -300,4 +301,53 @@ record is named.
        in. The sweep stops at
        1.0 V. The design note on the well junction names the series resistance as the cause.
      - tests/test_banks.py; the ac bench's section figures; ``make layout``.
+
+Review of the plan for the enable pin, the wide mode and the channel drawn
+--------------------------------------------------------------------------
+
+Figures below are from ``signoff run signoff/secaf_datasheet.toml`` with biquad2 extracted and
+the other blocks as schematics. R28 and R29 concern the drawing of biquad1, the buffer, the bias
+block and the top cell, which is not built yet, so no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R27
+     - The planned power-down figure averaged the supply source, which also feeds the host's
+       reference, so it read the 10 uA reference plus leakage against a 1 uA limit at every
+       corner.
+     - serious
+     - The testbench feeds SECAF's vdd pin through its own zero-volt source, apart from the host's
+       reference mirror. The powerdown deck starts from the operating point with en low, averages
+       the pin current from 1 to 2 ms and prints the reference's current apart. The datasheet
+       tells the host that 10 uA (18 uW at 1.8 V) keeps flowing into iref while en is low unless
+       it is cut.
+     - Row powerdown_current at tt, slow and fast: 0.31, 0.20 and 3.56 nA; reported row
+       powerdown_reference: 10.14, 9.71 and 10.44 uA. Row power unchanged at 0.863 mW.
+   * - R28
+     - Leaf rows on the channel's -3 dB frequency or stopband cannot fail for their own leaf,
+       because the trim re-centres the channel and the other drawn blocks enter a leaf's bench as
+       bare schematics.
+     - moderate
+     - Each leaf row will be a figure that its own layout can move and the trim cannot: biquad1's
+       fitted Q, the buffer's gain into 2 pF and the start-up from the bias block. The capacitor
+       fit now holds biquad1's narrow-mode Q near 0.4485, the centre of the planned biquad1 row,
+       and reads 0.448 at tt, 0.449 at slow and 0.448 at fast after the refit.
+     - Not run: the leaf configurations come with the drawn channel.
+   * - R29
+     - No run sees the top cell's wiring in the stopband; about 11 fF of unbalanced coupling from
+       the input pair to the output pair would take the narrow stopband from 60.6 to 50 dB, and
+       3.5 fF would fail the wide mode at 60 MHz.
+     - moderate
+     - The top cell will place inputs and outputs on opposite sides and be judged on the least
+       rejection from 5 to 30 MHz of the whole extracted channel. With the wide mode built, its
+       least rejection from 10 to 60 MHz is 59.1 dB at tt, the worst of the three corners, 9.1 dB
+       above its row, on a channel that has no top-cell wiring yet.
+     - Not run: the top cell is not drawn.
 

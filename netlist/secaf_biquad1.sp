@@ -1,4 +1,4 @@
-* secaf_biquad1: Sallen-Key section, nfet followers, fitted Q 0.510 narrow and 0.500 wide in the trimmed channel
+* secaf_biquad1: Sallen-Key section, nfet followers, fitted Q 0.448 narrow and 0.454 wide in the trimmed channel
 .subckt secaf_biquad1 vdd vss vbn inp inn outp outn t0 t1 t2 t3 wide
 
 * p side

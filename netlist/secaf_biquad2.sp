@@ -1,4 +1,4 @@
-* secaf_biquad2: Sallen-Key section, pfet followers, fitted Q 1.276 in the trimmed channel
+* secaf_biquad2: Sallen-Key section, pfet followers, fitted Q 1.259 narrow and 1.178 wide in the trimmed channel
 .subckt secaf_biquad2 vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 wide
 
 * p side
@@ -9,9 +9,9 @@ xr1bp m1p xp vss sky130_fd_pr__res_high_po_1p41 l=76.82
 xr2ap xp m2p vss sky130_fd_pr__res_high_po_1p41 l=76.82
 xr2bp m2p yp vss sky130_fd_pr__res_high_po_1p41 l=76.82
 * wide mode: an nfet across the first half of R1 and of R2, on when wide is high, halves both, so
-* every R C product of the section halves and the R1 = R2 split, where Q is largest, stays; at the out1 level
-* of about 0.6 V and W/L 100 its on-resistance stays under 1 % of the 18 kohm half at ss and fs,
-* -40 C, 1.62 V, at about 7 fF of junction a terminal
+* every R C product of the section halves and the R1 = R2 split, where Q is largest, stays; at the
+* out1 level of 0.41 to 0.53 V, W/L 100 keeps its on-resistance under 0.8 % of the 18 kohm half at
+* every process at 1.62 V and both ends of temperature, at about 7 fF of junction a terminal
 xw1p inp wide m1p vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=4.35 as=4.35 pd=32.32 ps=32.32
 xw2p xp wide m2p vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=4.35 as=4.35 pd=32.32 ps=32.32
 xc1p outp xp t0 t1 t2 t3 vss secaf_trim_bank_c1q2
