@@ -803,7 +803,11 @@ over that window, so it passed as settled 60 us after the edge. The bench now al
 drift of each output over the last 20 us of its record (the mean of the last quarter less that
 of the first) and stops when it exceeds 1 mV, a fifth of the tolerance. On the schematic both
 outputs step by 2.3 to 3.2 mV when wide changes, both ways, and drift by less than 1e-8 mV at
-the end, so the settling time is zero at tt, slow and fast.
+the end, so the settling time is zero at tt, slow and fast. That run had only biquad2's switches.
+With biquad1's half banks in and biquad2 extracted (``signoff run signoff/secaf_datasheet.toml``),
+the outputs step by 33 mV from the narrow to the wide mode and by 378 to 402 mV back, when the
+reconnected half banks take their charge from out1, and settle within 5 mV in 1.0 and 3.0 us at
+worst.
 
 Resistor halves in the layout script
 ------------------------------------
