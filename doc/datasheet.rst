@@ -5,7 +5,9 @@ SECAF is a fourth-order Butterworth low-pass channel filter for one I or Q baseb
 narrowband receiver on SKY130 (sky130A). Its -3 dB frequency is 613.5 kHz, and it rejects jammers
 at 900 kHz and 1.7 MHz ahead of the baseband ADC. The path is pseudo-differential, with its input
 common mode of 1.1 V set by the mixer, and runs from one supply of 1.62 to 1.98 V over -40 to
-85 C. It draws 0.863 mW at tt, the reference included.
+85 C. It draws 0.863 mW at tt, the reference included. A static pin (wide) selects a second
+channel of twice the bandwidth, 1227 kHz, on the same trim code, and another (en) powers the
+channel down to leakage.
 
 Two unity-gain Sallen-Key biquads, each with a MOS source follower in place of the op-amp, give
 the fourth-order response. Biquad1 (Q 0.541) uses nfet_01v8_lvt followers in isolated p-wells and
@@ -26,9 +28,11 @@ Block diagram
                     +-------------+   +-------------+   +-----------+
                        |    | vbn        |    | vbp         | vbn
       t[3:0] o---------+----)------------+    |             |
+      wide o---------+----)------------+    |             |
                             |                 |             |
                     +--------------------------------------------+
       iref o--------| bias: wide-swing cascode mirrors, vbn, vbp  |
+        en o--------|       power-down switches                   |
                     +--------------------------------------------+
 
 Each biquad side is R1 from the input to node x, R2 from x to the follower's gate y, C1 from x to
@@ -43,15 +47,18 @@ four code pins.
      - Contents
      - Current
    * - secaf_bias
-     - 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp filtered
+     - 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp filtered;
+       power-down switches on every bias and on iref, one inverter for the complement of en
      - 30 uA
    * - secaf_biquad1
-     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.68 pF and C2 5.81 pF at code 6, nfet_01v8_lvt
-       followers W 20 um L 0.5 um, nfet_01v8 sinks
+     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.74 pF and C2 5.93 pF at code 6, each in two
+       half banks of which 38.5 % and 39.0 % stay with wide high, the other behind an nfet_01v8
+       mode switch; nfet_01v8_lvt followers W 20 um L 0.5 um, nfet_01v8 sinks
      - 100 uA a side
    * - secaf_biquad2
-     - R1, R2 of 36 kOhm, C1 21.33 pF and C2 1.89 pF at code 6, pfet_01v8_lvt followers W 1000 um
-       L 1.5 um, pfet_01v8 sources; drawn in Magic
+     - R1, R2 of 36 kOhm, each in two series halves with an nfet_01v8 (W 15 um, L 0.15 um)
+       across the first, on with wide high; C1 20.50 pF and C2 1.86 pF at code 6, pfet_01v8_lvt
+       followers W 1000 um L 1.5 um, pfet_01v8 sources; drawn in Magic
      - 100 uA a side
    * - secaf_buffer
      - nfet_01v8_lvt followers W 400 um L 0.5 um into 2 pF, nfet_01v8 sinks
@@ -91,6 +98,10 @@ Ports
      - input
      - 0 V or vdd, static
      - bandwidth: low 613.5 kHz, high 1227 kHz
+   * - en
+     - input
+     - 0 V or vdd, static
+     - enable: high on, low power-down with every bias current cut
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -130,50 +141,150 @@ extracted.
      - Full scale (V)
      - THD at 0.6 V (%)
    * - tt
-     - 0.900
+     - 0.902
      - 0.063
    * - slow
-     - 0.791
-     - 0.120
+     - 0.794
+     - 0.118
    * - fast
-     - 0.959
+     - 0.960
      - 0.058
    * - sf_cold_low
-     - 0.640
-     - 0.604
+     - 0.644
+     - 0.575
    * - sf_cold_high
-     - 0.950
-     - 0.036
+     - 0.952
+     - 0.033
    * - sf_hot_low
-     - 0.920
-     - 0.067
+     - 0.924
+     - 0.066
    * - sf_hot_high
-     - 0.998
+     - 1.001
      - 0.042
    * - fs_cold_low
-     - 0.777
-     - 0.138
+     - 0.779
+     - 0.137
    * - fs_cold_high
-     - 0.780
-     - 0.135
+     - 0.782
+     - 0.134
    * - fs_hot_low
-     - 0.659
-     - 0.601
+     - 0.654
+     - 0.622
    * - fs_hot_high
-     - 0.679
-     - 0.502
+     - 0.681
+     - 0.494
    * - ss_rclow_cold
-     - 0.790
-     - 0.119
+     - 0.793
+     - 0.117
    * - ss_rclow_hot
-     - 0.855
-     - 0.100
+     - 0.856
+     - 0.099
    * - ff_rchigh_cold
-     - 0.922
-     - 0.051
+     - 0.925
+     - 0.050
    * - ff_rchigh_hot
-     - 0.946
-     - 0.067
+     - 0.935
+     - 0.071
+
+Enable and bandwidth
+--------------------
+
+Both pins are static levels from the host, like the trim code. With wide high, biquad1 keeps one
+half bank of each capacitor (38.5 % of C1 and 39.0 % of C2) and disconnects the other through an
+nfet_01v8 mode switch, whose free terminal a pfet_01v8_lvt then holds at the bank's other plate,
+and biquad2 shorts the first half of R1 and of R2 with an nfet_01v8 of W 15 um and L 0.15 um. Every
+R·C product of the channel then halves. The trim is found with wide low and the same code holds
+with wide high, because both modes scale every capacitor by the code's factor. The split of
+biquad1's banks is fitted so that both modes meet their rows at tt on code 6, since the followers'
+gm and gate capacitance do not scale: biquad2's Q falls from 1.26 to 1.18 with wide high, and
+biquad1's wide-mode f0 and Q make up for it.
+
+With en low, switches in the bias block pull vbn and the nfet cascode bias to vss and vbp and the
+pfet cascode bias to vdd, and an nfet takes the host's reference current to vss, so no follower,
+sink or source conducts. The outputs are not defined while en is low. The host's 10 uA keeps
+flowing into iref, 18 uW at 1.8 V, unless the host cuts it; that current flows to vss inside the
+part and is not counted in the power-down current. When en rises, the channel starts as from a
+supply ramp.
+
+Every row below is judged after the trim with wide low at its corner, by ``signoff run
+signoff/secaf_datasheet.toml`` on the channel with biquad2 extracted and the other blocks as
+schematics. Noise is given at the corner's own temperature and at the other end.
+
+.. list-table:: Rows of the modes
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - -3 dB frequency, wide high (kHz)
+     - 1104.3 to 1349.7
+     - 1227.9
+     - 1288
+     - 1185
+   * - the same at the ends of supply and temperature (kHz)
+     - 1104.3 to 1349.7
+     - 1175 to 1288
+     - 1184 to 1299
+     - 1179 to 1294
+   * - rejection at 3.4 MHz, wide high (dB)
+     - at least 30
+     - 38.4
+     - 35.4
+     - 39.8
+   * - least rejection, 10 to 60 MHz, wide high (dB)
+     - at least 50
+     - 59.1
+     - 59.2
+     - 59.9
+   * - departure from Butterworth at 1227 kHz up to 1.8 MHz (dB)
+     - at most 0.5, tt
+     - 0.317
+     - 
+     - 
+   * - output noise, 10 kHz to 4 MHz, wide high, -40 C / 85 C (uV)
+     - at most 226
+     - 121.0 / 151.6
+     - 126.3 / 158.6
+     - 114.6 / 143.5
+   * - IM3 at 200 kHz, 150 mV peak differential tones at 1.8 and 3.4 MHz (dBc)
+     - at most -55
+     - -100.8
+     - -95.1
+     - -105.1
+   * - settling of both outputs within 5 mV after wide changes, worse direction (us)
+     - at most 20
+     - 2.95
+     - 2.83
+     - 3.02
+   * - current into vdd with en low (nA)
+     - at most 1000
+     - 0.31
+     - 0.20
+     - 3.56
+   * - host reference into iref with en low, reported (uA)
+     - 
+     - 10.14
+     - 9.71
+     - 10.44
+   * - wake, rising edge of en to a settled channel (us)
+     - at most 50
+     - 4.89
+     - 5.79
+     - 3.88
+
+The trim codes are 6, 1 and 13 at tt, slow and fast, as in the narrow mode. The mode switches carry
+no DC current, so the supply power does not change with wide. The power-down current is averaged
+from 1 to 2 ms of a transient that starts at the operating point with en low, where every floating
+node already rests at the balance of its leakages. The wake criteria are those of the start-up
+bench: outputs within 5 mV, vbn and vbp within 10 mV and the supply current within 10 % of their
+levels with en high.
+
+.. figure:: response_wide_tt.png
+
+   Trimmed response at tt with wide high against Butterworth at 1227 kHz (signoff run
+   signoff/secaf_datasheet.toml, ac_wide, biquad2 extracted), drawn by doc/plot_response.py.
 
 Electrical characteristics
 --------------------------
@@ -184,7 +295,7 @@ and supply named are the same process with the code of its 27 C trim. Margin is 
 worst figure from the limit, in the row's unit. The figures come from the channel with biquad2
 drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
 as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
-(151.3 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
+(150.0 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
 (113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept. Dividing
 biquad2's impedance alone keeps the margin but gives 120.9 uV, with MIM squares larger than the
 kit's generator draws (Design notes, "Noise stretch row missed").
@@ -206,11 +317,13 @@ card bound the resistors' third-order product near -100 dBc at 75 mV a side.
    biquad2 extracted), drawn by doc/plot_noise.py.
 
 The crossings of process, supply and temperature that CI does not run are listed figure by figure
-in the Crossings record (``make crossings``, biquad2 extracted). Every binding row holds at all 12.
-The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them for noise
-(151.8 uV), overshoot (10.8 %) and start-up (8.6 us); IM3 is at most -107.9 dBc (ss with res and
-cap low, -40 C). Rejection and the -3 dB
-frequency stay inside the spread of the three corners.
+in the Crossings record (``make crossings``, biquad2 extracted), in both modes. Every binding row
+holds at all 12. The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them for
+noise (150.6 uV, and 159.5 uV with wide high), start-up (8.4 us) and wake (6.1 us); IM3 is at
+most -108.4 dBc (ss with res and cap low, -40 C), and overshoot at most 9.1 %. With wide high the
+-3 dB frequency spans 1157 kHz (ss with res and cap low, 85 C) to 1298 kHz (sf, -40 C, 1.98 V),
+and the least rejection from 10 to 60 MHz is 58.1 dB (fs, -40 C, 1.62 V). Rejection and the
+narrow -3 dB frequency stay inside the spread of the three corners.
 
 Sections
 --------
@@ -235,20 +348,24 @@ Linearity
 ---------
 
 Two jammers at 900 kHz and 1.7 MHz make a product at 100 kHz, inside the channel. At 150 mV peak
-differential per tone the transistors give -111.8 dBc at tt and -110.2 dBc at slow, against the
+differential per tone the transistors give -112.9 dBc at tt and -111.2 dBc at slow, against the
 row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 0.5 to 0.8 dB
 below the transistors at every records point (Jammer level sweep record, ``make jammer-sweep``).
 
 The jammer bench drives jammers of 0.3, 0.6 and 1.0 V peak differential each, settles for 100 us
 after trim and reads the product against a 100 kHz tone of the jammers' level. At tt the
-transistors give -99.2, -86.3 and -73.8 dBc, and at 1.0 V -68.0 dBc at slow and -75.9 dBc at fast
+transistors give -99.3, -86.1 and -74.6 dBc, and at 1.0 V -69.8 dBc at slow and -75.6 dBc at fast
 (rows jammer_im3, ``signoff run signoff/secaf_datasheet.toml``). Over the twelve crossings the
-product at 1.0 V is highest at fs, 85 C, 1.62 V, with -57.6 dBc, where the buffer's sink leaves
-saturation on the jammers' peaks (Large-jammer record, ``make jammer-record``). The level at which
+product at 1.0 V was highest at fs, 85 C, 1.62 V, with -57.6 dBc, where the buffer's sink leaves
+saturation on the jammers' peaks (Large-jammer record, ``make jammer-record``, made before the
+wide mode and its refit and not run again). The level at which
 IM3 reaches -55 dBc therefore lies beyond 1.0 V, the largest level tested, at every corner. The
 model holds within 3 dB of the transistors up to 0.6 V at tt and reads 5.7 dB low at 1.0 V. A
 150 mV tone at 125 kHz keeps its gain within 0.075 dB with the jammers present, and the free plate
-of every off trim unit stays above 0.14 V (row free_plate, slow).
+of every off trim unit stays above 0.14 V (row free_plate, 0.146 V at slow). With wide high and
+jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz, no node of a disconnected half bank
+of biquad1 fell below 0.573 V over 140 us at sf, -40 C, 1.62 V, slow and fast (``make
+wide-plates``, schematic, run before the refit).
 
 .. figure:: im3_level.png
 
@@ -259,7 +376,7 @@ of every off trim unit stays above 0.14 V (row free_plate, slow).
 Trim
 ----
 
-Untrimmed, the -3 dB frequency at code 6 spreads from 506.3 kHz (slow) to 761.4 kHz (fast). A
+Untrimmed, the -3 dB frequency at code 6 spreads from 502.7 kHz (slow) to 769.9 kHz (fast). A
 code scales every capacitor of the channel by 0.72 + 0.047·code of its nominal value, a step of
 about 4.7 % of f3db. The trim procedure is:
 
@@ -268,7 +385,7 @@ about 4.7 % of f3db. The trim procedure is:
 2. Take the -3 dB frequency of each code's differential response normalised to DC.
 3. Apply the code whose -3 dB frequency lies nearest 613.5 kHz on t3 to t0.
 
-The trimmed code is 6 at tt (615.7 kHz, +0.36 %), 1 at slow (+1.70 %) and 13 at fast (+0.55 %),
+The trimmed code is 6 at tt (612.9 kHz, -0.09 %), 1 at slow (+0.70 %) and 13 at fast (+0.57 %),
 and at the crossings 1, 6 or 14 (signoff run signoff/secaf.toml and ``make crossings``). With
 every RC product drawn from 0.7 to 1.3 of nominal, the model's trim on the drawn bank law leaves
 a residual within ±2.93 % at 27 C, and every draw holds the -3 dB row at both ends of
@@ -284,9 +401,9 @@ and a small pfet_01v8_lvt on the same bit ties the node to terminal a when the b
 off unit follows terminal a and never floats. The bank_law bench reads every bank of the drawn
 biquad2 at its 16 codes from the extracted netlist, C1 across from x to out and C2 as the
 admittance of y, and compares each bit's step with its binary weight of the mean step. The worst
-bit departs by 1.51 % in C1 and 5.45 % in C2 (row bank_law, at most 10 %), and every bank rises
-with the code (``signoff run signoff/secaf_datasheet.toml``, extracted). biquad1's banks, from
-their schematic, depart by 0.16 %. The model takes each bank's law from this table
+bit departs by 1.55 % in C1 and 5.53 % in C2 (row bank_law, at most 10 %), and every bank rises
+with the code (``signoff run signoff/secaf_datasheet.toml``, extracted). biquad1's banks, both
+half banks together and from their schematic, depart by 0.32 %. The model takes each bank's law from this table
 (netlist/bank_law.csv, ``make bank-law``).
 
 .. figure:: trim_codes.png
@@ -318,38 +435,45 @@ cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker
      - slow
      - fast
    * - rejection at 1.7 MHz, model (dB)
-     - 36.59
-     - 34.03
-     - 38.61
+     - 36.37
+     - 34.00
+     - 38.19
    * - rejection at 1.7 MHz, transistors (dB)
-     - 36.62
-     - 34.02
-     - 38.68
+     - 36.39
+     - 33.99
+     - 38.24
    * - difference (row: at most 1.5 dB)
-     - 0.030
-     - 0.010
-     - 0.069
+     - 0.016
+     - 0.015
+     - 0.051
    * - output noise, model (uV)
-     - 130.7
-     - 120.5
-     - 135.6
+     - 129.7
+     - 119.3
+     - 134.7
    * - output noise, transistors .noise (uV)
-     - 132.2
-     - 121.1
-     - 137.8
+     - 131.2
+     - 120.0
+     - 137.0
    * - the routine's lumped estimate 4kT(R1+R2)+Vn² through the low-pass shape (uV)
-     - 71.4
-     - 66.0
+     - 71.3
+     - 65.8
      - 74.2
    * - IM3 at 150 mV, model (dBc)
-     - -112.5
-     - -110.7
-     - -112.1
+     - -113.7
+     - -111.8
+     - -112.9
+   * - rejection at 3.4 MHz with wide high, model less transistors (dB), signoff run
+       signoff/secaf_datasheet.toml (model_wide)
+     - -1.08
+     - -1.08
+     - -0.93
 
 The routine's lumped noise term reads about 5.5 dB low, because R2's noise reaches the output
 through (1 + sR1C1)/D, which peaks with biquad2's large C1, and the follower's noise through its
 own gain. The model carries each source through its own transfer, and R2 of biquad2 is the largest
-source.
+source. With wide high the model keeps biquad1's connected half banks and gives biquad2 the
+resistors that its switches leave in circuit, measured at the out1 level. It leaves out the mode
+switches' junctions, so it reads about 1 dB less rejection at 3.4 MHz than the transistors.
 
 Integration
 -----------
@@ -357,13 +481,17 @@ Integration
 - Reference: 10 uA into iref from a current source that stays in saturation at about 0.7 V. The
   testbench feeds it from a host mirror, a pfet_01v8 of W 60 um and L 2 um from the supply, which
   cannot drive the pin above the supply. With no reference every bias rests at zero and the
-  channel draws no follower current. The channel settles within 7.8 us of the end of a 10 us
-  supply ramp (slow) with the reference arriving 2 us after the ramp, and within 3.0 us with the
-  reference ramping with the supply. The supply power of 0.863 mW at tt counts the reference's
+  channel draws no follower current. The channel settles within 7.7 us of the end of a 10 us
+  supply ramp (slow) with the reference arriving 2 us after the ramp, and within 2.8 us with the
+  reference ramping with the supply. While en is low the reference still flows into iref and to
+  vss inside the part (18 uW at 1.8 V), so the host should cut it. The supply power of 0.863 mW at tt counts the reference's
   18.1 uW.
 - Trim pins: t0 to t3 are static logic levels from the host, at 0 V or vdd, set before the
   channel is used and held. SECAF holds no logic, register or clock; the host stores the code.
   A code change moves every capacitor at once and settles like a step of the channel.
+- Mode pins: wide and en are static levels at 0 V or vdd, like the code. After wide changes both
+  outputs are within 5 mV of their final level in at most 3.0 us, and after en rises the channel
+  is settled within 5.8 us (see Enable and bandwidth).
 - Input: 1.1 V common mode from the mixer. The figures hold with 200 ohm per side; a larger source
   resistance adds to R1 of biquad1 and lowers its Q. An in-band tone of 0.6 V peak differential
   stays under 1 % THD at every corner and crossing (see Signal range), and jammers of 1.0 V peak
@@ -373,22 +501,22 @@ Integration
   (model at tt, product of the three followers' gains).
 - Supply: one supply of 1.62 to 1.98 V. The deep n-wells of biquad1's and the buffer's followers
   and the n-well of biquad2's pfet sources tie to vdd. The output common mode follows the supply
-  at -30.6 dB at 100 kHz and -23.0 dB at 1 MHz (tt, no mismatch), which the ADC must reject; the
-  differential output follows it through mismatch at -81.5 dB and -67.6 dB at worst over 10
+  at -30.5 dB at 100 kHz and -22.7 dB at 1 MHz (tt, no mismatch), which the ADC must reject; the
+  differential output follows it through mismatch at -83.2 dB and -69.1 dB at worst over 10
   samples at tt (rows psrr_cm and psrr_diff, ``signoff run signoff/secaf_datasheet.toml``). Slow
   and fast read within 1 dB of tt for the common mode.
 
 Layout
 ------
 
-Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 445.7
-by 232.1 um (103,440 um²). Both halves' C1 banks share one array and both C2 banks another, P and
+Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 443.4
+by 230.1 um (102,010 um²). Both halves' C1 banks share one array and both C2 banks another, P and
 N columns interleaved about one centroid, each bit's units strapped within their own column, and a
 narrow column of dummies at each side. Each pfet follower sits in its own n-well tied to its
 source. The resistors' halves lie in the band under the followers, in two rows of interleaved bars
 with a dummy at each end that meet end to end, and the four wide-mode switches stand in a row under
 the middle. The MIM top plates are contacted over 3 % of their width, so Magic's extraction
-counts 0.42 % (C1 unit) and 1.22 % (C2 unit) of screened plate capacitance instead of 4.4 % and
+counts 0.42 % (C1 unit) and 1.23 % (C2 unit) of screened plate capacitance instead of 4.4 % and
 4.8 % (``make mim-unit``). ``signoff run signoff/secaf_biquad2.toml`` runs Magic's and KLayout's
 DRC, LVS (172 devices, 16 ports) and extraction, and ends in SIGNOFF PASS.
 
@@ -447,3 +575,11 @@ Change history
    * - Testbench reference from a host pfet mirror, start-up with the reference late and with it
        ramping with the supply
      - The ideal reference drove the iref node to 594 V during a supply ramp.
+   * - en pin with power-down switches in the bias block
+     - A receiver that sleeps between bursts needs the channel off; with en low the vdd pin draws
+       at most 3.6 nA (fast), the host's reference counted apart.
+   * - wide pin: biquad1 in half banks behind mode switches, biquad2's resistors in halves with a
+       switch across one half of each
+     - A second channel of 1227 kHz on the same trim code; the capacitor fit gained the wide
+       mode's Butterworth error and holds biquad1's Q near 0.4485 (C1 4.74 and 20.50 pF, C2 5.93
+       and 1.86 pF).

@@ -35,45 +35,57 @@ tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res a
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| -3 dB frequency | 552.15 to 674.85 kHz | 615.7 kHz | 646.2 kHz | slow |
-| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 592.1 / 649.4 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
-| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 614.4 to 616.4 kHz | tt |
-| Rejection at 1.7 MHz | at least 30 dB | 36.6 dB | 34.0 dB | slow |
-| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.5 dB | tt |
+| -3 dB frequency | 552.15 to 674.85 kHz | 612.9 kHz | 639.7 kHz | slow |
+| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 589.5 / 643.0 kHz | tt 85 C 1.62 V / fast -40 C 1.98 V |
+| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 612.0 to 613.7 kHz | tt |
+| Rejection at 1.7 MHz | at least 30 dB | 36.4 dB | 34.0 dB | slow |
+| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.3 dB | tt |
 | Least rejection, 5 to 30 MHz | at least 50 dB | 65.7 dB | 62.6 dB | fast |
-| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.109 dB | | tt only |
-| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 151.3 uV | slow, 85 C |
-| IM3 at 100 kHz | at most -55 dBc | -111.8 dBc | -110.2 dBc | slow |
-| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.6 dB | 34.0 dB | slow |
-| Step overshoot | at most 16 % | 10.5 % | 10.6 % | slow |
-| Start-up, reference after the supply or ramping with it | at most 50 us | 7.4 us | 7.8 us | slow |
+| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.319 dB | | tt only |
+| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 150.0 uV | slow, 85 C |
+| IM3 at 100 kHz | at most -55 dBc | -112.9 dBc | -111.2 dBc | slow |
+| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.4 dB | 34.0 dB | slow |
+| Step overshoot | at most 16 % | 9.0 % | 9.1 % | fast |
+| Start-up, reference after the supply or ramping with it | at most 50 us | 7.2 us | 7.7 us | slow |
 | Supply power, reference included | at most 0.9 mW | 0.863 mW | | tt only |
-| Untrimmed -3 dB frequency (reported) | | 615.7 kHz | 506.4 / 771.3 kHz | slow / fast |
-| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.11 % | | tt |
-| Noise stretch | at most 120 uV | | 151.3 uV (missed) | slow, 85 C |
-| IM3 stretch | at most -65 dBc | | -110.2 dBc | slow |
-| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.030 dB | 0.069 dB | fast |
-| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.063 % | 0.120 % | slow |
-| Full scale, 1 % THD at 100 kHz (reported) | | 0.900 V | 0.791 V | slow |
-| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -73.8 dBc | -68.0 dBc | slow |
-| Least level of an off trim unit's free plate, same run | at least -0.1 V | 0.203 V | 0.143 V | slow |
-| Supply to output common mode, 100 kHz / 1 MHz (reported) | | -30.6 / -23.0 dB | -30.2 / -22.3 dB | slow / fast |
-| Supply to differential output, 100 kHz / 1 MHz, 10 mismatch samples (reported) | | | -81.5 / -67.6 dB | tt |
-| Worst bit step of biquad2's extracted banks against its binary weight | at most 10 %, monotonic | 5.45 % | | tt only |
+| Untrimmed -3 dB frequency (reported) | | 612.9 kHz | 502.7 / 769.9 kHz | slow / fast |
+| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.10 % | | tt |
+| Noise stretch | at most 120 uV | | 150.0 uV (missed) | slow, 85 C |
+| IM3 stretch | at most -65 dBc | | -111.2 dBc | slow |
+| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.016 dB | 0.051 dB | fast |
+| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.063 % | 0.118 % | slow |
+| Full scale, 1 % THD at 100 kHz (reported) | | 0.902 V | 0.794 V | slow |
+| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -74.6 dBc | -69.8 dBc | slow |
+| Least level of an off trim unit's free plate, same run | at least -0.1 V | 0.205 V | 0.146 V | slow |
+| Supply to output common mode, 100 kHz / 1 MHz (reported) | | -30.5 / -22.7 dB | -30.2 / -22.0 dB | slow / fast |
+| Supply to differential output, 100 kHz / 1 MHz, 10 mismatch samples (reported) | | | -83.2 / -69.1 dB | tt |
+| Worst bit step of biquad2's extracted banks against its binary weight | at most 10 %, monotonic | 5.53 % | | tt only |
+| Wide mode: -3 dB frequency | 1104.3 to 1349.7 kHz | 1227.9 kHz | 1288 kHz | slow |
+| Wide mode: -3 dB frequency at the ends of supply and temperature | 1104.3 to 1349.7 kHz | | 1175 / 1299 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
+| Wide mode: rejection at 3.4 MHz | at least 30 dB | 38.4 dB | 35.4 dB | slow |
+| Wide mode: least rejection, 10 to 60 MHz | at least 50 dB | 59.1 dB | 59.1 dB | tt |
+| Wide mode: departure from Butterworth at 1227 kHz up to 1.8 MHz | at most 0.5 dB | 0.317 dB | | tt only |
+| Wide mode: output noise, 10 kHz to 4 MHz | at most 226 uV | | 158.6 uV | slow, 85 C |
+| Wide mode: IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -100.8 dBc | -95.1 dBc | slow |
+| Settling after `wide` changes, both outputs within 5 mV | at most 20 us | 2.9 us | 3.0 us | fast |
+| Current into vdd with `en` low | at most 1 uA | 0.31 nA | 3.6 nA | fast |
+| Host reference into iref with `en` low (reported) | | 10.1 uA | 9.7 / 10.4 uA | slow / fast |
+| Wake from the rising edge of `en` | at most 50 us | 4.9 us | 5.8 us | slow |
+| Model against transistors in the wide mode at 3.4 MHz, model less transistors (reported) | | -1.08 dB | -1.08 / -0.93 dB | slow / fast |
 
-The trim picks code 6 at tt (residual +0.36 %), code 1 at slow (+1.70 %) and code 13 at fast
-(+0.55 %). What the IM3 figure covers: the followers and the trim switches; the capacitors that
-stand in for the p-well junctions are linear, and so is the kit's res_high_po card that ngspice
-simulates. The kit's coefficients for the 1.41 um card (-1.24e-4 /V and 2.41e-4 /V^2) bound the
-resistors' third-order product near -100 dBc at 75 mV a side. The model row compares the fitted
-model's rejection at 1.7 MHz with the transistors' at each corner. Over the twelve crossings the
-full scale is at least 0.640 V peak differential (sf, -40 C, 1.62 V) and the 1.0 V jammer product
-at most -57.6 dBc (fs, 85 C, 1.62 V, [doc/jammer_record.rst](doc/jammer_record.rst)). Two items stand in
-`signoff/pending`: the noise stretch row, not met, with the attempts made at it in
-doc/design_notes.rst, and the planted fault that ties biquad1's follower bodies to vss, which no
-row of the specification catches any longer (0.343 dB of Butterworth error at tt against 0.5 dB).
-A third row there states the part of the MIM plate capacitance that Magic still counts although
-it is screened.
+The trim picks code 6 at tt (residual -0.09 %), code 1 at slow (+0.70 %) and code 13 at fast
+(+0.57 %), and the wide mode runs on the same code. What the IM3 figure covers: the followers and
+the trim switches; the capacitors that stand in for the p-well junctions are linear, and so is the
+kit's res_high_po card that ngspice simulates. The kit's coefficients for the 1.41 um card
+(-1.24e-4 /V and 2.41e-4 /V^2) bound the resistors' third-order product near -100 dBc at 75 mV a
+side. The model rows compare the fitted model's rejection with the transistors' at each corner, at
+1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model leaves out the mode
+switches' junctions and reads about 1 dB low. Over the twelve crossings the full scale is at least
+0.644 V peak differential (sf, -40 C, 1.62 V, `make crossings`). The 1.0 V jammer product was at most -57.6 dBc
+(fs, 85 C, 1.62 V, [doc/jammer_record.rst](doc/jammer_record.rst)) in a record made before the
+wide mode, which was not run again. Two items stand in `signoff/pending`: the noise stretch row,
+not met, with the attempts made at it in doc/design_notes.rst, and a row that states the part of
+the MIM plate capacitance that Magic still counts although it is screened.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
 temperature, every row with its margin, the signal range, the poles and zeros of each section,
@@ -81,15 +93,18 @@ the trim procedure, the model, integration notes and the change history.
 
 biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
 and KLayout's DRC, LVS (172 devices, 16 ports), extraction, and the row biquad2_f0, the -90 degree
-point of out2/out1 in the trimmed channel around the extracted biquad2: 615.8 kHz at tt,
-639.1 kHz at slow and 604.1 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac
-bench at each corner. The same run plants the layout fault (one trim switch's gate left off its
+point of out2/out1 in the trimmed channel around the extracted biquad2: 632.5 kHz at tt,
+656.3 kHz at slow and 620.6 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac
+bench at each corner. Since the refit for both modes biquad2 sits about 3 % above the channel's
+corner, where the wide mode's Butterworth match needs it. The same run plants the layout fault (one trim switch's gate left off its
 bit line) and LVS catches it.
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
-The plot is drawn by `doc/plot_response.py` from the run `signoff run signoff/secaf.toml`
-(biquad2 extracted).
+![Trimmed response at tt with wide high against Butterworth at 1227 kHz](doc/response_wide_tt.png)
+
+The plots are drawn by `doc/plot_response.py` from the runs `signoff run signoff/secaf.toml` and
+`signoff run signoff/secaf_datasheet.toml` (biquad2 extracted).
 
 The process, supply and temperature crossings that CI does not run (sf and fs at both ends of
 temperature and supply, ss with res and cap low and ff with res and cap high) are in
@@ -115,24 +130,30 @@ is 1.1 V.
 
 ### Sections
 
-Each section's fitted poles and its follower feedthrough, from the same run:
+Each section's fitted poles and its follower feedthrough, from the same run, and with `wide` high
+from the ac_wide bench of `signoff run signoff/secaf_datasheet.toml` on the same codes:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| biquad1 f0, Q (fit of out1/in) | 805.8 kHz, 0.448 | 843.8 kHz, 0.449 | 781.1 kHz, 0.447 |
-| biquad1 floor at 30 MHz | -34.8 dB | -36.7 dB | -33.1 dB |
-| biquad2 f0, Q (fit of out2/out1) | 615.3 kHz, 1.276 | 639.9 kHz, 1.286 | 602.6 kHz, 1.260 |
-| biquad2 -90 degree point | 617.7 kHz | 641.5 kHz | 605.5 kHz |
+| biquad1 f0, Q (fit of out1/in) | 784.1 kHz, 0.448 | 812.9 kHz, 0.449 | 767.8 kHz, 0.448 |
+| biquad1 floor at 30 MHz | -35.0 dB | -36.9 dB | -33.3 dB |
+| biquad2 f0, Q (fit of out2/out1) | 630.5 kHz, 1.259 | 655.0 kHz, 1.267 | 618.0 kHz, 1.245 |
+| biquad2 -90 degree point | 632.5 kHz | 656.3 kHz | 620.6 kHz |
 | biquad2 floor at 30 MHz | -30.3 dB | -31.5 dB | -29.3 dB |
-| biquad2 notch | 2.95 MHz | 3.41 MHz | 2.67 MHz |
+| biquad2 notch | 3.01 MHz | 3.48 MHz | 2.73 MHz |
+| wide: biquad1 f0, Q | 1788.7 kHz, 0.454 | 1828.6 kHz, 0.455 | 1763.9 kHz, 0.454 |
+| wide: biquad2 f0, Q | 1238.5 kHz, 1.178 | 1287.4 kHz, 1.206 | 1215.9 kHz, 1.143 |
+| wide: biquad2 -90 degree point | 1244.2 kHz | 1291.2 kHz | 1222.1 kHz |
+| wide: biquad2 floor at 30 MHz | -24.6 dB | -25.8 dB | -23.6 dB |
+| wide: biquad2 notch | 4.34 MHz | 4.98 MHz | 3.96 MHz |
 
 ## Blocks
 
 | Cell | File | Contents | Design current |
 |---|---|---|---|
-| secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling | 30 uA (reference, vbp branch, two 5 uA cascode biases) |
-| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm | 100 uA a side |
-| secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 | 100 uA a side |
+| secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling; with `en` low, switches pull vbn and the nfet cascode bias to vss, vbp and the pfet cascode bias to vdd, and an nfet takes the host's reference to vss; one inverter makes the complement of `en` | 30 uA (reference, vbp branch, two 5 uA cascode biases) |
+| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm, each capacitor in two half banks, the second behind an nfet_01v8 mode switch with a pfet_01v8_lvt tie, one inverter for the complement of `wide` | 100 uA a side |
+| secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 each in two series halves, an nfet_01v8 (W 15 um, L 0.15 um) across the first half of each, on with `wide` high | 100 uA a side |
 | secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers (W 400 um, L 0.5 um) into 2 pF, nfet_01v8 sinks | 15 uA a side |
 | secaf_trim_bank_c1q1a, _c1q1b, _c2q1a, _c2q1b, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8, free plates tied by pfet_01v8_lvt while off | none |
 | secaf (top) | netlist/secaf.sp | the channel | |
@@ -142,12 +163,10 @@ tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit
 (`make fit`, netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance
 written by `make switches` (netlist/characterise_switches.py). Each capacitor of biquad1 is two
 half banks in parallel on the same bits (the a half always connected, the b half through a mode
-switch), each with its share of the fixed part and of every unit. C1 and C2 are 6.247 and 5.899 pF
-in biquad1, of which 38.1 % and 40.0 % stay in the wide mode, and 19.433 and 2.246 pF in biquad2.
-These values were fitted at tt with biquad2 from its schematic, while its layout is redrawn with
-the wide-mode switches. The figures in the tables above were measured with the earlier values
-(4.676, 5.811, 21.327 and 1.888 pF, equal halves) on the extracted biquad2. The fit holds tt near
-the centre of code 6, holds the -90 degree point of biquad2 near 613.5 kHz and minimises the
+switch), each with its share of the fixed part and of every unit. C1 and C2 are 4.743 and 5.932 pF
+in biquad1, of which 38.5 % and 39.0 % stay in the wide mode, and 20.502 and 1.855 pF in biquad2,
+fitted at tt on the extracted biquad2. The fit holds tt near the centre of code 6, holds biquad1's
+Q near 0.4485 and biquad2's -90 degree point near 613.5 kHz, and minimises the
 Butterworth error of both modes (doc/design_notes.rst). Every unit carries a
 small lvt pfet on its bit that ties its free plate to the bank's terminal a while the bit is low,
 so an off unit follows that terminal under large jammers instead of floating. The banks' 16-code
@@ -161,8 +180,8 @@ writes build/layout/secaf_biquad2.gds after Magic's full DRC reads zero. It plac
 generated devices and draws straight wires. Device sizes are read from netlist/secaf_biquad2.sp and
 netlist/secaf_trim_bank.sp each time the script runs, and pitches, plate offsets and ring margins
 come from the kit's generator procedures or from the bounding boxes of the generated devices, so a
-resize or a bank refit redraws the block. The block measures 445.7 by 232.1 um (103,440 um², from
-`signoff run signoff/secaf_biquad2.toml`), and MIM covers 30 % of it.
+resize or a bank refit redraws the block. The block measures 443.4 by 230.1 um (102,010 um², from
+`signoff run signoff/secaf_biquad2.toml`), and MIM covers about 30 % of it.
 
 Both C1 banks form one array across the top, and both C2 banks a smaller array of the same pattern
 at the lower left. A channel of straight tracks runs under C1. The MOS row sits at the lower right:
@@ -196,8 +215,8 @@ capacitance only):
 
 | Unit | Device | Term at 3 % | Term at the kit's default (100 %) |
 |---|---|---|---|
-| C1, 22.24 um | 1002.6 fF | 4.20 fF (0.42 %) | 44.04 fF (4.39 %) |
-| C2, 6.51 um | 88.7 fF | 1.08 fF (1.22 %) | 4.25 fF (4.79 %) |
+| C1, 21.80 um | 963.6 fF | 4.08 fF (0.42 %) | 42.37 fF (4.40 %) |
+| C2, 6.45 um | 87.1 fF | 1.07 fF (1.23 %) | 4.17 fF (4.79 %) |
 
 What is left at 3 % is the fringe of the contact strip's edges, which does not shrink below the
 minimum cut.
@@ -221,13 +240,14 @@ The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 | outp, outn | output | 0.355 to 0.828 V common mode over the crossings (0.535 to 0.653 V over tt, slow and fast) | differential output, 2 pF load per side |
 | iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) |
 | t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all twelve banks |
+| en | input | 0 or vdd | enable, static level from the host: high on, low power-down (every bias current cut) |
 | wide | input | 0 or vdd | bandwidth, static level from the host: low 613.5 kHz, high 1227 kHz |
 | vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here |
 | vss | supply | 0 V | ground and substrate |
 
 The output range is from the ac bench at every crossing (`make crossings`, biquad2 extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
--40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.640 V peak differential at every
-corner and crossing (sf, -40 C, 1.62 V), and 0.900 V at tt; the datasheet gives it at each point.
+-40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.644 V peak differential at every
+corner and crossing (sf, -40 C, 1.62 V), and 0.902 V at tt; the datasheet gives it at each point.
 
 ## Trim
 
@@ -251,26 +271,24 @@ narrow mode, and its code is applied in the wide mode. The ac, noise and im3 ben
 as an argument (`python3 benches/ac.py wide`), and signoff/secaf_datasheet.toml runs them as
 ac_wide, noise_wide and im3_wide.
 
-Figures at code 6 and the trimmed code, biquad2 from its schematic
-(`signoff sim signoff/secaf_datasheet.toml BENCH --corner CORNER --samples 0 --schematic`):
+The mode rows are judged by `signoff run signoff/secaf_datasheet.toml` after the trim with `wide`
+low at each corner (biquad2 extracted); the Results table above gives them. In the same run the
+trim codes are 6, 1 and 13 at tt, slow and fast. biquad2's switches stay under 0.77 % of their
+resistor half at every process at -40 and 85 C and 1.62 V (`make wide-switch`, schematic). Under
+jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide mode, no node of a
+disconnected half bank falls below 0.573 V or rises more than 0.033 V above the bank's other
+terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`, run on the
+schematic before the refit).
 
-| Figure | Target | tt | slow | fast |
-|---|---|---|---|---|
-| trim code | | 6 | 1 | 13 |
-| -3 dB frequency | 1104.3 to 1349.7 kHz | 1219.5 kHz | 1291.6 kHz | 1167.3 kHz |
-| rejection at 3.4 MHz | at least 30 dB | 39.2 dB | 35.8 dB | 41.1 dB |
-| least rejection, 10 to 60 MHz | at least 50 dB | 63.8 dB | 62.8 dB | 61.7 dB |
-| Butterworth error up to 1.8 MHz | at most 0.5 dB (tt) | 0.240 dB | 1.72 dB | 1.65 dB |
-| noise, 10 kHz to 4 MHz, at the corner's temperature | at most 226 uV | 132.9 uV | 123.4 uV | 136.9 uV |
-| noise at the other end of temperature | at most 226 uV | 116.6 uV (-40 C), 146.3 uV (85 C) | 155.1 uV (85 C) | 109.1 uV (-40 C) |
-| IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -102.5 dBc | -96.5 dBc | -105.5 dBc |
+## Enable
 
-In the narrow mode the same values give code 6, 610.83 kHz and 0.136 dB of Butterworth error at
-tt (`signoff sim signoff/secaf.toml ac --corner tt --samples 0 --schematic`). biquad2's switches
-stay under 0.77 % of their resistor half at every process at -40 and 85 C and 1.62 V
-(`make wide-switch`). Under jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide
-mode, no node of a disconnected half bank falls below 0.573 V or rises more than 0.033 V above the
-bank's other terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`).
+With `en` low the bias block pulls vbn and the nfet cascode bias to vss and vbp and the pfet
+cascode bias to vdd, and an nfet inside the block takes the host's reference current to vss, so no
+follower, sink or source conducts. The current into vdd is then leakage, at most 3.6 nA at fast.
+The host's 10 uA keeps flowing into iref (18 uW at 1.8 V) unless the host cuts it, and that
+current is not SECAF's supply current: the powerdown deck measures the vdd pin through its own
+zero-volt source and prints the reference apart. The outputs are not defined while `en` is low.
+When `en` rises the channel starts as from a supply ramp and settles within 5.8 us (wake, slow).
 
 ## Model
 
@@ -280,8 +298,13 @@ Filter Design Routine (sections on the derivation, noise and the feedthrough tra
 the floor 1/(gm·R1), the notch, each noise source through its own transfer, and a third-order
 follower coefficient. The model bench (`benches/model.py`) trims the transistor channel, fits
 every block at that code from .ac, .noise and a two-tone transient, and compares the model's
-rejection at 1.7 MHz with the transistors': 0.011, 0.033 and 0.057 dB at tt, slow and fast
-(row model_rej_1p7, biquad2 extracted). The fitted models run the records too long for
+rejection at 1.7 MHz with the transistors': 0.016, 0.015 and 0.051 dB at tt, slow and fast
+(row model_rej_1p7, biquad2 extracted). In the wide mode the model keeps biquad1's connected half
+banks and gives biquad2 the resistors that its switches leave in circuit, each measured at the
+out1 level; with an ideal follower, halving R or C doubles f0 and keeps Q exactly
+(tests/test_model.py). It reads the rejection at 3.4 MHz 1.08, 1.08 and 0.93 dB below the
+transistors at tt, slow and fast (reported row model_wide_rej_3p4), because it leaves out the
+mode switches' junctions. The fitted models run the records too long for
 transistors: doc/jammer_sweep.rst (IM3 against jammer level), doc/trim_statistics.rst (trim
 residual over RC spread) and the noise trials of the design notes.
 
