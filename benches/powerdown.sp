@@ -4,6 +4,8 @@
 
 .param en=0
 
+* the deck runs at code 6, the nominal code, because nothing conducts with en low
+
 * the transient starts from the power-down operating point, where every floating node (follower
 * outputs, capacitor plates) already rests at the balance of its leakages
 * a record that drops en from the running channel decays for milliseconds, so its figure would

@@ -5,6 +5,7 @@
 * the first record starts at the power-down operating point and raises en at 10 us
 * the second starts from the operating point with en high and gives the static levels
 * gear, for the supply current as in the start-up bench
+* the deck runs at code 6, the nominal code, because wake does not depend on the trim
 .option method=gear
 .control
 save v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) i(vdd_pin)

@@ -349,7 +349,7 @@ Linearity
 
 Two jammers at 900 kHz and 1.7 MHz make a product at 100 kHz, inside the channel. At 150 mV peak
 differential per tone the transistors give -112.9 dBc at tt and -111.2 dBc at slow, against the
-row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 0.5 to 0.8 dB
+row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 0.6 to 0.9 dB
 below the transistors at every records point (Jammer level sweep record, ``make jammer-sweep``).
 
 The jammer bench drives jammers of 0.3, 0.6 and 1.0 V peak differential each, settles for 100 us
@@ -364,8 +364,8 @@ model holds within 3 dB of the transistors up to 0.6 V at tt and reads 5.7 dB lo
 150 mV tone at 125 kHz keeps its gain within 0.075 dB with the jammers present, and the free plate
 of every off trim unit stays above 0.14 V (row free_plate, 0.146 V at slow). With wide high and
 jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz, no node of a disconnected half bank
-of biquad1 fell below 0.573 V over 140 us at sf, -40 C, 1.62 V, slow and fast (``make
-wide-plates``, schematic, run before the refit).
+of biquad1 fell below 0.549 V over 140 us at sf, -40 C, 1.62 V, slow and fast (``make
+wide-plates``, schematic).
 
 .. figure:: im3_level.png
 
@@ -388,7 +388,7 @@ about 4.7 % of f3db. The trim procedure is:
 The trimmed code is 6 at tt (612.9 kHz, -0.09 %), 1 at slow (+0.70 %) and 13 at fast (+0.57 %),
 and at the crossings 1, 6 or 14 (signoff run signoff/secaf.toml and ``make crossings``). With
 every RC product drawn from 0.7 to 1.3 of nominal, the model's trim on the drawn bank law leaves
-a residual within ±2.93 % at 27 C, and every draw holds the -3 dB row at both ends of
+a residual within -2.93 to +2.86 % at 27 C, and every draw holds the -3 dB row at both ends of
 temperature and supply (``make trim-statistics``, 2000 draws, seed 2026, model). Draws below
 0.704 of nominal lie beyond code 15.
 

@@ -276,9 +276,9 @@ low at each corner (biquad2 extracted); the Results table above gives them. In t
 trim codes are 6, 1 and 13 at tt, slow and fast. biquad2's switches stay under 0.77 % of their
 resistor half at every process at -40 and 85 C and 1.62 V (`make wide-switch`, schematic). Under
 jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide mode, no node of a
-disconnected half bank falls below 0.573 V or rises more than 0.033 V above the bank's other
-terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`, run on the
-schematic before the refit).
+disconnected half bank falls below 0.549 V or rises more than 0.041 V above the bank's other
+terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`, schematic, after
+the refit).
 
 ## Enable
 
