@@ -7,6 +7,8 @@ import pytest
 
 from secaf import measure, spice
 
+import bench_loader
+
 CASES = Path(__file__).resolve().parent / "cases"
 SCHEMATIC = (CASES / "banks_schematic.sp").read_text()
 EXTRACTED = (CASES / "banks_extracted.spice").read_text()
@@ -14,10 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("jammer_bench", ROOT / "benches" / "jammer.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_loader.load_bench("jammer")
 
 
 # extremes

@@ -1,18 +1,12 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from secaf import spice
 
-ROOT = Path(__file__).resolve().parent.parent
+import bench_loader
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_loader.load_bench("model")
 
 
 def test_biquad2_resistors_are_two_halves_with_a_switch_across_the_first():
