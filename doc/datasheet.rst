@@ -356,10 +356,10 @@ The jammer bench drives jammers of 0.3, 0.6 and 1.0 V peak differential each, se
 after trim and reads the product against a 100 kHz tone of the jammers' level. At tt the
 transistors give -99.3, -86.1 and -74.6 dBc, and at 1.0 V -69.8 dBc at slow and -75.6 dBc at fast
 (rows jammer_im3, ``signoff run signoff/secaf_datasheet.toml``). Over the twelve crossings the
-product at 1.0 V was highest at fs, 85 C, 1.62 V, with -57.6 dBc, where the buffer's sink leaves
-saturation on the jammers' peaks (Large-jammer record, ``make jammer-record``, made before the
-wide mode and its refit and not run again). The level at which
-IM3 reaches -55 dBc therefore lies beyond 1.0 V, the largest level tested, at every corner. The
+product at 1.0 V is highest at fs, 85 C, 1.62 V, with -52.0 dBc, where the sinks of biquad1 and
+the buffer come within about 0.1 V of their saturation voltage on the jammers' negative peaks
+(Large-jammer record, ``make jammer-record``). IM3 reaches -55 dBc at 0.94 V there, and lies
+beyond 1.0 V, the largest level tested, at tt, slow, fast and the other eleven crossings. The
 model holds within 3 dB of the transistors up to 0.6 V at tt and reads 5.7 dB low at 1.0 V. A
 150 mV tone at 125 kHz keeps its gain within 0.075 dB with the jammers present, and the free plate
 of every off trim unit stays above 0.14 V (row free_plate, 0.146 V at slow). With wide high and

@@ -895,6 +895,21 @@ biquad2 at 630.5 kHz and Q 1.259, and the wide mode 1227.9 kHz with 0.317 dB, bi
 1788.7 kHz and Q 0.454, biquad2 at 1238.5 kHz and Q 1.178. The banks' code table was then read
 again from the redrawn biquad2 (``make bank-law``).
 
+Large-jammer product after the refit
+------------------------------------
+After the refit for both modes, ``make jammer-record`` (biquad2 extracted) reads the 100 kHz
+product with jammers of 1.0 V peak differential each at -52.0 dBc at fs, 85 C, 1.62 V, against
+-57.6 dBc in the record made before the wide mode, so the -55 dBc level falls to 0.94 V at that
+crossing. Every other crossing stays at -64.0 dBc or below, and the jammer_im3 row holds at tt,
+slow and fast (-74.6, -69.8 and -75.6 dBc). The product rises 22.6 dB from 0.6 to 1.0 V there, so
+it comes from clipping, not from a third-order term. Replacing biquad1's C1 mode switches with
+1 ohm in a scratch copy left the product at -52.0 dBc, so the switches are not its source. In a
+60 us transient of the same deck, out1 falls to 0.161 V and the output to 0.196 V on the jammers'
+negative peaks, within about 0.1 V of the saturation voltage of biquad1's and the buffer's sinks.
+The refit moved the narrow response toward the wide mode's needs (0.319 dB of Butterworth error at
+tt against 0.109 dB), which passes slightly more of the 900 kHz jammer. No fix was made; raising
+out1 and the output at fs and 85 C, or a wider sink, are the candidates.
+
 Switch check without the kit's start-up file
 --------------------------------------------
 The first in-circuit check of biquad2's wide-mode switches ran ngspice without the start-up file

@@ -271,8 +271,10 @@ record is named.
        beside the model and says where the model stops holding. The sweep no longer extrapolates.
        At tt the model holds within 3 dB up to 0.6 V and reads 5.7 dB low at 1.0 V. At fs,
        85 C, 1.62 V, the worst crossing (-57.6 dBc at 1.0 V, where the buffer's sink leaves
-       saturation on the peaks), it reads 4.9 dB low at 0.3 V already. The -55 dBc level lies
-       beyond 1.0 V at every corner.
+       saturation on the peaks), it reads 4.9 dB low at 0.3 V already. The -55 dBc level lay
+       beyond 1.0 V at every corner. After the refit for both bandwidth modes the same record
+       reads -52.0 dBc at 1.0 V at that crossing, which puts the -55 dBc level at 0.94 V there
+       (design notes, "Large-jammer product after the refit").
      - ``make jammer-record`` (doc/jammer_record.rst).
    * - R24
      - The testbench's reference was an ideal 10 uA source, which drove the reference node to

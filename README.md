@@ -81,9 +81,12 @@ kit's res_high_po card that ngspice simulates. The kit's coefficients for the 1.
 side. The model rows compare the fitted model's rejection with the transistors' at each corner, at
 1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model leaves out the mode
 switches' junctions and reads about 1 dB low. Over the twelve crossings the full scale is at least
-0.644 V peak differential (sf, -40 C, 1.62 V, `make crossings`). The 1.0 V jammer product was at most -57.6 dBc
-(fs, 85 C, 1.62 V, [doc/jammer_record.rst](doc/jammer_record.rst)) in a record made before the
-wide mode, which was not run again. Two items stand in `signoff/pending`: the noise stretch row,
+0.644 V peak differential (sf, -40 C, 1.62 V, `make crossings`). With jammers of 1.0 V peak
+differential each the 100 kHz product is at most -64.0 dBc (ff with res and cap high, 85 C,
+1.62 V) at every crossing but fs, 85 C, 1.62 V,
+where it reads -52.0 dBc and reaches -55 dBc at 0.94 V
+([doc/jammer_record.rst](doc/jammer_record.rst), `make jammer-record`); the jammer_im3 row holds
+at tt, slow and fast. Two items stand in `signoff/pending`: the noise stretch row,
 not met, with the attempts made at it in doc/design_notes.rst, and a row that states the part of
 the MIM plate capacitance that Magic still counts although it is screened.
 
