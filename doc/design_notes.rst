@@ -906,9 +906,8 @@ it comes from clipping, not from a third-order term. Replacing biquad1's C1 mode
 1 ohm in a scratch copy left the product at -52.0 dBc, so the switches are not its source. In a
 60 us transient of the same deck, out1 falls to 0.161 V and the output to 0.196 V on the jammers'
 negative peaks, within about 0.1 V of the saturation voltage of biquad1's and the buffer's sinks.
-The refit moved the narrow response toward the wide mode's needs (0.319 dB of Butterworth error at
-tt against 0.109 dB), which passes slightly more of the 900 kHz jammer. No fix was made; raising
-out1 and the output at fs and 85 C, or a wider sink, are the candidates.
+Which change of the refit moved the product by 5.6 dB was not isolated. No fix was made; raising
+out1 and the output at fs and 85 C, or sinks with a lower saturation voltage, are the candidates.
 
 Switch check without the kit's start-up file
 --------------------------------------------
