@@ -323,11 +323,13 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
     make layout       # biquad2's GDS in build/layout
     make layout-png   # doc/layout_biquad2.png from that GDS
     make mim-unit     # one MIM unit of each biquad2 bank drawn alone and extracted, its screened plate term
-    make fit          # refits the bank values on the channel with biquad2 extracted (BANKS="..." for some)
+    make fit          # refits the bank values for both modes on the channel with biquad2 extracted (FIT_OPTIONS="...")
     make bank-law     # the banks' 16-code table that the model reads, netlist/bank_law.csv
     make switches     # characterises the trim switches and regenerates the banks
     make banks        # regenerates the banks from the two tables
-    make crossings    # the crossings run and doc/crossings.rst (about 11 minutes on 8 cores)
+    make crossings    # the crossings run in both modes and doc/crossings.rst (about 9 minutes on 8 cores)
+    make wide-switch  # biquad2's wide-mode switches against 1 % of their resistor half, 1.62 V, every process
+    make wide-plates  # the disconnected half banks' plates under 1.0 V jammers in the wide mode
     make check-model  # fits the model at tt and holds it to the Butterworth row
     make records      # model fits and transistor IM3 at tt and the ends of temperature and supply
     make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
@@ -340,11 +342,8 @@ The three commands that sign SECAF off are
 
     signoff run signoff/secaf.toml            # the channel, with biquad2 extracted, and the circuit faults
     signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction and its f0, and the layout fault
-    signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection and the drawn bank law
+    signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection, the drawn bank law, the wide mode and en
 
-Only a last line of SIGNOFF PASS is signed off. signoff/secaf_biquad2.toml and
-signoff/secaf_datasheet.toml end in SIGNOFF PASS. signoff/secaf.toml ends in SIGNOFF OPEN, because
-the planted fault that ties biquad1's follower bodies to vss is no longer caught by any row of the
-specification; it is listed in `signoff/pending` with the noise stretch row, which gates nothing
-and is not met, and with a 'tool:' row on the screened MIM term that Magic's extraction still
-counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
+Only a last line of SIGNOFF PASS is signed off. All three end in SIGNOFF PASS. `signoff/pending`
+holds the noise stretch row, which gates nothing and is not met, and a 'tool:' row on the screened
+MIM term that Magic's extraction still counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
