@@ -47,11 +47,4 @@ cwop outp vss 30f
 cwxn xn vss 20f
 cwyn yn vss 15f
 cwon outn vss 30f
-
-* follower p-well junctions to the deep n-well at vdd
-* the kit's pw2dn card at 128 um2 and 48 um, with its area and sidewall terms at 1.2 V reverse
-* the card itself leaves tens of microamps unresolved at the well node in ngspice, so its
-* capacitance stands in, following the corner's junction parameters
-cwellp outp vdd {sw_pw_dnw_cj*1e-12*87.67 + 3.743e-16*sw_func_pw_dnw_cj*36.47}
-cwelln outn vdd {sw_pw_dnw_cj*1e-12*87.67 + 3.743e-16*sw_func_pw_dnw_cj*36.47}
 .ends secaf_biquad1

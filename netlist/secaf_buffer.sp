@@ -12,12 +12,4 @@ xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=
 * estimated wire loads
 cwop outp vss 30f
 cwon outn vss 30f
-
-* follower p-well junctions to the deep n-well at vdd
-* the kit's pw2dn card at 614 um2 and 118 um (40 fingers in a row), with its area and sidewall
-* terms at 1.2 V reverse
-* the card itself leaves tens of microamps unresolved at the well node in ngspice, so its
-* capacitance stands in, following the corner's junction parameters
-cwellp outp vdd {sw_pw_dnw_cj*1e-12*420.55 + 3.743e-16*sw_func_pw_dnw_cj*89.66}
-cwelln outn vdd {sw_pw_dnw_cj*1e-12*420.55 + 3.743e-16*sw_func_pw_dnw_cj*89.66}
 .ends secaf_buffer
