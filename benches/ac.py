@@ -17,31 +17,40 @@ LEVELS = {
 FLOOR_HZ = 30e6
 NOTCH_BAND = (1e6, 30e6)
 
-# followers and sinks of the blocks that stay schematic, by instance
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-SCHEMATIC_DEVICES = {
-    "q1_follower": ("xdut.xq1.xfp", NFET_LVT),
-    "q1_sink_p": ("xdut.xq1.xsp", NFET),
-    "q1_sink_n": ("xdut.xq1.xsn", NFET),
-    "buffer_follower": ("xdut.xbuf.xfp", NFET_LVT),
-    "buffer_sink_p": ("xdut.xbuf.xsp", NFET),
-    "buffer_sink_n": ("xdut.xbuf.xsn", NFET),
-}
+
+# followers, sinks and sources by their terminals on the block's ports, so that the fingers of an
+# extracted block, which carry other names and may have drain and source swapped, are found as
+# well as a schematic's devices: label, cell, instance in the top cell, model, and the net of the
+# gate, or of the other channel terminal where the gate is a signal
+ROLES = [
+    ("q1_follower", "secaf_biquad1", "xq1", NFET_LVT, "channel", "vdd"),
+    ("q1_sink", "secaf_biquad1", "xq1", NFET, "gate", "vbn"),
+    ("q2_source", "secaf_biquad2", "xq2", PFET, "gate", "vbp"),
+    ("buffer_follower", "secaf_buffer", "xbuf", NFET_LVT, "channel", "vdd"),
+    ("buffer_sink", "secaf_buffer", "xbuf", NFET, "gate", "vbn"),
+]
 
 
-def biquad2_sources(netlist):
-    """pfet sources of biquad2, found by their gate on vbp, so extracted devices are found too."""
+def block_devices(netlist):
+    """Every follower, sink and source of the channel, as {label_side_name: (path, model)}."""
+    text = netlist.read_text()
     found = {}
-    for name, drain, gate, source, body, model in spice.mos_devices(netlist.read_text(), "secaf_biquad2"):
-        if model == PFET and gate == "vbp":
-            side = "p" if "outp" in (drain, source) else "n" if "outn" in (drain, source) else None
+    for label, cell, instance, model, terminal, net in ROLES:
+        for name, drain, gate, source, body, device_model in spice.mos_devices(text, cell):
+            held = gate == net if terminal == "gate" else net in (drain, source)
+            if device_model != model or not held:
+                continue
+            sides = {"outp": "p", "outn": "n"}
+            side = sides.get(drain, sides.get(source))
             if side is None:
-                raise spice.SimulationError(f"biquad2 source {name} is on neither outp nor outn")
-            found[f"q2_source_{side}_{name}"] = (f"xdut.xq2.{name}", PFET)
-    if not any("_p_" in key for key in found) or not any("_n_" in key for key in found):
-        raise spice.SimulationError("biquad2 sources of both sides were not found")
+                raise spice.SimulationError(f"{cell} device {name} is on neither outp nor outn")
+            found[f"{label}_{side}_{name}"] = (f"xdut.{instance}.{name}", model)
+        for side in "pn":
+            if not any(key.startswith(f"{label}_{side}_") for key in found):
+                raise spice.SimulationError(f"no {label.replace('_', ' ')} of the {side} side in {cell}")
     return found
 
 
@@ -55,20 +64,29 @@ def operating_probes(devices):
 
 def operating_figures(values, devices):
     """Follower currents and drops, and the least vds - vdsat of the sinks and sources."""
-    def margin(label):
-        return abs(values[f"{label}.vds"]) - abs(values[f"{label}.vdsat"])
+    def members(label, side=None):
+        prefix = f"{label}_{side}_" if side else f"{label}_"
+        return [key for key in devices if key.startswith(prefix)]
 
-    q2_sources = [label for label in devices if label.startswith("q2_source_")]
+    def current(label):
+        return sum(abs(values[f"{key}.id"]) for key in members(label, "p")) * 1e6
+
+    def margin(label):
+        return min(abs(values[f"{key}.vds"]) - abs(values[f"{key}.vdsat"]) for key in members(label))
+
+    def drop(label):
+        return values[f"{members(label, 'p')[0]}.vgs"]
+
     return {
-        "q1_follower_ua": values["q1_follower.id"] * 1e6,
-        "q1_follower_vgs_v": values["q1_follower.vgs"],
-        "q1_sink_margin_v": min(margin("q1_sink_p"), margin("q1_sink_n")),
-        "q2_follower_ua": sum(abs(values[f"{label}.id"]) for label in q2_sources if "_p_" in label) * 1e6,
+        "q1_follower_ua": current("q1_follower"),
+        "q1_follower_vgs_v": drop("q1_follower"),
+        "q1_sink_margin_v": margin("q1_sink"),
+        "q2_follower_ua": current("q2_source"),
         "q2_follower_vsg_v": values["out2_v"] - values["y2_v"],
-        "q2_source_margin_v": min(margin(label) for label in q2_sources),
-        "buffer_follower_ua": values["buffer_follower.id"] * 1e6,
-        "buffer_follower_vgs_v": values["buffer_follower.vgs"],
-        "buffer_sink_margin_v": min(margin("buffer_sink_p"), margin("buffer_sink_n")),
+        "q2_source_margin_v": margin("q2_source"),
+        "buffer_follower_ua": current("buffer_follower"),
+        "buffer_follower_vgs_v": drop("buffer_follower"),
+        "buffer_sink_margin_v": margin("buffer_sink"),
     }
 
 
@@ -87,8 +105,7 @@ def sweep(name, analysis):
 def run():
     mode = modes.from_arguments(sys.argv[1:])
     environment = spice.Environment.from_signoff()
-    devices = dict(SCHEMATIC_DEVICES)
-    devices.update(biquad2_sources(environment.netlist))
+    devices = block_devices(environment.netlist)
     probes = dict(LEVELS)
     probes.update(operating_probes(devices))
 
