@@ -40,11 +40,4 @@ xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=4 ad=58 as=58 pd=402.3
 xinvp narrow wide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinvn narrow wide vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwxp xp vss 20f
-cwyp yp vss 15f
-cwop outp vss 30f
-cwxn xn vss 20f
-cwyn yn vss 15f
-cwon outn vss 30f
 .ends secaf_biquad1
