@@ -411,7 +411,6 @@ proc draw_bank {cell common bus fixed unit w l nf tie_w tie_l} {
     select clear
 }
 
-
 # finger pitch of a generated MOS from two widths
 proc mos_pitch {device w l} {
     lassign [master [string map {. p} ${device}_${w}_${l}_2] sky130::$device [list w $w l $l nf 2 guard 1]] a1 - a2
@@ -419,9 +418,8 @@ proc mos_pitch {device w l} {
     return [expr {(($b2 - $b1) - ($a2 - $a1)) / 2.0}]
 }
 
-# one MOS centred on (x, y) in its guard ring: even stripes onto a strap above that leaves at xe left of
-# the ring, odd stripes onto a strap below that leaves right of the gate column; each terminal ends
-# in a via stack up to m4, returned as net x y in the order even, odd, gate, ring
+# MOS centred on (x, y) in its guard ring, even stripes strapped above and odd stripes below; returns
+# the m4 stack of each terminal as net x y, in the order even, odd, gate, ring
 proc put_mos {device w l nf x y nets {xe ""}} {
     global WELL_MARGIN GATE_PAD
     set key [string map {. p} ${device}_${w}_${l}_$nf]
@@ -475,7 +473,6 @@ proc dnwell_ring {x1 y1 x2 y2} {
     rect dnwell $x1 $y1 $x2 $y2
     set out 0.4
     set in 1.03
-    set w [expr {$out + $in}]
     foreach {a b c d} [list \
         [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x1 + $in}] [expr {$y2 + $out}] \
         [expr {$x2 - $in}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}] \
@@ -606,14 +603,15 @@ set MOS_P {
     xh1p sky130_fd_pr__pfet_01v8_lvt {c1bp xp narrow xp}
     xh2p sky130_fd_pr__pfet_01v8_lvt {c2bp yp narrow yp}
 }
-set MOS_ROW {}
-foreach {name device nets} $MOS_P {lappend MOS_ROW $name $device $nets}
+set MOS_ROW $MOS_P
 lappend MOS_ROW xinvn sky130_fd_pr__nfet_01v8 {narrow vss wide vss}
 lappend MOS_ROW xinvp sky130_fd_pr__pfet_01v8 {narrow vdd wide vdd}
-foreach {name device nets} [lreverse [lrange $MOS_ROW 0 17]] {
-    lappend MOS_ROW [string replace $nets end end n] $device [lmap net $name {regsub {p$} $net n}]
+foreach {nets device name} [lreverse $MOS_P] {
+    lappend MOS_ROW [regsub {p$} $name n] $device [lmap net $nets {regsub {p$} $net n}]
 }
 
+# gap between guard rings, and the room a follower's deep n-well ring takes with its spacing to
+# other wells
 set GAP 4.5
 set DEEP [expr {0.5 + 1.03 + 0.4 + 6.0}]
 set x 4.0
@@ -653,8 +651,7 @@ set bottom [expr {$res_top - ($x1 - $x0) - 2.0}]
 set xl [pin_edge secaf_biquad1_res inp 0 left]
 foreach net {inp inn yn yp vss} k {1 2 3 4 5} {
     set xr [expr {$xl - 2.0 * $k - 1.0}]
-    set i 0
-    lassign [pin secaf_biquad1_res $net $i] layer a b c d
+    lassign [pin secaf_biquad1_res $net] layer a b c d
     set yr [expr {($b + $d) / 2.0}]
     rect m2 $xr [expr {$yr - 0.5}] $c [expr {$yr + 0.5}]
     stack $xr $yr 2 4
