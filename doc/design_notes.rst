@@ -917,3 +917,33 @@ parameter check (Pclm -0.747 and Drout -1.66 in bin 24 of nfet_01v8). signoff gi
 ``set ngbehavior=hsa`` for sky130, and the check now writes the same start-up file in its own
 folder. With it, every switch stays under 0.77 % of its 18.4 kohm half, the worst at ss, 85 C,
 with out1 at 0.470 V, so W stays at 15 um.
+
+biquad1 layout script
+---------------------
+biquad1 is drawn by its own script in the manner of biquad2. Each of its four banks (the a and b
+halves of C1 and of C2) is one common-centroid array of both sides with the bank drawing of
+biquad2, in which terminal a is the top plate of every square, as the bank netlists order it. The
+followers, sinks, mode switches, wide-mode ties and the inverter stand in one row under a channel
+of metal3 tracks, and the four resistors lie turned under that row in the order dummy, P, N, N, P,
+dummy. Three faults were met while the script was written.
+
+The resistor masters were generated while a bank cell was still the edit cell, so Magic left
+generated instances inside that bank and its full DRC reported poly resistor contacts and layers
+overlapping between subcells. Fix: the script returns to the scratch cell after it reads each
+piece's bounding box.
+
+The first deep n-well took its height from the follower's half width, so the n-well ring cut
+through the follower's p+ guard ring (diff/tap.3, nwell.5a). Fix: the deep n-well is the guard
+ring's box grown by 1.53 um on every side, which leaves 0.5 um between the guard ring and the
+n-well ring's inner edge.
+
+The risers of the resistors' x ends came up through the device row and met a device's riser, which
+the script's own check on shared columns stopped. Fix: those ends are carried on metal2 past the
+device row before they rise.
+
+Extraction (``signoff extract signoff/secaf_biquad1.toml secaf_biquad1``) gives the followers as
+nfet_01v8_lvt with their bodies on their sources and the resistors as res_high_po_1p41 with
+l = 154.86, the schematic's card and length, and LVS matched on the first full run. The wire loads
+estimated in the schematic were removed. With the layout extracted, the row's bench reads Q 0.4456
+and f0 712.4 kHz at code 7 at tt, against Q 0.4483 and f0 723.4 kHz at code 8 from the schematic
+(``signoff sim signoff/secaf_biquad1.toml biquad1 --corner tt``, with and without ``--schematic``).
