@@ -8,8 +8,4 @@ xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=
 
 xfn vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-
-* estimated wire loads
-cwop outp vss 30f
-cwon outn vss 30f
 .ends secaf_buffer
