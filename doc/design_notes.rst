@@ -384,6 +384,16 @@ switches are 0.42 um wide, so the tie pfets, with their n-well and guard ring, a
 switches. Each tie's gate via stack then landed on C2's vss bus. Metal of two nets that overlaps is
 one net to Magic's DRC, not a violation. Fix: the strip's height counts the ties as well.
 
+Buffer bias shorted to vss by its sink's gate bar
+-------------------------------------------------
+The first drawing of the buffer extracted (``signoff extract signoff/secaf_buffer.toml
+secaf_buffer``) with vbn and vss as one net, while Magic's full DRC read zero. The vbn column
+leaves the sink's lower gate row 1.5 um right of the device's centre, and the bar that joins the
+gate contacts was drawn about the column rather than about the device, so its right end reached
+the guard ring's metal1, which is tied to vss. Fix: the bar is centred on the device, and only the
+column moves. The extraction then gives both followers with their bodies on their sources and
+both sinks as two 15 um fingers each on vbn, and LVS matches.
+
 Switch finger pitch from generated widths
 -----------------------------------------
 The layout script takes the switches' finger pitch from the widths of generated devices. Taken
