@@ -394,6 +394,18 @@ the guard ring's metal1, which is tied to vss. Fix: the bar is centred on the de
 column moves. The extraction then gives both followers with their bodies on their sources and
 both sinks as two 15 um fingers each on vbn, and LVS matches.
 
+Buffer p-well junction counted twice once extracted
+---------------------------------------------------
+The extracted buffer carries 120.3 fF from each output to vdd. In a scratch copy of the layout
+with the deep n-well and the followers' p+ rings erased, which is not kept, the same term reads
+59.8 fF. About 60 fF is therefore Magic's p-well over deep n-well capacitance, 120 aF/um2 on the
+497 um2 of each isolated p-well. The testbench's junction stand-in (63 fF a follower at tt, sized
+for 614 um2 and 118 um) comes on top of it, so a run with the extracted buffer counts the junction
+twice. As drawn, each follower's p-well is 35.3 by 14.1 um (497 um2, 98.7 um). Beside the 2 pF
+load the extra 60 fF does not move buffer_gain at 100 kHz (0.9846 at tt). Not fixed: the stand-in
+must stay while the channel runs the buffer from its schematic, and has to go, or be cut to the
+part that Magic does not give, once the extracted buffer is in the channel.
+
 Switch finger pitch from generated widths
 -----------------------------------------
 The layout script takes the switches' finger pitch from the widths of generated devices. Taken
