@@ -15,9 +15,10 @@ set FOLLOWER_NF [dict get $FOLLOWER nf]
 set FOLLOWER_W [expr {double([dict get $FOLLOWER w]) / $FOLLOWER_NF}]
 set FOLLOWER_L [dict get $FOLLOWER l]
 
-# each sink is drawn as two fingers of half its width, P N N P in one row
-set SINK_FINGERS 2
-set SINK_W [expr {double([dict get $SINK w]) / [dict get $SINK nf] / $SINK_FINGERS}]
+# both sinks share one row in groups of P N N P, so each side has twice its schematic fingers at
+# half their width
+set SINK_GROUPS [dict get $SINK nf]
+set SINK_W [expr {double([dict get $SINK w]) / $SINK_GROUPS / 2}]
 set SINK_L [dict get $SINK l]
 
 # well and ring margins of the kit's MOS generators
@@ -99,7 +100,7 @@ proc gate_column {outline x y side {column ""}} {
 }
 
 set F [nfet_outline follower sky130_fd_pr__nfet_01v8_lvt $FOLLOWER_W $FOLLOWER_L $FOLLOWER_NF]
-set S [nfet_outline sink sky130_fd_pr__nfet_01v8 $SINK_W $SINK_L [expr {2 * $SINK_FINGERS}]]
+set S [nfet_outline sink sky130_fd_pr__nfet_01v8 $SINK_W $SINK_L [expr {4 * $SINK_GROUPS}]]
 
 set PORTS {vdd vss vbn inp inn outp outn}
 new_cell secaf_buffer
@@ -109,6 +110,7 @@ new_cell secaf_buffer
 set fx2 [dict get $F x2]
 set fy2 [dict get $F y2]
 set hf [expr {$FOLLOWER_W / 2.0}]
+if {$hf < 3.0} {fail "follower fingers of $FOLLOWER_W um leave no room for two bands"}
 set strip_height 2.0
 set y_p 0.0
 set y_n [expr {-2 * ($fy2 + $PWELL_GAP) - $strip_height}]
@@ -182,11 +184,16 @@ foreach side {p n} y [list $y_p $y_n] input {inp inn} x_out [list $x_outp $x_out
     set Y($input) $yv
 }
 
-# sink strips: outp, vss, outn, vss, outp, so the gates read P N N P
-set sink_nets {outp vss outn vss outp}
-set bands [list outp [expr {$y_sink + $hs - 4.0}] [expr {$y_sink + $hs - 1.0}] \
-    outn [expr {$y_sink - 1.5}] [expr {$y_sink + 1.5}] \
-    vss [expr {$y_sink - $hs + 1.0}] [expr {$y_sink - $hs + 4.0}]]
+# sink strips: outp, then vss, outn, vss, outp for each group, so the gates read P N N P
+set sink_nets {outp}
+for {set k 0} {$k < $SINK_GROUPS} {incr k} {lappend sink_nets vss outn vss outp}
+set band [expr {(2 * $hs - 1.0 - 2 * 0.8) / 3.0}]
+if {$band < 0.8} {fail "sink fingers of $SINK_W um leave no room for three bands"}
+set bands {}
+foreach net {outp outn vss} k {0 1 2} {
+    set y2 [expr {$y_sink + $hs - 0.5 - $k * ($band + 0.8)}]
+    lappend bands $net [expr {$y2 - $band}] $y2
+}
 set sring [dict get $S ring]
 foreach {net y1 y2} $bands {
     strips $S 0 $sink_nets $net $y1 $y2
@@ -219,7 +226,7 @@ set x_vbn 1.5
 set x_vss -1.5
 set yv [gate_column $S 0 $y_sink -1 $x_vbn]
 wire m2 $x_vbn $yv $x_vbn [expr {$bottom + 0.5}]
-via2 [expr {$x_vss - 0.3}] [expr {$Y(vss) - 1.0}] [expr {$x_vss + 0.3}] [expr {$Y(vss) + 1.0}]
+via2 [expr {$x_vss - 0.3}] [expr {$Y(vss) - $band / 2 + 0.2}] [expr {$x_vss + 0.3}] [expr {$Y(vss) + $band / 2 - 0.2}]
 wire m3 $x_vss $Y(vss) $x_vss [expr {$bottom + 0.5}]
 
 # ports on the edges: inputs left and outputs right in signal order, supplies and bias top and bottom
