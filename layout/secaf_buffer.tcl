@@ -130,7 +130,6 @@ foreach {x1 y1 x2 y2} [list \
 }
 set strip_top [expr {$y_p - $fy2 - $PWELL_GAP}]
 rect nwell -$well_x [expr {$strip_top - $strip_height}] $well_x $strip_top
-set tap [expr {$DNW_INSIDE - $DNW_OUTSIDE}]
 set tap_x [expr {$well_x - $DNW_OUTSIDE}]
 ntap_ring -$tap_x [expr {$well_bottom + $DNW_OUTSIDE}] $tap_x [expr {$well_top - $DNW_OUTSIDE}]
 
