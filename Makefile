@@ -80,11 +80,12 @@ plots:
 	python3 doc/gen_sections.py
 	python3 doc/gen_datasheet.py
 
-# biquad2 and biquad1 drawn by their scripts, written to build/layout
+# the drawn blocks, each by its own script, written to build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := secaf_biquad2 secaf_biquad1 secaf_buffer
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_biquad2.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_biquad1.tcl
+	@for block in $(DRAWN); do $(MAGIC) layout/$$block.tcl || exit 1; done
 
 # one trim unit of each biquad2 bank extracted alone, at the drawn contact coverage and the default
 mim-unit:
