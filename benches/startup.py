@@ -6,25 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from secaf import startup  # noqa: E402
 
-RAMP_END = 10e-6
-
-# reference after the supply, and reference ramping with it
-ORDERS = {"late_reference": "startup.txt", "together": "startup_together.txt"}
-
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    levels = startup.finals(startup.read(folder / "startup_static.txt"))
-
-    worst = 0.0
-    for order, name in ORDERS.items():
-        settle = startup.settling(startup.read(folder / name), levels, RAMP_END)
-        worst = max(worst, *settle.values())
-        print(f"{order}_settle_us = {max(settle.values()) * 1e6:.6g}")
-        for signal, value in settle.items():
-            print(f"{order}_{signal}_settle_us = {value * 1e6:.6g}")
-
-    print(f"settle_us = {worst * 1e6:.6g}")
+    for name, value in startup.figures(startup.orders(os.environ["SIGNOFF_DIR"])).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from secaf import measure
@@ -11,6 +13,13 @@ BIAS_TOLERANCE = 10e-3
 CURRENT_TOLERANCE = 0.1
 SIGNALS = {"outp": 1, "outn": 3, "vbn": 5, "vbp": 7, "supply_current": 9}
 COLUMNS = 10
+
+# end of the supply ramp, where settling is counted from
+RAMP_END = 10e-6
+
+# reference after the supply, and reference ramping with it, each against the static record
+ORDERS = {"late_reference": "startup.txt", "together": "startup_together.txt"}
+STATIC = "startup_static.txt"
 
 
 def static_level(time, value):
@@ -45,3 +54,21 @@ def settling(record, levels, start):
 
 def read(path):
     return measure.read_table(path, COLUMNS)
+
+
+def orders(folder):
+    """Settling of every signal in both orders of supply and reference, by order."""
+    folder = Path(folder)
+    levels = finals(read(folder / STATIC))
+    return {order: settling(read(folder / name), levels, RAMP_END) for order, name in ORDERS.items()}
+
+
+def figures(settle):
+    """Printed figures in us: the worst of each order, each signal, and settle_us over all."""
+    values = {}
+    for order, signals in settle.items():
+        values[f"{order}_settle_us"] = max(signals.values()) * 1e6
+        for signal, value in signals.items():
+            values[f"{order}_{signal}_settle_us"] = value * 1e6
+    values["settle_us"] = max(values[f"{order}_settle_us"] for order in settle)
+    return values
