@@ -80,10 +80,11 @@ plots:
 	python3 doc/gen_sections.py
 	python3 doc/gen_datasheet.py
 
-# biquad2 drawn by its script, written to build/layout
+# the drawn blocks by their scripts, written to build/layout
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_biquad2.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/secaf_bias.tcl
 
 # one trim unit of each biquad2 bank extracted alone, at the drawn contact coverage and the default
 mim-unit:

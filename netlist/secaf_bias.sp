@@ -49,13 +49,4 @@ xoff_vcasn vcasn en_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.2
 xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_vcasp vcasp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-cwire_iref iref vss 5f
-cwire_vbn vbn vss 5f
-cwire_vbp vbp vss 5f
-cwire_vcasn vcasn vss 3f
-cwire_vcasp vcasp vss 3f
-cwire_ref_mid ref_mid vss 2f
-cwire_pfet_mid pfet_mid vss 2f
-cwire_en_bar en_bar vss 3f
 .ends secaf_bias
