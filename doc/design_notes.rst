@@ -917,3 +917,31 @@ parameter check (Pclm -0.747 and Drout -1.66 in bin 24 of nfet_01v8). signoff gi
 ``set ngbehavior=hsa`` for sky130, and the check now writes the same start-up file in its own
 folder. With it, every switch stays under 0.77 % of its 18.4 kohm half, the worst at ss, 85 C,
 with out1 at 0.470 V, so W stays at 15 um.
+
+Bias block rings abutted between instances
+------------------------------------------
+The first drawing of the bias block placed the generated fingers so that neighbouring guard rings
+shared a side. Magic's full DRC then read about 1,500 overlaps of contacts, implants and LVT
+markers between the instances, with n-well spacing and latch-up errors in their wake. Fix: the
+rings stand apart by the n-well spacing plus their well margins (1.7 um between the rings), and
+an li strip joins them along the edge that faces the gate bank, so one tap per row ties them all.
+
+Generated masters made inside the bias block
+--------------------------------------------
+A master is generated at the origin and deleted once its box is read. Made after the first
+fingers were placed, this deleted a placed finger in place of the new master, and the DRC read
+overlaps everywhere. Fix: every master of the block is made and read in an empty cell before the
+block is started.
+
+Ring size taken as its centreline
+---------------------------------
+The master's box less the well margin is the centreline of the guard ring, not its outer edge.
+Used as the outer edge, it put the p-row n-wells 1.17 um apart, under the 1.27 um rule, and the
+row's tap riser 0.085 um from the first stripe's via. Fix: half the ring's width is added to both
+half sizes, and the tap riser is set out 1 um to the left of the ring.
+
+Filter resistor heads read as one
+---------------------------------
+The filter resistor's end contacts were read as the bounding box of both heads, so both end vias
+landed at its middle and the extraction shorted iref to vbn. Fix: the upper head is read from the
+master's upper half alone, and the lower head is its mirror.
