@@ -524,6 +524,15 @@ DRC, LVS (172 devices, 16 ports) and extraction, and ends in SIGNOFF PASS.
 
    Biquad2 as drawn (make layout), drawn from the GDS by doc/plot_layout.py.
 
+The bias block is drawn by layout/secaf_bias.tcl and measures 100.6 by 136.1 um (13,686 um²). An
+nfet row and a pfet row of single fingers, each finger in its own guard ring, face each other across
+the gate tracks, and the filter resistor stands upright beside them. The reference and the feeds on
+vbn, and the pfet pair on vbp, are fingers of one width placed about one centroid, each mirror with
+a tied-off unit finger of the copies it feeds in the other blocks (biquad1's sinks, biquad2's
+sources). ``signoff run signoff/secaf_bias.toml`` runs Magic's and KLayout's DRC, LVS (19 devices,
+6 ports) and extraction, and holds the channel's start-up around the extracted block at 7.21, 7.32
+and 7.27 us at tt, slow and fast (row bias_startup, at most 50 us). It ends in SIGNOFF PASS.
+
 Change history
 --------------
 

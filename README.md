@@ -102,6 +102,13 @@ bench at each corner. Since the refit for both modes biquad2 sits about 3 % abov
 corner, where the wide mode's Butterworth match needs it. The same run plants the layout fault (one trim switch's gate left off its
 bit line) and LVS catches it.
 
+The bias block alone is signed off by `signoff run signoff/secaf_bias.toml` (SIGNOFF PASS):
+Magic's and KLayout's DRC, LVS (19 devices, 6 ports), extraction (556 fF of wiring), and the row
+bias_startup, the start-up of the trimmed channel around the extracted bias block under the
+start-up criteria: 7.21 us at tt, 7.32 us at slow and 7.27 us at fast, at codes 7, 2 and 15, set
+by the outputs in the order with the reference after the supply. The same run plants a layout
+fault (one finger of the vbp feed with its gate on iref) and LVS catches it.
+
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
 ![Trimmed response at tt with wide high against Butterworth at 1227 kHz](doc/response_wide_tt.png)
@@ -234,6 +241,31 @@ minimum cut.
 The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 
 ![biquad2 as drawn](doc/layout_biquad2.png)
+
+The bias block is drawn by `layout/secaf_bias.tcl` in the same way and from netlist/secaf_bias.sp,
+with the unit fingers of the copies read from netlist/secaf_biquad1.sp and
+netlist/secaf_biquad2.sp. It measures 100.6 by 136.1 um (13,686 um², from
+`signoff run signoff/secaf_bias.toml`). Every finger sits in its own guard ring, and the rings of a
+row are joined on li and tapped once at the row's left end. The nfet row lies at the bottom and
+the pfet row above it, with the gate tracks between them, the nfet drains and sources under the
+nfet row and the pfet drains and sources over the pfet row. The filter resistor stands upright at
+the right of the rows, and nets held in more than one bank of tracks are joined by metal4 columns
+beyond it.
+
+| Row | Fingers, left to right |
+|---|---|
+| nfet | sink unit finger (dummy), ref, feed, casp feed, feed, ref, cascode, casn diode, vbn decoupling, the three off switches, inverter |
+| pfet | source unit finger (dummy), bottom, casn feed, bottom, cascode (two fingers), casp diode, vbp decoupling, the two off switches, inverter |
+
+The reference and both feeds on vbn are 10 um fingers at L = 2 um placed about one centroid, and
+so are the two bottom fingers and the casn feed on vbp at 30 um. The unit finger of biquad1's sinks
+(50 um, L = 2 um) stands beside the nfet mirror and that of biquad2's sources beside the pfet
+mirror, each with every terminal on its rail.
+
+| Edge | Ports, in order |
+|---|---|
+| left | vdd, iref, en, vss (top to bottom) |
+| right | vbn, vbp (top to bottom) |
 
 ## Ports
 
