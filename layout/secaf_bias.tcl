@@ -26,8 +26,9 @@ proc finger {text name fingers} {
 
 # a unit finger of a copy drawn in another block, all its terminals on the rail
 proc unit_finger {file name rail} {
-    set params [device [read_text netlist/$file] $name]
-    set model [lindex [nets [read_text netlist/$file] $name] 4]
+    set text [read_text netlist/$file]
+    set params [device $text $name]
+    set model [lindex [nets $text $name] 4]
     return [list $model [expr {double([dict get $params w]) / [dict get $params nf]}] [dict get $params l] \
         $rail $rail $rail $rail]
 }
@@ -88,8 +89,10 @@ proc draw_row {row side x0 yedge} {
     set x $x0
     set out {}
     set band [expr {$side eq "n" ? $yedge - $TAP : $yedge + $TAP}]
+    set rail [expr {$side eq "n" ? "vss" : "vdd"}]
     foreach item $row {
         lassign $item model w l d g s b
+        if {$b ne $rail} {fail "a body off $rail in the $side row, where the rings are on $rail"}
         lassign [mos_master $model $w $l $side] key hx hy gy1 gy2 sx dy1 dy2
         set xc [expr {$x + $hx}]
         set yc [expr {$side eq "n" ? $yedge - $hy : $yedge + $hy}]
@@ -257,7 +260,6 @@ foreach {name tracks} [list top $TOP gate $GATE bottom $BOTTOM] {
 }
 dict for {net ys} $NET_BANKS {
     if {[llength $ys] < 2} continue
-    set COLUMN($net) $column
     riser m4 $column [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     foreach y $ys {stack $column $y 3 4}
     foreach name {top gate bottom} {
