@@ -82,7 +82,7 @@ plots:
 
 # the drawn blocks, each by its own script, written to build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := secaf_biquad2 secaf_biquad1 secaf_buffer
+DRAWN := secaf_biquad2 secaf_biquad1 secaf_buffer secaf_bias
 layout:
 	mkdir -p build/layout
 	@for block in $(DRAWN); do $(MAGIC) layout/$$block.tcl || exit 1; done

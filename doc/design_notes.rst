@@ -969,3 +969,31 @@ l = 154.86, the schematic's card and length, and LVS matched on the first full r
 estimated in the schematic were removed. With the layout extracted, the row's bench reads Q 0.4456
 and f0 712.4 kHz at code 7 at tt, against Q 0.4483 and f0 723.4 kHz at code 8 from the schematic
 (``signoff sim signoff/secaf_biquad1.toml biquad1 --corner tt``, with and without ``--schematic``).
+
+Bias block rings abutted between instances
+------------------------------------------
+The first drawing of the bias block placed the generated fingers so that neighbouring guard rings
+shared a side. Magic's full DRC then read about 1,500 overlaps of contacts, implants and LVT
+markers between the instances, with n-well spacing and latch-up errors in their wake. Fix: the
+rings stand apart by the n-well spacing plus their well margins (1.7 um between the rings), and
+an li strip joins them along the edge that faces the gate bank, so one tap per row ties them all.
+
+Generated masters made inside the bias block
+--------------------------------------------
+A master is generated at the origin and deleted once its box is read. Made after the first
+fingers were placed, this deleted a placed finger in place of the new master, and the DRC read
+overlaps everywhere. Fix: every master of the block is made and read in an empty cell before the
+block is started.
+
+Ring size taken as its centreline
+---------------------------------
+The master's box less the well margin is the centreline of the guard ring, not its outer edge.
+Used as the outer edge, it put the p-row n-wells 1.17 um apart, under the 1.27 um rule, and the
+row's tap riser 0.085 um from the first stripe's via. Fix: half the ring's width is added to both
+half sizes, and the tap riser is set out 1 um to the left of the ring.
+
+Filter resistor heads read as one
+---------------------------------
+The filter resistor's end contacts were read as the bounding box of both heads, so both end vias
+landed at its middle and the extraction shorted iref to vbn. Fix: the upper head is read from the
+master's upper half alone, and the lower head is its mirror.
