@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws doc/layout_biquad2.png from the GDS of secaf_biquad2 that `make layout` writes.
+"""Draws doc/layout_BLOCK.png of every drawn block and of the top cell from the GDS that
+`make layout` writes.
 
 Run it with the Python that carries the klayout module: `$PYTHON_EXE doc/plot_layout.py`.
 """
@@ -9,9 +10,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/layout/secaf_biquad2.gds"
-PNG = ROOT / "doc/layout_biquad2.png"
-WIDTH = 1600
+CELLS = ["secaf_biquad1", "secaf_biquad2", "secaf_buffer", "secaf_bias", "secaf"]
+# the longer side of the picture, in pixels
+SIZE = 1200
 
 # layer, datatype, colour, dither pattern, bottom first
 LAYERS = [
@@ -31,10 +32,16 @@ OUTLINE = (1000, 0)
 PORTS = (1001, 0)
 
 
-def main():
+def draw(cell):
+    gds = ROOT / "build/layout" / f"{cell}.gds"
+    if not gds.is_file():
+        raise SystemExit(f"plot_layout: {gds.relative_to(ROOT)} is missing; run make layout first")
+    png = ROOT / "doc" / f"layout_{cell.removeprefix('secaf_')}.png"
     layout = db.Layout()
-    layout.read(str(GDS))
-    top = layout.top_cell()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise SystemExit(f"plot_layout: {gds.relative_to(ROOT)} holds no cell {cell}")
 
     outline = layout.layer(*OUTLINE)
     top.shapes(outline).insert(top.bbox())
@@ -71,10 +78,18 @@ def main():
         node.dither_pattern = 1
         node.width = width
         view.insert_layer(view.end_layers(), node)
+    view.select_cell(top.cell_index(), 0)
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
-    view.save_image(str(PNG), WIDTH, round(WIDTH * box.height() / box.width()) + 40)
+    scale = SIZE / max(box.width(), box.height())
+    view.save_image(str(png), round(box.width() * scale) + 40, round(box.height() * scale) + 40)
+    print(f"wrote {png.relative_to(ROOT)}")
+
+
+def main():
+    for cell in CELLS:
+        draw(cell)
 
 
 if __name__ == "__main__":
