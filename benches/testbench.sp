@@ -61,16 +61,5 @@ rsourcen inn_source inn 200
 
 * channel and its load
 xdut vdd 0 iref inp inn outp outn t0 t1 t2 t3 en wide secaf
-
-* p-well to deep n-well junctions of the nfet followers, on the follower sources inside xdut
-* no extraction gives them, and the kit's pw2dn card leaves tens of microamps unresolved at the
-* well node in ngspice, so capacitors from the card's area and sidewall terms at 1.2 V reverse
-* stand in, following the corner's junction parameters
-* biquad1: 128 um2 and 48 um a follower
-cwell_q1p xdut.out1p vdd {sw_pw_dnw_cj*1e-12*87.67 + 3.743e-16*sw_func_pw_dnw_cj*36.47}
-cwell_q1n xdut.out1n vdd {sw_pw_dnw_cj*1e-12*87.67 + 3.743e-16*sw_func_pw_dnw_cj*36.47}
-* buffer: 614 um2 and 118 um a follower, 40 fingers in a row
-cwell_bufp outp vdd {sw_pw_dnw_cj*1e-12*420.55 + 3.743e-16*sw_func_pw_dnw_cj*89.66}
-cwell_bufn outn vdd {sw_pw_dnw_cj*1e-12*420.55 + 3.743e-16*sw_func_pw_dnw_cj*89.66}
 cloadp outp 0 2p
 cloadn outn 0 2p

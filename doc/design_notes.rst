@@ -406,6 +406,19 @@ load the extra 60 fF does not move buffer_gain at 100 kHz (0.9846 at tt). Not fi
 must stay while the channel runs the buffer from its schematic, and has to go, or be cut to the
 part that Magic does not give, once the extracted buffer is in the channel.
 
+Junction stand-ins leave the testbench
+--------------------------------------
+The plan holds that Magic extracts no p-well to deep n-well junction, so the followers' junctions
+were carried as capacitors, first in the block netlists and then, once the blocks were drawn, in
+the testbench beside whatever netlist the run used (signoff refuses ideal elements in a drawn
+block's schematic). Magic extracts no diode there, but it does give the junction's area and
+perimeter capacitance: about 60 fF a buffer follower (above) and, in ``signoff extract
+signoff/secaf_biquad1.toml secaf_biquad1``, 18.9 fF in all from each biquad1 output to vdd. With
+every block extracted in the channel's configurations the stand-ins counted the junctions twice,
+so they were removed from the testbench. Runs that still take biquad1 or the buffer from its
+schematic, the leaf benches' neighbours and ``--schematic`` runs, now leave the junctions out, as
+they leave out the wiring.
+
 Switch finger pitch from generated widths
 -----------------------------------------
 The layout script takes the switches' finger pitch from the widths of generated devices. Taken

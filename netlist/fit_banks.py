@@ -91,7 +91,9 @@ def draw(banks, schematic):
     gen_trim_banks.write(banks)
     if schematic:
         return
-    drawn = subprocess.run(["make", "-s", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    # only the blocks that hold banks are redrawn; the others were drawn before the fit
+    drawn = subprocess.run(["make", "-s", "layout", "DRAWN=secaf_biquad2 secaf_biquad1"], cwd=ROOT,
+                           capture_output=True, text=True, timeout=600)
     if drawn.returncode != 0:
         raise RuntimeError(f"make layout failed:\n{drawn.stdout[-2000:]}{drawn.stderr[-2000:]}")
 
