@@ -80,9 +80,9 @@ plots:
 	python3 doc/gen_sections.py
 	python3 doc/gen_datasheet.py
 
-# the drawn blocks, each by its own script, written to build/layout
+# the drawn blocks, each by its own script, then the top cell from their GDS, written to build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := secaf_biquad2 secaf_biquad1 secaf_buffer secaf_bias
+DRAWN := secaf_biquad2 secaf_biquad1 secaf_buffer secaf_bias secaf
 layout:
 	mkdir -p build/layout
 	@for block in $(DRAWN); do $(MAGIC) layout/$$block.tcl || exit 1; done

@@ -54,18 +54,19 @@ class Environment:
         return text
 
 
-def channel_circuit(schematic_blocks=()):
+def channel_circuit(schematic_blocks=(), top_schematic=True):
     """The channel in its testbench, one text for the trim and every command bench.
 
     `schematic_blocks` names netlist files included as they are, for blocks that the run's
     netlist does not hold. Benches set the tone, step and code parameters with alterparam,
     so that the circuit text, and with it the mismatch draw, stays that of the trim run.
+    Where the run's netlist is the extracted top cell, `top_schematic` is false, because a
+    second definition of secaf would replace the extracted one.
     """
     lines = [f".include {NETLIST / name}" for name in schematic_blocks]
-    lines += [
-        f".include {NETLIST / 'secaf.sp'}",
-        f".include {BENCHES / 'testbench.sp'}",
-    ]
+    if top_schematic:
+        lines.append(f".include {NETLIST / 'secaf.sp'}")
+    lines.append(f".include {BENCHES / 'testbench.sp'}")
     return "\n".join(lines) + "\n"
 
 
