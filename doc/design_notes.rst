@@ -997,3 +997,11 @@ Filter resistor heads read as one
 The filter resistor's end contacts were read as the bounding box of both heads, so both end vias
 landed at its middle and the extraction shorted iref to vbn. Fix: the upper head is read from the
 master's upper half alone, and the lower head is its mirror.
+
+Top cell columns left off their trunks
+--------------------------------------
+The top cell's runs put a via3 at every bend but none at the far end, where a metal4 column stops
+on its metal3 trunk. The columns from biquad1's and biquad2's vdd, from both vbn pins and from the
+left-edge wide pin therefore crossed their trunks without joining them. Magic's DRC read zero, and
+LVS read vdd, vbn and wide each split in two. Fix: a run that ends on a trunk takes a via3 at its
+last point too. The same open, on biquad2's wide alone, is kept as the top cell's planted fault.
