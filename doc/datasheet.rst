@@ -533,6 +533,40 @@ sources). ``signoff run signoff/secaf_bias.toml`` runs Magic's and KLayout's DRC
 6 ports) and extraction, and holds the channel's start-up around the extracted block at 7.21, 7.32
 and 7.27 us at tt, slow and fast (row bias_startup, at most 50 us). It ends in SIGNOFF PASS.
 
+The top cell secaf is drawn by layout/secaf.tcl, which reads the four blocks from their own GDS and
+adds only straight wires, the ports and a p+ ring on the cell's edge. It measures 866.2 by 493.1 um
+(427,498 um²). Biquad1 stands at the left and biquad2 to its right, placed so that biquad1's outputs
+and biquad2's inputs lie on the same two tracks. The buffer sits right of biquad2's outputs, and the
+bias block, turned by 180 degrees, stands above the buffer. Every P and N pair runs on neighbouring
+tracks of equal length. The supplies, vbn, wide and the trim bits meet on metal3 trunks under the
+blocks. The inputs and outputs sit on opposite edges, because about 11 fF of unbalanced coupling
+from the input pair to the output pair would bring the stopband rejection down to 50 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Ports
+     - Layer
+   * - left
+     - wide, inp, inn (top to bottom)
+     - metal3
+   * - right
+     - vss, en, iref, vdd (top to bottom)
+     - metal3
+   * - right
+     - outp, outn
+     - metal2
+   * - bottom
+     - t3, t2, t1, t0 (left to right)
+     - metal4
+
+``signoff run signoff/secaf_top.toml`` runs Magic's and KLayout's DRC, LVS of the whole hierarchy,
+extraction and the check of the LEF abstract (build/layout/secaf.lef) against the layout. On the
+whole extracted channel the least rejection from 5 to 30 MHz after trim reads 65.9, 69.7 and
+62.7 dB at tt, slow and fast, at codes 5, 0 and 12 (row top_rej_stop, at least 50 dB). These runs
+keep the testbench's p-well junction capacitors on the follower sources. It ends in SIGNOFF PASS.
+
 Change history
 --------------
 

@@ -109,6 +109,13 @@ start-up criteria: 7.21 us at tt, 7.32 us at slow and 7.27 us at fast, at codes 
 by the outputs in the order with the reference after the supply. The same run plants a layout
 fault (one finger of the vbp feed with its gate on iref) and LVS catches it.
 
+The top cell alone is signed off by `signoff run signoff/secaf_top.toml` (SIGNOFF PASS): Magic's
+and KLayout's DRC, LVS of the whole hierarchy, extraction, the LEF abstract against the layout,
+and the row top_rej_stop, the least rejection from 5 to 30 MHz after trim on the whole extracted
+channel: 65.9 dB at tt, 69.7 dB at slow and 62.7 dB at fast, at codes 5, 0 and 12. The cell
+measures 866.2 by 493.1 um. The same run plants a layout fault (biquad2's wide spine left off its
+trunk) and LVS catches it.
+
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
 ![Trimmed response at tt with wide high against Butterworth at 1227 kHz](doc/response_wide_tt.png)
