@@ -534,10 +534,10 @@ sources). ``signoff run signoff/secaf_bias.toml`` runs Magic's and KLayout's DRC
 and 7.27 us at tt, slow and fast (row bias_startup, at most 50 us). It ends in SIGNOFF PASS.
 
 The top cell secaf is drawn by layout/secaf.tcl, which reads the four blocks from their own GDS and
-adds only straight wires, the ports and a p+ ring on the cell's edge. It measures 866.2 by 493.1 um
-(427,498 um²). Biquad1 stands at the left and biquad2 to its right, placed so that biquad1's outputs
+adds only straight wires, the ports and a p+ ring on the cell's edge. It measures 811.4 by 493.1 um
+(400,470 um²). Biquad1 stands at the left and biquad2 to its right, placed so that biquad1's outputs
 and biquad2's inputs lie on the same two tracks. The buffer sits right of biquad2's outputs, and the
-bias block, turned by 180 degrees, stands above the buffer. Every P and N pair runs on neighbouring
+bias block stands above the right end of biquad2 with vbn and vbp facing the gap beside it. Every P and N pair runs on neighbouring
 tracks of equal length. The supplies, vbn, wide and the trim bits meet on metal3 trunks under the
 blocks. The inputs and outputs sit on opposite edges, because about 11 fF of unbalanced coupling
 from the input pair to the output pair would bring the stopband rejection down to 50 dB.
@@ -551,11 +551,11 @@ from the input pair to the output pair would bring the stopband rejection down t
    * - left
      - wide, inp, inn (top to bottom)
      - metal3
+   * - top
+     - vdd, vss, iref, en (left to right)
+     - metal4
    * - right
-     - vss, en, iref, vdd (top to bottom)
-     - metal3
-   * - right
-     - outp, outn
+     - outp, outn (top to bottom)
      - metal2
    * - bottom
      - t3, t2, t1, t0 (left to right)

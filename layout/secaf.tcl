@@ -23,24 +23,19 @@ foreach leaf $LEAVES {
     select clear
 }
 
-# a leaf's origin in the top cell, turned by 0 or 180 degrees
-proc place_leaf {leaf x y turn} {
+# a leaf with its origin at (x, y) in the top cell
+proc place_leaf {leaf x y} {
     global PLACE_AT
-    set PLACE_AT($leaf) [list $x $y $turn]
+    set PLACE_AT($leaf) [list $x $y]
     box values 0 0 0 0
-    if {$turn} {
-        getcell $leaf 180 child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $leaf child 0 0 parent [um $x] [um $y]
-    }
+    getcell $leaf child 0 0 parent [um $x] [um $y]
 }
 
 proc at {leaf net} {
     global PLACE_AT PORT
-    lassign $PLACE_AT($leaf) x y turn
+    lassign $PLACE_AT($leaf) x y
     lassign $PORT($leaf,$net) px py
-    set sign [expr {$turn ? -1 : 1}]
-    return [list [expr {$x + $sign * $px}] [expr {$y + $sign * $py}]]
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
 proc at_x {leaf net} {return [lindex [at $leaf $net] 0]}
@@ -48,11 +43,8 @@ proc at_y {leaf net} {return [lindex [at $leaf $net] 1]}
 
 proc edge {leaf side} {
     global PLACE_AT LEAF_BOX
-    lassign $PLACE_AT($leaf) x y turn
+    lassign $PLACE_AT($leaf) x y
     lassign $LEAF_BOX($leaf) x1 y1 x2 y2
-    if {$turn} {
-        lassign [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] x1 y1 x2 y2
-    }
     return [dict get [dict create left [expr {$x + $x1}] bottom [expr {$y + $y1}] \
         right [expr {$x + $x2}] top [expr {$y + $y2}]] $side]
 }
@@ -86,12 +78,12 @@ set PITCH 2.5
 set MARGIN 3.0
 
 # floorplan: biquad1 on the left, biquad2 to its right with its inputs level with biquad1's outputs,
-# the buffer right of biquad2's outputs and the bias block above the buffer, turned so that its
-# reference and enable face the right edge
-place_leaf secaf_biquad1 0 0 0
+# the buffer right of biquad2's outputs and the bias block above biquad2's right end, its bias
+# outputs facing the gap beside biquad2
+place_leaf secaf_biquad1 0 0
 lassign $PORT(secaf_biquad2,inp) - b2_inp
 set b2_x [expr {[edge secaf_biquad1 right] + $GAP - [lindex $LEAF_BOX(secaf_biquad2) 0]}]
-place_leaf secaf_biquad2 $b2_x [expr {[at_y secaf_biquad1 outp] - $b2_inp}] 0
+place_leaf secaf_biquad2 $b2_x [expr {[at_y secaf_biquad1 outp] - $b2_inp}]
 if {abs([at_y secaf_biquad2 inn] - [at_y secaf_biquad1 outn]) > 0.001} {
     fail "biquad1's outputs and biquad2's inputs differ in pitch"
 }
@@ -99,20 +91,18 @@ if {abs([at_y secaf_biquad2 inn] - [at_y secaf_biquad1 outn]) > 0.001} {
 set column_left [expr {[edge secaf_biquad2 right] + $GAP}]
 set middle_out [expr {([at_y secaf_biquad2 outp] + [at_y secaf_biquad2 outn]) / 2.0}]
 set middle_in [expr {([lindex $PORT(secaf_buffer,inp) 1] + [lindex $PORT(secaf_buffer,inn) 1]) / 2.0}]
-place_leaf secaf_buffer [expr {$column_left - [lindex $LEAF_BOX(secaf_buffer) 0]}] [expr {$middle_out - $middle_in}] 0
+place_leaf secaf_buffer [expr {$column_left - [lindex $LEAF_BOX(secaf_buffer) 0]}] [expr {$middle_out - $middle_in}]
 
 lassign $LEAF_BOX(secaf_bias) x1 y1 x2 y2
-place_leaf secaf_bias [expr {$column_left + $x2}] [expr {[edge secaf_buffer top] + $GAP + $y2}] 1
+place_leaf secaf_bias [expr {[edge secaf_biquad2 right] - $x2}] [expr {[edge secaf_biquad2 top] + $GAP - $y1}]
 
-# gap columns: biquad1's right side, biquad2's right side, and the right margin
+# gap columns beside biquad1 and biquad2, and the left margin
 set g1 [expr {[edge secaf_biquad1 right] + 4.0}]
 set g2 [expr {[edge secaf_biquad2 right] + 3.0}]
-set x_right_vdd [expr {[edge secaf_bias right] + 2.0}]
-set x_right_vss [expr {$x_right_vdd + $PITCH}]
-set right [expr {$x_right_vss + $MARGIN}]
+set right [expr {[edge secaf_buffer right] + $MARGIN}]
 set x_wide [expr {[edge secaf_biquad1 left] - 2.5}]
 set left [expr {$x_wide - $MARGIN}]
-set top [expr {[edge secaf_biquad1 top] + $MARGIN}]
+set top [expr {max([edge secaf_biquad1 top], [edge secaf_bias top]) + $MARGIN}]
 
 # trunks below every leaf, one row a net
 set lowest [expr {min([edge secaf_biquad1 bottom], [edge secaf_buffer bottom], [edge secaf_biquad2 bottom])}]
@@ -160,10 +150,28 @@ run [list [list [at_x secaf_bias vbn] [at_y secaf_bias vbn]] [list [expr {$g2 + 
 set y_vdd [at_y secaf_biquad2 vdd]
 run [list [list [at_x secaf_biquad2 vdd] $y_vdd] [list $g2 $y_vdd] [list $g2 $TRUNK(vdd)]] 1
 
-# biquad1's supply and bias from its right side down the first gap
+# biquad1's supply and bias from its right side down the first gap, the bias block's supplies
+# across to the same gap, and both supplies up to the upper edge
 run [list [list [at_x secaf_biquad1 vdd] [at_y secaf_biquad1 vdd]] [list $g1 [at_y secaf_biquad1 vdd]] [list $g1 $TRUNK(vdd)]] 1
 set x [expr {$g1 + $PITCH}]
 run [list [list [at_x secaf_biquad1 vbn] [at_y secaf_biquad1 vbn]] [list $x [at_y secaf_biquad1 vbn]] [list $x $TRUNK(vbn)]] 1
+set x_vss [expr {$g1 + 2 * $PITCH}]
+foreach net {vdd vss} x [list $g1 $x_vss] {
+    lassign [at secaf_bias $net] xb yb
+    wire m3 $xb $yb $x $yb
+    stack $x $yb 3 4
+    wire m4 $x [expr {$top - 0.5}] $x $TRUNK($net)
+    port_label $net m4 $x [expr {$top - 0.5}]
+}
+stack $x_vss $TRUNK(vss) 3 4
+
+# reference and enable up to the upper edge, beside the bias block
+foreach net {en iref} k {1 2} {
+    lassign [at secaf_bias $net] xb yb
+    set x [expr {[edge secaf_bias left] - 1.0 - $k * $PITCH}]
+    run [list [list $xb $yb] [list $x $yb] [list $x [expr {$top - 0.5}]]]
+    port_label $net m4 $x [expr {$top - 0.5}]
+}
 
 # wide from the left edge down to its trunk
 run [list [list [at_x secaf_biquad1 wide] [at_y secaf_biquad1 wide]] [list $x_wide [at_y secaf_biquad1 wide]] [list $x_wide $TRUNK(wide)]] 1
@@ -189,7 +197,7 @@ wire m4 $x [expr {[edge secaf_biquad2 bottom] - 2.0}] $x $TRUNK(wide)
 stack $x $TRUNK(wide) 3 4
 lappend DROPS(wide) $x $x_wide
 
-# buffer: vss and vbn from its lower edge, vdd from its upper edge over to the right margin
+# buffer: vss and vbn from its lower edge, vdd from its upper edge over to biquad2's vdd column
 lassign [at secaf_buffer vss] x y
 wire m3 $x [expr {$y - 0.5}] $x [expr {[edge secaf_buffer bottom] - 1.0}]
 stack $x [expr {[edge secaf_buffer bottom] - 1.0}] 3 4
@@ -203,26 +211,12 @@ wire m4 $x [expr {[edge secaf_buffer bottom] - 1.0}] $x $TRUNK(vbn)
 stack $x $TRUNK(vbn) 3 4
 lappend DROPS(vbn) $x [expr {$g1 + $PITCH}] [expr {$g2 + 2 * $PITCH}]
 lassign [at secaf_buffer vdd] x y
-set y_link [expr {([edge secaf_buffer top] + [edge secaf_bias bottom]) / 2.0}]
+set y_link [expr {[edge secaf_buffer top] + 3.0}]
 wire m3 $x [expr {$y - 0.5}] $x $y_link
-wire m3 $x $y_link $x_right_vdd $y_link
-stack $x_right_vdd $y_link 3 4
-lappend DROPS(vdd) $g1 $g2 $x_right_vdd
-
-# bias supplies, reference and enable straight out to the right edge; the supplies' columns run
-# down the right margin to their trunks
-foreach net {vdd vss iref en} {
-    set y [at_y secaf_bias $net]
-    wire m3 [at_x secaf_bias $net] $y [expr {$right - 0.5}] $y
-    port_label $net m3 [expr {$right - 0.5}] $y
-}
-foreach net {vdd vss} x [list $x_right_vdd $x_right_vss] {
-    set y [at_y secaf_bias $net]
-    stack $x $y 3 4
-    wire m4 $x $y $x $TRUNK($net)
-    stack $x $TRUNK($net) 3 4
-}
-lappend DROPS(vss) $x_right_vss
+wire m3 $x $y_link $g2 $y_link
+stack $g2 $y_link 3 4
+lappend DROPS(vdd) $g1 $g2
+lappend DROPS(vss) $x_vss
 
 # trunks from their first drop to their last
 foreach net {vbn vss vdd wide t0 t1 t2 t3} {
@@ -234,9 +228,8 @@ foreach net {vbn vss vdd wide t0 t1 t2 t3} {
 foreach {net leaf port} {vbn secaf_bias vbn vbp secaf_bias vbp out1p secaf_biquad1 outp out1n secaf_biquad1 outn
         out2p secaf_biquad2 outp out2n secaf_biquad2 outn} {
     lassign [at $leaf $port] x y
-    set side [expr {$leaf eq "secaf_bias" ? -1.5 : 1.5}]
-    box values [um [expr {[edge $leaf [expr {$leaf eq "secaf_bias" ? "left" : "right"}]] + $side - 0.25}]] [um [expr {$y - 0.25}]] \
-        [um [expr {[edge $leaf [expr {$leaf eq "secaf_bias" ? "left" : "right"}]] + $side + 0.25}]] [um [expr {$y + 0.25}]]
+    set x [expr {[edge $leaf right] + 1.5}]
+    box values [um [expr {$x - 0.25}]] [um [expr {$y - 0.25}]] [um [expr {$x + 0.25}]] [um [expr {$y + 0.25}]]
     label $net c m3
 }
 

@@ -113,7 +113,7 @@ The top cell alone is signed off by `signoff run signoff/secaf_top.toml` (SIGNOF
 and KLayout's DRC, LVS of the whole hierarchy, extraction, the LEF abstract against the layout,
 and the row top_rej_stop, the least rejection from 5 to 30 MHz after trim on the whole extracted
 channel: 65.9 dB at tt, 69.7 dB at slow and 62.7 dB at fast, at codes 5, 0 and 12. The cell
-measures 866.2 by 493.1 um. The same run plants a layout fault (biquad2's wide spine left off its
+measures 811.4 by 493.1 um. The same run plants a layout fault (biquad2's wide spine left off its
 trunk) and LVS catches it.
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
