@@ -565,7 +565,9 @@ from the input pair to the output pair would bring the stopband rejection down t
 extraction and the check of the LEF abstract (build/layout/secaf.lef) against the layout. On the
 whole extracted channel the least rejection from 5 to 30 MHz after trim reads 65.9, 69.7 and
 62.7 dB at tt, slow and fast, at codes 5, 0 and 12 (row top_rej_stop, at least 50 dB). These runs
-keep the testbench's p-well junction capacitors on the follower sources. It ends in SIGNOFF PASS.
+keep the testbench's p-well junction capacitors on the follower sources. Without them the same
+figures read 65.8, 69.4 and 62.6 dB at the same codes (extracted layout, ``signoff sim
+signoff/secaf_top.toml ac`` on a copy of the testbench without them). The run ends in SIGNOFF PASS.
 
 Change history
 --------------
