@@ -997,3 +997,27 @@ Filter resistor heads read as one
 The filter resistor's end contacts were read as the bounding box of both heads, so both end vias
 landed at its middle and the extraction shorted iref to vbn. Fix: the upper head is read from the
 master's upper half alone, and the lower head is its mirror.
+
+biquad1's circuit faults left in its netlist
+--------------------------------------------
+The two circuit faults planted in biquad1 (its C1 and C2 half banks exchanged, and its follower
+bodies on vss) patched its netlist alone. Once the channel ran biquad1 from its extracted layout,
+that netlist was only the LVS reference, so a fault run simulated the unchanged drawing. Fix: each
+patch changes the netlist and the layout script alike, and its fault entries rebuild the layout
+with ``make layout``. The banks fault exchanges the subcircuits in the script's list of banks, so
+the C1 arrays are drawn with C2's squares and switches and the reverse. The body fault takes each
+follower's guard ring to the vss track. In a copy with either patch, Magic's DRC reads zero,
+KLayout's DRC passes, LVS against the patched netlist matches, and ``signoff extract
+signoff/secaf_biquad1.toml secaf_biquad1`` shows the slip: 797.5 um2 of fixed squares and 0.42 um
+switch fingers at each C1 position in place of 627 um2 and 6 um, or both followers' bodies on vss.
+
+Butterworth match lost with every block extracted
+-------------------------------------------------
+With every block extracted, the trimmed channel at tt reads 0.966 dB of Butterworth error at
+code 5 (617.0 kHz), against the 0.5 dB row, and the model check reads 1.013 dB (the clean run of
+``signoff run signoff/secaf.toml --only faults -j 2``, and ``make check-model``). The banks were
+last fitted with biquad2 alone extracted, where code 6 read 0.319 dB, and the extracted biquad1
+moves its own f0 and Q (biquad1 layout script). In the same run the banks fault reads 0.642 dB and
+the body fault 0.843 dB at tt, both below the clean channel, so neither fault is caught, and the
+model check fails on the clean copy, so its fault is no catch either. Fix: not made. The banks are
+to be refitted on the extracted channel (``make fit``), and the faults run again after it.
