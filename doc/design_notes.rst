@@ -1019,5 +1019,6 @@ code 5 (617.0 kHz), against the 0.5 dB row, and the model check reads 1.013 dB (
 last fitted with biquad2 alone extracted, where code 6 read 0.319 dB, and the extracted biquad1
 moves its own f0 and Q (biquad1 layout script). In the same run the banks fault reads 0.642 dB and
 the body fault 0.843 dB at tt, both below the clean channel, so neither fault is caught, and the
-model check fails on the clean copy, so its fault is no catch either. Fix: not made. The banks are
-to be refitted on the extracted channel (``make fit``), and the faults run again after it.
+model check fails on the clean copy, so its fault is no catch either. The three faults stand in
+signoff/pending. Fix: not made. The banks are to be refitted on the extracted channel
+(``make fit``), and the faults run again after it.
