@@ -1018,3 +1018,46 @@ on its metal3 trunk. The columns from biquad1's and biquad2's vdd, from both vbn
 left-edge wide pin therefore crossed their trunks without joining them. Magic's DRC read zero, and
 LVS read vdd, vbn and wide each split in two. Fix: a run that ends on a trunk takes a via3 at its
 last point too. The same open, on biquad2's wide alone, is kept as the top cell's planted fault.
+
+biquad1's circuit faults left in its netlist
+--------------------------------------------
+The two circuit faults planted in biquad1 (its C1 and C2 half banks exchanged, and its follower
+bodies on vss) patched its netlist alone. Once the channel ran biquad1 from its extracted layout,
+that netlist was only the LVS reference, so a fault run simulated the unchanged drawing. Fix: each
+patch changes the netlist and the layout script alike, and its fault entries rebuild the layout
+with ``make layout``. The banks fault exchanges the subcircuits in the script's list of banks, so
+the C1 arrays are drawn with C2's squares and switches and the reverse. The body fault takes each
+follower's guard ring to the vss track. In a copy with either patch, Magic's DRC reads zero,
+KLayout's DRC passes, LVS against the patched netlist matches, and ``signoff extract
+signoff/secaf_biquad1.toml secaf_biquad1`` shows the slip: 797.5 um2 of fixed squares and 0.42 um
+switch fingers at each C1 position in place of 627 um2 and 6 um, or both followers' bodies on vss.
+
+Butterworth match lost with every block extracted
+-------------------------------------------------
+With every block extracted, the trimmed channel at tt reads 0.966 dB of Butterworth error at
+code 5 (617.0 kHz), against the 0.5 dB row, and the model check reads 1.013 dB (the clean run of
+``signoff run signoff/secaf.toml --only faults -j 2``, and ``make check-model``). The banks were
+last fitted with biquad2 alone extracted, where code 6 read 0.319 dB, and the extracted biquad1
+moves its own f0 and Q (biquad1 layout script). In the same run the banks fault reads 0.642 dB and
+the body fault 0.843 dB at tt, both below the clean channel, so neither fault is caught, and the
+model check fails on the clean copy, so its fault is no catch either. The three faults stand in
+signoff/pending. Fix: the banks were refitted on the channel with every block extracted (next
+entry), the pending rows were removed, and the faults run again in ``signoff run
+signoff/secaf.toml``.
+
+Refit with every block extracted
+--------------------------------
+With biquad1, the buffer and the bias block extracted beside biquad2 (junction stand-ins removed),
+the values of the two-mode refit put tt at code 5 with 0.967 dB of Butterworth error, code 6 at
+592.9 kHz, and the wide mode at 1160.8 kHz with 0.875 dB (``signoff sim fit/secaf_fit.toml ac
+ac_wide --corner tt``). biquad1's extracted wiring lowered its narrow f0 from 784 to 770 kHz and its
+wide f0 from 1789 to 1544 kHz, because the wiring and switch junctions of its b half banks stay on
+its nodes in the wide mode. The fit was restarted from the four section values scaled by 0.966 and
+shares of 0.30 (``python3 netlist/fit_banks.py --trials 20 --step 0.04 --jobs 6``), which read
+0.629 dB and 0.429 dB. Trial 17 was best: C1 and C2 of 4.661 and 5.607 pF in biquad1 with shares of
+0.3005 and 0.3060, and 21.077 and 1.808 pF in biquad2, for code 6 at 612.69 kHz (-0.13 %), 0.258 dB
+of Butterworth error, biquad1's Q 0.452, and the wide mode at 1219.9 kHz with 0.326 dB. The b half
+banks now hold 70 % of biquad1's capacitors, so their mode switches run at 0.72 ns (C1) and 0.53 ns
+(C2) of worst on-resistance times capacitance at code 15, still inside the 1.25 ns they were sized
+for.
+
