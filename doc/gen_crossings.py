@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from secaf.runs import FIGURE, Missing, list_table  # noqa: E402
+from secaf.runs import BLOCKS, FIGURE, Missing, list_table  # noqa: E402
 
 CONFIG = "crossings/secaf_crossings.toml"
 COMMAND = f"signoff run {CONFIG}"
@@ -24,14 +24,15 @@ PAGE = ROOT / "doc" / "crossings.rst"
 LEVELS = ["out1_v", "out2_v", "out_v", "vbn_v", "vbp_v", "trim_code", "f3db_untrimmed"]
 MARGINS = ["q1_sink_margin_v", "q2_source_margin_v", "buffer_sink_margin_v"]
 DROPS = ["q1_follower_vgs_v", "q2_follower_vsg_v", "buffer_follower_vgs_v"]
-# the devices behind each figure, as the ac bench reads them (both sides, the least one counts)
+# the devices behind each figure, which the ac bench finds by their terminals in the extracted
+# blocks (both sides, every finger; the least one counts)
 DEVICES = {
-    "q1_sink_margin_v": "biquad1 sinks xsp, xsn (nfet_01v8, W 200 um, L 2 um)",
-    "q2_source_margin_v": "biquad2 sources xsp, xsn (pfet_01v8, W 600 um, L 2 um), every finger as extracted",
-    "buffer_sink_margin_v": "buffer sinks xsp, xsn (nfet_01v8, W 30 um, L 2 um)",
-    "q1_follower_vgs_v": "biquad1 follower xfp (nfet_01v8_lvt, W 20 um, L 0.5 um)",
+    "q1_sink_margin_v": "biquad1 sinks, nfet_01v8 on vbn (W 200 um, L 2 um)",
+    "q2_source_margin_v": "biquad2 sources, pfet_01v8 on vbp (W 600 um, L 2 um)",
+    "buffer_sink_margin_v": "buffer sinks, nfet_01v8 on vbn (W 30 um, L 2 um)",
+    "q1_follower_vgs_v": "biquad1 follower, nfet_01v8_lvt from vdd (W 20 um, L 0.5 um)",
     "q2_follower_vsg_v": "biquad2 follower, out2 - y2 on the p side (pfet_01v8_lvt, W 1000 um, L 1.5 um)",
-    "buffer_follower_vgs_v": "buffer follower xfp (nfet_01v8_lvt, W 400 um, L 0.5 um)",
+    "buffer_follower_vgs_v": "buffer follower, nfet_01v8_lvt from vdd (W 400 um, L 0.5 um)",
 }
 FORMATS = {"kHz": ".1f", "dB": ".1f", "dBc": ".1f", "uV": ".1f", "%": ".2f", "us": ".2f", "V": ".3f",
            "": ".0f"}
@@ -123,20 +124,28 @@ def collect(config, report, folder, values):
 
 
 def source(report, folder):
-    """Which netlist of biquad2 the run simulated: the report's note lists the cells that stayed
-    SPICE netlists, and the run's netlists folder holds CELL.schematic.spice for those and
-    CELL.spice for an extracted layout. Both must agree."""
+    """Which netlists the run simulated: the report's note lists the cells that stayed SPICE
+    netlists, and the run's netlists folder holds CELL.schematic.spice for those and CELL.spice for
+    an extracted layout. Both must agree for every block."""
     notes = [note for check in report["checks"].values() for note in check.get("notes", [])]
     plain = [note.split(":")[0] for note in notes
              if note.endswith("simulated from the SPICE netlist, with no layout extracted")]
     schematic = {cell.strip() for note in plain for cell in note.split(",")}
-    drawn = (folder / "netlists" / "secaf_biquad2.spice").is_file()
-    as_schematic = (folder / "netlists" / "secaf_biquad2.schematic.spice").is_file()
-    if "secaf_biquad2" in schematic and as_schematic and not drawn:
+    extracted = []
+    for cell in BLOCKS:
+        drawn = (folder / "netlists" / f"{cell}.spice").is_file()
+        as_schematic = (folder / "netlists" / f"{cell}.schematic.spice").is_file()
+        if cell in schematic and as_schematic and not drawn:
+            continue
+        if cell not in schematic and drawn and not as_schematic:
+            extracted.append(cell.removeprefix("secaf_"))
+            continue
+        raise Missing(f"the report and the netlists folder do not say alike whether {cell} was extracted")
+    if len(extracted) == len(BLOCKS):
+        return "the extracted layouts of every block"
+    if not extracted:
         return "the schematic netlists (``netlist/*.sp``), since no layout was extracted"
-    if "secaf_biquad2" not in schematic and drawn and not as_schematic:
-        return "the extracted layout of biquad2 and the schematics of the other blocks"
-    raise Missing("the report and the netlists folder do not say alike whether biquad2 was extracted")
+    return f"the extracted layouts of {', '.join(extracted)} and the schematics of the other blocks"
 
 
 def passes(row, value):

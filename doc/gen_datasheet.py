@@ -1,6 +1,6 @@
 """Writes the datasheet's generated tables, doc/characteristics.rst and doc/levels.rst, from the runs.
 
-Run `signoff run` on signoff/secaf.toml, signoff/secaf_biquad2.toml and signoff/secaf_datasheet.toml,
+Run `signoff run` on signoff/secaf.toml, signoff/secaf_datasheet.toml and each block's and the top cell's configuration,
 and `make crossings`, first.
 """
 import csv
@@ -16,17 +16,20 @@ from secaf.runs import Missing, check_extracted, list_table, printed  # noqa: E4
 
 BUILD = ROOT / "build/signoff"
 CROSSINGS = "secaf-crossings"
+LEAVES = ["secaf_biquad1", "secaf_biquad2", "secaf_buffer", "secaf_bias"]
 COMMANDS = {
     "secaf": "signoff run signoff/secaf.toml",
-    "secaf_biquad2": "signoff run signoff/secaf_biquad2.toml",
     "secaf_datasheet": "signoff run signoff/secaf_datasheet.toml",
+    **{leaf: f"signoff run signoff/{leaf}.toml" for leaf in LEAVES},
+    "secaf_top": "signoff run signoff/secaf_top.toml",
     CROSSINGS: "make crossings",
 }
-LIMITS = {
-    "secaf": "signoff/secaf.limits.toml",
-    "secaf_biquad2": "signoff/secaf_biquad2.limits.toml",
-    "secaf_datasheet": "signoff/secaf_datasheet.limits.toml",
-}
+LIMITS = {run: f"signoff/{run}.limits.toml" for run in COMMANDS if run != CROSSINGS}
+
+# the blocks that each run simulates from their extracted layouts: a leaf's run extracts that leaf
+# alone, the top cell's run the top cell with every block in it
+EXTRACTED = {leaf: [leaf] for leaf in LEAVES}
+EXTRACTED["secaf_top"] = ["secaf"]
 
 # process, its folder in a run and that run; slow and fast carry res and cap high and low, which
 # move no DC level
@@ -81,19 +84,23 @@ def limit_text(row, unit):
     return " and ".join(parts)
 
 
-def source(row):
+def source(row, run):
     if row["name"].startswith("model"):
-        return "model against transistors, biquad2 extracted"
+        return "model against transistors, every block extracted"
     if row["name"].startswith("bank_law"):
         return "biquad2's banks extracted"
-    return "transistors, biquad2 extracted"
+    if run in LEAVES:
+        return f"transistors, {run.removeprefix('secaf_')} extracted, the other blocks schematic"
+    if run == "secaf_top":
+        return "transistors, the top cell extracted"
+    return "transistors, every block extracted"
 
 
 def characteristics():
     lines = []
     for run, limits_file in LIMITS.items():
         read_json(BUILD / run / "report.json")
-        check_extracted(BUILD / run, COMMANDS[run])
+        check_extracted(BUILD / run, COMMANDS[run], *([EXTRACTED[run]] if run in EXTRACTED else []))
         rows = values_by_row(run)
         limits = tomllib.loads((ROOT / limits_file).read_text())
         for row in limits["spec"]:
@@ -112,11 +119,10 @@ def characteristics():
                 point, figure, margin_text, limit = f"{low[0]} / {high[0]}", f"{low[1]:.4g} / {high[1]:.4g}", "-", "reported"
             if row.get("stretch"):
                 limit = f"{limit} (stretch)"
-            lines.append([row["about"], limit, typical_text, figure, unit, margin_text, point, run, source(row)])
+            lines.append([row["about"], limit, typical_text, figure, unit, margin_text, point, run, source(row, run)])
     header = ["Row", "Limit", "tt", "Worst", "Unit", "Margin", "Where", "Run", "Source"]
-    return list_table("Electrical characteristics after trim; runs secaf (signoff run signoff/secaf.toml), "
-                 "secaf_biquad2 (signoff run signoff/secaf_biquad2.toml) and secaf_datasheet "
-                 "(signoff run signoff/secaf_datasheet.toml)", header, lines)
+    return list_table("Electrical characteristics after trim; each run is signoff run signoff/RUN.toml",
+                      header, lines)
 
 
 def levels():
@@ -134,7 +140,7 @@ def levels():
     header = ["Process", "Temp (C)", "Supply (V)", "out1 (V)", "out2 (V)", "outp, outn (V)", "vbn (V)", "vbp (V)",
               "Least Vds - Vdsat (V)", "Run"]
     return list_table("DC levels after trim, p side, runs secaf (signoff run signoff/secaf.toml) and "
-                 "secaf-crossings (make crossings), biquad2 extracted", header, lines)
+                      "secaf-crossings (make crossings), every block extracted", header, lines)
 
 
 def main():

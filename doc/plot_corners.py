@@ -85,7 +85,7 @@ def draw(responses):
     full.set_ylabel("gain normalised to DC (dB)")
     full.set_ylim(-90, 5)
     passband.set_ylim(-40, 2)
-    full.legend(fontsize=7, loc="lower left", title=f"trimmed, biquad2 extracted\nrun {RUN.name}",
+    full.legend(fontsize=7, loc="lower left", title=f"trimmed, every block extracted\nrun {RUN.name}",
                 title_fontsize=7)
     passband.legend(handles=passband.get_legend_handles_labels()[0][-1:], fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -54,7 +54,7 @@ def draw(curves, name):
     axis.set_ylabel("output noise, differential (nV/√Hz)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left", title_fontsize=8,
-                title=f"trimmed, biquad2 extracted, run {name}")
+                title=f"trimmed, every block extracted, run {name}")
     figure.tight_layout()
     figure.savefig(PNG, dpi=100)
 

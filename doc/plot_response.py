@@ -42,7 +42,7 @@ def draw(run, command, bench, corner, passband_top, marker, name):
     figure, (full, passband) = plt.subplots(1, 2, figsize=(9, 3.6))
     for axis, top in ((full, freq[-1]), (passband, passband_top)):
         shown = freq <= top
-        axis.semilogx(freq[shown], magnitude[shown], label=f"channel, {mode}, biquad2 extracted, tt, trimmed")
+        axis.semilogx(freq[shown], magnitude[shown], label=f"channel, {mode}, every block extracted, tt, trimmed")
         axis.semilogx(freq[shown], measure.butterworth_db(freq[shown], corner), "--",
                       label=f"Butterworth, {corner / 1e3:g} kHz")
         axis.set_xlabel("frequency (Hz)")

@@ -74,7 +74,7 @@ def draw(groups):
     untrimmed.axvspan(*BAND_KHZ, color="C2", alpha=0.15, lw=0, label="552.15 to 674.85 kHz")
     untrimmed.axvline(trim.TARGET_HZ / 1e3, color="k", ls="--", lw=0.8, label="613.5 kHz")
     untrimmed.set_xlabel(f"f3db at code {trim.NOMINAL_CODE}, untrimmed (kHz)")
-    untrimmed.legend(fontsize=7, loc="center right", title="biquad2 extracted", title_fontsize=7)
+    untrimmed.legend(fontsize=7, loc="center right", title="every block extracted", title_fontsize=7)
 
     codes.set_yticks(range(rows), labels, fontsize=8)
     codes.set_ylim(rows - 0.5, -0.5)

@@ -50,15 +50,20 @@ def read_table(path, columns, command):
         raise Missing(str(error)) from None
 
 
-def check_extracted(run, command):
-    """The run folder exists and simulated biquad2 from its extracted layout."""
+# the drawn blocks that a channel run simulates from their extracted layouts
+BLOCKS = ["secaf_bias", "secaf_biquad1", "secaf_biquad2", "secaf_buffer"]
+
+
+def check_extracted(run, command, cells=BLOCKS):
+    """The run folder exists and simulated each of `cells` from its extracted layout."""
     run = Path(run)
     if not run.is_dir():
         raise Missing(f"{shown(run)} is missing; run `{command}` first")
     netlists = run / "netlists"
-    drawn = (netlists / "secaf_biquad2.spice").is_file()
-    if not drawn or (netlists / "secaf_biquad2.schematic.spice").is_file():
-        raise Missing(f"{shown(netlists)} does not show biquad2 extracted")
+    for cell in cells:
+        drawn = (netlists / f"{cell}.spice").is_file()
+        if not drawn or (netlists / f"{cell}.schematic.spice").is_file():
+            raise Missing(f"{shown(netlists)} does not show {cell.removeprefix('secaf_')} extracted")
 
 
 def list_table(title, header, rows):

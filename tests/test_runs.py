@@ -34,13 +34,15 @@ def test_printed_refuses_a_missing_log(tmp_path):
 def test_extraction_is_read_from_the_netlists(tmp_path):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    with pytest.raises(runs.Missing, match="does not show biquad2 extracted"):
+    with pytest.raises(runs.Missing, match="does not show bias extracted"):
         runs.check_extracted(tmp_path, "signoff run x")
-    (netlists / "secaf_biquad2.spice").write_text("")
+    for cell in runs.BLOCKS:
+        (netlists / f"{cell}.spice").write_text("")
     runs.check_extracted(tmp_path, "signoff run x")
-    (netlists / "secaf_biquad2.schematic.spice").write_text("")
-    with pytest.raises(runs.Missing, match="does not show biquad2 extracted"):
+    (netlists / "secaf_buffer.schematic.spice").write_text("")
+    with pytest.raises(runs.Missing, match="does not show buffer extracted"):
         runs.check_extracted(tmp_path, "signoff run x")
+    runs.check_extracted(tmp_path, "signoff run x", cells=["secaf_biquad2"])
     with pytest.raises(runs.Missing, match="run `signoff run x` first"):
         runs.check_extracted(tmp_path / "absent", "signoff run x")
 

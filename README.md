@@ -192,13 +192,22 @@ netlist/bank_law.csv, and the model takes each bank's law from it.
 
 ## Layout
 
-biquad2 is drawn by `layout/secaf_biquad2.tcl`, a Magic script run in batch by `make layout`, which
-writes build/layout/secaf_biquad2.gds after Magic's full DRC reads zero. It places the kit's
-generated devices and draws straight wires. Device sizes are read from netlist/secaf_biquad2.sp and
-netlist/secaf_trim_bank.sp each time the script runs, and pitches, plate offsets and ring margins
-come from the kit's generator procedures or from the bounding boxes of the generated devices, so a
-resize or a bank refit redraws the block. The block measures 443.4 by 230.1 um (102,010 um², from
-`signoff run signoff/secaf_biquad2.toml`), and MIM covers about 30 % of it.
+Every block is drawn by its own Magic script, run in batch by `make layout`, which writes
+build/layout/BLOCK.gds after Magic's full DRC reads zero, and the top cell's script places the four
+blocks and writes build/layout/secaf.gds and its LEF abstract build/layout/secaf.lef. Each script
+places the kit's generated devices and draws straight wires; the procedures that every script
+uses (rectangles, via stacks, rings, placing a generated device, ports) are in layout/draw.tcl,
+and nothing there routes. Device sizes are read from the netlists each time a script runs, and
+pitches, plate offsets and ring margins come from the kit's generator procedures or from the
+bounding boxes of the generated devices, so a resize or a bank refit redraws the block. Each block
+and the top cell has its own configuration, which runs Magic's and KLayout's DRC, LVS, extraction,
+one row on that block alone and a planted layout fault that LVS catches.
+
+@AREAS@
+
+### biquad2
+
+`layout/secaf_biquad2.tcl`. MIM covers about 30 % of the block.
 
 Both C1 banks form one array across the top, and both C2 banks a smaller array of the same pattern
 at the lower left. A channel of straight tracks runs under C1. The MOS row sits at the lower right:
@@ -245,14 +254,41 @@ minimum cut.
 | bottom, under the resistors | wide |
 | right | xn, xp, vdd, vbp, outp, outn (top to bottom) |
 
-The picture is drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
+The pictures are drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 
 ![biquad2 as drawn](doc/layout_biquad2.png)
 
-The bias block is drawn by `layout/secaf_bias.tcl` in the same way and from netlist/secaf_bias.sp,
-with the unit fingers of the copies read from netlist/secaf_biquad1.sp and
-netlist/secaf_biquad2.sp. It measures 100.6 by 136.1 um (13,686 um², from
-`signoff run signoff/secaf_bias.toml`). Every finger sits in its own guard ring, and the rings of a
+### biquad1
+
+`layout/secaf_biquad1.tcl`. The four banks (the a and b halves of C1 and of C2) are each one
+common-centroid array of both sides, drawn as biquad2's arrays are, with narrow dummies and each
+bit strapped locally, stacked from the top. Below them one row holds the followers, the sinks, the
+mode switches with their ties and the inverter; each nfet_01v8_lvt follower sits in its own p-well
+tied to its source, inside a deep n-well with an n+ ring at vdd. The resistors lie in one row at the
+bottom: dummy, R1 P, R1 N, R2 N, R2 P, dummy.
+
+| Edge | Ports |
+|---|---|
+| left | wide, inp, inn |
+| right | vdd, vbn, outp, outn |
+| bottom | t0 to t3, vss |
+
+![biquad1 as drawn](doc/layout_biquad1.png)
+
+### Buffer
+
+`layout/secaf_buffer.tcl`. The two followers (40 fingers of 10 um) are stacked, each in its own
+p-well tied to its source by a p+ ring, both inside one deep n-well with an n-well ring, an n+ tap
+ring at vdd and an n-well strip between the p-wells. The two sinks share one row as P N N P about
+one centroid, each drawn as two 15 um fingers. inp and inn are on the left edge, outp and outn on
+the right, vdd at the top and vss and vbn at the bottom.
+
+![buffer as drawn](doc/layout_buffer.png)
+
+### Bias block
+
+`layout/secaf_bias.tcl`, from netlist/secaf_bias.sp, with the unit fingers of the copies read from
+netlist/secaf_biquad1.sp and netlist/secaf_biquad2.sp. Every finger sits in its own guard ring, and the rings of a
 row are joined on li and tapped once at the row's left end. The nfet row lies at the bottom and
 the pfet row above it, with the gate tracks between them, the nfet drains and sources under the
 nfet row and the pfet drains and sources over the pfet row. The filter resistor stands upright at
@@ -274,18 +310,33 @@ mirror, each with every terminal on its rail.
 | left | vdd, iref, en, vss (top to bottom) |
 | right | vbn, vbp (top to bottom) |
 
+![bias block as drawn](doc/layout_bias.png)
+
+### Top cell
+
+`layout/secaf.tcl` reads the four blocks from their GDS without redrawing them. biquad1 sits at
+the left, biquad2 to its right so that out1p and out1n are two straight tracks, the buffer right of
+biquad2's outputs and the bias block above biquad2's right end. The blocks are joined by straight
+wires, horizontal on metal3 and vertical on metal4; each P and N pair runs side by side at equal
+length. A p+ ring runs round the cell's edge. The inputs and outputs sit on opposite edges, so the
+input pair and the output pair are as far apart as the cell allows; the Ports table gives each
+port's LEF edge and layer. About 340 by 185 um above biquad2 is empty, because biquad1's height
+sets the cell's.
+
+![top cell as drawn](doc/layout_secaf.png)
+
 ## Ports
 
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side |
-| outp, outn | output | 0.355 to 0.828 V common mode over the crossings (0.535 to 0.653 V over tt, slow and fast) | differential output, 2 pF load per side |
-| iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) |
-| t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all twelve banks |
-| en | input | 0 or vdd | enable, static level from the host: high on, low power-down (every bias current cut) |
-| wide | input | 0 or vdd | bandwidth, static level from the host: low 613.5 kHz, high 1227 kHz |
-| vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here |
-| vss | supply | 0 V | ground and substrate |
+| Port | Direction | Level | Function | LEF edge, layer |
+|---|---|---|---|---|
+| inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side | left, met3 |
+| outp, outn | output | @OUTRANGE@ | differential output, 2 pF load per side | right, met2 |
+| iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) | top, met4 |
+| t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all twelve banks | bottom, met4 |
+| en | input | 0 or vdd | enable, static level from the host: high on, low power-down (every bias current cut) | top, met4 |
+| wide | input | 0 or vdd | bandwidth, static level from the host: low 613.5 kHz, high 1227 kHz | left, met3 |
+| vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here | top, met4 |
+| vss | supply | 0 V | ground and substrate | top, met4 |
 
 The output range is from the ac bench at every crossing (`make crossings`, biquad2 extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
 -40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.644 V peak differential at every
