@@ -27,8 +27,8 @@ STOP = SETTLE + WINDOW
 TRAN = f"tran 10n {STOP * 1e6:g}u 0 10n"
 
 BIQUADS = {"secaf_biquad1": "xdut.xq1", "secaf_biquad2": "xdut.xq2"}
-# names the banks of an extracted biquad2 by their terminals
-SCHEMATIC = spice.NETLIST / "secaf_biquad2.sp"
+# the schematics name the banks of an extracted biquad by their terminals
+SCHEMATICS = {cell: spice.NETLIST / f"{cell}.sp" for cell in BIQUADS}
 
 
 def level_name(level):
@@ -38,9 +38,9 @@ def level_name(level):
 def off_plates(environment, code):
     """Node of every free plate whose bit is low at `code`, as {(biquad, instance, bit): node}."""
     netlist = environment.netlist.read_text()
-    schematic = SCHEMATIC.read_text()
     nodes = {}
     for cell, path in BIQUADS.items():
+        schematic = SCHEMATICS[cell].read_text()
         for (instance, bit), node in spice.free_plates(netlist, cell, schematic).items():
             if not code >> bit & 1:
                 nodes[cell, instance, bit] = f"{path}.{node}"

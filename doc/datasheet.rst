@@ -509,44 +509,44 @@ Integration
 Layout
 ------
 
-Biquad2 is drawn by layout/secaf_biquad2.tcl from the kit's generated devices. It measures 443.4
-by 230.1 um (102,010 um²). Both halves' C1 banks share one array and both C2 banks another, P and
-N columns interleaved about one centroid, each bit's units strapped within their own column, and a
-narrow column of dummies at each side. Each pfet follower sits in its own n-well tied to its
-source. The resistors' halves lie in the band under the followers, in two rows of interleaved bars
-with a dummy at each end that meet end to end, and the four wide-mode switches stand in a row under
-the middle. The MIM top plates are contacted over 3 % of their width, so Magic's extraction
-counts 0.42 % (C1 unit) and 1.23 % (C2 unit) of screened plate capacitance instead of 4.4 % and
-4.8 % (``make mim-unit``). ``signoff run signoff/secaf_biquad2.toml`` runs Magic's and KLayout's
-DRC, LVS (172 devices, 16 ports) and extraction, and ends in SIGNOFF PASS.
+Every block is drawn by its own Magic script from the kit's generated devices and straight wires
+(layout/secaf_biquad1.tcl, secaf_biquad2.tcl, secaf_buffer.tcl, secaf_bias.tcl), and the top cell
+by layout/secaf.tcl, which reads the four blocks from their GDS and adds only straight wires, the
+ports and a p+ ring on the cell's edge. Each block and the top cell is signed off on its own by
+``signoff run signoff/CELL.toml``: Magic's and KLayout's DRC, LVS, extraction, one row that the
+block's own layout can move and the trim cannot, and a planted layout fault that LVS catches. Every
+one of them ends in SIGNOFF PASS. The channel's own configurations simulate every block from its
+extracted layout.
 
-.. figure:: layout_biquad2.png
+@LAYOUT_TABLE@
 
-   Biquad2 as drawn (make layout), drawn from the GDS by doc/plot_layout.py.
+Biquad1 holds its four banks (the a and b halves of C1 and C2) as four common-centroid arrays of
+both sides, stacked above one row of followers, sinks, mode switches, ties and the inverter, with
+the resistors in one interleaved row at the bottom. Each nfet_01v8_lvt follower sits in its own
+p-well tied to its source inside a deep n-well with an n+ ring at vdd. Biquad2's C1 banks share one
+array and its C2 banks another, P and N columns interleaved about one centroid, each bit's units
+strapped within their own column and a narrow column of dummies at each side; each pfet follower
+sits in its own n-well tied to its source, and the resistor halves lie in the band under the
+followers with the four wide-mode switches under their middle. The MIM top plates are contacted
+over 3 % of their width, so Magic's extraction counts 0.42 % (C1 unit) and 1.23 % (C2 unit) of
+screened plate capacitance instead of 4.4 % and 4.8 % (``make mim-unit``). The buffer's followers
+are stacked, each in its own p-well inside one deep n-well, and its sinks share one row as P N N P
+about one centroid. The bias block has an nfet row and a pfet row of single fingers, each in its
+own guard ring, the mirrors' fingers placed about one centroid with a tied-off unit finger of the
+copies in the other blocks (biquad1's sinks, biquad2's sources), and the filter resistor upright
+beside them.
 
-The bias block is drawn by layout/secaf_bias.tcl and measures 100.6 by 136.1 um (13,686 um²). An
-nfet row and a pfet row of single fingers, each finger in its own guard ring, face each other across
-the gate tracks, and the filter resistor stands upright beside them. The reference and the feeds on
-vbn, and the pfet pair on vbp, are fingers of one width placed about one centroid, each mirror with
-a tied-off unit finger of the copies it feeds in the other blocks (biquad1's sinks, biquad2's
-sources). ``signoff run signoff/secaf_bias.toml`` runs Magic's and KLayout's DRC, LVS (19 devices,
-6 ports) and extraction, and holds the channel's start-up around the extracted block at 7.21, 7.32
-and 7.27 us at tt, slow and fast (row bias_startup, at most 50 us). It ends in SIGNOFF PASS.
-
-The top cell secaf is drawn by layout/secaf.tcl, which reads the four blocks from their own GDS and
-adds only straight wires, the ports and a p+ ring on the cell's edge. It measures 811.4 by 493.1 um
-(400,470 um²). Biquad1 stands at the left and biquad2 to its right, placed so that biquad1's outputs
-and biquad2's inputs lie on the same two tracks. The buffer sits right of biquad2's outputs, and the
-bias block stands above the right end of biquad2 with vbn and vbp facing the gap beside it. Every P and N pair runs on neighbouring
-tracks of equal length. The supplies, vbn, wide and the trim bits meet on metal3 trunks under the
-blocks. The inputs and outputs sit on opposite edges, because about 11 fF of unbalanced coupling
+In the top cell biquad1 stands at the left and biquad2 to its right, so that biquad1's outputs and
+biquad2's inputs lie on the same two tracks; the buffer sits right of biquad2's outputs and the
+bias block above biquad2's right end. Every P and N pair runs on neighbouring tracks of equal
+length. The inputs and outputs sit on opposite edges, because about 11 fF of unbalanced coupling
 from the input pair to the output pair would bring the stopband rejection down to 50 dB.
 
-.. list-table::
+.. list-table:: Pins of the LEF abstract (build/layout/secaf.lef)
    :header-rows: 1
 
    * - Edge
-     - Ports
+     - Pins
      - Layer
    * - left
      - wide, inp, inn (top to bottom)
@@ -561,13 +561,25 @@ from the input pair to the output pair would bring the stopband rejection down t
      - t3, t2, t1, t0 (left to right)
      - metal4
 
-``signoff run signoff/secaf_top.toml`` runs Magic's and KLayout's DRC, LVS of the whole hierarchy,
-extraction and the check of the LEF abstract (build/layout/secaf.lef) against the layout. On the
-whole extracted channel the least rejection from 5 to 30 MHz after trim reads 65.9, 69.7 and
-62.7 dB at tt, slow and fast, at codes 5, 0 and 12 (row top_rej_stop, at least 50 dB). These runs
-keep the testbench's p-well junction capacitors on the follower sources. Without them the same
-figures read 65.8, 69.4 and 62.6 dB at the same codes (extracted layout, ``signoff sim
-signoff/secaf_top.toml ac`` on a copy of the testbench without them). The run ends in SIGNOFF PASS.
+.. figure:: layout_secaf.png
+
+   The top cell as drawn (make layout), drawn from the GDS by doc/plot_layout.py.
+
+.. figure:: layout_biquad1.png
+
+   Biquad1 as drawn.
+
+.. figure:: layout_biquad2.png
+
+   Biquad2 as drawn.
+
+.. figure:: layout_buffer.png
+
+   The buffer as drawn.
+
+.. figure:: layout_bias.png
+
+   The bias block as drawn.
 
 Change history
 --------------

@@ -307,9 +307,8 @@ record is named.
 Review of the plan for the enable pin, the wide mode and the channel drawn
 --------------------------------------------------------------------------
 
-Figures below are from ``signoff run signoff/secaf_datasheet.toml`` with biquad2 extracted and
-the other blocks as schematics. R28 and R29 concern the drawing of biquad1, the buffer, the bias
-block and the top cell, which is not built yet, so no run covers them.
+R27 was answered with biquad2 extracted and the other blocks as schematics; R28 and R29 with every
+block drawn. Each figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -337,19 +336,18 @@ block and the top cell, which is not built yet, so no run covers them.
        because the trim re-centres the channel and the other drawn blocks enter a leaf's bench as
        bare schematics.
      - moderate
-     - Each leaf row will be a figure that its own layout can move and the trim cannot: biquad1's
-       fitted Q, the buffer's gain into 2 pF and the start-up from the bias block. The capacitor
-       fit now holds biquad1's narrow-mode Q near 0.4485, the centre of the planned biquad1 row,
-       and reads 0.448 at tt, 0.449 at slow and 0.448 at fast after the refit.
-     - Not run: the leaf configurations come with the drawn channel.
+     - Each leaf row is a figure that its own layout can move and the trim cannot: biquad1's fitted
+       Q (biquad1_q), the buffer's gain into 2 pF (buffer_gain) and the channel's start-up from the
+       extracted bias block (bias_startup). The capacitor fit holds biquad1's narrow-mode Q near
+       0.4485, the centre of its row. Every row of the specification and the comparison of trim
+       codes stay in the channel's configuration, where every block is extracted.
+     - @R28@
    * - R29
-     - No run sees the top cell's wiring in the stopband; about 11 fF of unbalanced coupling from
+     - No run saw the top cell's wiring in the stopband; about 11 fF of unbalanced coupling from
        the input pair to the output pair would take the narrow stopband from 60.6 to 50 dB, and
        3.5 fF would fail the wide mode at 60 MHz.
      - moderate
-     - The top cell will place inputs and outputs on opposite sides and be judged on the least
-       rejection from 5 to 30 MHz of the whole extracted channel. With the wide mode built, its
-       least rejection from 10 to 60 MHz is 59.1 dB at tt, the worst of the three corners, 9.1 dB
-       above its row, on a channel that has no top-cell wiring yet.
-     - Not run: the top cell is not drawn.
-
+     - The top cell places the inputs on its left edge and the outputs on its right, and is judged
+       on the least rejection from 5 to 30 MHz of the whole extracted channel after trim
+       (top_rej_stop).
+     - @R29@

@@ -138,9 +138,10 @@ def free_plates(netlist_text, cell, schematic_text):
     """Free plate of every unit of every bank in `cell`, as {(instance, bit): node inside cell}.
 
     Where the netlist instances the banks, the plate is the bank's own node uK. An extracted
-    cell is flat, so there the plate is the net between a switch on tK and a MIM, and it is
-    named after the schematic's instance whose terminals a (the MIM's other plate) and b (the
-    switch's other side) it shares. Every unit must be found, once.
+    cell is flat, so there the plate is the net that switches on one bit tK alone join to a MIM,
+    while terminal b is shared by the switches of every bit, and it is named after the schematic's
+    instance whose terminals a (the MIM's other plate) and b (the switch's other side) it shares.
+    Every unit must be found, once.
     """
     banks = trim_banks(netlist_text, cell)
     if banks:
@@ -159,12 +160,17 @@ def free_plates(netlist_text, cell, schematic_text):
             for plate, other in ((tokens[1], tokens[2]), (tokens[2], tokens[1])):
                 mims.setdefault(plate, set()).add(other)
 
+    switches = [tokens for tokens in instances
+                if len(tokens) >= 6 and tokens[5] == SWITCH and tokens[2] in gates]
+    bits_at = {}
+    for tokens in switches:
+        for net in (tokens[1], tokens[3]):
+            bits_at.setdefault(net, set()).add(tokens[2])
+
     found = {}
-    for tokens in instances:
-        if len(tokens) < 6 or tokens[5] != SWITCH or tokens[2] not in gates:
-            continue
+    for tokens in switches:
         sides = [tokens[1], tokens[3]]
-        inner = [net for net in sides if net not in ports]
+        inner = [net for net in sides if len(bits_at[net]) == 1 and net not in ports]
         if len(inner) != 1:
             continue
         plate = inner[0]

@@ -110,7 +110,7 @@ def test_off_plates_are_the_low_bits_of_both_biquads(tmp_path, monkeypatch):
     first = SCHEMATIC.replace("secaf_biquad2", "secaf_biquad1")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(EXTRACTED + first)
-    monkeypatch.setattr(bench, "SCHEMATIC", CASES / "banks_schematic.sp")
+    monkeypatch.setattr(bench, "SCHEMATICS", {cell: CASES / "banks_schematic.sp" for cell in bench.BIQUADS})
 
     nodes = bench.off_plates(Place(netlist), 6)
     assert sorted(nodes.values()) == sorted([
@@ -169,3 +169,17 @@ def test_ties_are_seen_in_the_extracted_biquad2(tmp_path):
     untied = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith(("X22", "+")))
     (netlists / "secaf_biquad2.spice").write_text(untied)
     assert not record.ties_drawn(tmp_path)
+
+
+def test_free_plates_of_a_bank_behind_an_internal_terminal():
+    schematic = (".subckt secaf_biquad1 vdd vss outp t0 t1 t2 t3\n"
+                 "xc1bp xp c1bp t0 t1 t2 t3 vss secaf_trim_bank_c1q1b\n"
+                 ".ends secaf_biquad1\n")
+    lines = [".subckt secaf_biquad1 vdd vss outp t0 t1 t2 t3", f"Xf xp c1bp {spice.MIM} w=10 l=10"]
+    for bit in range(4):
+        lines += [f"Xm{bit} xp plate{bit} {spice.MIM} w=10 l=10",
+                  f"Xs{bit}a plate{bit} t{bit} c1bp vss {spice.SWITCH} w=6 l=0.15",
+                  f"Xs{bit}b c1bp t{bit} plate{bit} vss {spice.SWITCH} w=6 l=0.15"]
+    lines += ["Xmode c1bp narrow outp vss sky130_fd_pr__nfet_01v8 w=192 l=0.15", ".ends secaf_biquad1"]
+    found = spice.free_plates("\n".join(lines) + "\n", "secaf_biquad1", schematic)
+    assert found == {("xc1bp", bit): f"plate{bit}" for bit in range(4)}
