@@ -292,9 +292,12 @@ Electrical characteristics
 Every row is judged after the trim at its corner. The corners are tt (1.8 V, 27 C), slow (ss, res
 and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 85 C). Points with a temperature
 and supply named are the same process with the code of its 27 C trim. Margin is the distance of the
-worst figure from the limit, in the row's unit. The figures come from the channel with biquad2
-drawn and extracted (capacitance only) and the bias block, biquad1, the buffer and biquad1's banks
-as schematics, with junction areas and estimated wire loads. The noise stretch row is not met
+worst figure from the limit, in the row's unit. The generated table below, the DC levels, the
+sections and the plots come from the channel with biquad2 drawn and extracted and the other blocks
+as schematics, the runs made before biquad1, the buffer and the bias block were drawn; they are
+generated again from the next crossings run. The README's Results table gives every row from
+``signoff run signoff/secaf.toml`` and ``signoff run signoff/secaf_datasheet.toml`` with every
+block extracted. The noise stretch row is not met
 (150.0 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
 (113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept. Dividing
 biquad2's impedance alone keeps the margin but gives 120.9 uV, with MIM squares larger than the
@@ -518,7 +521,33 @@ block's own layout can move and the trim cannot, and a planted layout fault that
 one of them ends in SIGNOFF PASS. The channel's own configurations simulate every block from its
 extracted layout.
 
-@LAYOUT_TABLE@
+.. list-table:: Drawn cells, from the area figure of each cell's own run
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Size (um)
+     - Area (um²)
+   * - secaf_biquad1
+     - layout/secaf_biquad1.tcl
+     - 277.3 by 447.7
+     - 124,142
+   * - secaf_biquad2
+     - layout/secaf_biquad2.tcl
+     - 443.6 by 231.3
+     - 102,609
+   * - secaf_buffer
+     - layout/secaf_buffer.tcl
+     - 50.3 by 60.8
+     - 3,056
+   * - secaf_bias
+     - layout/secaf_bias.tcl
+     - 100.6 by 136.1
+     - 13,686
+   * - secaf
+     - layout/secaf.tcl
+     - 811.7 by 489.1
+     - 397,290
 
 Biquad1 holds its four banks (the a and b halves of C1 and C2) as four common-centroid arrays of
 both sides, stacked above one row of followers, sinks, mode switches, ties and the inverter, with

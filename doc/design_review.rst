@@ -341,7 +341,11 @@ block drawn. Each figure names its run.
        extracted bias block (bias_startup). The capacitor fit holds biquad1's narrow-mode Q near
        0.4485, the centre of its row. Every row of the specification and the comparison of trim
        codes stay in the channel's configuration, where every block is extracted.
-     - @R28@
+     - Rows biquad1_q (0.4515, 0.4516 and 0.4534 at tt, slow and fast, 0.426 to 0.471),
+       buffer_gain (0.9846, 0.9846, 0.9843, at least 0.95) and bias_startup (7.40, 7.58, 7.29 us,
+       at most 50 us), each in ``signoff run signoff/CELL.toml`` with that leaf extracted and the
+       other blocks as schematics. Those benches trim to codes 8, 2 or 3, and 15, one or two above
+       the channel's 6, 1 and 13 in ``signoff run signoff/secaf.toml``, as the finding expects.
    * - R29
      - No run saw the top cell's wiring in the stopband; about 11 fF of unbalanced coupling from
        the input pair to the output pair would take the narrow stopband from 60.6 to 50 dB, and
@@ -350,4 +354,8 @@ block drawn. Each figure names its run.
      - The top cell places the inputs on its left edge and the outputs on its right, and is judged
        on the least rejection from 5 to 30 MHz of the whole extracted channel after trim
        (top_rej_stop).
-     - @R29@
+     - Row top_rej_stop in ``signoff run signoff/secaf_top.toml``, on the whole extracted top cell:
+       65.73, 69.39 and 62.56 dB at tt, slow and fast, at the channel's codes 6, 1 and 13, with the
+       LEF abstract checked against the layout. The wide mode's least rejection from 10 to 60 MHz
+       is 56.3 dB at worst (fast) in ``signoff run signoff/secaf_datasheet.toml``, every block
+       extracted but without the top cell's wiring.

@@ -25,68 +25,67 @@ per process corner.
 
 ## Results
 
-The figures below come from the channel with biquad2 drawn and extracted (capacitance only, by
-Magic through `signoff`) and the bias block, biquad1, the buffer and the trim banks of biquad1 as
-schematics (transistors, the kit's passives, junction areas and estimated wire loads), from the
-run `signoff run signoff/secaf.toml`, and for the last rows from `signoff run
-signoff/secaf_datasheet.toml`. Each row is judged after the trim at its corner. The corners are
+The figures below come from the channel with every block drawn and extracted (capacitance only,
+by Magic through `signoff`), from the run `signoff run signoff/secaf.toml`, and for the last rows
+from `signoff run signoff/secaf_datasheet.toml`. Each row is judged after the trim at its corner. The corners are
 tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low,
 1.98 V, 85 C).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| -3 dB frequency | 552.15 to 674.85 kHz | 612.9 kHz | 639.7 kHz | slow |
-| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 589.5 / 643.0 kHz | tt 85 C 1.62 V / fast -40 C 1.98 V |
-| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 612.0 to 613.7 kHz | tt |
-| Rejection at 1.7 MHz | at least 30 dB | 36.4 dB | 34.0 dB | slow |
-| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.3 dB | tt |
+| -3 dB frequency | 552.15 to 674.85 kHz | 612.7 kHz | 634.3 kHz | slow |
+| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 589.2 / 647.0 kHz | slow 85 C 1.62 V / fast -40 C 1.98 V |
+| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.0 to 613.7 kHz | tt |
+| Rejection at 1.7 MHz | at least 30 dB | 36.9 dB | 34.6 dB | slow |
+| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.7 dB | tt |
 | Least rejection, 5 to 30 MHz | at least 50 dB | 65.7 dB | 62.6 dB | fast |
-| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.319 dB | | tt only |
-| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 150.0 uV | slow, 85 C |
-| IM3 at 100 kHz | at most -55 dBc | -112.9 dBc | -111.2 dBc | slow |
-| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.4 dB | 34.0 dB | slow |
-| Step overshoot | at most 16 % | 9.0 % | 9.1 % | fast |
-| Start-up, reference after the supply or ramping with it | at most 50 us | 7.2 us | 7.7 us | slow |
-| Supply power, reference included | at most 0.9 mW | 0.863 mW | | tt only |
-| Untrimmed -3 dB frequency (reported) | | 612.9 kHz | 502.7 / 769.9 kHz | slow / fast |
-| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.10 % | | tt |
-| Noise stretch | at most 120 uV | | 150.0 uV (missed) | slow, 85 C |
-| IM3 stretch | at most -65 dBc | | -111.2 dBc | slow |
-| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.016 dB | 0.051 dB | fast |
-| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.063 % | 0.118 % | slow |
-| Full scale, 1 % THD at 100 kHz (reported) | | 0.902 V | 0.794 V | slow |
-| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -74.6 dBc | -69.8 dBc | slow |
-| Least level of an off trim unit's free plate, same run | at least -0.1 V | 0.205 V | 0.146 V | slow |
-| Supply to output common mode, 100 kHz / 1 MHz (reported) | | -30.5 / -22.7 dB | -30.2 / -22.0 dB | slow / fast |
-| Supply to differential output, 100 kHz / 1 MHz, 10 mismatch samples (reported) | | | -83.2 / -69.1 dB | tt |
-| Worst bit step of biquad2's extracted banks against its binary weight | at most 10 %, monotonic | 5.53 % | | tt only |
-| Wide mode: -3 dB frequency | 1104.3 to 1349.7 kHz | 1227.9 kHz | 1288 kHz | slow |
-| Wide mode: -3 dB frequency at the ends of supply and temperature | 1104.3 to 1349.7 kHz | | 1175 / 1299 kHz | tt 85 C 1.62 V / slow -40 C 1.98 V |
-| Wide mode: rejection at 3.4 MHz | at least 30 dB | 38.4 dB | 35.4 dB | slow |
-| Wide mode: least rejection, 10 to 60 MHz | at least 50 dB | 59.1 dB | 59.1 dB | tt |
-| Wide mode: departure from Butterworth at 1227 kHz up to 1.8 MHz | at most 0.5 dB | 0.317 dB | | tt only |
-| Wide mode: output noise, 10 kHz to 4 MHz | at most 226 uV | | 158.6 uV | slow, 85 C |
-| Wide mode: IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -100.8 dBc | -95.1 dBc | slow |
-| Settling after `wide` changes, both outputs within 5 mV | at most 20 us | 2.9 us | 3.0 us | fast |
-| Current into vdd with `en` low | at most 1 uA | 0.31 nA | 3.6 nA | fast |
+| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.258 dB | | tt only |
+| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 153.4 uV | slow, 85 C |
+| IM3 at 100 kHz | at most -55 dBc | -113.5 dBc | -112.1 dBc | fast |
+| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.9 dB | 34.6 dB | slow |
+| Step overshoot | at most 16 % | 9.1 % | 9.6 % | fast |
+| Start-up, reference after the supply or ramping with it | at most 50 us | 7.3 us | 7.8 us | slow |
+| Supply power, reference included | at most 0.9 mW | 0.862 mW | | tt only |
+| Untrimmed -3 dB frequency (reported) | | 612.7 kHz | 504.5 / 766.0 kHz | slow / fast |
+| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.13 % | | tt |
+| Noise stretch | at most 120 uV | | 153.4 uV (missed) | slow, 85 C |
+| IM3 stretch | at most -65 dBc | | -112.1 dBc | fast |
+| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.034 dB | 0.066 dB | fast |
+| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.064 % | 0.119 % | slow |
+| Full scale, 1 % THD at 100 kHz (reported) | | 0.900 V | 0.793 V | slow |
+| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -75.5 dBc | -71.6 dBc | slow |
+| Least level of an off trim unit's free plate, same run | at least -0.1 V | 0.205 V | 0.148 V | slow |
+| Supply to output common mode, 100 kHz / 1 MHz (reported) | | -30.7 / -20.6 dB | -30.4 / -20.1 dB | fast |
+| Supply to differential output, 100 kHz / 1 MHz, 10 mismatch samples (reported) | | | -84.6 / -62.7 dB | tt |
+| Worst bit step of biquad2's extracted banks against its binary weight | at most 10 %, monotonic | 5.64 % | | tt only |
+| Wide mode: -3 dB frequency | 1104.3 to 1349.7 kHz | 1220 kHz | 1261 kHz | slow |
+| Wide mode: -3 dB frequency at the ends of supply and temperature | 1104.3 to 1349.7 kHz | | 1160 / 1302 kHz | slow 85 C 1.62 V / fast -40 C 1.98 V |
+| Wide mode: rejection at 3.4 MHz | at least 30 dB | 38.5 dB | 36.1 dB | slow |
+| Wide mode: least rejection, 10 to 60 MHz | at least 50 dB | 57.1 dB | 56.3 dB | fast |
+| Wide mode: departure from Butterworth at 1227 kHz up to 1.8 MHz | at most 0.5 dB | 0.326 dB | | tt only |
+| Wide mode: output noise, 10 kHz to 4 MHz | at most 226 uV | | 160.9 uV | slow, 85 C |
+| Wide mode: IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -97.5 dBc | -97.0 dBc | slow |
+| Settling after `wide` changes, both outputs within 5 mV | at most 20 us | 3.4 us | 3.6 us | fast |
+| Current into vdd with `en` low | at most 1 uA | 0.50 nA | 3.3 nA | fast |
 | Host reference into iref with `en` low (reported) | | 10.1 uA | 9.7 / 10.4 uA | slow / fast |
-| Wake from the rising edge of `en` | at most 50 us | 4.9 us | 5.8 us | slow |
-| Model against transistors in the wide mode at 3.4 MHz, model less transistors (reported) | | -1.08 dB | -1.08 / -0.93 dB | slow / fast |
+| Wake from the rising edge of `en` | at most 50 us | 5.0 us | 5.9 us | slow |
+| Model against transistors in the wide mode at 3.4 MHz, model less transistors (reported) | | -3.52 dB | -3.71 / -3.11 dB | slow / fast |
 
-The trim picks code 6 at tt (residual -0.09 %), code 1 at slow (+0.70 %) and code 13 at fast
-(+0.57 %), and the wide mode runs on the same code. What the IM3 figure covers: the followers and
+The trim picks code 6 at tt (residual -0.13 %), code 1 at slow (-0.13 %) and code 13 at fast
+(+1.18 %), and the wide mode runs on the same code. What the IM3 figure covers: the followers and
 the trim switches; the capacitors that stand in for the p-well junctions are linear, and so is the
 kit's res_high_po card that ngspice simulates. The kit's coefficients for the 1.41 um card
 (-1.24e-4 /V and 2.41e-4 /V^2) bound the resistors' third-order product near -100 dBc at 75 mV a
 side. The model rows compare the fitted model's rejection with the transistors' at each corner, at
-1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model leaves out the mode
-switches' junctions and reads about 1 dB low. Over the twelve crossings the full scale is at least
-0.644 V peak differential (sf, -40 C, 1.62 V, `make crossings`). With jammers of 1.0 V peak
-differential each the 100 kHz product is at most -64.0 dBc (ff with res and cap high, 85 C,
-1.62 V) at every crossing but fs, 85 C, 1.62 V,
-where it reads -52.0 dBc and reaches -55 dBc at 0.94 V
-([doc/jammer_record.rst](doc/jammer_record.rst), `make jammer-record`); the jammer_im3 row holds
-at tt, slow and fast. Two items stand in `signoff/pending`: the noise stretch row,
+1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model leaves out the
+wiring and junctions that biquad1's disconnected half banks keep on its nodes and reads 3.1 to
+3.7 dB low. The crossings and the long records were last run with biquad2 alone extracted, before
+the other blocks were drawn, and have not been run again: there the full scale was at least
+0.644 V peak differential over the twelve crossings (sf, -40 C, 1.62 V, `make crossings`), and
+with jammers of 1.0 V peak differential each the 100 kHz product was at most -64.0 dBc at every
+crossing but fs, 85 C, 1.62 V, where it read -52.0 dBc and reached -55 dBc at 0.94 V
+([doc/jammer_record.rst](doc/jammer_record.rst), `make jammer-record`). The jammer_im3 row holds
+at tt, slow and fast on the channel with every block extracted. Two items stand in `signoff/pending`: the noise stretch row,
 not met, with the attempts made at it in doc/design_notes.rst, and a row that states the part of
 the MIM plate capacitance that Magic still counts although it is screened.
 
@@ -94,44 +93,37 @@ The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels
 temperature, every row with its margin, the signal range, the poles and zeros of each section,
 the trim procedure, the model, integration notes and the change history.
 
-biquad2 alone is signed off by `signoff run signoff/secaf_biquad2.toml` (SIGNOFF PASS): Magic's
-and KLayout's DRC, LVS (172 devices, 16 ports), extraction, and the row biquad2_f0, the -90 degree
-point of out2/out1 in the trimmed channel around the extracted biquad2: 632.5 kHz at tt,
-656.3 kHz at slow and 620.6 kHz at fast, at codes 6, 1 and 13, the same codes as the channel's ac
-bench at each corner. Since the refit for both modes biquad2 sits about 3 % above the channel's
-corner, where the wide mode's Butterworth match needs it. The same run plants the layout fault (one trim switch's gate left off its
-bit line) and LVS catches it.
+Every drawn block and the top cell are signed off on their own by `signoff run
+signoff/CELL.toml`, each ending in SIGNOFF PASS: Magic's and KLayout's DRC, LVS, extraction, one
+row that the cell's own layout can move and the trim cannot, and a planted layout fault that LVS
+catches. A leaf's bench builds the trimmed channel around that leaf extracted, with the other
+blocks as schematics without their wiring, so its trim codes run one or two above the channel's.
 
-The bias block alone is signed off by `signoff run signoff/secaf_bias.toml` (SIGNOFF PASS):
-Magic's and KLayout's DRC, LVS (19 devices, 6 ports), extraction (556 fF of wiring), and the row
-bias_startup, the start-up of the trimmed channel around the extracted bias block under the
-start-up criteria: 7.21 us at tt, 7.32 us at slow and 7.27 us at fast, at codes 7, 2 and 15, set
-by the outputs in the order with the reference after the supply. The same run plants a layout
-fault (one finger of the vbp feed with its gate on iref) and LVS catches it.
-
-The top cell alone is signed off by `signoff run signoff/secaf_top.toml` (SIGNOFF PASS): Magic's
-and KLayout's DRC, LVS of the whole hierarchy, extraction, the LEF abstract against the layout,
-and the row top_rej_stop, the least rejection from 5 to 30 MHz after trim on the whole extracted
-channel: 65.9 dB at tt, 69.7 dB at slow and 62.7 dB at fast, at codes 5, 0 and 12. The cell
-measures 811.4 by 493.1 um. The same run plants a layout fault (biquad2's wide spine left off its
-trunk) and LVS catches it.
+| Configuration | Row | Limit | tt | slow | fast | Codes | Layout fault |
+|---|---|---|---|---|---|---|---|
+| secaf_biquad1 | biquad1_q, fitted Q of out1 over the input | 0.426 to 0.471 | 0.4515 | 0.4516 | 0.4534 | 8, 2, 15 | one follower's deep n-well left out (outp shorted to the substrate) |
+| secaf_biquad2 | biquad2_f0, -90 degree point of out2/out1 | 552.15 to 674.85 kHz | 605.5 kHz | 620.9 kHz | 600.1 kHz | 7, 2, 14 | one trim switch's gate left off its bit line |
+| secaf_buffer | buffer_gain, outp over out2 at 100 kHz into 2 pF | at least 0.95 | 0.9846 | 0.9846 | 0.9843 | 8, 3, 15 | the n-well strip between the followers left out (outp shorted to outn) |
+| secaf_bias | bias_startup, the channel's start-up from its references | at most 50 us | 7.40 us | 7.58 us | 7.29 us | 8, 3, 15 | one finger of the vbp feed with its gate on iref |
+| secaf_top | top_rej_stop, least rejection 5 to 30 MHz, whole extracted channel | at least 50 dB | 65.73 dB | 69.39 dB | 62.56 dB | 6, 1, 13 | the via from biquad2's wide line to its trunk left out |
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
 ![Trimmed response at tt with wide high against Butterworth at 1227 kHz](doc/response_wide_tt.png)
 
 The plots are drawn by `doc/plot_response.py` from the runs `signoff run signoff/secaf.toml` and
-`signoff run signoff/secaf_datasheet.toml` (biquad2 extracted).
+`signoff run signoff/secaf_datasheet.toml` (every block extracted).
 
 The process, supply and temperature crossings that CI does not run (sf and fs at both ends of
 temperature and supply, ss with res and cap low and ff with res and cap high) are in
-[doc/crossings.rst](doc/crossings.rst), from `make crossings`, with biquad2 extracted.
+[doc/crossings.rst](doc/crossings.rst), from `make crossings`; that page is from the run with biquad2 alone extracted, before the other
+blocks were drawn.
 
 ### Operating point
 
-Node levels, follower currents and gate-source drops are printed by the ac bench, from the run
-`signoff run signoff/secaf.toml` (biquad2 extracted, the rest schematic). The input common mode
-is 1.1 V.
+Node levels, follower currents and gate-source drops are printed by the ac bench; the table is from
+the run `signoff run signoff/secaf.toml` with biquad2 alone extracted, before the other blocks were
+drawn, and was not taken again since. The input common mode is 1.1 V.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
@@ -147,8 +139,9 @@ is 1.1 V.
 
 ### Sections
 
-Each section's fitted poles and its follower feedthrough, from the same run, and with `wide` high
-from the ac_wide bench of `signoff run signoff/secaf_datasheet.toml` on the same codes:
+Each section's fitted poles and its follower feedthrough, from the same run with biquad2 alone
+extracted, and with `wide` high from the ac_wide bench of `signoff run signoff/secaf_datasheet.toml`
+of that time, on the same codes:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -203,7 +196,16 @@ bounding boxes of the generated devices, so a resize or a bank refit redraws the
 and the top cell has its own configuration, which runs Magic's and KLayout's DRC, LVS, extraction,
 one row on that block alone and a planted layout fault that LVS catches.
 
-@AREAS@
+| Cell | Script | Size (um) | Area (um²) |
+|---|---|---|---|
+| secaf_biquad1 | layout/secaf_biquad1.tcl | 277.3 by 447.7 | 124,142 |
+| secaf_biquad2 | layout/secaf_biquad2.tcl | 443.6 by 231.3 | 102,609 |
+| secaf_buffer | layout/secaf_buffer.tcl | 50.3 by 60.8 | 3,056 |
+| secaf_bias | layout/secaf_bias.tcl | 100.6 by 136.1 | 13,686 |
+| secaf | layout/secaf.tcl | 811.7 by 489.1 | 397,290 |
+
+The areas are the figures CELL.area_um2 of `signoff run signoff/CELL.toml` (secaf_top.toml for the
+top cell); the top cell's LEF abstract is build/layout/secaf.lef.
 
 ### biquad2
 
@@ -330,7 +332,7 @@ sets the cell's.
 | Port | Direction | Level | Function | LEF edge, layer |
 |---|---|---|---|---|
 | inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side | left, met3 |
-| outp, outn | output | @OUTRANGE@ | differential output, 2 pF load per side | right, met2 |
+| outp, outn | output | 0.535 to 0.653 V common mode over tt, slow and fast; 0.355 to 0.828 V over the crossings, in the run with biquad2 alone extracted | differential output, 2 pF load per side | right, met2 |
 | iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) | top, met4 |
 | t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all twelve banks | bottom, met4 |
 | en | input | 0 or vdd | enable, static level from the host: high on, low power-down (every bias current cut) | top, met4 |
@@ -338,7 +340,7 @@ sets the cell's.
 | vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here | top, met4 |
 | vss | supply | 0 V | ground and substrate | top, met4 |
 
-The output range is from the ac bench at every crossing (`make crossings`, biquad2 extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
+The output range is from the ac bench at every crossing (`make crossings`, every block extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
 -40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.644 V peak differential at every
 corner and crossing (sf, -40 C, 1.62 V), and 0.902 V at tt; the datasheet gives it at each point.
 
@@ -365,7 +367,7 @@ as an argument (`python3 benches/ac.py wide`), and signoff/secaf_datasheet.toml 
 ac_wide, noise_wide and im3_wide.
 
 The mode rows are judged by `signoff run signoff/secaf_datasheet.toml` after the trim with `wide`
-low at each corner (biquad2 extracted); the Results table above gives them. In the same run the
+low at each corner (every block extracted); the Results table above gives them. In the same run the
 trim codes are 6, 1 and 13 at tt, slow and fast. biquad2's switches stay under 0.77 % of their
 resistor half at every process at -40 and 85 C and 1.62 V (`make wide-switch`, schematic). Under
 jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide mode, no node of a
@@ -392,7 +394,7 @@ the floor 1/(gm·R1), the notch, each noise source through its own transfer, and
 follower coefficient. The model bench (`benches/model.py`) trims the transistor channel, fits
 every block at that code from .ac, .noise and a two-tone transient, and compares the model's
 rejection at 1.7 MHz with the transistors': 0.016, 0.015 and 0.051 dB at tt, slow and fast
-(row model_rej_1p7, biquad2 extracted). In the wide mode the model keeps biquad1's connected half
+(row model_rej_1p7, every block extracted). In the wide mode the model keeps biquad1's connected half
 banks and gives biquad2 the resistors that its switches leave in circuit, each measured at the
 out1 level; with an ideal follower, halving R or C doubles f0 and keeps Q exactly
 (tests/test_model.py). It reads the rejection at 3.4 MHz 1.08, 1.08 and 0.93 dB below the
@@ -413,7 +415,7 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
     make layout       # biquad2's GDS in build/layout
     make layout-png   # doc/layout_biquad2.png from that GDS
     make mim-unit     # one MIM unit of each biquad2 bank drawn alone and extracted, its screened plate term
-    make fit          # refits the bank values for both modes on the channel with biquad2 extracted (FIT_OPTIONS="...")
+    make fit          # refits the bank values for both modes on the channel with every block extracted (FIT_OPTIONS="...")
     make bank-law     # the banks' 16-code table that the model reads, netlist/bank_law.csv
     make switches     # characterises the trim switches and regenerates the banks
     make banks        # regenerates the banks from the two tables
@@ -430,7 +432,7 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
 
 The three commands that sign SECAF off are
 
-    signoff run signoff/secaf.toml            # the channel, with biquad2 extracted, and the circuit faults
+    signoff run signoff/secaf.toml            # the channel, every block extracted, and the circuit faults
     signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction and its f0, and the layout fault
     signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection, the drawn bank law, the wide mode and en
 
