@@ -238,3 +238,29 @@ proc port_label {net layer x y} {
     label $net c $layer
     port make [expr {[lsearch $PORTS $net] + 1}]
 }
+
+# GDS before DRC: once Magic has generated CIF layers in a session, it writes no RPM over the
+# resistors; the file keeps its final name only after a clean DRC, so a broken run leaves none behind
+proc write_checked {cell} {
+    load $cell
+    file mkdir build/layout
+    file delete build/layout/$cell.gds
+    gds write build/layout/${cell}_unchecked.gds
+
+    drc style drc(full)
+    select top cell
+    expand
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "DRC $cell: $errors"
+    set units [units]
+    units microns
+    puts "bbox $cell: [box values]"
+    if {$errors != 0} {
+        foreach {rule boxes} [drc listall why] {puts "  $rule: [llength $boxes] [lrange $boxes 0 2]"}
+        exit 1
+    }
+    units {*}$units
+    file rename build/layout/${cell}_unchecked.gds build/layout/$cell.gds
+}

@@ -237,23 +237,7 @@ foreach {net leaf port} {vbn secaf_bias vbn vbp secaf_bias vbp out1p secaf_biqua
 ptap_ring $left $bottom $right $top
 select clear
 
-load secaf
-file mkdir build/layout
-file delete build/layout/secaf.gds build/layout/secaf.lef
-gds write build/layout/secaf_unchecked.gds
-
-drc style drc(full)
-select top cell
-expand
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC secaf: $errors"
-if {$errors != 0} {
-    foreach {rule boxes} [drc listall why] {puts "  $rule: [llength $boxes] at [lindex $boxes 0]"}
-}
-puts "bbox secaf: [box values]"
-if {$errors != 0} {exit 1}
-file rename build/layout/secaf_unchecked.gds build/layout/secaf.gds
+file delete build/layout/secaf.lef
+write_checked secaf
 lef write build/layout/secaf.lef -hide
 quit -noprompt

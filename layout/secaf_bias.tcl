@@ -293,27 +293,5 @@ foreach net {vbn vbp} {
 }
 select clear
 
-# the file keeps its final name only after a clean DRC, so a broken run leaves none behind
-load secaf_bias
-file mkdir build/layout
-file delete build/layout/secaf_bias.gds
-gds write build/layout/secaf_bias_unchecked.gds
-
-drc style drc(full)
-select top cell
-expand
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC secaf_bias: $errors"
-set units [units]
-units microns
-puts "bbox secaf_bias: [box values]"
-units {*}$units
-if {$errors != 0} {
-    units microns
-    foreach {rule boxes} [drc listall why] {puts "  $rule: [llength $boxes] [lrange $boxes 0 5]"}
-    exit 1
-}
-file rename build/layout/secaf_bias_unchecked.gds build/layout/secaf_bias.gds
+write_checked secaf_bias
 quit -noprompt

@@ -741,27 +741,5 @@ foreach net {outp outn vdd vbn} {port_label $net m3 [expr {$edge_right - 0.5}] $
 foreach net {t3 t2 t1 t0 vss} {port_label $net m4 $SPINE($net) [expr {$bottom + 0.5}]}
 select clear
 
-# GDS before DRC: once Magic has generated CIF layers in a session, it writes no RPM over the resistors
-# the file keeps its final name only after a clean DRC, so a broken run leaves none behind
-load secaf_biquad1
-file mkdir build/layout
-file delete build/layout/secaf_biquad1.gds
-gds write build/layout/secaf_biquad1_unchecked.gds
-
-drc style drc(full)
-select top cell
-expand
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC secaf_biquad1: $errors"
-set units [units]
-units microns
-puts "bbox secaf_biquad1: [box values]"
-units {*}$units
-if {$errors != 0} {
-    foreach {why boxes} [drc listall why] {puts "$why: [llength $boxes] [lrange $boxes 0 2]"}
-    exit 1
-}
-file rename build/layout/secaf_biquad1_unchecked.gds build/layout/secaf_biquad1.gds
+write_checked secaf_biquad1
 quit -noprompt

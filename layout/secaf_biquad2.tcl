@@ -964,24 +964,5 @@ rect m3 [expr {$x_wide - 0.3}] $bottom [expr {$x_wide + 0.3}] $y_wide
 port_label wide m3 $x_wide [expr {$bottom + 0.5}]
 select clear
 
-# GDS before DRC: once Magic has generated CIF layers in a session, it writes no RPM over the resistors
-# the file keeps its final name only after a clean DRC, so a broken run leaves none behind
-load secaf_biquad2
-file mkdir build/layout
-file delete build/layout/secaf_biquad2.gds
-gds write build/layout/secaf_biquad2_unchecked.gds
-
-drc style drc(full)
-select top cell
-expand
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC secaf_biquad2: $errors"
-set units [units]
-units microns
-puts "bbox secaf_biquad2: [box values]"
-units {*}$units
-if {$errors != 0} {exit 1}
-file rename build/layout/secaf_biquad2_unchecked.gds build/layout/secaf_biquad2.gds
+write_checked secaf_biquad2
 quit -noprompt

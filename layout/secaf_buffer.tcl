@@ -240,26 +240,5 @@ foreach net {outp outn} {
 }
 select clear
 
-# the file keeps its final name only after a clean DRC, so a broken run leaves none behind
-load secaf_buffer
-file mkdir build/layout
-file delete build/layout/secaf_buffer.gds
-gds write build/layout/secaf_buffer_unchecked.gds
-
-drc style drc(full)
-select top cell
-expand
-drc check
-drc catchup
-set errors [drc list count total]
-puts "DRC secaf_buffer: $errors"
-if {$errors != 0} {
-    foreach {rule boxes} [drc listall why] {puts "  $rule: [llength $boxes]"}
-}
-set units [units]
-units microns
-puts "bbox secaf_buffer: [box values]"
-units {*}$units
-if {$errors != 0} {exit 1}
-file rename build/layout/secaf_buffer_unchecked.gds build/layout/secaf_buffer.gds
+write_checked secaf_buffer
 quit -noprompt
