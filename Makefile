@@ -108,5 +108,8 @@ pytest:
 
 signoff:
 	@for config in $(CONFIGS); do \
-		signoff run $$config || exit 1; \
+		start=$$(date +%s); \
+		signoff run $$config; status=$$?; \
+		echo "time $$config: $$(( $$(date +%s) - start )) s"; \
+		test $$status -eq 0 || exit 1; \
 	done

@@ -5,6 +5,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from secaf import bench, measure, modes, spice, trim  # noqa: E402
 
+NETLIST_TOP = spice.NETLIST / "secaf.sp"
+TESTBENCH = spice.BENCHES / "testbench.sp"
+
 LEVELS = {
     "out1_v": "v(xdut.out1p)",
     "out2_v": "v(xdut.out2p)",
@@ -32,11 +35,38 @@ ROLES = [
     ("buffer_follower", "secaf_buffer", "xbuf", NFET_LVT, "channel", "vdd"),
     ("buffer_sink", "secaf_buffer", "xbuf", NFET, "gate", "vbn"),
 ]
+FOLLOWERS = ("q1_follower", "buffer_follower")
 
 
-def block_devices(netlist):
-    """Every follower, sink and source of the channel, as {label_side_name: (path, model)}."""
+def top_nodes(netlist_text, top_text, testbench_text):
+    """Maps a net of a block instance in the top cell to its ngspice node in the testbench."""
+    top_ports, top_instances = spice.subckt(top_text, "secaf")
+    testbench = next((line.split() for line in testbench_text.splitlines()
+                      if line.lower().startswith("xdut ")), None)
+    if testbench is None or len(testbench) != len(top_ports) + 2:
+        raise spice.SimulationError("the testbench holds no xdut line with the top cell's ports")
+    connections = {tokens[0].lower(): tokens[1:-1] for tokens in top_instances}
+
+    def node(instance, cell, net):
+        ports = spice.subckt(netlist_text, cell)[0]
+        if net not in ports:
+            return f"xdut.{instance}.{net}"
+        if len(connections.get(instance, [])) != len(ports):
+            raise spice.SimulationError(f"the top cell's {instance} does not match the ports of {cell}")
+        outer = connections[instance][ports.index(net)]
+        return testbench[1 + top_ports.index(outer)] if outer in top_ports else f"xdut.{outer}"
+    return node
+
+
+def block_devices(netlist, top=NETLIST_TOP, testbench=TESTBENCH):
+    """Every follower, sink and source of the channel, as {label_side_name: (path, model, gate, output)}.
+
+    gate and output are the testbench nodes of the device's gate and of its terminal on the
+    block's output, so that a follower's drop is read from node voltages whichever of its
+    channel terminals the netlist names the source.
+    """
     text = netlist.read_text()
+    node = top_nodes(text, Path(top).read_text(), Path(testbench).read_text())
     found = {}
     for label, cell, instance, model, terminal, net in ROLES:
         for name, drain, gate, source, body, device_model in spice.mos_devices(text, cell):
@@ -44,10 +74,12 @@ def block_devices(netlist):
             if device_model != model or not held:
                 continue
             sides = {"outp": "p", "outn": "n"}
-            side = sides.get(drain, sides.get(source))
+            output = drain if drain in sides else source
+            side = sides.get(output)
             if side is None:
                 raise spice.SimulationError(f"{cell} device {name} is on neither outp nor outn")
-            found[f"{label}_{side}_{name}"] = (f"xdut.{instance}.{name}", model)
+            found[f"{label}_{side}_{name}"] = (f"xdut.{instance}.{name}", model,
+                                               node(instance, cell, gate), node(instance, cell, output))
         for side in "pn":
             if not any(key.startswith(f"{label}_{side}_") for key in found):
                 raise spice.SimulationError(f"no {label.replace('_', ' ')} of the {side} side in {cell}")
@@ -56,9 +88,12 @@ def block_devices(netlist):
 
 def operating_probes(devices):
     probes = {}
-    for label, (path, model) in devices.items():
-        for parameter in ("id", "vgs", "vds", "vdsat"):
+    for label, (path, model, gate, output) in devices.items():
+        for parameter in ("id", "vds", "vdsat"):
             probes[f"{label}.{parameter}"] = spice.mos_probe(path, model, parameter)
+        if label.startswith(FOLLOWERS):
+            probes[f"{label}.gate"] = f"v({gate})"
+            probes[f"{label}.output"] = f"v({output})"
     return probes
 
 
@@ -75,7 +110,8 @@ def operating_figures(values, devices):
         return min(abs(values[f"{key}.vds"]) - abs(values[f"{key}.vdsat"]) for key in members(label))
 
     def drop(label):
-        return values[f"{members(label, 'p')[0]}.vgs"]
+        key = members(label, "p")[0]
+        return values[f"{key}.gate"] - values[f"{key}.output"]
 
     return {
         "q1_follower_ua": current("q1_follower"),
@@ -110,7 +146,7 @@ def run():
     probes.update(operating_probes(devices))
 
     control = mode.control() + ["reset", "op"]
-    control += [f"print {probe}" for probe in probes.values()]
+    control += [f"print {probe}" for probe in dict.fromkeys(probes.values())]
     control += ["destroy all"]
     control += sweep("ac_trimmed.txt", mode.sweep)
     control += [f"alterparam code={trim.NOMINAL_CODE}", *sweep("ac_nominal.txt", mode.sweep)]

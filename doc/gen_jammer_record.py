@@ -157,8 +157,8 @@ def page(run, model_run, corners, drawn):
             "jammers' level. A 150 mV peak differential tone at 125 kHz runs with the jammers, and its gain is "
             "compared with a run without them. The bench also records the least and greatest level of the "
             "free plate of every trim unit that is off at the trimmed code. Every transistor figure on this "
-            f"page comes from signoff run {CONFIG}, with biquad2 simulated on its extracted layout and the "
-            "other blocks on their schematics. Every model figure comes from the channel model fitted in "
+            f"page comes from signoff run {CONFIG}, with every block simulated on its extracted layout. "
+            "Every model figure comes from the channel model fitted in "
             f"signoff run {MODEL_CONFIG} at the same temperature and supply, with the typical process."),
         *heading("Product against level"),
         *paragraph(

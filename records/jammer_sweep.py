@@ -109,7 +109,7 @@ def draw(channel, corners):
     axis.axvline(BENCH_LEVEL * 1e3, color="grey", lw=0.6)
     axis.set_xlabel("jammer level, each tone (mV peak differential)")
     axis.set_ylabel("IM3 at 100 kHz (dBc)")
-    axis.set_title("Model and transistors (biquad2 extracted), signoff run records/secaf_records.toml",
+    axis.set_title("Model and transistors (every block extracted), signoff run records/secaf_records.toml",
                    fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower right")
@@ -146,7 +146,7 @@ def page(name, run, channel, corners, limit_level, rejection):
             "the channel's followers. The product is given against an in-band tone of the jammers' level at "
             "100 kHz. Every model figure on this page comes from the behavioural model fitted at tt (27 C, "
             f"1.8 V) in run {name}, and every transistor figure from the im3 bench of the same run, with "
-            "biquad2 simulated on its extracted layout and the other blocks on their schematics."),
+            "every block simulated on its extracted layout."),
         *heading("IM3 against level"),
         *paragraph(
             "The model's product rises 3 dB per dB of jammer level, so IM3 in dBc rises 2 dB per dB. At the "
@@ -159,7 +159,7 @@ def page(name, run, channel, corners, limit_level, rejection):
         "",
         *paragraph(
             "IM3 of the model fitted at tt against jammer level, with the transistors' IM3 at "
-            f"{BENCH_LEVEL * 1e3:.0f} mV at every corner (signoff run {CONFIG}, biquad2 extracted).", "   "),
+            f"{BENCH_LEVEL * 1e3:.0f} mV at every corner (signoff run {CONFIG}, every block extracted).", "   "),
         *heading("Model against transistors"),
         *paragraph("Each corner's model is fitted in the same run at its own temperature and supply."),
         *list_table(f"IM3 at {BENCH_LEVEL * 1e3:.0f} mV peak differential, run {name}",

@@ -147,8 +147,7 @@ def page(name, run, trimmed, corners, factors, codes, f3db_hz, summary):
             f"fitted at {trimmed['name']} ({trim.TRIM_TEMP:g} C, {trim.TRIM_VDD:g} V), the code whose -3 dB "
             f"frequency lies nearest {trim.TARGET_HZ / 1e3:g} kHz. That code is held at every corner of the "
             "records, on the model fitted at the corner and moved by the same factor. The models come from "
-            f"run {name}, with biquad2 simulated on its extracted layout and the other blocks on their "
-            "schematics. Every figure on this page is from the model."),
+            f"run {name}, with every block simulated on its extracted layout. Every figure on this page is from the model."),
         *heading("Residual after trim"),
         *paragraph(
             f"At the trim point the residual spans {residual.min():+.2f} % to {residual.max():+.2f} %, with a "
@@ -160,7 +159,7 @@ def page(name, run, trimmed, corners, factors, codes, f3db_hz, summary):
         "",
         *paragraph(
             f"Residual of the -3 dB frequency at {trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V after trim, "
-            f"from the model (signoff run {CONFIG}, biquad2 extracted).", "   "),
+            f"from the model (signoff run {CONFIG}, every block extracted).", "   "),
         *list_table(f"f3db after trim at each corner, {DRAWS} draws",
                     ["Corner", "Temperature (C)", "Supply (V)", "Least (kHz)", "Greatest (kHz)", "Within the row"],
                     points),
