@@ -46,9 +46,12 @@ def top_nodes(netlist_text, top_text, testbench_text):
     if testbench is None or len(testbench) != len(top_ports) + 2:
         raise spice.SimulationError("the testbench holds no xdut line with the top cell's ports")
     connections = {tokens[0].lower(): tokens[1:-1] for tokens in top_instances}
+    cell_ports = {}
 
     def node(instance, cell, net):
-        ports = spice.subckt(netlist_text, cell)[0]
+        if cell not in cell_ports:
+            cell_ports[cell] = spice.subckt(netlist_text, cell)[0]
+        ports = cell_ports[cell]
         if net not in ports:
             return f"xdut.{instance}.{net}"
         if len(connections.get(instance, [])) != len(ports):
