@@ -5,7 +5,7 @@ SECAF is a fourth-order Butterworth low-pass channel filter for one I or Q baseb
 narrowband receiver on SKY130 (sky130A). Its -3 dB frequency is 613.5 kHz, and it rejects jammers
 at 900 kHz and 1.7 MHz ahead of the baseband ADC. The path is pseudo-differential, with its input
 common mode of 1.1 V set by the mixer, and runs from one supply of 1.62 to 1.98 V over -40 to
-85 C. It draws 0.863 mW at tt, the reference included. A static pin (wide) selects a second
+85 C. It draws 0.862 mW at tt, the reference included. A static pin (wide) selects a second
 channel of twice the bandwidth, 1227 kHz, on the same trim code, and another (en) powers the
 channel down to leakage.
 
@@ -51,13 +51,13 @@ four code pins.
        power-down switches on every bias and on iref, one inverter for the complement of en
      - 30 uA
    * - secaf_biquad1
-     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.74 pF and C2 5.93 pF at code 6, each in two
-       half banks of which 38.5 % and 39.0 % stay with wide high, the other behind an nfet_01v8
+     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.66 pF and C2 5.61 pF at code 6, each in two
+       half banks of which 30.0 % and 30.6 % stay with wide high, the other behind an nfet_01v8
        mode switch; nfet_01v8_lvt followers W 20 um L 0.5 um, nfet_01v8 sinks
      - 100 uA a side
    * - secaf_biquad2
      - R1, R2 of 36 kOhm, each in two series halves with an nfet_01v8 (W 15 um, L 0.15 um)
-       across the first, on with wide high; C1 20.50 pF and C2 1.86 pF at code 6, pfet_01v8_lvt
+       across the first, on with wide high; C1 21.08 pF and C2 1.81 pF at code 6, pfet_01v8_lvt
        followers W 1000 um L 1.5 um, pfet_01v8 sources; drawn in Magic
      - 100 uA a side
    * - secaf_buffer
@@ -131,8 +131,8 @@ by bisection between 0.2 and 1.6 V. It also gives the THD of a 0.6 V tone, which
 1 % at tt, slow, fast and the crossings. The range is set at the low supply by biquad2's pfet
 source at sf, -40 C (out2 near the supply) and by the buffer sink at fs, 85 C (the output near
 ground). At tt the biquad1 sink has the least margin (0.38 V). The figures below are from
-``signoff run signoff/secaf_datasheet.toml`` (tt, slow, fast) and ``make crossings``, with biquad2
-extracted.
+``signoff run signoff/secaf_datasheet.toml`` (tt, slow, fast) and ``make crossings``, with every
+block extracted.
 
 .. list-table:: Full scale after trim
    :header-rows: 1
@@ -141,56 +141,56 @@ extracted.
      - Full scale (V)
      - THD at 0.6 V (%)
    * - tt
-     - 0.902
-     - 0.063
+     - 0.900
+     - 0.064
    * - slow
-     - 0.794
-     - 0.118
+     - 0.793
+     - 0.119
    * - fast
-     - 0.960
-     - 0.058
+     - 0.959
+     - 0.059
    * - sf_cold_low
-     - 0.644
-     - 0.575
+     - 0.645
+     - 0.568
    * - sf_cold_high
      - 0.952
      - 0.033
    * - sf_hot_low
-     - 0.924
+     - 0.925
      - 0.066
    * - sf_hot_high
-     - 1.001
+     - 1.000
      - 0.042
    * - fs_cold_low
-     - 0.779
-     - 0.137
+     - 0.774
+     - 0.144
    * - fs_cold_high
-     - 0.782
-     - 0.134
+     - 0.778
+     - 0.140
    * - fs_hot_low
-     - 0.654
-     - 0.622
+     - 0.647
+     - 0.663
    * - fs_hot_high
-     - 0.681
-     - 0.494
+     - 0.673
+     - 0.530
    * - ss_rclow_cold
-     - 0.793
-     - 0.117
+     - 0.791
+     - 0.120
    * - ss_rclow_hot
-     - 0.856
-     - 0.099
+     - 0.852
+     - 0.103
    * - ff_rchigh_cold
      - 0.925
-     - 0.050
+     - 0.051
    * - ff_rchigh_hot
-     - 0.935
+     - 0.936
      - 0.071
 
 Enable and bandwidth
 --------------------
 
 Both pins are static levels from the host, like the trim code. With wide high, biquad1 keeps one
-half bank of each capacitor (38.5 % of C1 and 39.0 % of C2) and disconnects the other through an
+half bank of each capacitor (30.0 % of C1 and 30.6 % of C2) and disconnects the other through an
 nfet_01v8 mode switch, whose free terminal a pfet_01v8_lvt then holds at the bank's other plate,
 and biquad2 shorts the first half of R1 and of R2 with an nfet_01v8 of W 15 um and L 0.15 um. Every
 R·C product of the channel then halves. The trim is found with wide low and the same code holds
@@ -207,8 +207,8 @@ part and is not counted in the power-down current. When en rises, the channel st
 supply ramp.
 
 Every row below is judged after the trim with wide low at its corner, by ``signoff run
-signoff/secaf_datasheet.toml`` on the channel with biquad2 extracted and the other blocks as
-schematics. Noise is given at the corner's own temperature and at the other end.
+signoff/secaf_datasheet.toml`` on the channel with every block extracted. Noise is given at both
+ends of temperature.
 
 .. list-table:: Rows of the modes
    :header-rows: 1
@@ -220,59 +220,59 @@ schematics. Noise is given at the corner's own temperature and at the other end.
      - fast
    * - -3 dB frequency, wide high (kHz)
      - 1104.3 to 1349.7
-     - 1227.9
-     - 1288
-     - 1185
+     - 1219.9
+     - 1261.0
+     - 1191.3
    * - the same at the ends of supply and temperature (kHz)
      - 1104.3 to 1349.7
-     - 1175 to 1288
-     - 1184 to 1299
-     - 1179 to 1294
+     - 1167 to 1280
+     - 1160 to 1272
+     - 1186 to 1302
    * - rejection at 3.4 MHz, wide high (dB)
      - at least 30
-     - 38.4
-     - 35.4
-     - 39.8
+     - 38.5
+     - 36.1
+     - 39.1
    * - least rejection, 10 to 60 MHz, wide high (dB)
      - at least 50
-     - 59.1
-     - 59.2
-     - 59.9
+     - 57.1
+     - 58.5
+     - 56.3
    * - departure from Butterworth at 1227 kHz up to 1.8 MHz (dB)
      - at most 0.5, tt
-     - 0.317
-     - 
-     - 
+     - 0.326
+     -
+     -
    * - output noise, 10 kHz to 4 MHz, wide high, -40 C / 85 C (uV)
      - at most 226
-     - 121.0 / 151.6
-     - 126.3 / 158.6
-     - 114.6 / 143.5
+     - 123.2 / 154.2
+     - 128.3 / 160.9
+     - 116.9 / 146.1
    * - IM3 at 200 kHz, 150 mV peak differential tones at 1.8 and 3.4 MHz (dBc)
      - at most -55
-     - -100.8
-     - -95.1
-     - -105.1
+     - -97.5
+     - -97.0
+     - -100.4
    * - settling of both outputs within 5 mV after wide changes, worse direction (us)
      - at most 20
-     - 2.95
-     - 2.83
-     - 3.02
+     - 3.44
+     - 2.85
+     - 3.61
    * - current into vdd with en low (nA)
      - at most 1000
-     - 0.31
-     - 0.20
-     - 3.56
+     - 0.50
+     - 0.37
+     - 3.28
    * - host reference into iref with en low, reported (uA)
-     - 
+     -
      - 10.14
      - 9.71
      - 10.44
    * - wake, rising edge of en to a settled channel (us)
      - at most 50
-     - 4.89
-     - 5.79
-     - 3.88
+     - 4.98
+     - 5.88
+     - 3.92
 
 The trim codes are 6, 1 and 13 at tt, slow and fast, as in the narrow mode. The mode switches carry
 no DC current, so the supply power does not change with wide. The power-down current is averaged
@@ -284,7 +284,7 @@ levels with en high.
 .. figure:: response_wide_tt.png
 
    Trimmed response at tt with wide high against Butterworth at 1227 kHz (signoff run
-   signoff/secaf_datasheet.toml, ac_wide, biquad2 extracted), drawn by doc/plot_response.py.
+   signoff/secaf_datasheet.toml, ac_wide, every block extracted), drawn by doc/plot_response.py.
 
 Electrical characteristics
 --------------------------
@@ -293,40 +293,37 @@ Every row is judged after the trim at its corner. The corners are tt (1.8 V, 27 
 and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 85 C). Points with a temperature
 and supply named are the same process with the code of its 27 C trim. Margin is the distance of the
 worst figure from the limit, in the row's unit. The generated table below, the DC levels, the
-sections and the plots come from the channel with biquad2 drawn and extracted and the other blocks
-as schematics, the runs made before biquad1, the buffer and the bias block were drawn; they are
-generated again from the next crossings run. The README's Results table gives every row from
-``signoff run signoff/secaf.toml`` and ``signoff run signoff/secaf_datasheet.toml`` with every
-block extracted. The noise stretch row is not met
-(150.0 uV against 120 uV at slow, 85 C). Dividing both biquads' impedance by 1.85 meets it
-(113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz row, so it was not kept. Dividing
-biquad2's impedance alone keeps the margin but gives 120.9 uV, with MIM squares larger than the
-kit's generator draws (Design notes, "Noise stretch row missed").
+sections and the plots come from the channel with every block drawn and extracted (capacitance
+only). The noise stretch row is not met (153.4 uV against 120 uV at slow, 85 C). Dividing both
+biquads' impedance by 1.85 meets it (113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz
+row, so it was not kept. Dividing biquad2's impedance alone keeps the margin but gives 120.9 uV,
+with MIM squares larger than the kit's generator draws (Design notes, "Noise stretch row missed").
+Those trials were made before biquad1, the buffer and the bias block were drawn.
 
 .. include:: characteristics.rst
 
-The IM3 figure covers the followers and the trim switches. The capacitors that stand in for the
-p-well junctions are linear, and so is the simulated res_high_po card. The kit's coefficients for the 1.41 um
+The IM3 figure covers the followers and the trim switches. The p-well capacitance that Magic
+extracts is linear, and so is the simulated res_high_po card. The kit's coefficients for the 1.41 um
 card bound the resistors' third-order product near -100 dBc at 75 mV a side.
 
 .. figure:: response_corners.png
 
    Trimmed response at tt, slow and fast against Butterworth (signoff run signoff/secaf.toml,
-   biquad2 extracted), drawn by doc/plot_corners.py.
+   every block extracted), drawn by doc/plot_corners.py.
 
 .. figure:: noise_density.png
 
    Differential output noise density at tt, -40 C and 85 C (signoff run signoff/secaf.toml, .noise,
-   biquad2 extracted), drawn by doc/plot_noise.py.
+   every block extracted), drawn by doc/plot_noise.py.
 
 The crossings of process, supply and temperature that CI does not run are listed figure by figure
-in the Crossings record (``make crossings``, biquad2 extracted), in both modes. Every binding row
-holds at all 12. The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them for
-noise (150.6 uV, and 159.5 uV with wide high), start-up (8.4 us) and wake (6.1 us); IM3 is at
-most -108.4 dBc (ss with res and cap low, -40 C), and overshoot at most 9.1 %. With wide high the
--3 dB frequency spans 1157 kHz (ss with res and cap low, 85 C) to 1298 kHz (sf, -40 C, 1.98 V),
-and the least rejection from 10 to 60 MHz is 58.1 dB (fs, -40 C, 1.62 V). Rejection and the
-narrow -3 dB frequency stay inside the spread of the three corners.
+in the Crossings record (``make crossings``, every block extracted), in both modes. Every binding
+row holds at all 12. The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them
+for noise (154.0 uV, and 161.8 uV with wide high), start-up (8.5 us) and wake (6.1 us), and gives
+the lowest -3 dB frequency (581.2 kHz). IM3 is at most -108.7 dBc (ss with res and cap low, -40 C),
+and overshoot at most 9.4 %. With wide high the -3 dB frequency spans 1146 kHz (ff with res and
+cap high, 85 C) to 1288 kHz (sf, -40 C, 1.98 V), and the least rejection from 10 to 60 MHz is
+56.0 dB (ss with res and cap low, -40 C).
 
 Sections
 --------
@@ -336,50 +333,51 @@ Each biquad side has three nodes, so its model has three poles. The follower's o
 stopband floor of 1/(gm·R1) = 1/A. The follower's gate capacitance (about 3.8 pF in biquad2 at tt)
 raises its output impedance at high frequency, so biquad2's zero pair lies near 2.9 MHz, well below
 the estimate f0·sqrt(A) of the Sallen-Key Low Pass Filter Design Routine (section on the
-feedthrough transfer function), and its floor at 30 MHz sits about 4 dB above 1/A. Biquad1's Q is
+feedthrough transfer function), and its floor at 30 MHz sits about 4.6 dB above 1/A. Biquad1's Q is
 below 0.5 once the follower's loss is in, so its pole pair splits into two real poles. Biquad2's
-dominant pair sits at 604 kHz with Q 1.35, above the design Q of 1.307, which makes up for
+dominant pair sits at 617 kHz with Q 1.35, above the design Q of 1.307, which makes up for
 biquad1's droop and the zeros' phase lead.
 
 .. include:: sections.rst
 
 Each section's floor at 30 MHz and biquad2's notch as simulated on transistors are printed by the
-ac bench: at tt biquad1's floor is -34.8 dB, biquad2's -30.3 dB and its notch 2.95 MHz (signoff run
-signoff/secaf.toml, biquad2 extracted).
+ac bench: at tt biquad1's floor is -35.4 dB, biquad2's -30.2 dB and its notch 2.97 MHz (signoff run
+signoff/secaf.toml, every block extracted).
 
 Linearity
 ---------
 
 Two jammers at 900 kHz and 1.7 MHz make a product at 100 kHz, inside the channel. At 150 mV peak
-differential per tone the transistors give -112.9 dBc at tt and -111.2 dBc at slow, against the
-row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 0.6 to 0.9 dB
+differential per tone the transistors give -113.5 dBc at tt and -112.3 dBc at slow, against the
+row's -55 dBc. The model, fitted with a third-order coefficient per follower, reads 0.6 to 1.1 dB
 below the transistors at every records point (Jammer level sweep record, ``make jammer-sweep``).
 
 The jammer bench drives jammers of 0.3, 0.6 and 1.0 V peak differential each, settles for 100 us
 after trim and reads the product against a 100 kHz tone of the jammers' level. At tt the
-transistors give -99.3, -86.1 and -74.6 dBc, and at 1.0 V -69.8 dBc at slow and -75.6 dBc at fast
+transistors give -100.3, -87.2 and -75.5 dBc, and at 1.0 V -71.6 dBc at slow and -76.0 dBc at fast
 (rows jammer_im3, ``signoff run signoff/secaf_datasheet.toml``). Over the twelve crossings the
-product at 1.0 V is highest at fs, 85 C, 1.62 V, with -52.0 dBc, where the sinks of biquad1 and
-the buffer come within about 0.1 V of their saturation voltage on the jammers' negative peaks
-(Large-jammer record, ``make jammer-record``). IM3 reaches -55 dBc at 0.94 V there, and lies
-beyond 1.0 V, the largest level tested, at tt, slow, fast and the other eleven crossings. The
-model holds within 3 dB of the transistors up to 0.6 V at tt and reads 5.7 dB low at 1.0 V. A
-150 mV tone at 125 kHz keeps its gain within 0.075 dB with the jammers present, and the free plate
-of every off trim unit stays above 0.14 V (row free_plate, 0.146 V at slow). With wide high and
-jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz, no node of a disconnected half bank
-of biquad1 fell below 0.549 V over 140 us at sf, -40 C, 1.62 V, slow and fast (``make
-wide-plates``, schematic).
+product at 1.0 V is highest at fs, 85 C, 1.62 V, with -53.4 dBc, which misses the row's -55 dBc.
+There the sinks of biquad1 and the buffer come within about 0.1 V of their saturation voltage on
+the jammers' negative peaks (Large-jammer record, ``make jammer-record``). IM3 reaches -55 dBc at
+0.97 V there, and lies beyond 1.0 V, the largest level tested, at tt, slow, fast and the other
+eleven crossings, where it is at most -66.6 dBc. The miss stands in signoff/pending, because that
+crossing is not run in CI. The model holds within 3 dB of the transistors up to 0.3 V at tt and
+reads 3.2 dB low at 0.6 V and 5.9 dB low at 1.0 V. A 150 mV tone at 125 kHz keeps its gain within
+0.115 dB with the jammers present, and the free plate of every off trim unit stays above 0.13 V
+(row free_plate, 0.148 V at slow). With wide high and jammers of 1.0 V peak differential each at
+1.8 and 3.4 MHz, no node of a disconnected half bank of biquad1 fell below 0.549 V over 140 us at
+sf, -40 C, 1.62 V, slow and fast (``make wide-plates``, schematic).
 
 .. figure:: im3_level.png
 
    IM3 against jammer level from the model fitted at tt, with the transistors at 150 mV at the
-   five records points (signoff run records/secaf_records.toml, biquad2 extracted), drawn by
+   five records points (signoff run records/secaf_records.toml, every block extracted), drawn by
    records/jammer_sweep.py.
 
 Trim
 ----
 
-Untrimmed, the -3 dB frequency at code 6 spreads from 502.7 kHz (slow) to 769.9 kHz (fast). A
+Untrimmed, the -3 dB frequency at code 6 spreads from 504.5 kHz (slow) to 766.0 kHz (fast). A
 code scales every capacitor of the channel by 0.72 + 0.047·code of its nominal value, a step of
 about 4.7 % of f3db. The trim procedure is:
 
@@ -388,10 +386,10 @@ about 4.7 % of f3db. The trim procedure is:
 2. Take the -3 dB frequency of each code's differential response normalised to DC.
 3. Apply the code whose -3 dB frequency lies nearest 613.5 kHz on t3 to t0.
 
-The trimmed code is 6 at tt (612.9 kHz, -0.09 %), 1 at slow (+0.70 %) and 13 at fast (+0.57 %),
+The trimmed code is 6 at tt (612.7 kHz, -0.13 %), 1 at slow (-0.13 %) and 13 at fast (+1.18 %),
 and at the crossings 1, 6 or 14 (signoff run signoff/secaf.toml and ``make crossings``). With
 every RC product drawn from 0.7 to 1.3 of nominal, the model's trim on the drawn bank law leaves
-a residual within -2.93 to +2.86 % at 27 C, and every draw holds the -3 dB row at both ends of
+a residual within -2.92 to +2.92 % at 27 C, and every draw holds the -3 dB row at both ends of
 temperature and supply (``make trim-statistics``, 2000 draws, seed 2026, model). Draws below
 0.704 of nominal lie beyond code 15.
 
@@ -404,15 +402,17 @@ and a small pfet_01v8_lvt on the same bit ties the node to terminal a when the b
 off unit follows terminal a and never floats. The bank_law bench reads every bank of the drawn
 biquad2 at its 16 codes from the extracted netlist, C1 across from x to out and C2 as the
 admittance of y, and compares each bit's step with its binary weight of the mean step. The worst
-bit departs by 1.55 % in C1 and 5.53 % in C2 (row bank_law, at most 10 %), and every bank rises
+bit departs by 1.52 % in C1 and 5.64 % in C2 (row bank_law, at most 10 %), and every bank rises
 with the code (``signoff run signoff/secaf_datasheet.toml``, extracted). biquad1's banks, both
-half banks together and from their schematic, depart by 0.32 %. The model takes each bank's law from this table
-(netlist/bank_law.csv, ``make bank-law``).
+half banks together, depart by 0.33 %. Those are read from the banks' schematic, not from the
+extracted biquad1, because the bench drives each bank through block ports and biquad1 does not
+bring its x and y nodes out, so biquad1's wiring is not in its rows of the table. The model takes
+each bank's law from this table (netlist/bank_law.csv, ``make bank-law``).
 
 .. figure:: trim_codes.png
 
    Untrimmed -3 dB frequency and trimmed code at the corners and crossings (signoff run
-   signoff/secaf.toml and make crossings, biquad2 extracted), drawn by doc/plot_trim.py.
+   signoff/secaf.toml and make crossings, every block extracted), drawn by doc/plot_trim.py.
 
 .. figure:: trim_residual.png
 
@@ -430,7 +430,7 @@ at that code, each driven by its real predecessor and loaded by its successor: C
 cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker noise from
 .noise, and a third-order coefficient from a two-tone transient.
 
-.. list-table:: Model against transistors, signoff run signoff/secaf.toml (model bench, biquad2 extracted)
+.. list-table:: Model against transistors, signoff run signoff/secaf.toml (model bench, every block extracted)
    :header-rows: 1
 
    * - Figure
@@ -438,45 +438,47 @@ cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker
      - slow
      - fast
    * - rejection at 1.7 MHz, model (dB)
-     - 36.37
-     - 34.00
-     - 38.19
+     - 36.81
+     - 34.63
+     - 38.47
    * - rejection at 1.7 MHz, transistors (dB)
-     - 36.39
-     - 33.99
-     - 38.24
+     - 36.85
+     - 34.64
+     - 38.53
    * - difference (row: at most 1.5 dB)
-     - 0.016
-     - 0.015
-     - 0.051
+     - 0.034
+     - 0.007
+     - 0.066
    * - output noise, model (uV)
-     - 129.7
-     - 119.3
-     - 134.7
+     - 132.6
+     - 121.9
+     - 137.8
    * - output noise, transistors .noise (uV)
-     - 131.2
-     - 120.0
-     - 137.0
+     - 134.3
+     - 122.8
+     - 140.3
    * - the routine's lumped estimate 4kT(R1+R2)+Vn² through the low-pass shape (uV)
-     - 71.3
+     - 71.6
      - 65.8
-     - 74.2
+     - 74.6
    * - IM3 at 150 mV, model (dBc)
-     - -113.7
-     - -111.8
-     - -112.9
+     - -114.4
+     - -113.0
+     - -113.3
    * - rejection at 3.4 MHz with wide high, model less transistors (dB), signoff run
        signoff/secaf_datasheet.toml (model_wide)
-     - -1.08
-     - -1.08
-     - -0.93
+     - -3.52
+     - -3.71
+     - -3.11
 
 The routine's lumped noise term reads about 5.5 dB low, because R2's noise reaches the output
 through (1 + sR1C1)/D, which peaks with biquad2's large C1, and the follower's noise through its
 own gain. The model carries each source through its own transfer, and R2 of biquad2 is the largest
 source. With wide high the model keeps biquad1's connected half banks and gives biquad2 the
-resistors that its switches leave in circuit, measured at the out1 level. It leaves out the mode
-switches' junctions, so it reads about 1 dB less rejection at 3.4 MHz than the transistors.
+resistors that its switches leave in circuit, measured at the out1 level. It leaves out what
+biquad1's disconnected half banks keep on its nodes (their ties, the mode switches' junctions and
+the banks' wiring, which the extracted biquad1 carries in full), so it reads 3.1 to 3.7 dB less
+rejection at 3.4 MHz than the transistors.
 
 Integration
 -----------
@@ -487,14 +489,14 @@ Integration
   channel draws no follower current. The channel settles within 7.7 us of the end of a 10 us
   supply ramp (slow) with the reference arriving 2 us after the ramp, and within 2.8 us with the
   reference ramping with the supply. While en is low the reference still flows into iref and to
-  vss inside the part (18 uW at 1.8 V), so the host should cut it. The supply power of 0.863 mW at tt counts the reference's
+  vss inside the part (18 uW at 1.8 V), so the host should cut it. The supply power of 0.862 mW at tt counts the reference's
   18.1 uW.
 - Trim pins: t0 to t3 are static logic levels from the host, at 0 V or vdd, set before the
   channel is used and held. SECAF holds no logic, register or clock; the host stores the code.
   A code change moves every capacitor at once and settles like a step of the channel.
 - Mode pins: wide and en are static levels at 0 V or vdd, like the code. After wide changes both
-  outputs are within 5 mV of their final level in at most 3.0 us, and after en rises the channel
-  is settled within 5.8 us (see Enable and bandwidth).
+  outputs are within 5 mV of their final level in at most 3.6 us, and after en rises the channel
+  is settled within 5.9 us (see Enable and bandwidth).
 - Input: 1.1 V common mode from the mixer. The figures hold with 200 ohm per side; a larger source
   resistance adds to R1 of biquad1 and lowers its Q. An in-band tone of 0.6 V peak differential
   stays under 1 % THD at every corner and crossing (see Signal range), and jammers of 1.0 V peak
@@ -669,3 +671,12 @@ Change history
      - A second channel of 1227 kHz on the same trim code; the capacitor fit gained the wide
        mode's Butterworth error and holds biquad1's Q near 0.4485 (C1 4.74 and 20.50 pF, C2 5.93
        and 1.86 pF).
+   * - biquad1, the buffer, the bias block and the top cell drawn, every block simulated from its
+       extracted layout, the junction stand-ins removed, banks refitted for both modes (C1 4.66
+       and 21.08 pF, C2 5.61 and 1.81 pF, 30.0 % and 30.6 % of biquad1's banks kept with wide
+       high)
+     - A macro for integration needs every block drawn. The extracted biquad1 moved tt to code 5
+       with 0.97 dB of Butterworth error, and Magic gives the p-well capacitance that the stand-ins
+       counted a second time.
+   * - Follower drops read as gate node less output node
+     - The extracted biquad1 follower names vdd its source, and its own vgs read -0.70 V at tt.

@@ -1061,3 +1061,25 @@ banks now hold 70 % of biquad1's capacitors, so their mode switches run at 0.72 
 (C2) of worst on-resistance times capacitance at code 15, still inside the 1.25 ns they were sized
 for.
 
+
+Follower drop read across the wrong terminals
+---------------------------------------------
+The first crossings run with every block extracted printed biquad1's follower Vgs as -0.880 to
+-0.520 V (``make crossings``), the gate's level less the supply. Magic extracts one finger of each
+follower with vdd on its source terminal, and the ac bench took the device's own vgs. Fix: the
+bench reads every follower's drop as the voltage of its gate node less that of its output node,
+each found from the device's terminals through the top cell and the testbench, and prints each
+node once. tests/test_ac_bench.py holds a follower named either way round. At tt the drop reads
+0.625 V (``signoff sim signoff/secaf.toml ac --corner tt``), and the crossings were run again.
+
+Large-jammer product with every block extracted
+-----------------------------------------------
+With every block extracted, ``make jammer-record`` reads the 100 kHz product with jammers of 1.0 V
+peak differential each at -53.4 dBc at fs, 85 C, 1.62 V, against the datasheet's -55 dBc, and
+-55 dBc is reached at 0.97 V there. The product rises 22.4 dB from 0.6 to 1.0 V, where a
+third-order term rises 8.9 dB, so it is still clipping, as in the record with biquad2 alone
+extracted (-52.0 dBc). Every other crossing reads -66.6 dBc or below (ff with res and cap high,
+85 C), and the jammer_im3 row holds at tt, slow and fast (-75.5, -71.6 and -76.0 dBc). The same
+crossing sets the buffer sink's least margin at rest (0.240 V, ``make crossings``). No fix is made
+here. The miss stands in signoff/pending until the sink room at out1 and at the output is raised
+at that crossing and the case is held as a row in CI.

@@ -359,3 +359,29 @@ block drawn. Each figure names its run.
        LEF abstract checked against the layout. The wide mode's least rejection from 10 to 60 MHz
        is 56.3 dB at worst (fast) in ``signoff run signoff/secaf_datasheet.toml``, every block
        extracted but without the top cell's wiring.
+
+Review of the plan for the noise stretch row and the large signals at the crossings
+-----------------------------------------------------------------------------------
+
+Of this review's findings R31 is answered, with every block extracted. The others (R30, R32 to R38
+and R40) are not answered yet: the large-jammer miss at fs, 85 C, 1.62 V stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R31
+     - With biquad1 extracted, the ac bench printed the follower's gate-to-drain voltage as its
+       Vgs (-0.880 to -0.520 V over the crossings), because one extracted finger names vdd its
+       source.
+     - moderate
+     - Every follower drop is the gate node's voltage less the output node's, both found from the
+       device's terminals through the top cell and the testbench.
+     - tests/test_ac_bench.py (a follower named either way round); q1_follower_vgs_v 0.625 V at tt
+       in ``signoff run signoff/secaf.toml`` and 0.569 to 0.687 V over the crossings in ``make
+       crossings``.

@@ -73,21 +73,22 @@ tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res a
 
 The trim picks code 6 at tt (residual -0.13 %), code 1 at slow (-0.13 %) and code 13 at fast
 (+1.18 %), and the wide mode runs on the same code. What the IM3 figure covers: the followers and
-the trim switches; the capacitors that stand in for the p-well junctions are linear, and so is the
+the trim switches; the p-well capacitance that Magic extracts is linear, and so is the
 kit's res_high_po card that ngspice simulates. The kit's coefficients for the 1.41 um card
 (-1.24e-4 /V and 2.41e-4 /V^2) bound the resistors' third-order product near -100 dBc at 75 mV a
 side. The model rows compare the fitted model's rejection with the transistors' at each corner, at
 1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model leaves out the
 wiring and junctions that biquad1's disconnected half banks keep on its nodes and reads 3.1 to
-3.7 dB low. The crossings and the long records were last run with biquad2 alone extracted, before
-the other blocks were drawn, and have not been run again: there the full scale was at least
-0.644 V peak differential over the twelve crossings (sf, -40 C, 1.62 V, `make crossings`), and
-with jammers of 1.0 V peak differential each the 100 kHz product was at most -64.0 dBc at every
-crossing but fs, 85 C, 1.62 V, where it read -52.0 dBc and reached -55 dBc at 0.94 V
-([doc/jammer_record.rst](doc/jammer_record.rst), `make jammer-record`). The jammer_im3 row holds
-at tt, slow and fast on the channel with every block extracted. Two items stand in `signoff/pending`: the noise stretch row,
-not met, with the attempts made at it in doc/design_notes.rst, and a row that states the part of
-the MIM plate capacitance that Magic still counts although it is screened.
+3.7 dB low. The crossings and the long records were run again with every block extracted. Over the twelve
+crossings the full scale is at least 0.645 V peak differential (sf, -40 C, 1.62 V, `make
+crossings`). With jammers of 1.0 V peak differential each the 100 kHz product is at most
+-66.6 dBc at every crossing but fs, 85 C, 1.62 V, where it reads -53.4 dBc against the datasheet's
+-55 dBc and reaches -55 dBc at 0.97 V ([doc/jammer_record.rst](doc/jammer_record.rst), `make
+jammer-record`). That crossing is not run in CI, and the miss stands in `signoff/pending`. The
+jammer_im3 row holds at tt, slow and fast. Three items stand in `signoff/pending`: the noise
+stretch row, not met, with the attempts made at it in doc/design_notes.rst, the large-jammer miss
+at fs, 85 C, 1.62 V, and a row that states the part of the MIM plate capacitance that Magic still
+counts although it is screened.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
 temperature, every row with its margin, the signal range, the poles and zeros of each section,
@@ -116,46 +117,46 @@ The plots are drawn by `doc/plot_response.py` from the runs `signoff run signoff
 
 The process, supply and temperature crossings that CI does not run (sf and fs at both ends of
 temperature and supply, ss with res and cap low and ff with res and cap high) are in
-[doc/crossings.rst](doc/crossings.rst), from `make crossings`; that page is from the run with biquad2 alone extracted, before the other
-blocks were drawn.
+[doc/crossings.rst](doc/crossings.rst), from `make crossings`, with every block extracted.
 
 ### Operating point
 
-Node levels, follower currents and gate-source drops are printed by the ac bench; the table is from
-the run `signoff run signoff/secaf.toml` with biquad2 alone extracted, before the other blocks were
-drawn, and was not taken again since. The input common mode is 1.1 V.
+Node levels, follower currents and gate-source drops are printed by the ac bench, each drop as the
+follower's gate node less its output node; the table is from the run `signoff run
+signoff/secaf.toml` with every block extracted. The input common mode is 1.1 V.
 
 | Quantity | tt | slow | fast |
 |---|---|---|---|
-| out1 (biquad1 output, X2, Y2) | 0.476 V | 0.424 V | 0.522 V |
-| out2 (biquad2 output) | 0.976 V | 1.128 V | 0.839 V |
-| outp, outn | 0.591 V | 0.653 V | 0.535 V |
-| vbn | 0.631 V | 0.686 V | 0.584 V |
-| vbp | 0.691 V | 0.400 V | 0.970 V |
-| biquad1 nfet follower: current, Vgs | 103.1 uA, 0.624 V | 99.4 uA, 0.676 V | 105.7 uA, 0.578 V |
-| biquad2 pfet follower: current, Vsg | 105.5 uA, 0.500 V | 98.3 uA, 0.704 V | 110.7 uA, 0.318 V |
-| buffer nfet follower: current, Vgs | 15.6 uA, 0.385 V | 15.2 uA, 0.474 V | 15.9 uA, 0.304 V |
-| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.381, 0.720, 0.496 V | 0.349, 0.405, 0.579 V | 0.409, 1.023, 0.423 V |
+| out1 (biquad1 output, X2, Y2) | 0.475 V | 0.423 V | 0.522 V |
+| out2 (biquad2 output) | 0.975 V | 1.126 V | 0.838 V |
+| outp, outn | 0.590 V | 0.651 V | 0.535 V |
+| vbn | 0.631 V | 0.687 V | 0.584 V |
+| vbp | 0.692 V | 0.401 V | 0.971 V |
+| biquad1 nfet follower: current, Vgs | 104.0 uA, 0.625 V | 100.9 uA, 0.677 V | 106.0 uA, 0.578 V |
+| biquad2 pfet follower: current, Vsg | 104.2 uA, 0.499 V | 96.9 uA, 0.703 V | 109.3 uA, 0.317 V |
+| buffer nfet follower: current, Vgs | 15.7 uA, 0.385 V | 15.3 uA, 0.475 V | 15.9 uA, 0.304 V |
+| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.380, 0.722, 0.495 V | 0.348, 0.408, 0.576 V | 0.409, 1.025, 0.422 V |
 
 ### Sections
 
-Each section's fitted poles and its follower feedthrough, from the same run with biquad2 alone
-extracted, and with `wide` high from the ac_wide bench of `signoff run signoff/secaf_datasheet.toml`
-of that time, on the same codes:
+Each section's fitted poles and its follower feedthrough, from the same run, and with `wide` high
+from the ac_wide bench of `signoff run signoff/secaf_datasheet.toml`, on the same codes (every
+block extracted):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| biquad1 f0, Q (fit of out1/in) | 784.1 kHz, 0.448 | 812.9 kHz, 0.449 | 767.8 kHz, 0.448 |
-| biquad1 floor at 30 MHz | -35.0 dB | -36.9 dB | -33.3 dB |
-| biquad2 f0, Q (fit of out2/out1) | 630.5 kHz, 1.259 | 655.0 kHz, 1.267 | 618.0 kHz, 1.245 |
-| biquad2 -90 degree point | 632.5 kHz | 656.3 kHz | 620.6 kHz |
-| biquad2 floor at 30 MHz | -30.3 dB | -31.5 dB | -29.3 dB |
-| biquad2 notch | 3.01 MHz | 3.48 MHz | 2.73 MHz |
-| wide: biquad1 f0, Q | 1788.7 kHz, 0.454 | 1828.6 kHz, 0.455 | 1763.9 kHz, 0.454 |
-| wide: biquad2 f0, Q | 1238.5 kHz, 1.178 | 1287.4 kHz, 1.206 | 1215.9 kHz, 1.143 |
-| wide: biquad2 -90 degree point | 1244.2 kHz | 1291.2 kHz | 1222.1 kHz |
-| wide: biquad2 floor at 30 MHz | -24.6 dB | -25.8 dB | -23.6 dB |
-| wide: biquad2 notch | 4.34 MHz | 4.98 MHz | 3.96 MHz |
+| biquad1 f0, Q (fit of out1/in) | 765.0 kHz, 0.452 | 782.4 kHz, 0.450 | 757.7 kHz, 0.453 |
+| biquad1 floor at 30 MHz | -35.4 dB | -37.4 dB | -33.6 dB |
+| biquad2 f0, Q (fit of out2/out1) | 628.1 kHz, 1.280 | 652.4 kHz, 1.289 | 615.8 kHz, 1.264 |
+| biquad2 -90 degree point | 630.2 kHz | 653.8 kHz | 618.5 kHz |
+| biquad2 floor at 30 MHz | -30.2 dB | -31.4 dB | -29.3 dB |
+| biquad2 notch | 2.97 MHz | 3.43 MHz | 2.69 MHz |
+| wide: biquad1 f0, Q | 1828.3 kHz, 0.436 | 1807.5 kHz, 0.433 | 1865.1 kHz, 0.437 |
+| wide: biquad1 floor at 30 MHz | -40.4 dB | -43.2 dB | -38.1 dB |
+| wide: biquad2 f0, Q | 1233.5 kHz, 1.194 | 1281.9 kHz, 1.224 | 1211.6 kHz, 1.156 |
+| wide: biquad2 -90 degree point | 1239.4 kHz | 1285.9 kHz | 1217.8 kHz |
+| wide: biquad2 floor at 30 MHz | -24.5 dB | -25.6 dB | -23.6 dB |
+| wide: biquad2 notch | 4.29 MHz | 4.91 MHz | 3.91 MHz |
 
 ## Blocks
 
@@ -173,9 +174,9 @@ tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit
 (`make fit`, netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance
 written by `make switches` (netlist/characterise_switches.py). Each capacitor of biquad1 is two
 half banks in parallel on the same bits (the a half always connected, the b half through a mode
-switch), each with its share of the fixed part and of every unit. C1 and C2 are 4.743 and 5.932 pF
-in biquad1, of which 38.5 % and 39.0 % stay in the wide mode, and 20.502 and 1.855 pF in biquad2,
-fitted at tt on the extracted biquad2. The fit holds tt near the centre of code 6, holds biquad1's
+switch), each with its share of the fixed part and of every unit. C1 and C2 are 4.661 and 5.607 pF
+in biquad1, of which 30.0 % and 30.6 % stay in the wide mode, and 21.077 and 1.808 pF in biquad2,
+fitted at tt on the channel with every block extracted. The fit holds tt near the centre of code 6, holds biquad1's
 Q near 0.4485 and biquad2's -90 degree point near 613.5 kHz, and minimises the
 Butterworth error of both modes (doc/design_notes.rst). Every unit carries a
 small lvt pfet on its bit that ties its free plate to the bank's terminal a while the bit is low,
@@ -332,7 +333,7 @@ sets the cell's.
 | Port | Direction | Level | Function | LEF edge, layer |
 |---|---|---|---|---|
 | inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side | left, met3 |
-| outp, outn | output | 0.535 to 0.653 V common mode over tt, slow and fast; 0.355 to 0.828 V over the crossings, in the run with biquad2 alone extracted | differential output, 2 pF load per side | right, met2 |
+| outp, outn | output | 0.535 to 0.651 V common mode over tt, slow and fast; 0.352 to 0.828 V over the crossings | differential output, 2 pF load per side | right, met2 |
 | iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) | top, met4 |
 | t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all twelve banks | bottom, met4 |
 | en | input | 0 or vdd | enable, static level from the host: high on, low power-down (every bias current cut) | top, met4 |
@@ -340,9 +341,10 @@ sets the cell's.
 | vdd | supply | 1.62 to 1.98 V | supply, deep n-wells tie here | top, met4 |
 | vss | supply | 0 V | ground and substrate | top, met4 |
 
-The output range is from the ac bench at every crossing (`make crossings`, every block extracted): 0.355 V at fs, 85 C, 1.62 V and 0.828 V at sf,
--40 C, 1.98 V. The largest 100 kHz input at 1 % THD is at least 0.644 V peak differential at every
-corner and crossing (sf, -40 C, 1.62 V), and 0.902 V at tt; the datasheet gives it at each point.
+The output range is from the ac bench at every crossing (`make crossings`, every block
+extracted): 0.352 V at fs, 85 C, 1.62 V and 0.828 V at sf, -40 C, 1.98 V. The largest 100 kHz
+input at 1 % THD is at least 0.645 V peak differential at every corner and crossing (sf, -40 C,
+1.62 V), and 0.900 V at tt; the datasheet gives it at each point.
 
 ## Trim
 
@@ -379,11 +381,11 @@ the refit).
 
 With `en` low the bias block pulls vbn and the nfet cascode bias to vss and vbp and the pfet
 cascode bias to vdd, and an nfet inside the block takes the host's reference current to vss, so no
-follower, sink or source conducts. The current into vdd is then leakage, at most 3.6 nA at fast.
+follower, sink or source conducts. The current into vdd is then leakage, at most 3.3 nA at fast.
 The host's 10 uA keeps flowing into iref (18 uW at 1.8 V) unless the host cuts it, and that
 current is not SECAF's supply current: the powerdown deck measures the vdd pin through its own
 zero-volt source and prints the reference apart. The outputs are not defined while `en` is low.
-When `en` rises the channel starts as from a supply ramp and settles within 5.8 us (wake, slow).
+When `en` rises the channel starts as from a supply ramp and settles within 5.9 us (wake, slow).
 
 ## Model
 
@@ -393,13 +395,15 @@ Filter Design Routine (sections on the derivation, noise and the feedthrough tra
 the floor 1/(gm·R1), the notch, each noise source through its own transfer, and a third-order
 follower coefficient. The model bench (`benches/model.py`) trims the transistor channel, fits
 every block at that code from .ac, .noise and a two-tone transient, and compares the model's
-rejection at 1.7 MHz with the transistors': 0.016, 0.015 and 0.051 dB at tt, slow and fast
+rejection at 1.7 MHz with the transistors': 0.034, 0.007 and 0.066 dB at tt, slow and fast
 (row model_rej_1p7, every block extracted). In the wide mode the model keeps biquad1's connected half
 banks and gives biquad2 the resistors that its switches leave in circuit, each measured at the
 out1 level; with an ideal follower, halving R or C doubles f0 and keeps Q exactly
-(tests/test_model.py). It reads the rejection at 3.4 MHz 1.08, 1.08 and 0.93 dB below the
-transistors at tt, slow and fast (reported row model_wide_rej_3p4), because it leaves out the
-mode switches' junctions. The fitted models run the records too long for
+(tests/test_model.py). It reads the rejection at 3.4 MHz 3.52, 3.71 and 3.11 dB below the
+transistors at tt, slow and fast (reported row model_wide_rej_3p4, `signoff run
+signoff/secaf_datasheet.toml`), because it leaves out what biquad1's disconnected half banks keep
+on its nodes: their ties, the mode switches' junctions and the banks' wiring, which the extracted
+biquad1 carries in full. The fitted models run the records too long for
 transistors: doc/jammer_sweep.rst (IM3 against jammer level), doc/trim_statistics.rst (trim
 residual over RC spread) and the noise trials of the design notes.
 
@@ -410,32 +414,37 @@ image together with ngspice 45, Magic, KLayout's Python module (`$PYTHON_EXE`) a
 under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/run`; the plots of
 `make plots` and the records also need matplotlib.
 
-    make              # draws biquad2, trims and runs every bench at tt through signoff sim, and prints the figures
+    make              # draws every block, trims and runs every bench at tt through signoff sim, and prints the figures
     make test         # pytest, make layout, signoff run on each configuration in signoff/, then signoff/pending
-    make layout       # biquad2's GDS in build/layout
-    make layout-png   # doc/layout_biquad2.png from that GDS
+    make layout       # every block's GDS, the top cell's GDS and its LEF in build/layout (about 30 s)
+    make layout-png   # doc/layout_*.png from those GDS files
     make mim-unit     # one MIM unit of each biquad2 bank drawn alone and extracted, its screened plate term
     make fit          # refits the bank values for both modes on the channel with every block extracted (FIT_OPTIONS="...")
     make bank-law     # the banks' 16-code table that the model reads, netlist/bank_law.csv
     make switches     # characterises the trim switches and regenerates the banks
     make banks        # regenerates the banks from the two tables
-    make crossings    # the crossings run in both modes and doc/crossings.rst (about 9 minutes on 8 cores)
+    make crossings    # the crossings run in both modes and doc/crossings.rst (about 19 minutes on 8 cores)
     make wide-switch  # biquad2's wide-mode switches against 1 % of their resistor half, 1.62 V, every process
     make wide-plates  # the disconnected half banks' plates under 1.0 V jammers in the wide mode
     make check-model  # fits the model at tt and holds it to the Butterworth row
-    make records      # model fits and transistor IM3 at tt and the ends of temperature and supply
+    make records      # model fits and transistor IM3 at tt and the ends of temperature and supply (about 6 minutes)
     make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
-    make jammer-record    # the jammer bench at tt and every crossing beside the model, doc/jammer_record.rst
+    make jammer-record    # the jammer bench at tt and every crossing beside the model, doc/jammer_record.rst (54 minutes at JOBS=2)
     make trim-statistics  # trim residual over RC spread on the model's drawn bank law, doc/trim_statistics.rst
     make noise-scaling    # the noise stretch row against impedance on the model
     make plots        # the datasheet's plots and tables from the last runs
 
-The three commands that sign SECAF off are
+The seven configurations that sign SECAF off are
 
     signoff run signoff/secaf.toml            # the channel, every block extracted, and the circuit faults
-    signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction and its f0, and the layout fault
     signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection, the drawn bank law, the wide mode and en
+    signoff run signoff/secaf_biquad1.toml    # biquad1's DRC, LVS, extraction, biquad1_q and its layout fault
+    signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction, biquad2_f0 and its layout fault
+    signoff run signoff/secaf_buffer.toml     # the buffer's DRC, LVS, extraction, buffer_gain and its layout fault
+    signoff run signoff/secaf_bias.toml       # the bias block's DRC, LVS, extraction, bias_startup and its layout fault
+    signoff run signoff/secaf_top.toml        # the top cell's DRC, LVS, extraction, LEF, top_rej_stop and its layout fault
 
-Only a last line of SIGNOFF PASS is signed off. All three end in SIGNOFF PASS. `signoff/pending`
-holds the noise stretch row, which gates nothing and is not met, and a 'tool:' row on the screened
-MIM term that Magic's extraction still counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
+Only a last line of SIGNOFF PASS is signed off. All seven end in SIGNOFF PASS. `make test` prints
+each configuration's time. `signoff/pending` holds the noise stretch row, which gates nothing and
+is not met, the large-jammer miss at fs, 85 C, 1.62 V, a crossing that CI does not run, and a
+'tool:' row on the screened MIM term that Magic's extraction still counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
