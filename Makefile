@@ -3,7 +3,7 @@ DATASHEET_BENCHES := full_scale jammer psrr bank_law
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff banks switches fit bank-law crossings layout layout-png mim-unit check-model \
+.PHONY: all sim test pytest signoff run-% banks switches fit bank-law crossings layout layout-png mim-unit check-model \
 	records jammer-sweep jammer-record trim-statistics noise-scaling plots wide-switch wide-plates
 
 all: sim
@@ -106,10 +106,17 @@ test: pytest layout signoff
 pytest:
 	python3 -m pytest -q tests
 
+# the drawn leaves side by side, since their DRC and LVS run on one thread each, then the channel's
+# configurations side by side; make prints each run's output whole, with its time
+LEAVES := $(filter-out signoff/secaf.toml signoff/secaf_datasheet.toml signoff/secaf_large_signal.toml,$(CONFIGS))
+CHANNEL := $(filter-out $(LEAVES),$(CONFIGS))
+EACH ?= 2
 signoff:
-	@for config in $(CONFIGS); do \
-		start=$$(date +%s); \
-		signoff run $$config; status=$$?; \
-		echo "time $$config: $$(( $$(date +%s) - start )) s"; \
-		test $$status -eq 0 || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -k -O -j 5 EACH=2 $(LEAVES:signoff/%.toml=run-%); leaves=$$?; \
+		$(MAKE) --no-print-directory -k -O -j 3 EACH=3 $(CHANNEL:signoff/%.toml=run-%); channel=$$?; \
+		test $$leaves -eq 0 -a $$channel -eq 0
+
+# the faults' builds run make again inside signoff, so this make's job server is not handed down
+run-%:
+	@start=$$(date +%s); env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml -j $(EACH); status=$$?; \
+		echo "time signoff/$*.toml: $$(( $$(date +%s) - start )) s"; exit $$status

@@ -36,16 +36,16 @@ proc unit_finger {file name rail} {
 # rows, left to right; every mirror's reference and copies share one finger width and one centroid
 set NROW [list \
     [unit_finger secaf_biquad1.sp xsp vss] \
-    [finger $BIAS xref_bottom 2] [finger $BIAS xpfet_feed 2] [finger $BIAS xcasp_feed 1] \
-    [finger $BIAS xpfet_feed 2] [finger $BIAS xref_bottom 2] \
+    [finger $BIAS xref_bottom 2] [finger $BIAS xcasp_feed 1] [finger $BIAS xpfet_feed 1] \
+    [finger $BIAS xref_bottom 2] \
     [finger $BIAS xref_cascode 1] [finger $BIAS xcasn_diode 1] [finger $BIAS xvbn_decap 1] \
     [finger $BIAS xoff_iref 1] [finger $BIAS xoff_vbn 1] [finger $BIAS xoff_vcasn 1] [finger $BIAS xen_invert_n 1]]
 set PROW [list \
     [unit_finger secaf_biquad2.sp xsp vdd] \
-    [finger $BIAS xpfet_bottom 2] [finger $BIAS xcasn_feed 1] [finger $BIAS xpfet_bottom 2] \
+    [finger $BIAS xpfet_bottom 1] [finger $BIAS xcasn_feed 1] \
     [finger $BIAS xpfet_cascode 2] [finger $BIAS xpfet_cascode 2] [finger $BIAS xcasp_diode 1] \
     [finger $BIAS xvbp_decap 1] [finger $BIAS xoff_vbp 1] [finger $BIAS xoff_vcasp 1] [finger $BIAS xen_invert_p 1]]
-foreach {row first last} {NROW 1 5 PROW 1 3} {
+foreach {row first last} {NROW 1 4 PROW 1 2} {
     set w [lindex [set $row] $first 1]
     foreach item [lrange [set $row] $first $last] {
         if {[lindex $item 1] != $w} {fail "$row: a mirror's fingers differ in width"}

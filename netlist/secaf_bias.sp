@@ -15,26 +15,26 @@ xvbn_decap vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25
 
 * pfet input
 * the feed has no cascode, so it conducts before vcasn exists and no mirror loop can rest at zero
-* same size as the reference, 10 uA
-xpfet_feed vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 10 uA at 6 um/uA and L=2, the density of every vbp source
-xpfet_bottom pfet_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* one reference finger, 5 uA
+xpfet_feed vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 5 uA at 6 um/uA and L=2, the density of every vbp source
+xpfet_bottom pfet_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * lvt cascode keeps the stack inside 1.62 V, pfet_01v8 needs about 1.1 V of vsg at this current
 xpfet_cascode vbp vcasp pfet_mid vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * about 3.7 pF to vdd
 xvbp_decap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * pfet cascode bias
-* half the reference, 5 uA
-xcasp_feed vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a reference finger at twice the length, about 2.5 uA; only the diode's drop matters
+xcasp_feed vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long and narrow, vsg near 1.25 V puts pfet_mid about 0.6 V below vdd
-xcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasp_diode vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nfet cascode bias
-* half the vbp density, 5 uA
-xcasn_feed vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* the vbp finger at twice the length, about 2.5 uA
+xcasn_feed vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * long and narrow, vgs near 1.0 V puts ref_mid near 0.3 V
-xcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasn_diode vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
 * en low pulls every bias to its off rail and sinks the host's reference inside the block
