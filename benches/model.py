@@ -83,6 +83,149 @@ def resistances(environment):
     return {label: RESISTOR_STEP / abs(current) for label, current in spice.printed(log, probes).items()}
 
 
+# biquad1's half banks that the mode switches park with `wide` high: a half bank whose terminal b
+# is a net of its own inside the block, not a port, is held by its tie at its terminal a (an x or
+# y node), and so are its units' free plates; what those nets hold to the rest of the block (the
+# switches' junctions, the ties, the wiring to the substrate and to other nets) stays on that node
+PARKED_CELL = "secaf_biquad1"
+PARKED = "_parked"
+# the testbench's input common mode, where x and y rest: no dc current flows in R1 or R2
+INPUT_CM = 1.1
+# the model takes the reading at the wide corner; the one at 3.4 MHz, a few percent lower where the
+# ties' resistance begins to show, is printed beside it
+PARKED_HZ = (1.227e6, WIDE_REJECTION_HZ)
+PARKED_LEVELS = {"out": "v(xdut.out1p)", "vbn": "v(xdut.vbn)"}
+
+
+def parked_nets(netlist_text, schematic_text, cell=PARKED_CELL):
+    """Nets that each parked half bank holds at its terminal a, as {a: set of nets}.
+
+    In a flat extraction these are terminal b and the units' free plates, named as
+    spice.free_plates names them; where the netlist instances the banks, the units sit inside the
+    instance and terminal b is the one net.
+    """
+    ports = set(spice.subckt(netlist_text, cell)[0])
+    banks = {instance: (a, b) for instance, (_, a, b) in spice.trim_banks(schematic_text, cell).items()
+             if b not in ports}
+    if not banks:
+        raise spice.SimulationError(f"the schematic of {cell} holds no half bank behind a mode switch")
+    plates = spice.free_plates(netlist_text, cell, schematic_text)
+    parked = {}
+    for instance, (a, b) in banks.items():
+        nets = parked.setdefault(a, set())
+        nets.add(b)
+        nets.update(node for (owner, _), node in plates.items() if owner == instance and "." not in node)
+    return parked
+
+
+def element_nodes(tokens):
+    """Positions of the nodes of an element line's tokens: two for C and R, every token but the
+    last before the parameters for X."""
+    kind = tokens[0][0].lower()
+    if kind in "cr":
+        return [1, 2]
+    if kind == "x":
+        named = [index for index, token in enumerate(tokens) if "=" not in token]
+        return named[1:-1]
+    raise spice.SimulationError(f"element {tokens[0]} is not a capacitor, resistor or subcircuit")
+
+
+def parked_subckt(netlist_text, parked, cell=PARKED_CELL):
+    """The cell's text as CELL_parked, with each node that holds parked nets split in two: every
+    element that joins the node to a parked net reaches it as NODE_parked, and both are ports, so
+    that a deck reads the current into the parked half banks alone."""
+    every = set().union(*parked.values())
+    lines, inside, moved = [], False, set()
+    for line in spice._joined_lines(netlist_text):
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
+            inside = True
+            lines.append(" ".join([".subckt", cell + PARKED, *tokens[2:],
+                                   *(node + suffix for node in parked for suffix in ("", PARKED))]))
+            continue
+        if not inside:
+            continue
+        if word == ".ends":
+            lines.append(f".ends {cell}{PARKED}")
+            break
+        if word.startswith("."):
+            lines.append(line)
+            continue
+        positions = element_nodes(tokens)
+        nodes = {tokens[index] for index in positions}
+        if nodes & every:
+            for index in positions:
+                if tokens[index] in parked:
+                    moved.add(tokens[index])
+                    tokens[index] += PARKED
+        lines.append(" ".join(tokens))
+    if not inside:
+        raise spice.SimulationError(f"no subcircuit {cell} in the netlist")
+    missing = sorted(set(parked) - moved)
+    if missing:
+        raise spice.SimulationError(f"{cell}: no element joins {' '.join(missing)} to its parked half bank")
+    return "\n".join(lines) + "\n"
+
+
+def parked_capacitance(environment, code, levels, schematic=spice.NETLIST / f"{PARKED_CELL}.sp"):
+    """Capacitance that biquad1's parked half banks hold at x and at y with `wide` high, each the
+    mean of the two sides, from an .ac of the run's netlist of biquad1 at `code`.
+
+    x and y rest at the input common mode, out1 and vbn at `levels` (their levels in the channel),
+    `wide` is high, so the mode switches are off and the ties on; each node pair is driven in
+    antiphase, every other node held, and the current into the parked nets is read at each of
+    PARKED_HZ. Returns {"x": [farads at each frequency], "y": [...]}.
+    """
+    text = environment.netlist.read_text()
+    parked = parked_nets(text, schematic.read_text())
+    nodes = {name: sorted(node for node in parked if node.startswith(name)) for name in ("x", "y")}
+    if any(len(pair) != 2 for pair in nodes.values()):
+        raise spice.SimulationError(f"parked half banks sit on {' '.join(sorted(parked))}, not on x and y of both sides")
+    ports = spice.subckt(text, PARKED_CELL)[0]
+    fixed = {"vdd": "{vdd}", "vss": "0", "vbn": f"{levels['vbn']:g}", "wide": "{vdd}",
+             "inp": f"{INPUT_CM:g}", "inn": f"{INPUT_CM:g}",
+             "outp": f"{levels['out']:g}", "outn": f"{levels['out']:g}"}
+    fixed.update({f"t{bit}": "{vdd}" if code >> bit & 1 else "0" for bit in range(spice.BITS)})
+    unknown = [port for port in ports if port not in fixed]
+    if unknown:
+        raise spice.SimulationError(f"{PARKED_CELL} has ports the parked deck does not drive: {' '.join(unknown)}")
+    lines = [parked_subckt(text, parked)]
+    lines += [f"v_{port} {port}_node 0 {fixed[port]}" for port in ports if port != "vss"]
+    lines += [".param drive_x=1 drive_y=0"]
+    for name, pair in nodes.items():
+        for node in pair:
+            phase = 0 if node.endswith("p") else 180
+            lines += [f"v_{node} {node}_node 0 {INPUT_CM:g} ac {{drive_{name}}} {phase}",
+                      f"v_{node}{PARKED} {node}_node {node}{PARKED}_node 0"]
+    connections = [f"{port}_node" if port != "vss" else "0" for port in ports]
+    connections += [f"{node}{suffix}_node" for node in parked for suffix in ("", PARKED)]
+    lines.append(f"xparked {' '.join(connections)} {PARKED_CELL}{PARKED}")
+
+    control = []
+    for name, pair in nodes.items():
+        control += [f"alterparam drive_x={int(name == 'x')}", f"alterparam drive_y={int(name == 'y')}"]
+        for index, freq in enumerate(PARKED_HZ):
+            control += ["reset", f"ac lin 1 {freq:g} {freq:g}",
+                        f"wrdata parked_{name}{index}.txt " + " ".join(f"i(v_{node}{PARKED})" for node in pair),
+                        "destroy all"]
+    deck = spice.deck("secaf parked half banks of biquad1", environment.header_text(), environment.netlist,
+                      "\n".join(lines), "\n".join(control))
+    spice.run(deck, environment.folder, "model_parked")
+    found = {}
+    for name, pair in nodes.items():
+        values = []
+        for index, freq in enumerate(PARKED_HZ):
+            data = measure.read_table(environment.folder / f"parked_{name}{index}.txt", 3 * len(pair))
+            sides = [(data[0, 3 * side + 1] + 1j * data[0, 3 * side + 2]) * (1 if node.endswith("p") else -1)
+                     for side, node in enumerate(pair)]
+            values.append(float(np.mean(sides).imag / (2 * math.pi * freq)))
+        found[name] = values
+    return found
+
+
 # follower gates and block outputs in the two-tone transient, differential
 GATES = {
     "gate1": ("xdut.xq1.yp", "xdut.xq1.yn"),
@@ -95,6 +238,10 @@ GATES = {
 
 def control_lines():
     lines = [
+        "reset",
+        "op",
+        *(f"print {probe}" for probe in PARKED_LEVELS.values()),
+        "destroy all",
         "reset",
         trim.AC_SWEEP,
         *(f"let {name} = {expression}" for name, expression in NODES.items()),
@@ -192,22 +339,24 @@ def fit_channel(environment, code, temp_c):
     return channel, resistors, freq, output, simulated_noise, max(error1, error2)
 
 
-def wide_channel(channel, resistors):
-    """The fitted channel with wide high: biquad1 on its connected half banks, biquad2 on the
-    resistors that its switches leave in circuit."""
+def wide_channel(channel, resistors, parked):
+    """The fitted channel with wide high: biquad1 on its connected half banks with what the
+    parked ones hold at x and y, biquad2 on the resistors that its switches leave in circuit."""
     values = banks.nominal_values(model.NOMINAL_TABLE)
     shares = [values[f"{bank}a"] / (values[f"{bank}a"] + values[f"{bank}b"])
               for bank in ("secaf_trim_bank_c1q1", "secaf_trim_bank_c2q1")]
     return channel.wide(*shares, resistors["second_r1_wide"] + 1 / channel.first.gm,
-                        resistors["second_r2_wide"])
+                        resistors["second_r2_wide"], parked["x"], parked["y"])
 
 
 def run():
     environment = spice.Environment.from_signoff()
-    environment, result, _ = bench.trimmed_run("model", "secaf model fit at the trimmed code", control_lines(), environment)
+    environment, result, log = bench.trimmed_run("model", "secaf model fit at the trimmed code", control_lines(), environment)
     temp_c = float(re.search(r"(?m)^\.temp\s+(\S+)", environment.header_text()).group(1))
     channel, resistors, freq, output, simulated_noise, fit_error = fit_channel(environment, result.code, temp_c)
-    wide = wide_channel(channel, resistors)
+    readings = parked_capacitance(environment, result.code, spice.printed(log, PARKED_LEVELS))
+    parked = {name: float(values[0]) for name, values in readings.items()}
+    wide = wide_channel(channel, resistors, parked)
     data = measure.read_table(environment.folder / "model_ac_wide.txt", 3)
     wide_freq, wide_output = data[:, 0], data[:, 1] + 1j * data[:, 2]
 
@@ -228,6 +377,10 @@ def run():
         "wide_f3db_khz": measure.f3db(wide_freq, wide.response(wide_freq)) / 1e3,
         "sim_wide_f3db_khz": measure.f3db(wide_freq, wide_output) / 1e3,
         "fit_error": fit_error,
+        "parked_x_ff": parked["x"] * 1e15,
+        "parked_y_ff": parked["y"] * 1e15,
+        "parked_x_3p4_ff": float(readings["x"][-1]) * 1e15,
+        "parked_y_3p4_ff": float(readings["y"][-1]) * 1e15,
     }
     figures["wide_rej_3p4_error_db"] = figures["wide_rej_3p4_db"] - figures["sim_wide_rej_3p4_db"]
     for prefix, section in (("q1", channel.first), ("q2", channel.second)):

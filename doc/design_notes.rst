@@ -1083,3 +1083,26 @@ extracted (-52.0 dBc). Every other crossing reads -66.6 dBc or below (ff with re
 crossing sets the buffer sink's least margin at rest (0.240 V, ``make crossings``). No fix is made
 here. The miss stands in signoff/pending until the sink room at out1 and at the output is raised
 at that crossing and the case is held as a row in CI.
+
+Model's wide mode without biquad1's parked half banks
+-----------------------------------------------------
+With every block extracted the model read the rejection at 3.4 MHz in the wide mode 3.52, 3.71 and
+3.11 dB below the transistors at tt, slow and fast, and its wide -3 dB frequency at 1328 kHz
+against 1219.9 kHz at tt (``signoff sim signoff/secaf_datasheet.toml model_wide --corner tt``, and
+slow, fast). The model's wide biquad1 kept only the connected share of each fitted capacitor, but
+with ``wide`` high each b half bank's terminal b and its units' free plates are held at x or y by
+the ties, so the mode switches' junctions and overlaps, the unit switches, the ties and the banks'
+wiring to the substrate and to the other side stay on x and y; in the narrow mode they sat on out1
+and vss, where they are not seen. Fix: the model bench reads that capacitance from the run's
+extracted biquad1 at the trimmed code. It copies the block with each x and y node split in two, so
+that every element joining the node to a parked net reaches it through a port of its own, drives x
+(then y) in antiphase at the input common mode with every other node held at its level, and takes
+the current into the parked nets at 1.227 MHz. It reads 562, 560 and 596 fF at x and 284, 286 and
+284 fF at y at tt, slow and fast (about 4 % lower at x at 3.4 MHz, where the ties' resistance
+begins to show); about half at x is wiring and half the switches' junctions and overlaps (the
+schematic alone gives 311 fF at x and 35 fF at y at fast). The model's section carries it as a
+capacitance from x to ground (a new term, cx, in the nodal equations, tests/test_model.py against
+the closed form) and in C2. The model then reads 0.83, 0.78 and 0.63 dB below the transistors at
+tt, slow and fast, and 1244 kHz at tt, and model_wide_rej_3p4 became a row of 1.5 dB either way.
+What is left was not traced further: the model takes the parked nets' 53 fF to out1 as to ground,
+and the connected share of fitted capacitors that include x's own wiring.

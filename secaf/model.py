@@ -113,33 +113,43 @@ class Section:
     r1, r2, c1, c2 are the section's parts (r1 includes whatever source resistance drives it),
     gm and gain the follower's transconductance and gain, cg its gate-source capacitance, which
     lifts its output impedance by about 1 + cg/c2 at high frequency, vn_white and vn_corner_hz the
-    follower's input noise (white density and flicker corner), and k3 its third-order
-    coefficient (1/V^2).
+    follower's input noise (white density and flicker corner), k3 its third-order
+    coefficient (1/V^2), and cx a capacitance from x to ground, which only biquad1's parked half
+    banks put there in the wide mode.
     """
 
-    def __init__(self, r1, r2, c1, c2, gm, gain, cg=0.0, vn_white=0.0, vn_corner_hz=0.0, k3=0.0):
+    def __init__(self, r1, r2, c1, c2, gm, gain, cg=0.0, vn_white=0.0, vn_corner_hz=0.0, k3=0.0, cx=0.0):
         for name, value in (("r1", r1), ("r2", r2), ("c1", c1), ("c2", c2), ("gain", gain)):
             if not value > 0 or not math.isfinite(value):
                 raise ValueError(f"section {name} must be positive and finite, not {value}")
         # gm = inf is an ideal amplifier
         if not gm > 0:
             raise ValueError(f"section gm must be positive, not {gm}")
-        if not cg >= 0:
-            raise ValueError(f"section cg must not be negative, not {cg}")
+        for name, value in (("cg", cg), ("cx", cx)):
+            if not value >= 0:
+                raise ValueError(f"section {name} must not be negative, not {value}")
         self.r1, self.r2, self.c1, self.c2 = r1, r2, c1, c2
-        self.gm, self.gain, self.cg = gm, gain, cg
+        self.gm, self.gain, self.cg, self.cx = gm, gain, cg, cx
         self.vn_white, self.vn_corner_hz, self.k3 = vn_white, vn_corner_hz, k3
+
+    def _copy(self, **changes):
+        fields = {name: getattr(self, name) for name in SECTION_FIELDS}
+        fields.update(changes)
+        return Section(**fields)
 
     def scaled(self, scale, c2_scale=None):
         """The same section with its capacitors scaled, as a trim code does."""
         c2_scale = scale if c2_scale is None else c2_scale
-        return Section(self.r1, self.r2, self.c1 * scale, self.c2 * c2_scale, self.gm, self.gain,
-                       self.cg, self.vn_white, self.vn_corner_hz, self.k3)
+        return self._copy(c1=self.c1 * scale, c2=self.c2 * c2_scale)
 
     def with_resistors(self, r1, r2):
         """The same section with other resistors, as biquad2's mode switches leave it."""
-        return Section(r1, r2, self.c1, self.c2, self.gm, self.gain,
-                       self.cg, self.vn_white, self.vn_corner_hz, self.k3)
+        return self._copy(r1=r1, r2=r2)
+
+    def with_parked(self, at_x, at_y):
+        """The same section with capacitance to ground added at x and at y, as biquad1's parked
+        half banks add it in the wide mode."""
+        return self._copy(cx=self.cx + at_x, c2=self.c2 + at_y)
 
     # design quantities
 
@@ -184,12 +194,13 @@ class Section:
     def _matrix(self):
         """KCL at x, y and the output as polynomials in s (coefficients of s^0, s^1).
 
-        The follower is o = G (y + vn) + (currents into o)/gm; C1 runs from x to o and cg from
-        y to o. With cg = 0 this is the routine's Derivation with the follower of A1(s).
+        The follower is o = G (y + vn) + (currents into o)/gm; C1 runs from x to o, cg from
+        y to o and cx from x to ground. With cg = cx = 0 this is the routine's Derivation with the
+        follower of A1(s).
         """
         g1, g2, follower = 1 / self.r1, 1 / self.r2, 1 / self.gm
         return [
-            [[g1 + g2, self.c1], [-g2, 0.0], [0.0, -self.c1]],
+            [[g1 + g2, self.c1 + self.cx], [-g2, 0.0], [0.0, -self.c1]],
             [[-g2, 0.0], [g2, self.c2 + self.cg], [0.0, -self.cg]],
             [[0.0, -self.c1 * follower], [-self.gain, -self.cg * follower],
              [1.0, (self.c1 + self.cg) * follower]],
@@ -224,7 +235,7 @@ class Section:
         return self._output(freq, [lambda s: 1 / self.r1, lambda s: 0, lambda s: 0], node=1)
 
     def a1(self, freq):
-        """The routine's closed form of A1(s), with G in its numerator and damping; cg is left out."""
+        """The routine's closed form of A1(s), with G in its numerator and damping; cg and cx are left out."""
         s = 2j * math.pi * np.asarray(freq, dtype=float)
         den = 1 + s * self.damping - s * self.c1 / self.gm + s ** 2 / self.omega0 ** 2
         feedthrough = s / (self.a * self.omega1)
@@ -339,10 +350,11 @@ class Channel:
 
         return Channel(section("first"), section("second"), self.buffer, code)
 
-    def wide(self, first_c1_share, first_c2_share, second_r1, second_r2):
+    def wide(self, first_c1_share, first_c2_share, second_r1, second_r2, parked_x=0.0, parked_y=0.0):
         """The channel with `wide` high: biquad1 keeps the given share of each capacitor, its
-        half banks that stay connected, and biquad2 runs on the resistors left in circuit."""
-        first = self.first.scaled(first_c1_share, first_c2_share)
+        half banks that stay connected, and carries what its parked half banks hold at x and at y
+        as capacitance to ground there; biquad2 runs on the resistors left in circuit."""
+        first = self.first.scaled(first_c1_share, first_c2_share).with_parked(parked_x, parked_y)
         second = self.second.with_resistors(second_r1, second_r2)
         return Channel(first, second, self.buffer, self.code)
 
@@ -418,8 +430,15 @@ def third_order(k3, low, high):
 
 # fitted channels, as the model bench writes them for the long records
 
-SECTION_FIELDS = ["r1", "r2", "c1", "c2", "gm", "gain", "cg", "vn_white", "vn_corner_hz", "k3"]
+SECTION_FIELDS = ["r1", "r2", "c1", "c2", "gm", "gain", "cg", "vn_white", "vn_corner_hz", "k3", "cx"]
+# fields that a file written before them may lack, with the value that they had then
+SECTION_DEFAULTS = {"cx": 0.0}
 BUFFER_FIELDS = ["gain", "pole_hz", "vn_white", "vn_corner_hz", "k3"]
+
+
+def _section(fields):
+    values = {**SECTION_DEFAULTS, **fields}
+    return Section(**{name: float(values[name]) for name in SECTION_FIELDS})
 
 
 def save(path, channel, temp_c):
@@ -440,8 +459,7 @@ def load(path):
         raise ValueError(f"missing {path}; the model bench writes it")
     try:
         record = json.loads(path.read_text())
-        first = Section(**{name: float(record["first"][name]) for name in SECTION_FIELDS})
-        second = Section(**{name: float(record["second"][name]) for name in SECTION_FIELDS})
+        first, second = (_section(record[side]) for side in ("first", "second"))
         buffer = Buffer(**{name: float(record["buffer"][name]) for name in BUFFER_FIELDS})
         return Channel(first, second, buffer, int(record["code"])), float(record["temp_c"])
     except (KeyError, TypeError, json.JSONDecodeError) as error:

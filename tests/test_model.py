@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -194,3 +195,38 @@ def test_wide_channel_doubles_the_corner():
     assert wide.first.q == pytest.approx(narrow.first.q, rel=1e-9)
     uneven = narrow.wide(0.6, 0.5, second.r1 / 2, second.r2 / 2)
     assert uneven.first.q != pytest.approx(narrow.first.q, rel=1e-3)
+
+
+def test_capacitance_at_x_matches_closed_form():
+    r1, r2, c1, c2, cx = 36e3, 30e3, 1.4e-12, 1.7e-12, 0.56e-12
+    section = model.Section(r1, r2, c1, c2, math.inf, 1.0, cx=cx)
+    s = 2j * math.pi * FREQ
+    closed = 1 / (1 + s * ((r1 + r2) * c2 + r1 * cx) + s ** 2 * r1 * r2 * c2 * (c1 + cx))
+    assert np.allclose(section.response(FREQ), closed, rtol=1e-9)
+
+
+def test_parked_capacitance_lands_at_x_and_y_of_the_wide_first_section():
+    narrow = channel()
+    plain = narrow.wide(0.3, 0.3, 18e3, 18e3)
+    wide = narrow.wide(0.3, 0.3, 18e3, 18e3, parked_x=0.56e-12, parked_y=0.28e-12)
+    assert plain.first.cx == 0
+    assert wide.first.cx == pytest.approx(0.56e-12)
+    assert wide.first.c1 == pytest.approx(plain.first.c1)
+    assert wide.first.c2 == pytest.approx(plain.first.c2 + 0.28e-12)
+    assert wide.second.c1 == narrow.second.c1 and wide.second.cx == 0
+    # more capacitance to ground lowers the corner and deepens the rejection at 3.4 MHz
+    assert wide.rejection_db(3.4e6) > plain.rejection_db(3.4e6)
+    assert wide.at_code(13).first.cx == pytest.approx(0.56e-12)
+    with pytest.raises(ValueError):
+        model.Section(36e3, 36e3, 1e-12, 1e-12, 1e-3, 1.0, cx=-1e-15)
+
+
+def test_saved_channel_keeps_cx_and_reads_a_file_without_it(tmp_path):
+    path = tmp_path / "model.json"
+    wide = channel().wide(0.3, 0.3, 18e3, 18e3, parked_x=0.56e-12)
+    model.save(path, wide, 27.0)
+    assert model.load(path)[0].first.cx == pytest.approx(0.56e-12)
+    record = json.loads(path.read_text())
+    del record["first"]["cx"], record["second"]["cx"]
+    path.write_text(json.dumps(record))
+    assert model.load(path)[0].first.cx == 0

@@ -399,11 +399,13 @@ rejection at 1.7 MHz with the transistors': 0.034, 0.007 and 0.066 dB at tt, slo
 (row model_rej_1p7, every block extracted). In the wide mode the model keeps biquad1's connected half
 banks and gives biquad2 the resistors that its switches leave in circuit, each measured at the
 out1 level; with an ideal follower, halving R or C doubles f0 and keeps Q exactly
-(tests/test_model.py). It reads the rejection at 3.4 MHz 3.52, 3.71 and 3.11 dB below the
-transistors at tt, slow and fast (reported row model_wide_rej_3p4, `signoff run
-signoff/secaf_datasheet.toml`), because it leaves out what biquad1's disconnected half banks keep
-on its nodes: their ties, the mode switches' junctions and the banks' wiring, which the extracted
-biquad1 carries in full. The fitted models run the records too long for
+(tests/test_model.py). What biquad1's disconnected half banks keep on its nodes (their ties, the
+mode switches' junctions and the banks' wiring) the bench reads from the extracted biquad1 at the
+trimmed code, by an .ac of the block with x and y driven and the current into the parked nets
+measured: 562, 560 and 596 fF at x and 284, 286 and 284 fF at y at tt, slow and fast, which the
+model's wide biquad1 carries to ground at x and in C2. It then reads the rejection at 3.4 MHz
+0.83, 0.78 and 0.63 dB below the transistors at tt, slow and fast (row model_wide_rej_3p4, at
+most 1.5 dB either way, `signoff run signoff/secaf_datasheet.toml`). The fitted models run the records too long for
 transistors: doc/jammer_sweep.rst (IM3 against jammer level), doc/trim_statistics.rst (trim
 residual over RC spread) and the noise trials of the design notes.
 
