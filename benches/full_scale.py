@@ -8,6 +8,8 @@ from secaf import bench, measure, spice  # noqa: E402
 
 # THD of a 100 kHz tone at 0.6 V peak differential, and the level at which THD reaches 1 %, after trim.
 # Levels are volts peak differential; the testbench's tone_a is half of that on each side.
+# With the argument `check` the bench runs the one transient at 0.6 V alone and prints its THD,
+# without the search, for configurations that hold the THD row and not the reported full scale.
 
 TONE = 100e3
 HIGHEST_HARMONIC = 5
@@ -117,6 +119,28 @@ def measured_steps(environment, log):
     return levels, thds
 
 
+def check_lines():
+    """The one transient at the check level, as the search's first step."""
+    return [f"alterparam freq_a={TONE:g}", "alterparam tone_b=0", "alterparam tone_c=0",
+            *step_lines(0, CHECK_LEVEL)]
+
+
+def check():
+    """THD at the check level from one transient, the same step and figures as the search's first."""
+    environment, result, log = bench.trimmed_run("thd", "secaf THD at 0.6 V and 100 kHz", check_lines())
+    printed = {int(index): (float(level), float(thd)) for index, level, thd in STEP_LINE.findall(log)}
+    if sorted(printed) != [0]:
+        raise spice.SimulationError(f"expected the one check step in the log, found {sorted(printed)}")
+    data = measure.read_table(environment.folder / step_file(0), 2)
+    amplitudes = measure.harmonic_amplitudes(data[:, 0], data[:, 1], TONE, HIGHEST_HARMONIC, start=SETTLE)
+    figures = {
+        "thd_pct": measure.thd_pct(data[:, 0], data[:, 1], TONE, HIGHEST_HARMONIC, start=SETTLE),
+        "fundamental_v": float(amplitudes[0]),
+        "level_v": printed[0][0],
+    }
+    bench.report(result, figures)
+
+
 def run():
     environment, result, log = bench.trimmed_run(
         "full_scale", "secaf full scale at 100 kHz", search_lines())
@@ -140,4 +164,9 @@ def run():
 
 
 if __name__ == "__main__":
-    bench.main(run, "full_scale")
+    modes = {(): (run, "full_scale"), ("check",): (check, "thd")}
+    arguments = tuple(sys.argv[1:])
+    if arguments not in modes:
+        print(f"usage: {sys.argv[0]} [check]", file=sys.stderr)
+        sys.exit(2)
+    bench.main(*modes[arguments])

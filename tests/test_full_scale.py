@@ -134,3 +134,14 @@ def test_level_at_thd_reports_a_bound(thd, expected):
 def test_level_at_thd_refuses_bad_points(levels, thd):
     with pytest.raises(ValueError):
         measure.level_at_thd(levels, thd, 1.0)
+
+
+# the one-transient check of the large-signal configuration
+
+def test_check_mode_is_the_search_first_step_alone():
+    from bench_loader import load_bench
+    full_scale = load_bench("full_scale")
+    lines = full_scale.check_lines()
+    assert lines == full_scale.search_lines()[:len(lines)]
+    assert sum(line.startswith("echo full_scale_step") for line in lines) == 1
+    assert f"let level = {full_scale.CHECK_LEVEL:g}" in lines
