@@ -32,7 +32,8 @@ ROLES = [
     ("q1_follower", "secaf_biquad1", "xq1", NFET_LVT, "channel", "vdd"),
     ("q1_sink", "secaf_biquad1", "xq1", NFET, "gate", "vbn"),
     ("q2_source", "secaf_biquad2", "xq2", PFET, "gate", "vbp"),
-    ("buffer_follower", "secaf_buffer", "xbuf", NFET_LVT, "channel", "vdd"),
+    # the buffer's followers hang from its power-down header, on the net fdrain
+    ("buffer_follower", "secaf_buffer", "xbuf", NFET_LVT, "channel", "fdrain"),
     ("buffer_sink", "secaf_buffer", "xbuf", NFET, "gate", "vbn"),
 ]
 FOLLOWERS = ("q1_follower", "buffer_follower")

@@ -171,7 +171,16 @@ foreach net {en iref} k {1 2} {
     set x [expr {[edge secaf_bias left] - 1.0 - $k * $PITCH}]
     run [list [list $xb $yb] [list $x $yb] [list $x [expr {$top - 0.5}]]]
     port_label $net m4 $x [expr {$top - 0.5}]
+    set X_TOP($net) $x
 }
+
+# enable on down its column into the gap over biquad2, across it and down onto the buffer's upper
+# edge, where its power-down row takes it
+set y_gap [expr {([edge secaf_biquad2 top] + [edge secaf_bias bottom]) / 2.0}]
+lassign [at secaf_buffer en] x_en_buffer y_en_buffer
+if {$x_en_buffer <= $g2 + 5 * $PITCH} {fail "the buffer's en pin lies among the gap's columns"}
+run [list [list $X_TOP(en) [at_y secaf_bias en]] [list $X_TOP(en) $y_gap] [list $x_en_buffer $y_gap] \
+    [list $x_en_buffer $y_en_buffer]] 1
 
 # wide from the left edge down to its trunk
 run [list [list [at_x secaf_biquad1 wide] [at_y secaf_biquad1 wide]] [list $x_wide [at_y secaf_biquad1 wide]] [list $x_wide $TRUNK(wide)]] 1

@@ -5,7 +5,7 @@ from bench_loader import load_bench
 ac = load_bench("ac")
 
 # biquad1's p follower names vdd its source, as Magic extracts it; the n follower and the buffer's
-# followers are named the usual way round
+# followers are named the usual way round, the buffer's on its header's net fdrain
 CELLS = """
 .subckt secaf_biquad1 vdd vss vbn inp inn outp outn t0 t1 t2 t3 wide
 X3 outp yp vdd outp sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
@@ -17,9 +17,9 @@ X6 vss vbn outn vss sky130_fd_pr__nfet_01v8 w=50 l=2
 X1 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2
 X2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2
 .ends
-.subckt secaf_buffer vdd vss vbn inp inn outp outn
-X7 vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
-X8 outn inn vdd outn sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+.subckt secaf_buffer vdd vss vbn en inp inn outp outn
+X7 fdrain inp outp outp sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+X8 outn inn fdrain outn sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
 X9 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2
 X10 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2
 .ends
@@ -70,6 +70,6 @@ def test_testbench_without_the_top_cell_fails(tmp_path):
 
 def test_follower_missing_on_one_side_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.replace("X8 outn inn vdd outn", "X8 outn vbn vss vss"))
+    netlist.write_text(CELLS.replace("X8 outn inn fdrain outn", "X8 outn vbn vss vss"))
     with pytest.raises(ac.spice.SimulationError):
         ac.block_devices(netlist)

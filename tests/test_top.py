@@ -40,3 +40,23 @@ def test_top_bench_refuses_the_top_cell_defined_twice(tmp_path, monkeypatch):
 def test_top_bench_refuses_an_argument_it_does_not_know(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         run_with_netlist(tmp_path, monkeypatch, ".subckt secaf vdd vss\n.ends\n", ["narrow"])
+
+
+def test_top_cell_instances_match_the_ports_of_their_blocks():
+    # each block's ports, as its own netlist declares them, against its instance in the top cell
+    top = (spice.NETLIST / "secaf.sp").read_text()
+    _, instances = spice.subckt(top, "secaf")
+    assert len(instances) == 4
+    for tokens in instances:
+        cell = tokens[-1]
+        ports, _ = spice.subckt((spice.NETLIST / f"{cell}.sp").read_text(), cell)
+        assert len(tokens) - 2 == len(ports), cell
+
+
+def test_buffer_takes_en_for_its_power_down():
+    ports, _ = spice.subckt((spice.NETLIST / "secaf_buffer.sp").read_text(), "secaf_buffer")
+    assert ports == ["vdd", "vss", "vbn", "en", "inp", "inn", "outp", "outn"]
+    top = (spice.NETLIST / "secaf.sp").read_text()
+    _, instances = spice.subckt(top, "secaf")
+    buffer = next(tokens for tokens in instances if tokens[-1] == "secaf_buffer")
+    assert buffer[1:-1] == ["vdd", "vss", "vbn", "en", "out2p", "out2n", "outp", "outn"]
