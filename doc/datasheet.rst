@@ -61,7 +61,9 @@ four code pins.
        followers W 1000 um L 1.5 um, pfet_01v8 sources; drawn in Magic
      - 100 uA a side
    * - secaf_buffer
-     - nfet_01v8_lvt followers W 400 um L 0.5 um into 2 pF, nfet_01v8 sinks
+     - nfet_01v8_lvt followers W 400 um L 0.5 um into 2 pF, nfet_01v8 sinks; with en low a
+       pfet_01v8 header (W 20 um, L 0.35 um) cuts both followers from vdd and two nfets pull outp
+       and outn to vss, one inverter for the complement of en
      - 15 uA a side
    * - secaf_trim_bank_*
      - fixed part of 0.72 C and binary units of 0.047 C, each switched by an nfet_01v8, its
@@ -85,7 +87,7 @@ Ports
    * - outp, outn
      - output
      - 0.355 to 0.828 V common mode (crossings), gain near 0.96 at DC
-     - differential output into 2 pF per side
+     - differential output into 2 pF per side, held at vss while en is low
    * - iref
      - input
      - about 0.6 V
@@ -201,7 +203,9 @@ biquad1's wide-mode f0 and Q make up for it.
 
 With en low, switches in the bias block pull vbn and the nfet cascode bias to vss and vbp and the
 pfet cascode bias to vdd, and an nfet takes the host's reference current to vss, so no follower,
-sink or source conducts. The outputs are not defined while en is low. The host's 10 uA keeps
+sink or source conducts. In the buffer a pfet header cuts both followers from vdd and two nfets
+hold outp and outn at vss, within 11 nV; out2, the buffer's input, rests at 0.31 to 0.74 V and is
+not pulled, since biquad2's C1 ties have their n-well on it. The host's 10 uA keeps
 flowing into iref, 18 uW at 1.8 V, unless the host cuts it; that current flows to vss inside the
 part and is not counted in the power-down current. When en rises, the channel starts as from a
 supply ramp.
@@ -532,24 +536,24 @@ extracted layout.
      - Area (um²)
    * - secaf_biquad1
      - layout/secaf_biquad1.tcl
-     - 277.3 by 447.7
-     - 124,142
+     - 283.3 by 447.7
+     - 126,829
    * - secaf_biquad2
      - layout/secaf_biquad2.tcl
      - 443.6 by 231.3
      - 102,609
    * - secaf_buffer
      - layout/secaf_buffer.tcl
-     - 50.3 by 60.8
-     - 3,056
+     - 52.3 by 75.3
+     - 3,935
    * - secaf_bias
      - layout/secaf_bias.tcl
      - 100.6 by 136.1
      - 13,686
    * - secaf
      - layout/secaf.tcl
-     - 811.7 by 489.1
-     - 397,290
+     - 819.7 by 489.1
+     - 401,205
 
 Biquad1 holds its four banks (the a and b halves of C1 and C2) as four common-centroid arrays of
 both sides, stacked above one row of followers, sinks, mode switches, ties and the inverter, with
@@ -680,3 +684,9 @@ Change history
        counted a second time.
    * - Follower drops read as gate node less output node
      - The extracted biquad1 follower names vdd its source, and its own vgs read -0.70 V at tt.
+   * - biquad1's narrow-mode ties W 0.42 um L 2 um; the large-signal rows run in CI at sf, -40 C,
+       1.62 V and fs, 85 C, 1.62 V (signoff/secaf_large_signal.toml)
+     - With x at the supply on 1.0 V jammers, lvt ties with their gate at vdd conducted across C1,
+       and the 100 kHz product read -53.4 dBc at fs, 85 C, 1.62 V; it reads -55.08 dBc.
+   * - Buffer header and output pulls on en, inverter in the buffer
+     - With en low the outputs floated; a pull on out2 would forward-bias biquad2's C1 ties.

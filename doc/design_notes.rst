@@ -1083,3 +1083,85 @@ extracted (-52.0 dBc). Every other crossing reads -66.6 dBc or below (ff with re
 crossing sets the buffer sink's least margin at rest (0.240 V, ``make crossings``). No fix is made
 here. The miss stands in signoff/pending until the sink room at out1 and at the output is raised
 at that crossing and the case is held as a row in CI.
+
+Large-jammer product at fs, 85 C, 1.62 V: biquad1's ties, not its sinks
+-----------------------------------------------------------------------
+The review put the -53.4 dBc product at fs, 85 C, 1.62 V (R30) on the sinks of biquad1 and the
+buffer, which come within about 0.1 V of their saturation voltage on the jammers' peaks, and asked
+for more sink room. The sinks are not its source. A deck that is not kept runs the channel with
+every block extracted at that crossing, at code 6 as trimmed, with jammers of 1.0 V peak
+differential each for 140 us, and takes the 100 kHz product over the last 40 us against a 100 kHz
+tone of 1.0 V, as the jammer bench does. It reads -53.45 dBc, and the product is made in biquad1:
+1818 uV at out1, 1831 uV at out2 and 1797 uV at the output. With each sink replaced by an ideal
+current source of its own current, the product reads -54.18 dBc (biquad1's sinks), -53.99 dBc
+(the buffer's) and -54.97 dBc (both), so all the sink room there is buys 1.5 dB.
+
+The x node of biquad1 sits at the 1.1 V input level and rises to 1.654 V on the jammers' peaks,
+34 mV over the supply. Every lvt pfet tie whose gate sits at vdd and whose ends are x and a node
+joined to out1 then conducts: the ties of the C1 banks' units whose bits are high (they tie the
+unit's free plate, which its switch holds at out1, to x) and biquad1's own ties of the narrow mode,
+xh1p and xh1n (c1b, which the mode switch holds at out1, to x). At W 1 um and L 0.5 um each carries
+0.18 uA at the peak, and five of them a side (two bits on in each C1 half at code 6, and xh1) make
+a third-order path across C1. Removing the ties whose gate is high reads -73.07 dBc; removing
+xh1p, xh1n, xh2p and xh2n alone reads -55.05 dBc. Every tie of biquad1 at L 2 um reads -71.93 dBc
+(-80.10 dBc with ideal sinks as well), at W 0.42 um and L 1 um -70.05 dBc, at W 1 um and L 1 um
+-66.93 dBc.
+
+Fix, in biquad1's own netlist: its four narrow-mode ties are W 0.42 um, L 2 um (W/L 0.21 against
+2), which cuts their conduction at vdd on the gate and keeps their gate area near the old 0.5 um2.
+In the wide mode they still hold dc with their gate on vss: the disconnected half banks' nodes stay
+above 0.476 V and rise at most 0.069 V above their other terminal under 1.0 V jammers at 1.8 and
+3.4 MHz (``make wide-plates``, schematic), against 0.476 V and 0.048 V with the ties as they were.
+``signoff run signoff/secaf_large_signal.toml -j 2`` (every block extracted) then reads -55.08 dBc at
+fs, 85 C, 1.62 V, which meets the -55 dBc row by 0.08 dB, and -75.15 dBc at sf, -40 C, 1.62 V.
+
+What stays open: the margin lies in the banks' unit ties, which netlist/gen_trim_banks.py writes
+(W 1 um, L 0.5 um, lvt) and which this change leaves alone. In a copy of the project with every
+tie of the generated banks at L 2 um (and biquad1's narrow-mode ties at W 1 um, L 2 um, a first
+cut of the fix above), the layout redrawn from it, the jammer bench reads
+-70.53 dBc at fs, 85 C, 1.62 V with the least free plate at 0.193 V (``signoff sim
+signoff/secaf_large_signal.toml jammer --corner fs_hot_low``); the tie's larger gate moved that
+copy's trim to code 5 (+1.56 %), so a tie of W 0.42 um and L 1 um (-70.05 dBc in the deck above,
+gate area 0.42 um2 against 0.5) is the smaller change to the banks' fit. The sink room was not
+raised: at the sinks' present room the product moves by at most 1.5 dB, and raising out1 would
+raise out2 and take the room of biquad2's source at sf, -40 C, 1.62 V, where the full scale is
+least.
+
+Power-down pulls on out2 forward-biased biquad2's C1 ties
+---------------------------------------------------------
+R35 and R36 asked for the outputs to be held at vss with en low, with out2p and out2n pulled to
+vss first, so that the buffer's followers are off and feed no current into the output pulls. The
+first cut put an nfet of W 1 um and L 0.5 um on en_bar from each of out2p, out2n, outp and outn to
+vss, with an inverter on en in the buffer. The power-down deck (``signoff sim
+signoff/secaf_datasheet.toml powerdown --corner tt,slow,fast --schematic``) read 0.68 uA at tt,
+0.016 uA at slow and 3.87 uA at fast into the vdd pin, against 1 uA, where the channel read 0.50 nA
+to 3.3 nA before. With en low biquad1's follower still lifts out1 to 0.745 V (tt), and through
+biquad2's resistors x2 sits at 0.733 V. biquad2's C1 banks run from out2 (terminal a, on which each
+unit's tie has its n-well) to x2, and a unit whose bit is high holds its tie's p+ drain at x2
+through its switch. With out2 pulled to vss each such drain junction is forward-biased by 0.73 V:
+0.17 uA in each of the two ties on at code 6 (tt, operating point), which biquad1's follower
+supplies from vdd. At fast it grows to 3.9 uA, and more at a code with more bits on.
+
+Fix: out2 is left where it rests, and a pfet header (pfet_01v8, W 20 um in four fingers, L 0.35 um)
+between vdd and the drains of both buffer followers, on en_bar, cuts them off; only the outputs are
+pulled to vss. The header drops 10, 11 and 14 mV at fast, tt and slow with 31 uA through it
+(operating point, every block extracted). The buffer draws its own en_bar from en with an inverter
+of its own, as the bias block and biquad1 do, and the top cell carries en from its column beside
+the bias block across the gap over biquad2 to the buffer's upper edge. With every block extracted
+(``signoff sim signoff/secaf_datasheet.toml powerdown --corner tt,slow,fast``) the vdd pin reads
+0.50, 0.37 and 3.09 nA at tt, slow and fast, the outputs sit 8.0, 6.4 and 10.6 nV above vss and
+out2 rests at 606, 313 and 743 mV; the deck prints both levels (out2_mv, out_mv). buffer_gain reads
+0.9846, 0.9845 and 0.9843 at tt, slow and fast (``signoff run signoff/secaf_buffer.toml``, 0.9846,
+0.9846 and 0.9843 before), and wake 4.95, 5.85 and 3.91 us.
+
+With both changes the rows that they could move stay where they were, every block extracted
+(``signoff sim signoff/secaf.toml ac noise --corner tt,slow,fast``): the -3 dB frequency reads
+612.45, 634.02 and 598.80 kHz at tt, slow and fast, the Butterworth error at tt 0.262 dB, the least
+rejection from 5 to 30 MHz 62.58 dB (fast), out1 0.475, 0.423 and 0.522 V, out2 0.975, 1.126 and
+0.838 V, the output 0.590, 0.651 and 0.535 V, the buffer's Vgs 0.385, 0.475 and 0.304 V, and the
+noise 153.4 uV at slow, 85 C. biquad1_q reads 0.4515, 0.4515 and 0.4534 (``signoff run
+signoff/secaf_biquad1.toml``) and top_rej_stop 65.75, 69.40 and 62.58 dB (``signoff run
+signoff/secaf_top.toml``). The full scale reads 0.645 V at sf, -40 C, 1.62 V and 0.649 V at fs,
+85 C, 1.62 V (``signoff sim crossings/secaf_crossings.toml full_scale --corner
+sf_cold_low,fs_hot_low``), and the THD of the 0.6 V tone there 0.568 and 0.654 %, the same figures
+as the one transient of the large-signal configuration's thd bench.

@@ -82,13 +82,17 @@ wiring and junctions that biquad1's disconnected half banks keep on its nodes an
 3.7 dB low. The crossings and the long records were run again with every block extracted. Over the twelve
 crossings the full scale is at least 0.645 V peak differential (sf, -40 C, 1.62 V, `make
 crossings`). With jammers of 1.0 V peak differential each the 100 kHz product is at most
--66.6 dBc at every crossing but fs, 85 C, 1.62 V, where it reads -53.4 dBc against the datasheet's
--55 dBc and reaches -55 dBc at 0.97 V ([doc/jammer_record.rst](doc/jammer_record.rst), `make
-jammer-record`). That crossing is not run in CI, and the miss stands in `signoff/pending`. The
-jammer_im3 row holds at tt, slow and fast. Three items stand in `signoff/pending`: the noise
-stretch row, not met, with the attempts made at it in doc/design_notes.rst, the large-jammer miss
-at fs, 85 C, 1.62 V, and a row that states the part of the MIM plate capacitance that Magic still
-counts although it is screened.
+-66.6 dBc at every crossing but fs, 85 C, 1.62 V ([doc/jammer_record.rst](doc/jammer_record.rst),
+`make jammer-record`, before the change below). There the product came from biquad1's lvt ties,
+whose gate sits at vdd and which conduct once x rises to the supply on the jammers' peaks, not from
+the sinks; with biquad1's own narrow-mode ties lengthened it reads -55.08 dBc against the
+datasheet's -55 dBc, and the banks' unit ties, which the bank generator draws, hold the rest of
+the margin (doc/design_notes.rst). The large-signal rows run in CI at the two crossings where they
+are worst, in `signoff/secaf_large_signal.toml`: jammer_im3 -75.15 and -55.08 dBc, free_plate
+0.202 and 0.196 V, THD of a 0.6 V tone 0.568 and 0.654 % at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V.
+The jammer_im3 row holds at tt, slow and fast. Two items stand in `signoff/pending`: the noise
+stretch row, not met, with the attempts made at it in doc/design_notes.rst, and a row that states
+the part of the MIM plate capacitance that Magic still counts although it is screened.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
 temperature, every row with its margin, the signal range, the poles and zeros of each section,
@@ -165,7 +169,7 @@ block extracted):
 | secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling; with `en` low, switches pull vbn and the nfet cascode bias to vss, vbp and the pfet cascode bias to vdd, and an nfet takes the host's reference to vss; one inverter makes the complement of `en` | 30 uA (reference, vbp branch, two 5 uA cascode biases) |
 | secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm, each capacitor in two half banks, the second behind an nfet_01v8 mode switch with a pfet_01v8_lvt tie, one inverter for the complement of `wide` | 100 uA a side |
 | secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 each in two series halves, an nfet_01v8 (W 15 um, L 0.15 um) across the first half of each, on with `wide` high | 100 uA a side |
-| secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers (W 400 um, L 0.5 um) into 2 pF, nfet_01v8 sinks | 15 uA a side |
+| secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers (W 400 um, L 0.5 um) into 2 pF, nfet_01v8 sinks; with `en` low a pfet_01v8 header (W 20 um, L 0.35 um) cuts both followers from vdd and two nfets pull outp and outn to vss; one inverter makes the complement of `en` | 15 uA a side |
 | secaf_trim_bank_c1q1a, _c1q1b, _c2q1a, _c2q1b, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8, free plates tied by pfet_01v8_lvt while off | none |
 | secaf (top) | netlist/secaf.sp | the channel | |
 
@@ -199,11 +203,11 @@ one row on that block alone and a planted layout fault that LVS catches.
 
 | Cell | Script | Size (um) | Area (um²) |
 |---|---|---|---|
-| secaf_biquad1 | layout/secaf_biquad1.tcl | 277.3 by 447.7 | 124,142 |
+| secaf_biquad1 | layout/secaf_biquad1.tcl | 283.3 by 447.7 | 126,829 |
 | secaf_biquad2 | layout/secaf_biquad2.tcl | 443.6 by 231.3 | 102,609 |
-| secaf_buffer | layout/secaf_buffer.tcl | 50.3 by 60.8 | 3,056 |
+| secaf_buffer | layout/secaf_buffer.tcl | 52.3 by 75.3 | 3,935 |
 | secaf_bias | layout/secaf_bias.tcl | 100.6 by 136.1 | 13,686 |
-| secaf | layout/secaf.tcl | 811.7 by 489.1 | 397,290 |
+| secaf | layout/secaf.tcl | 819.7 by 489.1 | 401,205 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/CELL.toml` (secaf_top.toml for the
 top cell); the top cell's LEF abstract is build/layout/secaf.lef.
@@ -282,9 +286,12 @@ bottom: dummy, R1 P, R1 N, R2 N, R2 P, dummy.
 
 `layout/secaf_buffer.tcl`. The two followers (40 fingers of 10 um) are stacked, each in its own
 p-well tied to its source by a p+ ring, both inside one deep n-well with an n-well ring, an n+ tap
-ring at vdd and an n-well strip between the p-wells. The two sinks share one row as P N N P about
-one centroid, each drawn as two 15 um fingers. inp and inn are on the left edge, outp and outn on
-the right, vdd at the top and vss and vbn at the bottom.
+ring at vdd and an n-well strip between the p-wells. Their drains leave on the left to a spine of
+their own (fdrain), beside the vdd spine. The two sinks share one row as P N N P about one
+centroid, each drawn as two 15 um fingers. The power-down row lies above the deep n-well: the
+header, the inverter and the two output pulls, the outp pull's drain over the outp spine. inp and
+inn are on the left edge, outp and outn on the right, vdd and en at the top and vss and vbn at the
+bottom.
 
 ![buffer as drawn](doc/layout_buffer.png)
 
@@ -321,8 +328,9 @@ mirror, each with every terminal on its rail.
 the left, biquad2 to its right so that out1p and out1n are two straight tracks, the buffer right of
 biquad2's outputs and the bias block above biquad2's right end. The blocks are joined by straight
 wires, horizontal on metal3 and vertical on metal4; each P and N pair runs side by side at equal
-length. A p+ ring runs round the cell's edge. The inputs and outputs sit on opposite edges, so the
-input pair and the output pair are as far apart as the cell allows; the Ports table gives each
+length. en runs from its pin beside the bias block down into the gap over biquad2, across it
+and down onto the buffer's upper edge. A p+ ring runs round the cell's edge. The inputs and
+outputs sit on opposite edges, so the input pair and the output pair are as far apart as the cell allows; the Ports table gives each
 port's LEF edge and layer. About 340 by 185 um above biquad2 is empty, because biquad1's height
 sets the cell's.
 
@@ -333,7 +341,7 @@ sets the cell's.
 | Port | Direction | Level | Function | LEF edge, layer |
 |---|---|---|---|---|
 | inp, inn | input | 1.1 V common mode | differential input, 200 ohm source per side | left, met3 |
-| outp, outn | output | 0.535 to 0.651 V common mode over tt, slow and fast; 0.352 to 0.828 V over the crossings | differential output, 2 pF load per side | right, met2 |
+| outp, outn | output | 0.535 to 0.651 V common mode over tt, slow and fast; 0.352 to 0.828 V over the crossings | differential output, 2 pF load per side; held at vss while `en` is low | right, met2 |
 | iref | input | about 0.6 to 0.7 V | 10 uA reference current into the pin, from a source with compliance (a pfet mirror in the testbench) | top, met4 |
 | t0 to t3 | input | 0 or vdd | trim code, static levels from the host, shared by all twelve banks | bottom, met4 |
 | en | input | 0 or vdd | enable, static level from the host: high on, low power-down (every bias current cut) | top, met4 |
@@ -373,18 +381,22 @@ low at each corner (every block extracted); the Results table above gives them. 
 trim codes are 6, 1 and 13 at tt, slow and fast. biquad2's switches stay under 0.77 % of their
 resistor half at every process at -40 and 85 C and 1.62 V (`make wide-switch`, schematic). Under
 jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide mode, no node of a
-disconnected half bank falls below 0.549 V or rises more than 0.041 V above the bank's other
-terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`, schematic, after
-the refit).
+disconnected half bank falls below 0.476 V or rises more than 0.069 V above the bank's other
+terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`, schematic, with
+biquad1's narrow-mode ties at W 0.42 um, L 2 um).
 
 ## Enable
 
 With `en` low the bias block pulls vbn and the nfet cascode bias to vss and vbp and the pfet
 cascode bias to vdd, and an nfet inside the block takes the host's reference current to vss, so no
-follower, sink or source conducts. The current into vdd is then leakage, at most 3.3 nA at fast.
-The host's 10 uA keeps flowing into iref (18 uW at 1.8 V) unless the host cuts it, and that
-current is not SECAF's supply current: the powerdown deck measures the vdd pin through its own
-zero-volt source and prints the reference apart. The outputs are not defined while `en` is low.
+follower, sink or source conducts. The buffer makes its own complement of `en`: a pfet header
+cuts its followers from vdd, and two nfets hold outp and outn at vss, within 11 nV. out2, the
+buffer's input, is left where it rests (0.31 to 0.74 V), since a pull there would forward-bias the
+junctions of biquad2's C1 ties, whose n-well is on out2 (doc/design_notes.rst). The current into
+vdd is then leakage, at most 3.1 nA at fast. The host's 10 uA keeps flowing into iref (18 uW at
+1.8 V) unless the host cuts it, and that current is not SECAF's supply current: the powerdown deck
+measures the vdd pin through its own zero-volt source and prints the reference apart, and prints
+the levels of out2 and of the outputs (out2_mv, out_mv).
 When `en` rises the channel starts as from a supply ramp and settles within 5.9 us (wake, slow).
 
 ## Model
@@ -434,7 +446,7 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
     make noise-scaling    # the noise stretch row against impedance on the model
     make plots        # the datasheet's plots and tables from the last runs
 
-The seven configurations that sign SECAF off are
+The eight configurations that sign SECAF off are
 
     signoff run signoff/secaf.toml            # the channel, every block extracted, and the circuit faults
     signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection, the drawn bank law, the wide mode and en
@@ -443,8 +455,9 @@ The seven configurations that sign SECAF off are
     signoff run signoff/secaf_buffer.toml     # the buffer's DRC, LVS, extraction, buffer_gain and its layout fault
     signoff run signoff/secaf_bias.toml       # the bias block's DRC, LVS, extraction, bias_startup and its layout fault
     signoff run signoff/secaf_top.toml        # the top cell's DRC, LVS, extraction, LEF, top_rej_stop and its layout fault
+    signoff run signoff/secaf_large_signal.toml   # jammer_im3, free_plate and THD at 0.6 V at sf, -40 C and fs, 85 C, both 1.62 V
 
-Only a last line of SIGNOFF PASS is signed off. All seven end in SIGNOFF PASS. `make test` prints
+Only a last line of SIGNOFF PASS is signed off. All eight end in SIGNOFF PASS. `make test` prints
 each configuration's time. `signoff/pending` holds the noise stretch row, which gates nothing and
-is not met, the large-jammer miss at fs, 85 C, 1.62 V, a crossing that CI does not run, and a
+is not met, and a
 'tool:' row on the screened MIM term that Magic's extraction still counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
