@@ -87,7 +87,8 @@ layout:
 	mkdir -p build/layout
 	@for block in $(DRAWN); do $(MAGIC) layout/$$block.tcl || exit 1; done
 
-# one trim unit of each biquad2 bank extracted alone, at the drawn contact coverage and the default
+# one trim unit of each biquad2 bank, its squares strapped as in the array, extracted alone at the
+# drawn contact coverage and the default
 mim-unit:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/mim_unit.tcl
 

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] trim_bank.tcl]
 
 # device sizes come from the netlists, so a refit or a resize redraws
 set BIQUAD [read_text netlist/secaf_biquad2.sp]
@@ -11,12 +12,14 @@ set SOURCE_W [dict get $SOURCE w]
 set SOURCE_L [dict get $SOURCE l]
 set SOURCE_NF [dict get $SOURCE nf]
 
-# Magic extracts the bar as drawn l, which the generator draws as l - 0.16 between its end contacts
-set RES_L [dict get [device $BIQUAD xr1ap] l]
-foreach name {xr1bp xr2ap xr2bp xr1an xr1bn xr2an xr2bn} {
-    if {[dict get [device $BIQUAD $name] l] != $RES_L} {fail "$name differs from xr1ap, the halves are drawn alike"}
+# each resistor in two equal halves, R1's and R2's halves each drawn alike on p and n
+foreach name {xr1ap xr2ap} {
+    set RES_DEVICE($name) [lindex [regexp -inline -line "^$name \\S+ \\S+ \\S+ (\\S+)" $BIQUAD] 1]
+    foreach half {a b} side {p n} {
+        set other [string map [list a $half p $side] $name]
+        if {[device $BIQUAD $other] ne [device $BIQUAD $name]} {fail "$other differs from $name, the halves are drawn alike"}
+    }
 }
-
 # wide-mode switches, w the total over nf fingers as in the banks
 set WIDE [device $BIQUAD xw1p]
 foreach name {xw2p xw1n xw2n} {
@@ -27,36 +30,6 @@ foreach name {xw2p xw1n xw2n} {
 set WIDE_NF [dict get $WIDE nf]
 set WIDE_W [expr {double([dict get $WIDE w]) / $WIDE_NF}]
 set WIDE_L [dict get $WIDE l]
-
-# the kit's mim generator clamps a larger side to 30 um without a warning
-proc bank_sizes {subckt} {
-    if {![regexp "\.subckt $subckt \[^\n\]*\n(.*?)\.ends $subckt" [read_text netlist/secaf_trim_bank.sp] -> body]} {
-        fail "no subcircuit $subckt in netlist/secaf_trim_bank.sp"
-    }
-    set fixed [dict get [device $body xcf0] w]
-    set unit [dict get [device $body xcu0_0] w]
-    if {[llength [regexp -all -inline -line {^xcf\d+ } $body]] != 16} {fail "$subckt: the arrays hold 16 fixed squares"}
-    foreach side [list $fixed $unit] {
-        if {$side > [dict get [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] wmax]} {
-            fail "$subckt: square side $side um exceeds the kit's mim generator"
-        }
-    }
-    set switch [device $body xsw0]
-    set nf [dict get $switch nf]
-    set finger [expr {[dict get $switch w] / $nf}]
-    for {set k 0} {$k < 4} {incr k} {
-        set count [llength [regexp -all -inline -line "^xcu${k}_\\d+ " $body]]
-        set sw [device $body xsw$k]
-        if {$count != (1 << $k) || [dict get $sw nf] != ($nf << $k) || [dict get $sw w] / [dict get $sw nf] != $finger} {
-            fail "$subckt: bit $k is not binary in units and switch fingers"
-        }
-    }
-    set tie [device $body xtie0]
-    return [list $fixed $unit $finger [dict get $switch l] $nf [dict get $tie w] [dict get $tie l]]
-}
-set C1_SIZES [bank_sizes secaf_trim_bank_c1q2]
-set C2_SIZES [bank_sizes secaf_trim_bank_c2q2]
-puts "banks: c1 $C1_SIZES, c2 $C2_SIZES (fixed, unit, finger, length, fingers of bit 0, tie w and l)"
 
 # p+ rings: n-well edge to ring
 set PGAP 0.6
@@ -215,24 +188,26 @@ proc front_mos {{cell secaf_biquad2_mos}} {
     select clear
 }
 
-# two rows of six bars end to end, each dummy, r1p, r1n, r2n, r2p, dummy: the lower row holds the
-# first halves of R1 and the second halves of R2, so every pair of halves meets across the middle
-proc front_res {spacing {cell secaf_biquad2_res}} {
-    global RES_L WELL_MARGIN MASTER
-    set device sky130_fd_pr__res_high_po_1p41
-    set bars 6
+# one resistor of both sides: two rows of four bars end to end, each dummy, p, n, dummy, the upper
+# row the first halves and the lower row the second halves, joined where the rows meet; upper ends
+# first, lower ends last and mid the joins, each p and n
+proc front_res {cell device length first last mid spacing} {
+    global WELL_MARGIN MASTER
+    set bars 4
 
     # bar pitch, ring and end contacts from generated masters
     foreach n [list 1 2 $bars] {
-        set BOX($n) [master res$n sky130::$device [list l $RES_L nx $n viagl 100 viagr 100]]
+        set BOX($n) [master res$device$n[string map {. p} $length] sky130::$device \
+            [list l $length nx $n viagl 100 viagr 100]]
     }
+    set key res$device$bars[string map {. p} $length]
     set pitch [expr {2 * ([lindex $BOX(2) 2] - [lindex $BOX(1) 2])}]
     set bar [dict get [sky130::${device}_defaults] w]
     set corex [expr {$bars * $pitch - ($pitch - $bar)}]
     lassign $BOX($bars) x1 y1 x2 y2
     set ringx [expr {$x2 - $WELL_MARGIN}]
     set ringy [expr {$y2 - $WELL_MARGIN}]
-    load $MASTER(res$bars)
+    load $MASTER($key)
     set units [units]
     units microns
     box values $x1 0 $x2 $y2
@@ -247,208 +222,61 @@ proc front_res {spacing {cell secaf_biquad2_res}} {
     set outer [expr {$y2 + $head}]
     set inner [expr {$y2 - $head}]
     new_cell $cell
-    put res$bars 0 -$y2
-    put res$bars 0 $y2
+    put $key 0 -$y2
+    put $key 0 $y2
     for {set k 0} {$k < $bars} {incr k} {
         lappend x [expr {-$corex / 2.0 + $bar / 2.0 + $k * $pitch}]
     }
 
     # dummies to the guard rings
-    foreach k {0 5} edge [list -$ringx $ringx] {
+    foreach k {0 3} edge [list -$ringx $ringx] {
         foreach y [list -$outer -$inner $inner $outer] {
             rect m1 $edge [expr {$y - 0.5}] [lindex $x $k] [expr {$y + 0.5}]
         }
     }
 
-    set ybot [expr {-$y2 - $ringy - 0.265 - 1.0}]
-    set yjump [expr {$outer + 1.5}]
-    set ytop [expr {$yjump + 3.0}]
-    set left [expr {-$ringx - 0.265 - 1.0}]
-
-    # lower ends: in and y
-    foreach k {1 2 3 4} net {inp inn yn yp} {
+    # ends out past the rings
+    set ybot [expr {-$y2 - $ringy - 1.5}]
+    set ytop [expr {$y2 + $ringy + 1.5}]
+    foreach k {1 2} low $last high $first {
         set xb [lindex $x $k]
         via1 [expr {$xb - 0.3}] [expr {-$outer - 0.5}] [expr {$xb + 0.3}] [expr {-$outer + 0.5}]
-        terminal $cell $net m2 [expr {$xb - 0.5}] $ybot [expr {$xb + 0.5}] [expr {-$outer + 0.585}]
-    }
-
-    # upper ends: xp jumps over xn on m2, xn rises on m1 and turns to m2 above the jump
-    foreach k {1 4} {
-        set xb [lindex $x $k]
+        terminal $cell $low m2 [expr {$xb - 0.5}] $ybot [expr {$xb + 0.5}] [expr {-$outer + 0.585}]
         via1 [expr {$xb - 0.3}] [expr {$outer - 0.5}] [expr {$xb + 0.3}] [expr {$outer + 0.5}]
-        rect m2 [expr {$xb - 0.5}] [expr {$outer - 0.585}] [expr {$xb + 0.5}] [expr {$yjump + 1.0}]
+        terminal $cell $high m2 [expr {$xb - 0.5}] [expr {$outer - 0.585}] [expr {$xb + 0.5}] $ytop
     }
-    set x1 [lindex $x 1]
-    rect m2 [expr {$x1 - 0.5}] $yjump [expr {[lindex $x 4] + 0.5}] [expr {$yjump + 1.0}]
-    terminal $cell xp m2 [expr {$x1 - 0.5}] $yjump [expr {$x1 + 0.5}] $ytop
-    rect m1 [lindex $x 2] [expr {$outer - 1.0}] [lindex $x 3] [expr {$outer + 1.0}]
-    rect m1 -0.4 $outer 0.4 [expr {$yjump + 1.8}]
-    via1 -0.3 [expr {$yjump + 1.4}] 0.3 [expr {$yjump + 1.7}]
-    terminal $cell xn m2 -0.5 [expr {$yjump + 1.315}] 0.5 $ytop
 
     # middle: each first half joined to its second half
-    foreach k {1 2 3 4} {
+    foreach k {1 2} {
         set xb [lindex $x $k]
         rect m1 [expr {$xb - 0.5}] -$inner [expr {$xb + 0.5}] $inner
     }
 
-    # switch taps, one switch a first half, in a row along the +x side spaced by spacing: the mid
-    # node follows its join on m1 and leaves on m2, the far end runs on m3 over the half itself and
-    # leaves on m4
-    foreach j {0 1 2 3} k {1 2 3 4} mid {m1p m1n m2n m2p} end {inp inn xn xp} {
+    # switch taps along the +x side spaced by spacing: the mid node follows its join on m1 and
+    # leaves on m2, the upper end runs on m3 over the half itself and leaves on m4
+    foreach j {0 1} k {1 2} net $mid end $first {
         set xb [lindex $x $k]
-        set side [expr {$j < 2 ? -1 : 1}]
-        set ys [expr {($j - 1.5) * $spacing}]
-        set ym [expr {$ys - $side * 0.6}]
-        set ye [expr {$ys + $side * 0.6}]
+        set ys [expr {($j - 0.5) * $spacing}]
+        set ym [expr {$ys - 0.6}]
+        set ye [expr {$ys + 0.6}]
 
         rect m1 [expr {$xb - 0.5}] [expr {min($ym - 0.3, -$inner)}] [expr {$xb + 0.5}] [expr {max($ym + 0.3, $inner)}]
         via1 [expr {$xb - 0.13}] [expr {$ym - 0.13}] [expr {$xb + 0.13}] [expr {$ym + 0.13}]
         rect m2 $xb [expr {$ym - 0.15}] $x2 [expr {$ym + 0.15}]
-        terminal $cell $mid m2 [expr {$x2 - 0.5}] [expr {$ym - 0.15}] $x2 [expr {$ym + 0.15}]
+        terminal $cell $net m2 [expr {$x2 - 0.5}] [expr {$ym - 0.15}] $x2 [expr {$ym + 0.15}]
 
-        set yh [expr {$side * $outer}]
-        stack $xb $yh [expr {$end eq "xn" ? 1 : 2}] 3
-        rect m3 [expr {$xb - 0.3}] $yh [expr {$xb + 0.3}] $ye
+        stack $xb $outer 2 3
+        rect m3 [expr {$xb - 0.3}] $ye [expr {$xb + 0.3}] $outer
         stack $xb $ye 3 4
         rect m4 $xb [expr {$ye - 0.3}] $x2 [expr {$ye + 0.3}]
         terminal $cell $end m4 [expr {$x2 - 0.6}] [expr {$ye - 0.3}] $x2 [expr {$ye + 0.3}]
     }
 
-    # substrate: left guard ring sides out to the edge where the rows meet
+    # substrate: left guard ring side out to the edge where the rows meet
+    set left [expr {-$ringx - 0.265 - 1.0}]
     via1 [expr {-$ringx - 0.13}] -0.5 [expr {-$ringx + 0.13}] 0.5
     terminal $cell vss m2 $left -0.585 [expr {-$ringx + 0.215}] 0.585
     select clear
-}
-
-set MIM sky130_fd_pr__cap_mim_m3_1
-set MIM_GAP [generator_rule $MIM cap_spacing]
-set MIM_BOTTOM [generator_rule $MIM bot_surround]
-set MIM_CAP_SURROUND [generator_rule $MIM cap_surround]
-set MIM_TOP_SURROUND [generator_rule $MIM top_surround]
-set MIM_CUT [generator_rule $MIM contact_size]
-set MIM_CUT_SURROUND [generator_rule $MIM metal_surround]
-set MIM_END_SURROUND [generator_rule $MIM end_surround]
-set MIM_MIN_WIDTH [generator_default $MIM wmin]
-
-# Magic extracts the m4 over a top plate as capacitance to the bottom plate, although capm screens
-# it. At 3 % the contact strip, and the m4 over it, sit at or near the kit's minimum cut, which
-# leaves that term near 0.4 % of a C1 unit and 1.3 % of a C2 unit (make mim-unit).
-set MIM_COVERAGE 3
-
-# well and ring margins of the kit's MOS generators
-set WELL_MARGIN [expr {[dict get $sky130::ruleset sub_surround] + [dict get $sky130::ruleset contact_size] / 2.0}]
-set GATE_PAD [dict get $sky130::ruleset gate_to_polycont]
-
-# strip rows: pitch and width of the m3 rows beside a bank array
-set ROW_PITCH 1.2
-set ROW_W 0.6
-
-proc mim_key {side anchor} {
-    return mim[string map {. p} $side]$anchor
-}
-
-# mim with its capm centred on (x, y), contact strip centred or on the left (anchor +)
-proc put_mim {side anchor x y} {
-    global MIM MIM_BOTTOM MIM_COVERAGE
-    set key [mim_key $side $anchor]
-    lassign [master $key sky130::$MIM [list w $side l $side ccov $anchor$MIM_COVERAGE]] bx1
-    put $key [expr {$x - ($bx1 + $MIM_BOTTOM + $side / 2.0)}] $y
-}
-
-# x range of the contact strip and of the end line, relative to the capm centre
-proc mim_strip {side anchor} {
-    global MIM_CAP_SURROUND MIM_TOP_SURROUND MIM_CUT MIM_COVERAGE
-    set full [expr {$side - 2 * $MIM_CAP_SURROUND}]
-    set cut [expr {max($full * $MIM_COVERAGE / 100.0, $MIM_CUT)}]
-    if {$anchor eq "+"} {
-        set x1 [expr {-$side / 2.0 + $MIM_CAP_SURROUND - $MIM_TOP_SURROUND}]
-    } else {
-        set x1 [expr {-$cut / 2.0 - $MIM_TOP_SURROUND}]
-    }
-    return [list $x1 [expr {$x1 + $cut + 2 * $MIM_TOP_SURROUND}]]
-}
-
-proc mim_end {side} {
-    global MIM MIM_BOTTOM MIM_CUT MIM_CUT_SURROUND MIM_END_SURROUND
-    lassign [master [mim_key $side ""] sky130::$MIM [list w $side l $side ccov $::MIM_COVERAGE]] bx1 by1 bx2
-    set right [expr {$bx2 - ($bx1 + $MIM_BOTTOM + $side / 2.0) - ($MIM_END_SURROUND - $MIM_CUT_SURROUND)}]
-    return [list [expr {$right - $MIM_CUT - 2 * $MIM_CUT_SURROUND}] $right]
-}
-
-# bank nets: centre (top plate) and end (bottom plate) of a role in one half
-proc plate_nets {bank role half} {
-    if {$bank eq "c1"} {
-        switch $role {
-            F {return [list x$half out$half]}
-            D {return [list out$half out$half]}
-            default {return [list u$role$half out$half]}
-        }
-    }
-    switch $role {
-        F {return [list y$half vss]}
-        D {return [list y$half y$half]}
-        default {return [list y$half u$role$half]}
-    }
-}
-
-# net of each strip row: the common plate, then the four bits
-proc row_index {net} {
-    if {[regexp {^(out|y)} $net]} {return 0}
-    if {[regexp {^u(\d)} $net -> k]} {return [expr {$k + 1}]}
-    return -1
-}
-
-# switch of one bit, u stripes toward the array (direction -d), b stripes away from it
-proc put_switch {x y d w l nf xu yu xb yb yt yv} {
-    global WELL_MARGIN GATE_PAD FINGER_PITCH
-    set key [nfet_key $w $l $nf]
-    lassign [master $key sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf $nf guard 1]] bx1 by1 bx2 by2
-    put $key $x $y
-    set hw [expr {$w / 2.0}]
-    set ring [expr {$bx2 - $WELL_MARGIN}]
-    set first [expr {$x - $nf / 2.0 * $FINGER_PITCH}]
-    set last [expr {$x + $nf / 2.0 * $FINGER_PITCH}]
-
-    # stripes onto straps
-    set ys_u [expr {$y - $d * ($hw + 1.0)}]
-    set ys_b [expr {$y + $d * ($hw + 1.0)}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$first + $i * $FINGER_PITCH}]
-        rect via1 [expr {$sx - 0.13}] [expr {$y - $hw + 0.06}] [expr {$sx + 0.13}] [expr {$y + $hw - 0.06}]
-        rect m1 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw}]
-        set strap [expr {$i % 2 == 0 ? $ys_u : $ys_b}]
-        rect m2 [expr {$sx - 0.13}] [expr {min($strap, $y - $hw)}] [expr {$sx + 0.13}] [expr {max($strap, $y + $hw)}]
-    }
-    foreach strap [list $ys_u $ys_b] {
-        rect m2 [expr {$first - 0.13}] [expr {$strap - 0.25}] [expr {$last + 0.13}] [expr {$strap + 0.25}]
-    }
-
-    # u down to its track, b up to its bus
-    rect m2 [expr {$xu - 0.15}] $ys_u [expr {$xu + 0.15}] $yu
-    stack $xu $yu 2 3
-    rect m2 [expr {$xb - 0.15}] $ys_b [expr {$xb + 0.15}] $yb
-    stack $xb $yb 2 3
-
-    # gates: pads on both sides joined beyond the ring, riser on m4 to the bit line
-    set xj [expr {$x + $ring + 0.435}]
-    set gate0 [expr {$first + $FINGER_PITCH / 2.0 - [dict get $sky130::ruleset gate_to_diffcont]}]
-    foreach s {-1 1} {
-        set yg [expr {$y + $s * ($hw + $GATE_PAD)}]
-        rect m1 $gate0 [expr {$yg - 0.115}] [expr {$xj + 0.15}] [expr {$yg + 0.115}]
-    }
-    rect m1 [expr {$xj - 0.15}] [expr {$y - $hw - $GATE_PAD - 0.115}] [expr {$xj + 0.15}] [expr {$y + $hw + $GATE_PAD + 0.115}]
-    set yg [expr {$y + $d * ($hw + $GATE_PAD)}]
-    stack $xj $yg 1 4
-    rect m4 [expr {$xj - 0.3}] $yg [expr {$xj + 0.3}] $yt
-    stack $xj $yt 3 4
-
-    # guard ring to vss
-    set xr [expr {$x - $ring}]
-    mcon_via1 $xr [expr {$y - $hw}] [expr {$y + $hw}]
-    rect m2 [expr {$xr - 0.15}] $y [expr {$xr + 0.15}] $yv
-    stack $xr $yv 2 3
-    return [list [expr {$x + $bx1}] [expr {$x + $bx2 + 0.9}]]
 }
 
 # wide-mode switch under the resistors: even stripes to the upper strap and the mid node at xm,
@@ -498,256 +326,6 @@ proc put_wide_switch {x y w l nf pitch xm xe ytop yring} {
     return $xj
 }
 
-# the four ties of one bank in one n-well, stripes toward the array
-proc put_ties {x0 y d w l rows ya yt} {
-    global WELL_MARGIN
-    set key tie[string map {. p} ${w}_$l]
-    lassign [master $key sky130::sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf 1 guard 1]] bx1 by1 bx2 by2
-    set ring [expr {$bx2 - $WELL_MARGIN}]
-    set pitch [expr {2 * $ring}]
-    set hw [expr {$w / 2.0}]
-    set half_pitch [expr {$bx2 - $::MOS_MARGIN}]
-    for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$x0 - $bx1 + $k * $pitch}]
-        put $key $x $y
-        foreach i {0 1} yr [list $ya [lindex $rows $k]] {
-            set sx [expr {$x + ($i - 0.5) * $half_pitch * 2}]
-            rect via1 [expr {$sx - 0.13}] [expr {$y - $hw + 0.06}] [expr {$sx + 0.13}] [expr {$y + $hw - 0.06}]
-            rect m1 [expr {$sx - 0.13}] [expr {$y - $hw}] [expr {$sx + 0.13}] [expr {$y + $hw}]
-            rect m2 [expr {$sx - 0.13}] [expr {$y + $d * $hw}] [expr {$sx + 0.13}] $yr
-            stack $sx $yr 2 3
-        }
-        set ypad [expr {$y + $d * ($hw + 0.2)}]
-        set yout [expr {$y + $d * ($by2 + 0.6)}]
-        rect m1 [expr {$x - 0.115}] $ypad [expr {$x + 0.115}] $yout
-        stack $x $yout 1 4
-        rect m4 [expr {$x - 0.3}] $yout [expr {$x + 0.3}] [lindex $yt $k]
-        stack $x [lindex $yt $k] 3 4
-    }
-
-    # n-well to terminal a
-    set xr [expr {$x0 - $bx1 - $ring}]
-    mcon_via1 $xr [expr {$y - $hw}] [expr {$y + $hw}]
-    rect m2 [expr {$xr - 0.6}] $y $xr $ya
-    stack [expr {$xr - 0.3}] $ya 2 3
-    return [expr {$x0 + 4 * $pitch + 2 * $WELL_MARGIN}]
-}
-
-# column contents of the P half, top row first; the N half holds each turned upside down in the
-# column mirrored about the array's centre, so both halves share one centroid
-set COLUMNS {0 {F F F F} 3 {F F F F} 5 {3 3 3 3} 6 {3 3 3 3} 8 {1 1 0 D} 11 {2 2 2 2} 13 {F F F F} 14 {F F F F}}
-set COLUMN_COUNT 16
-
-proc draw_bank {bank cell fixed unit w l nf tie_w tie_l} {
-    global MIM MIM_GAP MIM_BOTTOM MIM_CAP_SURROUND MIM_MIN_WIDTH MIM_COVERAGE ROW_PITCH ROW_W
-    global COLUMNS COLUMN_COUNT FINGER_PITCH MOS_MARGIN
-    new_cell $cell
-
-    # finger pitch and ring margin of the switch from two generated widths
-    lassign [master [nfet_key $w $l 2] sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf 2 guard 1]] a1 - a2
-    lassign [master [nfet_key $w $l 4] sky130::sky130_fd_pr__nfet_01v8 [list w $w l $l nf 4 guard 1]] b1 - b2
-    set FINGER_PITCH [expr {(($b2 - $b1) - ($a2 - $a1)) / 2.0}]
-    set MOS_MARGIN [expr {(($a2 - $a1) - 2 * $FINGER_PITCH) / 2.0}]
-
-    # slots from the unit's master
-    set big [expr {max($fixed, $unit)}]
-    lassign [master [mim_key $big ""] sky130::$MIM [list w $big l $big ccov $MIM_COVERAGE]] ux1 uy1 ux2 uy2
-    set left [expr {$MIM_BOTTOM + $big / 2.0}]
-    set right [expr {$ux2 - $ux1 - $left}]
-    set px [expr {$ux2 - $ux1 + $MIM_GAP}]
-    set py [expr {$uy2 - $uy1 + $MIM_GAP}]
-    set rows 4
-    set bottom_edge [expr {-$rows * $py}]
-
-    # contents of every column
-    foreach {i content} $COLUMNS {
-        set COL($i) [list p $content]
-        set COL([expr {$COLUMN_COUNT - 1 - $i}]) [list n [lreverse $content]]
-    }
-
-    # caps and their joins
-    for {set i 0} {$i < $COLUMN_COUNT} {incr i} {
-        lassign $COL($i) half content
-        set cx [expr {$i * $px}]
-        set previous {}
-        for {set r 0} {$r < $rows} {incr r} {
-            set role [lindex $content $r]
-            set side [expr {$role eq "F" ? $fixed : $unit}]
-            set anchor [expr {$bank eq "c1" && $role eq "0" ? "+" : ""}]
-            set cy [expr {-($r + 0.5) * $py}]
-            put_mim $side $anchor $cx $cy
-            lassign [plate_nets $bank $role $half] centre end
-            lassign [mim_strip $side $anchor] s1 s2
-            lassign [mim_end $side] e1 e2
-            set cap [list $r $cy $centre $end $s1 $s2 $e1 $e2 $side]
-            if {$previous ne ""} {
-                lassign $previous pr pcy pcentre pend ps1 ps2 pe1 pe2
-                if {$pcentre eq $centre && $ps1 == $s1} {
-                    rect m4 [expr {$cx + $s1}] $pcy [expr {$cx + $s2}] $cy
-                }
-                if {$pend eq $end && $pe1 == $e1} {
-                    rect m4 [expr {$cx + $e1}] $pcy [expr {$cx + $e2}] $cy
-                }
-            }
-            set previous $cap
-            lappend CAPS($i) $cap
-
-            # dummy: top plate onto its own bottom plate on the side away from its half's strip
-            if {$role eq "D"} {
-                set ys [expr {$half eq "p" ? -1 : 1}]
-                set yj [expr {$cy + $ys * ($side / 2.0 - $MIM_CAP_SURROUND)}]
-                rect m4 [expr {$cx + $s1}] $yj [expr {$cx + $e2}] [expr {$yj - $ys * 0.5}]
-            }
-        }
-    }
-
-    # dummy strips on both sides, both plates on vss
-    set dw $MIM_MIN_WIDTH
-    lassign [master dummy[mim_key $unit ""] sky130::$MIM [list w $dw l $unit ccov $MIM_COVERAGE]] dx1 dy1 dx2 dy2
-    set dleft [expr {$MIM_BOTTOM + $dw / 2.0}]
-    set dright [expr {$dx2 - $dx1 - $dleft}]
-    set dcut [expr {max(($dw - 2 * $MIM_CAP_SURROUND) * $MIM_COVERAGE / 100.0, $::MIM_CUT) / 2.0 + $::MIM_TOP_SURROUND}]
-    set dend [expr {$dright - ($::MIM_END_SURROUND - $::MIM_CUT_SURROUND)}]
-    set dends [list [expr {$dend - $::MIM_CUT - 2 * $::MIM_CUT_SURROUND}] $dend]
-    set xdl [expr {-$left - $MIM_GAP - $dright}]
-    set xdr [expr {($COLUMN_COUNT - 1) * $px + $right + $MIM_GAP + $dleft}]
-    set dummy_lines {}
-    foreach xd [list $xdl $xdr] {
-        for {set r 0} {$r < $rows} {incr r} {
-            set cy [expr {-($r + 0.5) * $py}]
-            box values 0 0 0 0
-            getcell $::MASTER(dummy[mim_key $unit ""]) child 0 0 parent [um [expr {$xd - ($dx1 + $dleft)}]] [um $cy]
-            select clear
-        }
-        set ytop [expr {-0.5 * $py}]
-        for {set r 1} {$r < $rows} {incr r} {
-            set y1 [expr {-($r - 0.5) * $py - $unit / 2.0 + 0.3}]
-            set y2 [expr {-($r + 0.5) * $py + $unit / 2.0 - 0.3}]
-            rect m4 [expr {$xd - $dcut}] $y1 [expr {$xd + $dcut}] $y2
-            rect m4 [expr {$xd + [lindex $dends 0]}] $y1 [expr {$xd + [lindex $dends 1]}] $y2
-        }
-        set yj [expr {$ytop + $unit / 2.0 - $MIM_CAP_SURROUND}]
-        rect m4 [expr {$xd - $dcut}] $yj [expr {$xd + [lindex $dends 1]}] [expr {$yj - 0.5}]
-        lappend dummy_lines [expr {$xd + ([lindex $dends 0] + [lindex $dends 1]) / 2.0}] $ytop
-    }
-    set x_left [expr {$xdl - $dleft - 1.0}]
-    set x_right [expr {$xdr + $dright + 1.0}]
-
-    # strips: p above the array, n below
-    foreach half {p n} d {1 -1} edge [list 0 $bottom_edge] {
-        set row_y {}
-        for {set k 0} {$k < 5} {incr k} {lappend row_y [expr {$edge + $d * $ROW_PITCH * ($k + 2)}]}
-
-        # device heights
-        set hmax 0
-        for {set k 0} {$k < 4} {incr k} {
-            set fingers [expr {$nf << $k}]
-            lassign [master [nfet_key [expr {$w}] $l $fingers] sky130::sky130_fd_pr__nfet_01v8 \
-                [list w $w l $l nf $fingers guard 1]] bx1 by1 bx2 by2
-            set hmax [expr {max($hmax, $by2)}]
-            set width($k) [expr {$bx2 - $bx1}]
-        }
-        lassign [master tie[string map {. p} ${tie_w}_$tie_l] sky130::sky130_fd_pr__pfet_01v8_lvt [list w $tie_w l $tie_l nf 1 guard 1]] tx1 ty1 tx2 ty2
-        set hmax [expr {max($hmax, $ty2)}]
-        set yc [expr {[lindex $row_y 4] + $d * ($hmax + 0.8)}]
-        set ybus [expr {$yc + $d * ($hmax + 1.8)}]
-        set yt {}
-        for {set k 0} {$k < 4} {incr k} {lappend yt [expr {$ybus + $d * $ROW_PITCH * ($k + 1)}]}
-        set yv [expr {$bank eq "c1" ? $ybus + $d * $ROW_PITCH * 5 : $ybus}]
-
-        # cluster centred on the array: switches of bits 3 to 0, then the ties
-        set total [expr {$width(0) + $width(1) + $width(2) + $width(3) + 4 * 1.6 + 4 * 2 * ($tx2 - $::WELL_MARGIN) + 0.6}]
-        set x [expr {($COLUMN_COUNT - 1) * $px / 2.0 - $total / 2.0}]
-        set cluster_left $x
-        for {set k 3} {$k >= 0} {incr k -1} {
-            set fingers [expr {$nf << $k}]
-            set xc [expr {$x + $width($k) / 2.0}]
-            put_switch $xc $yc $d $w $l $fingers $xc [lindex $row_y [expr {$k + 1}]] $xc $ybus \
-                [lindex $yt $k] $yv
-            lappend span($half,$k) $xc
-            set x [expr {$x + $width($k) + 1.6}]
-        }
-        set tie_rows [lrange $row_y 1 4]
-        put_ties $x $yc $d $tie_w $tie_l $tie_rows [lindex $row_y 0] $yt
-        for {set k 0} {$k < 4} {incr k} {
-            lappend span($half,$k) [expr {$x - $tx1 + $k * 2 * ($tx2 - $::WELL_MARGIN) + ($tx2 - $::MOS_MARGIN)}]
-        }
-        set cluster_right [expr {$x + 4 * 2 * ($tx2 - $::WELL_MARGIN) + 0.6}]
-
-        # column lines of this half up to their rows
-        for {set i 0} {$i < $COLUMN_COUNT} {incr i} {
-            lassign $COL($i) h content
-            if {$h ne $half} continue
-            set cx [expr {$i * $px}]
-            set caps $CAPS($i)
-            if {$half eq "n"} {set caps [lreverse $caps]}
-            set seen {}
-            foreach cap $caps role [expr {$half eq "n" ? [lreverse $content] : $content}] {
-                if {$role eq "D"} continue
-                lassign $cap r cy centre end s1 s2 e1 e2 side
-                foreach net [list $centre $end] x1 [list $s1 $e1] x2 [list $s2 $e2] {
-                    if {[lsearch $seen $net,$x1] >= 0} continue
-                    lappend seen $net,$x1
-                    set xm [expr {$cx + ($x1 + $x2) / 2.0}]
-                    set k [row_index $net]
-                    if {$bank eq "c2" && $net eq "u0$half"} {
-                        # the single unit's bottom plate leaves under the plates of bit 1 on m2
-                        set xe [expr {$cx + $side / 2.0 + 0.55}]
-                        stack $xe $cy 2 3
-                        set yj [expr {$edge + $d * $ROW_PITCH}]
-                        set ye [lindex $row_y 1]
-                        rect m2 [expr {$xe - 0.15}] $cy [expr {$xe + 0.15}] $yj
-                        stack $xe $yj 2 4
-                        rect m4 [expr {$xe - 0.3}] $yj [expr {$xe + 0.3}] $ye
-                        stack $xe $ye 3 4
-                        lappend span($half,0) $xe
-                        continue
-                    }
-                    if {$net eq "vss" || [string match x* $net]} {
-                        if {$xm > $cluster_left - 1.0 && $xm < $cluster_right + 1.0} {
-                            fail "$cell: a fixed column's strap would cross the switches"
-                        }
-                        set ye $ybus
-                    } elseif {$k >= 0} {
-                        set ye [lindex $row_y $k]
-                        if {$k > 0} {lappend span($half,[expr {$k - 1}]) $xm}
-                    } else {
-                        continue
-                    }
-                    rect m4 [expr {$cx + $x1}] $cy [expr {$cx + $x2}] $ye
-                    stack $xm $ye 3 4
-                }
-            }
-        }
-
-        # dummy strips to vss on the p side
-        if {$half eq "p"} {
-            foreach {xd yd} $dummy_lines {
-                rect m4 [expr {$xd - 0.24}] [expr {$yd + $unit / 2.0}] [expr {$xd + 0.24}] $yv
-                stack $xd $yv 3 4
-            }
-        }
-
-        # rows: common plate and bus across, bit tracks between their ends, bit and vss lines across
-        lassign [expr {$bank eq "c1" ? [list out$half x$half] : [list y$half vss]}] common bus
-        set full [list [list [lindex $row_y 0] $common] [list $ybus $bus]]
-        for {set k 0} {$k < 4} {incr k} {lappend full [list [lindex $yt $k] t$k]}
-        if {$bank eq "c1"} {lappend full [list $yv vss]}
-        foreach item $full {
-            lassign $item y net
-            rect m3 $x_left [expr {$y - $ROW_W / 2}] $x_right [expr {$y + $ROW_W / 2}]
-            terminal $cell $net m3 $x_left [expr {$y - $ROW_W / 2}] [expr {$x_left + 1.0}] [expr {$y + $ROW_W / 2}]
-            terminal $cell $net m3 [expr {$x_right - 1.0}] [expr {$y - $ROW_W / 2}] $x_right [expr {$y + $ROW_W / 2}]
-        }
-        for {set k 0} {$k < 4} {incr k} {
-            set xs [lsort -real $span($half,$k)]
-            set y [lindex $row_y [expr {$k + 1}]]
-            rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $ROW_W / 2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $ROW_W / 2}]
-        }
-    }
-    select clear
-}
-
 # wide-mode switch: finger pitch from two generated widths, as in the banks
 foreach nf [list 2 4 $WIDE_NF] {
     set WIDE_BOX($nf) [master [nfet_key $WIDE_W $WIDE_L $nf] sky130::sky130_fd_pr__nfet_01v8 \
@@ -757,17 +335,27 @@ set WIDE_PITCH [expr {(([lindex $WIDE_BOX(4) 2] - [lindex $WIDE_BOX(4) 0]) - ([l
 lassign $WIDE_BOX($WIDE_NF) wx1 wy1 wx2 wy2
 
 # pieces
+set C1_SIZES [bank_sizes secaf_trim_bank_c1q2]
+set C2_SIZES [bank_sizes secaf_trim_bank_c2q2]
+puts "banks: c1 $C1_SIZES, c2 $C2_SIZES (fixed, unit, squares, finger, length, fingers of bit 0, tie w and l)"
+set spacing [expr {$wx2 - $wx1 + 2.5}]
 front_mos
-front_res [expr {$wx2 - $wx1 + 2.5}]
-draw_bank c1 secaf_biquad2_c1 {*}$C1_SIZES
-draw_bank c2 secaf_biquad2_c2 {*}$C2_SIZES
-foreach cell {secaf_biquad2_c1 secaf_biquad2_c2 secaf_biquad2_mos secaf_biquad2_res} {
+scratch
+front_res secaf_biquad2_r1 $RES_DEVICE(xr1ap) [dict get [device $BIQUAD xr1ap] l] {inp inn} {xp xn} {m1p m1n} $spacing
+scratch
+front_res secaf_biquad2_r2 $RES_DEVICE(xr2ap) [dict get [device $BIQUAD xr2ap] l] {xp xn} {yp yn} {m2p m2n} $spacing
+scratch
+draw_bank secaf_biquad2_c1 out x a {*}$C1_SIZES
+scratch
+draw_bank secaf_biquad2_c2 y vss b {*}$C2_SIZES
+scratch
+foreach cell {secaf_biquad2_c1 secaf_biquad2_c2 secaf_biquad2_mos secaf_biquad2_r1 secaf_biquad2_r2} {
     set BBOX($cell) [cell_bbox $cell]
 }
 
 # floorplan: c1 across the top, c2 and the MOS row below it with a channel between, the resistors
-# turned into the band under the followers and their switches under them; bit and vss spines on the
-# left, outputs on the right, wide on the lower edge
+# turned end to end under them (R2 under c2, R1 under the MOS row, x where they meet) and their
+# switches under them; bit and vss spines on the left, outputs on the right, wide on the lower edge
 set PORTS {vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 wide}
 new_cell secaf_biquad2
 set channel [expr {7 * $TRACK + 2.0}]
@@ -785,33 +373,38 @@ place_piece secaf_biquad2_c2 [expr {-$x0}] [expr {$row_top - $y1}] 0
 set c2_right [expr {$x1 - $x0}]
 set c2_bottom [expr {$row_top - $y1 + $y0}]
 
+# resistors: R2 ends where c2 ends, R1 starts past the two x risers, the MOS row past those
+lassign $BBOX(secaf_biquad2_r2) x0 y0 x1 y1
+set r2_length [expr {$y1 - $y0}]
+set junction [expr {max($r2_length, $c2_right + 1.0)}]
+set X(xn) [expr {$junction + 2.5}]
+set X(xp) [expr {$junction + 4.5}]
+set r1_left [expr {$junction + 7.0}]
+
 lassign $BBOX(secaf_biquad2_mos) x0 y0 x1 y1
-set mos_left [expr {$c2_right + 4.0}]
+set mos_left [expr {max($c2_right + 4.0, $X(xp) + 3.5)}]
 set mos_x [expr {$mos_left - $x0}]
 set mos_y [expr {$row_top - $y1}]
 place_piece secaf_biquad2_mos $mos_x $mos_y 0
 set mos_right [expr {$mos_left + $x1 - $x0}]
+set mos_bottom [expr {$mos_y + $y0}]
 
-# resistors in the band between the follower rings, with room for their four risers on the left
-# and two on the right
-lassign $BBOX(secaf_biquad2_res) x0 y0 x1 y1
-set band_left [expr {$mos_x + $mos_geometry(bandp)}]
-set band_right [expr {$mos_x + $mos_geometry(bandn)}]
-set room_left [expr {4 * 2.0 + $WIRE}]
-set room_right [expr {2 * 2.0 + $WIRE}]
-set spare [expr {$band_right - $band_left - $room_left - $room_right - ($y1 - $y0)}]
-if {$spare < 1.0} {fail "the resistors do not fit beside the followers"}
-set res_top [expr {$mos_y + $mos_geometry(band_top) - 0.4}]
-place_piece secaf_biquad2_res [expr {$band_left + $room_left + $spare / 2.0 - $y0}] [expr {$res_top + $x0}] 1
+set res_top [expr {min($c2_bottom, $mos_bottom) - 3.0}]
+lassign $BBOX(secaf_biquad2_r2) x0 y0 x1 y1
+place_piece secaf_biquad2_r2 [expr {$junction - $y1}] [expr {$res_top + $x0}] 1
 set res_bottom [expr {$res_top - ($x1 - $x0)}]
+lassign $BBOX(secaf_biquad2_r1) x0 y0 x1 y1
+place_piece secaf_biquad2_r1 [expr {$r1_left - $y0}] [expr {$res_top + $x0}] 1
+set r1_right [expr {$r1_left + $y1 - $y0}]
+if {$r1_right > $mos_right - 3.0} {fail "R1 reaches past the MOS row's outputs"}
 
 # wide-mode switches in a row under the resistors, their gates on one m3 line
 set y_wide [expr {$res_bottom - 0.4 - $wy2}]
 set centres {}
 set gates {}
-foreach mid {m1p m1n m2n m2p} end {inp inn xn xp} {
-    set xm [pin_x secaf_biquad2_res $mid]
-    set xe [pin_x secaf_biquad2_res $end 1]
+foreach piece {r2 r2 r1 r1} mid {m2p m2n m1p m1n} end {xp xn inp inn} {
+    set xm [pin_x secaf_biquad2_$piece $mid]
+    set xe [pin_x secaf_biquad2_$piece $end 1]
     lappend centres [expr {($xm + $xe) / 2.0}]
     lappend gates [put_wide_switch [lindex $centres end] $y_wide $WIDE_W $WIDE_L $WIDE_NF $WIDE_PITCH \
         $xm $xe [expr {$res_bottom + 0.5}] [expr {$res_bottom + $WELL_MARGIN}]]
@@ -823,8 +416,13 @@ set x_wide [expr {([lindex $centres 1] + [lindex $centres 2]) / 2.0}]
 set y_outp [expr {$y_wide - $WIDE_W / 2.0 - 1.0 - 0.8 - $WIRE / 2.0}]
 set y_outn [expr {$y_outp - $WIRE - 1.0}]
 
+# in risers beside R1's outer end
+set xr [pin_edge secaf_biquad2_r1 inp 0 right]
+foreach net {inp inn} k {1 2} {set X($net) [expr {$xr + 2.0 * $k}]}
+if {$X(inn) > $mos_right - 2.5} {fail "the in risers reach the MOS row's outputs"}
+
 set right [expr {max($c1_right, $mos_right)}]
-set bottom [expr {min($c2_bottom, $y_outn - $WIRE / 2.0)}]
+set bottom [expr {$y_outn - $WIRE / 2.0}]
 
 # left: y risers next to the block, then vss and the bit spines
 set x_yp -1.5
@@ -848,65 +446,70 @@ foreach cell {secaf_biquad2_c1 secaf_biquad2_c2} {
     }
 }
 
-# MOS vss and the resistors' guard on the channel's vss track
+# MOS vss and R1's guard on the channel's vss track, R2's guard across to the vss spine
 lappend SPAN(vss) $y_vss
 stack $SPINE(vss) $y_vss 3 4
 set xm [pin_x secaf_biquad2_mos vss]
 wire m3 $SPINE(vss) $y_vss $xm $y_vss
 wire m2 $xm [pin_edge secaf_biquad2_mos vss 0 top] $xm $y_vss
 stack $xm $y_vss 2 3
-set x [pin_x secaf_biquad2_res vss]
-set y [pin_y secaf_biquad2_res vss]
+set x [pin_x secaf_biquad2_r1 vss]
+set y [pin_y secaf_biquad2_r1 vss]
 stack $x $y 2 4
 wire m4 $x $y $x $y_vss
 stack $x $y_vss 3 4
+set x [pin_x secaf_biquad2_r2 vss]
+set y [pin_y secaf_biquad2_r2 vss]
+stack $x $y 2 3
+wire m3 $SPINE(vss) $y $x $y
+stack $SPINE(vss) $y 3 4
+lappend SPAN(vss) $y
 foreach net {vss t0 t1 t2 t3} {
     set ys [lsort -real $SPAN($net)]
     wire m4 $SPINE($net) [expr {$bottom + 0.5}] $SPINE($net) [lindex $ys end]
 }
 
-# resistor ends: risers on m4 beside the bars, up across the followers to the channel
-set xl [pin_edge secaf_biquad2_res inp 0 left]
-foreach net {inp inn yn yp} k {1 2 3 4} {
-    set X($net) [expr {$xl - 2.0 * $k}]
-    set y [pin_y secaf_biquad2_res $net]
-    wire m2 $xl $y $X($net) $y
+# x: R2's upper ends onto R1's lower ends, a riser each up to the channel
+foreach net {xp xn} {
+    set y [pin_y secaf_biquad2_r1 $net]
+    if {abs($y - [pin_y secaf_biquad2_r2 $net]) > 0.001} {fail "R1 and R2 meet at different heights"}
+    wire m2 [pin_edge secaf_biquad2_r2 $net 0 left] $y [pin_edge secaf_biquad2_r1 $net 0 right] $y
     stack $X($net) $y 2 4
-}
-set xr [pin_edge secaf_biquad2_res xp 0 right]
-foreach net {xp xn} k {1 2} {
-    set X($net) [expr {$xr + 2.0 * $k}]
-    set y [pin_y secaf_biquad2_res $net]
-    wire m2 $xr $y $X($net) $y
-    stack $X($net) $y 2 4
-}
-foreach net {inp inn yn yp xp xn} {
-    set ytrack [set y_$net]
-    wire m4 $X($net) [pin_y secaf_biquad2_res $net] $X($net) $ytrack
-    stack $X($net) $ytrack 3 4
+    wire m4 $X($net) $y $X($net) [set y_$net]
+    stack $X($net) [set y_$net] 3 4
 }
 
-# inputs: straight out to the left edge
+# in: from R1's outer end up across the MOS row to the channel, then out to the left edge
 foreach net {inp inn} {
+    set y [pin_y secaf_biquad2_r1 $net]
+    set xl [pin_edge secaf_biquad2_r1 $net 0 left]
+    wire m2 $xl $y $X($net) $y
+    stack $X($net) $y 2 4
+    wire m4 $X($net) $y $X($net) [set y_$net]
+    stack $X($net) [set y_$net] 3 4
     wire m3 $left [set y_$net] $X($net) [set y_$net]
 }
 
-# y: to the follower gates, and down the left side to the c2 strips
+# y: from R2's outer end left to its riser, which carries it past the c2 strips up to the channel,
+# and on to the follower gate
 foreach net {yp yn} x [list $x_yp $x_yn] {
     set ytrack [set y_$net]
+    set y [pin_y secaf_biquad2_r2 $net]
+    wire m2 $x $y [pin_edge secaf_biquad2_r2 $net 0 right] $y
+    stack $x $y 2 4
     set xm [pin_x secaf_biquad2_mos $net]
-    wire m3 $left $ytrack [expr {max($xm, $X($net))}] $ytrack
+    wire m3 $left $ytrack $xm $ytrack
     stack $xm $ytrack 2 3
     wire m2 $xm $ytrack $xm [pin_edge secaf_biquad2_mos $net 0 top]
     set yb [pin_y secaf_biquad2_c2 $net 0]
     extend secaf_biquad2_c2 $net 0 $x
     stack $x $yb 3 4
-    wire m4 $x $yb $x $ytrack
+    wire m4 $x $y $x $ytrack
     stack $x $ytrack 3 4
 }
 
-# x: xn rises into c1's lower strip beside the dummies, xp runs to the right spine and up to c1's
-# upper strip
+# x on to c1: xn rises into c1's lower strip beside the dummies, xp runs to the right spine and up
+# to c1's upper strip
 set yb [pin_y secaf_biquad2_c1 xn 0]
 set x_rise [expr {[pin_edge secaf_biquad2_c1 xn 0 left] + 3.0}]
 wire m3 $x_rise $y_xn $edge_right $y_xn
@@ -920,15 +523,21 @@ extend secaf_biquad2_c1 xp 1 $SPINE(xp)
 stack $SPINE(xp) $yb 3 4
 wire m4 $SPINE(xp) $y_xp $SPINE(xp) $yb
 
-# out: follower sources leave the MOS row at its sides, run under it to the right spines and up
-# to c1's strips
+# out: follower sources leave the MOS row at its sides, run under the switches to the right spines
+# and up to c1's strips
 foreach net {outp outn} yo [list $y_outp $y_outn] side {-1 1} {
     set y [pin_y secaf_biquad2_mos $net]
     set x [expr {[pin_edge secaf_biquad2_mos $net 0 [expr {$side < 0 ? "left" : "right"}]] + $side * 1.5}]
     extend secaf_biquad2_mos $net 0 $x
-    stack $x $y 2 3
-    wire m3 $x $y $x $yo
-    stack $x $yo 3 4
+    # outp comes down on m4 past the switches' gate line, outn on m3 across outp's track
+    if {$side < 0} {
+        stack $x $y 2 4
+        wire m4 $x $y $x $yo
+    } else {
+        stack $x $y 2 3
+        wire m3 $x $y $x $yo
+        stack $x $yo 3 4
+    }
     wire m4 $x $yo $SPINE($net) $yo
     stack $SPINE($net) $yo 3 4
     wire m3 [expr {$SPINE($net) - 0.5}] $yo $edge_right $yo

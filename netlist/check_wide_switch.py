@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""On-resistance of biquad2's wide-mode switches against 1 % of the resistor half each shorts.
+"""On-resistance of biquad2's wide-mode switches against 1 % of the smaller resistor half, R1's.
 
 The channel in its testbench, from the schematics, is held at an operating point with wide high
 at 1.62 V, -40 and 85 C, over tt ss ff sf fs with typical passives. Each switch's resistance is
@@ -53,7 +53,7 @@ def header(process, temp):
 
 
 def resistor_half():
-    """Card and size of the first half of R1, as biquad2's schematic has it."""
+    """Card and size of the first half of R1, the smaller of the halves that the switches short."""
     for tokens in spice.subckt((HERE / "secaf_biquad2.sp").read_text(), "secaf_biquad2")[1]:
         if tokens[0] == "xr1ap":
             size = next(line for line in (HERE / "secaf_biquad2.sp").read_text().splitlines()

@@ -31,10 +31,11 @@ CODE = 6
 TRIALS = 14
 START_STEP = 0.02
 
-# weights: 0.1 dB of Butterworth error in either mode costs as much as 0.16 % of residual or 1 %
-# of biquad2 f0
+# weights: 0.1 dB of Butterworth error in either mode costs as much as 0.16 % of residual or 4 %
+# of biquad2 f0; at half the impedance the wide mode's error pulls biquad2's f0 up, and the 10 %
+# allowed before let it drift near the edge of biquad2's own f0 row
 RESIDUAL_PCT_SCALE = 1.6
-F0_PCT_SCALE = 10.0
+F0_PCT_SCALE = 4.0
 
 # biquad1's fitted Q in the narrow mode stays near its design value, where its own layout is judged,
 # so a 2 % departure costs as much as 0.1 dB

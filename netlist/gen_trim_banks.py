@@ -29,6 +29,10 @@ MIM_DENSITY = 2.0  # fF/um2
 MIM_EDGE = 0.15  # um
 MIN_UNIT_SIDE = 5.0  # um
 
+# the kit's mim generator clamps a larger side to this without a warning, so an element that needs
+# more is drawn as several equal squares in parallel
+MAX_SIDE = 30.0  # um
+
 TAU_TARGET = 2.5e-9  # s, limit 1/(2 pi 50 f0) = 5.19 ns
 
 # half banks that biquad1 connects through a mode switch, off in the wide mode; the switch is in
@@ -59,6 +63,28 @@ def square_side(capacitance_ff):
 
 def square_capacitance(side):
     return MIM_DENSITY * (side + MIM_EDGE) ** 2
+
+
+def squares_needed(capacitance_ff):
+    """Least number of equal squares, none above MAX_SIDE, that make up one element."""
+    count = 1
+    while square_side(capacitance_ff / count) > MAX_SIDE:
+        count += 1
+    return count
+
+
+def elements(nominal_pf):
+    """Fixed elements, squares an element, fixed square side and unit square side of one bank.
+
+    The fixed part and every unit are elements of the same number of squares, so the array keeps
+    one slot size.
+    """
+    nominal_ff = nominal_pf * 1000
+    fixed_count = math.ceil(FIXED_FRACTION / UNIT_FRACTION)
+    fixed_element = FIXED_FRACTION * nominal_ff / fixed_count
+    unit_element = UNIT_FRACTION * nominal_ff
+    squares = max(squares_needed(fixed_element), squares_needed(unit_element))
+    return fixed_count, squares, square_side(fixed_element / squares), square_side(unit_element / squares)
 
 
 def nominal_values():
@@ -126,11 +152,9 @@ def tie_line(name, node, bit):
 
 def largest_capacitance(nominal_pf):
     """Designed capacitance of a bank at code 15, in fF."""
-    nominal_ff = nominal_pf * 1000
-    unit_ff = square_capacitance(square_side(UNIT_FRACTION * nominal_ff))
-    fixed_count = math.ceil(FIXED_FRACTION / UNIT_FRACTION)
-    fixed_ff = fixed_count * square_capacitance(square_side(FIXED_FRACTION * nominal_ff / fixed_count))
-    return fixed_ff + (2 ** BITS - 1) * unit_ff
+    fixed_count, squares, fixed_side, unit_side = elements(nominal_pf)
+    fixed_ff = fixed_count * squares * square_capacitance(fixed_side)
+    return fixed_ff + (2 ** BITS - 1) * squares * square_capacitance(unit_side)
 
 
 def mode_switch(name, nominal_pf, source_level, fingers):
@@ -148,15 +172,11 @@ def mode_switches(values):
 
 
 def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
-    nominal_ff = nominal_pf * 1000
-    unit_side = square_side(UNIT_FRACTION * nominal_ff)
+    fixed_count, squares, fixed_side, unit_side = elements(nominal_pf)
     if unit_side < MIN_UNIT_SIDE:
         raise ValueError(f"{name}: unit side {unit_side} um is below {MIN_UNIT_SIDE} um")
-    unit_ff = square_capacitance(unit_side)
-
-    fixed_count = math.ceil(FIXED_FRACTION / UNIT_FRACTION)
-    fixed_side = square_side(FIXED_FRACTION * nominal_ff / fixed_count)
-    fixed_ff = fixed_count * square_capacitance(fixed_side)
+    unit_ff = squares * square_capacitance(unit_side)
+    fixed_ff = fixed_count * squares * square_capacitance(fixed_side)
 
     finger_width, finger_ron = finger_choice(source_level, fingers)
     base_fingers = math.ceil(finger_ron * unit_ff * 1e-15 / TAU_TARGET)
@@ -170,14 +190,16 @@ def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
         "* the pfet only holds dc against picoamps of leakage, so it is near minimum, and its n-well sits",
         "* on a so the plate may swing above vdd with a",
         "",
-        f"* fixed part, {fixed_count} squares near one unit each",
+        f"* fixed part, {fixed_count} elements near one unit each, {squares} "
+        f"square{'s' if squares > 1 else ''} an element as every unit",
     ]
     if name in MODE_SWITCHED:
         count, width = mode_switch(name, nominal_pf, source_level, fingers)
         lines[1:1] = [f"* its mode switch needs at least {count} x {number(width)} um, "
                       f"ron x {largest_capacitance(nominal_pf):.0f} fF under {MODE_TAU * 1e9:.3g} ns"]
     top, bottom = plates(bottom_side, "b")
-    lines += [mim_line(f"xcf{index}", top, bottom, fixed_side) for index in range(fixed_count)]
+    lines += [mim_line(f"xcf{index}_{square}", top, bottom, fixed_side)
+              for index in range(fixed_count) for square in range(squares)]
 
     for bit in range(BITS):
         node = f"u{bit}"
@@ -186,14 +208,15 @@ def bank(name, nominal_pf, source_level, bottom_side, use, fingers):
         tau = finger_ron / fingers * count * unit_ff * 1e-15
         top, bottom = plates(bottom_side, node)
         lines += ["", f"* unit {bit}, {count} x cu"]
-        lines += [mim_line(f"xcu{bit}_{index}", top, bottom, unit_side) for index in range(count)]
+        lines += [mim_line(f"xcu{bit}_{index}_{square}", top, bottom, unit_side)
+                  for index in range(count) for square in range(squares)]
         lines.append(f"* {fingers} x {number(finger_width)} um, worst ron x c {tau * 1e9:.2f} ns "
                      f"with the source at {number(source_level)} V")
         lines.append(nfet_line(f"xsw{bit}", node, f"t{bit}", "b", "vss", fingers, finger_width))
         lines.append(tie_line(f"xtie{bit}", node, bit))
 
     lines.append(f".ends {name}")
-    area = fixed_count * fixed_side ** 2 + (2 ** BITS - 1) * unit_side ** 2
+    area = squares * (fixed_count * fixed_side ** 2 + (2 ** BITS - 1) * unit_side ** 2)
     return lines, area
 
 
