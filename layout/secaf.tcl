@@ -94,7 +94,9 @@ set middle_in [expr {([lindex $PORT(secaf_buffer,inp) 1] + [lindex $PORT(secaf_b
 place_leaf secaf_buffer [expr {$column_left - [lindex $LEAF_BOX(secaf_buffer) 0]}] [expr {$middle_out - $middle_in}]
 
 lassign $LEAF_BOX(secaf_bias) x1 y1 x2 y2
-place_leaf secaf_bias [expr {[edge secaf_biquad2 right] - $x2}] [expr {[edge secaf_biquad2 top] + $GAP - $y1}]
+# the bias block sits closer over biquad2 than the other gaps, since nothing runs between them and
+# biquad2's height otherwise takes the cell past its area
+place_leaf secaf_bias [expr {[edge secaf_biquad2 right] - $x2}] [expr {[edge secaf_biquad2 top] + 6.0 - $y1}]
 
 # gap columns beside biquad1 and biquad2, and the left margin
 set g1 [expr {[edge secaf_biquad1 right] + 4.0}]
@@ -104,11 +106,12 @@ set x_wide [expr {[edge secaf_biquad1 left] - 2.5}]
 set left [expr {$x_wide - $MARGIN}]
 set top [expr {max([edge secaf_biquad1 top], [edge secaf_bias top]) + $MARGIN}]
 
-# trunks below every leaf, one row a net
+# trunks below every leaf, one row a net, the first clear of biquad2's wide drop, which turns
+# onto metal4 2 um under its edge
 set lowest [expr {min([edge secaf_biquad1 bottom], [edge secaf_buffer bottom], [edge secaf_biquad2 bottom])}]
 set k 0
 foreach net {vbn vss vdd wide t0 t1 t2 t3} {
-    set TRUNK($net) [expr {$lowest - 3.0 - $k * $PITCH}]
+    set TRUNK($net) [expr {$lowest - 4.5 - $k * $PITCH}]
     incr k
 }
 set bottom [expr {$TRUNK(t3) - $MARGIN}]

@@ -540,12 +540,15 @@ foreach net {outp outn} yo [list $y_outp $y_outn] side {-1 1} {
     }
     wire m4 $x $yo $SPINE($net) $yo
     stack $SPINE($net) $yo 3 4
-    wire m3 [expr {$SPINE($net) - 0.5}] $yo $edge_right $yo
     set yb [pin_y secaf_biquad2_c1 $net 1]
     extend secaf_biquad2_c1 $net 1 $SPINE($net)
     stack $SPINE($net) $yb 3 4
     wire m4 $SPINE($net) $yo $SPINE($net) $yb
-    set YOUT($net) $yo
+
+    # the port leaves the spine beside the MOS row, so the buffer in the top cell sits level with it
+    set YOUT($net) [expr {$mos_bottom + ($net eq "outp" ? 6.0 : 3.5)}]
+    stack $SPINE($net) $YOUT($net) 3 4
+    wire m3 $SPINE($net) $YOUT($net) $edge_right $YOUT($net)
 }
 
 # supplies: MOS bars out to the right edge

@@ -1,6 +1,3 @@
-# the trim bank array that both biquads place: a common-centroid array of MIM elements with its
-# switches and ties, drawn from the sizes in netlist/secaf_trim_bank.sp
-
 set MIM sky130_fd_pr__cap_mim_m3_1
 set MIM_GAP [generator_rule $MIM cap_spacing]
 set MIM_BOTTOM [generator_rule $MIM bot_surround]

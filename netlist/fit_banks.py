@@ -37,6 +37,9 @@ START_STEP = 0.02
 RESIDUAL_PCT_SCALE = 1.6
 F0_PCT_SCALE = 4.0
 
+# cost of a trial whose banks the generator refuses
+REFUSED_COST = 10.0
+
 # biquad1's fitted Q in the narrow mode stays near its design value, where its own layout is judged,
 # so a 2 % departure costs as much as 0.1 dB
 BIQUAD1_Q = 0.4485
@@ -180,7 +183,13 @@ def main():
 
     def objective(steps):
         values = trial_values(steps)
-        figure = figures(bank_values(values), options.schematic, options.jobs)
+        try:
+            figure = figures(bank_values(values), options.schematic, options.jobs)
+        except ValueError as error:
+            # a trial whose banks cannot be drawn, such as a unit below its least side, is one the
+            # search must leave, not the end of the fit
+            print(f"trial {len(trials) + 1:2d}: not drawn, {error}", flush=True)
+            return REFUSED_COST
         trials.append((cost(figure), values, figure))
         narrow, wide = figure["ac"], figure["ac_wide"]
         print(f"trial {len(trials):2d}: cost {trials[-1][0]:.5f} "
