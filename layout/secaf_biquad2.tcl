@@ -381,8 +381,12 @@ set X(xn) [expr {$junction + 2.5}]
 set X(xp) [expr {$junction + 4.5}]
 set r1_left [expr {$junction + 7.0}]
 
+lassign $BBOX(secaf_biquad2_r1) x0 y0 x1 y1
+set r1_right [expr {$r1_left + $y1 - $y0}]
+
+# the MOS row past the x risers, and far enough right that R1 and its in risers end under it
 lassign $BBOX(secaf_biquad2_mos) x0 y0 x1 y1
-set mos_left [expr {max($c2_right + 4.0, $X(xp) + 3.5)}]
+set mos_left [expr {max($c2_right + 4.0, $X(xp) + 3.5, $r1_right + 6.5 - ($x1 - $x0))}]
 set mos_x [expr {$mos_left - $x0}]
 set mos_y [expr {$row_top - $y1}]
 place_piece secaf_biquad2_mos $mos_x $mos_y 0
@@ -395,8 +399,6 @@ place_piece secaf_biquad2_r2 [expr {$junction - $y1}] [expr {$res_top + $x0}] 1
 set res_bottom [expr {$res_top - ($x1 - $x0)}]
 lassign $BBOX(secaf_biquad2_r1) x0 y0 x1 y1
 place_piece secaf_biquad2_r1 [expr {$r1_left - $y0}] [expr {$res_top + $x0}] 1
-set r1_right [expr {$r1_left + $y1 - $y0}]
-if {$r1_right > $mos_right - 3.0} {fail "R1 reaches past the MOS row's outputs"}
 
 # wide-mode switches in a row under the resistors, their gates on one m3 line
 set y_wide [expr {$res_bottom - 0.4 - $wy2}]
