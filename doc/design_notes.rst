@@ -1083,3 +1083,113 @@ extracted (-52.0 dBc). Every other crossing reads -66.6 dBc or below (ff with re
 crossing sets the buffer sink's least margin at rest (0.240 V, ``make crossings``). No fix is made
 here. The miss stands in signoff/pending until the sink room at out1 and at the output is raised
 at that crossing and the case is held as a row in CI.
+
+biquad2 at half the impedance
+-----------------------------
+The noise stretch row was missed with 153.4 uV at slow and 85 C, most of it from biquad2's R2.
+biquad2's R1 and R2 now total half of the former 71.8 kohm, on res_high_po_2p85 bars twice the
+length of 1.41 um bars of the same value, which is the card Magic extracts for a 2.85 um xhrpoly
+(``signoff extract signoff/secaf_biquad2.toml secaf_biquad2``). Each resistor is still two equal
+halves, and the wide-mode switches grew to W 45 um (12 fingers), which keeps them under 0.49 % of
+the 9.6 kohm half (``make wide-switch``, schematic). The follower keeps its 100 uA. At W 480 um and l 1.5 um
+its 1/gm rose from 660 to 763 ohm (tt), while W 720 um at l 1.0 um keeps 666 ohm with 1.84 pF of
+gate capacitance against 3.98 pF and a gain of 0.984 against 0.990 (operating point of the device
+alone at 100 uA), so that size was taken.
+
+C1 of biquad2 is near 44 pF at code 6, so its fixed elements and units are two MIM squares each,
+placed one above the other in the bank's array and strapped where they stand. The C1 trim switches
+grew with their units to five 6 um fingers for bit 0, which keeps the worst Ron x C at 2.1 ns.
+
+The values were fitted on the schematic first (``make fit FIT_OPTIONS="--schematic --jobs 2
+--trials 30 --step 0.03"``) and then on the channel with every block extracted, where trial values
+were set by hand from the sensitivities of the fit's first trials (``signoff sim fit/secaf_fit.toml
+ac ac_wide --corner tt``). The drawn values are C1 and C2 of 4.143 and 5.208 pF in biquad1 with
+shares of 0.275 and 0.2533 in the wide mode, and 43.665 and 3.570 pF in biquad2. At tt code 6 gives
+607.8 kHz (-0.93 %), 0.181 dB of Butterworth error, biquad2's -90 degree point at 636.2 kHz and its
+Q at 1.211, and the wide mode 1205.0 kHz with 0.484 dB.
+
+The first build used R1 of 14.0 and R2 of 23.4 kohm (next entry). With R1 and R2 of 18.7 kohm each,
+every block extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before (35.9 kohm each)
+     - R1 14.0, R2 23.4 kohm
+     - R1 and R2 18.7 kohm
+   * - noise, slow, 85 C
+     - 153.4 uV
+     - 110.6 uV
+     - 119.8 uV
+   * - noise, slow, -40 C
+     -
+     - 88.9 uV
+     - 96.4 uV
+   * - least rejection 5 to 30 MHz, tt / fast
+     - 65.7 / 62.6 dB
+     - 63.5 / 60.4 dB
+     - 66.0 / 62.9 dB
+   * - wide mode, least rejection 10 to 60 MHz, fast
+     - 56.3 dB
+     - 49.8 dB
+     - 51.8 dB
+   * - IM3 at fast
+     - -112.1 dBc
+     - -104.5 dBc
+     - -106.4 dBc
+
+Every block is extracted. The last column comes from ``signoff run signoff/secaf.toml``, but for
+the wide mode, which comes from ``signoff sim signoff/secaf_datasheet.toml ac_wide --corner fast``.
+The middle column comes from ``signoff sim`` of the noise, ac, ac_wide and im3 benches at the
+corners named. With R1 equal to R2 the noise reads 113.3 uV at tt and 106.0 uV at fast (85 C), and
+the stretch row holds by 0.2 uV. Lowering the noise further costs the wide mode's floor, since R1
+sets both.
+
+Wide-mode floor at R1 of 14 kohm
+--------------------------------
+With R1 of 14.0 kohm and R2 of 23.4 kohm (R1/R2 of 0.6) the channel read 110.6 uV at slow and
+85 C, but the wide mode's 10 to 60 MHz rejection fell to 49.8 dB at fast, against 50 dB
+(``signoff sim signoff/secaf_datasheet.toml ac_wide --corner fast``). With the follower's gate
+capacitance halved, biquad2's floor is the resistive one, 1/(gm R1) in the narrow mode and
+1/(gm R1/2) in the wide mode: -19.6 dB at 30 MHz there, with 1/gm of 738 ohm at fast. Fix: R1 is
+kept equal to R2, 18.7 kohm each, which raises the wide rejection to 51.8 dB at fast and the noise
+to 119.8 uV. A floor with more margin needs more gm than 100 uA gives.
+
+Wide-mode Butterworth error at half the impedance
+-------------------------------------------------
+In the wide mode R1 and R2 halve but the follower's C1/gm term does not, so biquad2's Q falls
+further than before (1.051 wide against 1.211 narrow at tt). The first schematic fit held both
+Butterworth errors near 0.4 dB only by moving biquad2's -90 degree point up to 670 to 686 kHz, near
+the edge of biquad2's own row, because the fit weighed 10 % of that frequency as 0.1 dB. The weight
+is now 4 %. On the extracted channel the schematic values put tt at code 5 with the wide mode at
+1117 kHz and 1.92 dB, so the shares of biquad1's half banks were set again by hand (C2's from 0.345
+to 0.253) before fitting.
+
+Fit stopped on a half bank below its least unit
+-----------------------------------------------
+A trial of the extracted fit took biquad1's c1 share low enough that the a half bank's unit came
+out at 4.99 um, below the 5 um that netlist/gen_trim_banks.py allows, and the fit ended with the
+error and wrote no value. Fix: such a trial costs 10 and the search goes on.
+
+Resistor piece drawn into the previous one
+------------------------------------------
+The first drawing of biquad2 with two resistor pieces read 50 DRC errors where R1's rows meet
+(``make layout``): the generated masters of R2 were made inside R1's cell, and looking into them
+removed one row of R1 and left R2's master in its place. Fix: the script returns to the empty
+scratch cell after every piece, as biquad1's script does.
+
+biquad2's outp shorted to wide
+------------------------------
+In the first extraction of the new floorplan LVS found outp and wide shorted (``signoff extract
+signoff/secaf_biquad2.toml secaf_biquad2``): outp came down on metal3 from the MOS row's left side
+across the wide-mode switches' gate line. Fix: outp comes down on metal4.
+
+Top cell past its area
+----------------------
+With biquad2 at 457 by 373 um the top cell read 490,700 um² against 450,000 (``make layout``):
+the bias block sat 16 um over biquad2, and the buffer, placed level with biquad2's outputs at its
+lower edge, hung 50 um below the other blocks. Fix: biquad2's outputs leave its right edge beside
+the MOS row, and the bias block sits 6 um over biquad2. The first trunk then ran 0.5 um under the
+end of biquad2's wide drop, and LVS found wide shorted to vbn (``signoff run
+signoff/secaf_top.toml --only lvs``), so the trunks start 4.5 um under the lowest block.

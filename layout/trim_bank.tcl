@@ -11,7 +11,7 @@ set MIM_MAX_WIDTH [generator_default $MIM wmax]
 
 # Magic extracts the m4 over a top plate as capacitance to the bottom plate, although capm screens
 # it. At 3 % the contact strip, and the m4 over it, sit at or near the kit's minimum cut, which
-# leaves that term near 0.4 % of a C1 square and 1.3 % of a C2 square of biquad2 (make mim-unit).
+# leaves that term near 0.4 % of a C1 unit and 0.9 % of a C2 unit of biquad2 (make mim-unit).
 set MIM_COVERAGE 3
 
 # well and ring margins of the kit's MOS generators

@@ -1,4 +1,4 @@
-* secaf_biquad2: Sallen-Key section, pfet followers, fitted Q 1.259 narrow and 1.178 wide in the trimmed channel
+* secaf_biquad2: Sallen-Key section, pfet followers, fitted Q 1.211 narrow and 1.051 wide in the trimmed channel
 .subckt secaf_biquad2 vdd vss vbp inp inn outp outn xp xn yp yn t0 t1 t2 t3 wide
 
 * p side

@@ -170,7 +170,7 @@ def test_wide_switch_deck_holds_the_switches_in_the_wide_mode():
     text = check_wide_switch.deck("ss", -40)
     assert "alterparam wide=1" in text
     assert "parameters_fet_ss.spice" in text and ".temp -40" in text and ".param vdd=1.62" in text
-    assert "xhalf half 0 0 sky130_fd_pr__res_high_po_2p85 l=60.2" in text
+    assert "xhalf half 0 0 sky130_fd_pr__res_high_po_2p85 l=80.83" in text
     for name in check_wide_switch.SWITCHES:
         assert f"print @m.xdut.xq2.{name}.msky130_fd_pr__nfet_01v8[gds]" in text
 
