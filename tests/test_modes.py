@@ -228,3 +228,19 @@ def test_wide_plate_extremes_in_both_orders():
     assert check_wide_plates.extremes(time, levels, columns) == pytest.approx((0.4, 0.2), abs=1e-3)
     with pytest.raises(ValueError):
         check_wide_plates.extremes(time, levels[:, :-1], columns)
+
+
+def test_large_bank_elements_are_several_squares_within_the_generator():
+    fingers = gen_trim_banks.finger_table()
+    lines, _ = gen_trim_banks.bank("secaf_trim_bank_c1q2", 44.0, 0.75, "a", "c1 of biquad2", fingers)
+    squares = [line for line in lines if line.startswith("xcu0_0_")]
+    assert len(squares) == 2
+    for line in lines:
+        if " sky130_fd_pr__cap_mim_m3_1 " in line:
+            side = float(line.split("w=")[1].split()[0])
+            assert side <= gen_trim_banks.MAX_SIDE
+    # every unit and fixed element carries the same number of squares
+    fixed = [line for line in lines if line.startswith("xcf")]
+    assert len(fixed) == 16 * len(squares)
+    small, _ = gen_trim_banks.bank("secaf_trim_bank_c2q2", 3.5, 0.0, "b", "c2 of biquad2", fingers)
+    assert len([line for line in small if line.startswith("xcu0_0_")]) == 1
