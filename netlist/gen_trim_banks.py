@@ -48,9 +48,11 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
-# tie of an off unit's free plate to terminal a, conducting while its bit is low
-TIE_WIDTH = 1.0
-TIE_LENGTH = 0.5
+# tie of an off unit's free plate to terminal a, conducting while its bit is low. W 0.42 um,
+# L 1 um, because a unit whose bit is high leaves its tie's gate at vdd, and where x rises above
+# vdd on large jammers a wider, shorter tie conducts across C1 and makes a third-order product
+TIE_WIDTH = 0.42
+TIE_LENGTH = 1.0
 
 
 def number(value):
