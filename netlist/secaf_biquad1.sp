@@ -13,7 +13,7 @@ xc2ap yp vss t0 t1 t2 t3 vss secaf_trim_bank_c2q1a
 xc2bp yp c2bp t0 t1 t2 t3 vss secaf_trim_bank_c2q1b
 xm2p c2bp narrow vss vss sky130_fd_pr__nfet_01v8 w=16.38 l=0.15 nf=39 ad=4.7502 as=4.7502 pd=55.38 ps=55.38
 * in the wide mode the switched half's own terminal is held at its other plate, so no plate of it
-* floats under jammers. W 0.42 um, L 2 um, where the banks' unit ties are W 1 um, L 0.5 um: in the
+* floats under jammers. W 0.42 um, L 2 um, where the banks' unit ties are W 0.42 um, L 1 um: in the
 * narrow mode the gate sits at vdd, and where x rises to vdd on 1.0 V jammers (fs, 85 C, 1.62 V) a
 * tie of W/L 2 conducts about 0.18 uA from x into out1 at each peak, a third-order path across C1
 * (design notes, large-jammer product at fs, 85 C, 1.62 V); W/L 0.21 still holds dc in the wide
