@@ -1298,3 +1298,82 @@ lower edge, hung 50 um below the other blocks. Fix: biquad2's outputs leave its 
 the MOS row, and the bias block sits 6 um over biquad2. The first trunk then ran 0.5 um under the
 end of biquad2's wide drop, and LVS found wide shorted to vbn (``signoff run
 signoff/secaf_top.toml --only lvs``), so the trunks start 4.5 um under the lowest block.
+
+Bank unit ties shortened for the large-jammer product
+-----------------------------------------------------
+The jammer_im3 row held at fs, 85 C, 1.62 V by 0.08 dB, because the ties of the banks' units,
+which netlist/gen_trim_banks.py writes, were still W 1 um and L 0.5 um. A unit whose bit is high
+leaves its tie's gate at vdd, and where x rises above the supply on the jammers' peaks the tie
+conducts across C1. Fix: every unit tie is W 0.42 um, L 1 um (lvt, gate 0.42 um² against 0.5),
+and the layout draws them from the generated netlist. With every block extracted the jammer bench
+reads -66.01 dBc with the least free plate at 0.193 V at fs, 85 C, 1.62 V (``signoff sim
+signoff/secaf_large_signal.toml jammer --corner fs_hot_low``, trim code 6). The fit was not run
+again: at tt code 6 gives 608.07 kHz (-0.88 %), 0.171 dB of Butterworth error and the wide mode
+1208.8 kHz with 0.489 dB (``signoff sim fit/secaf_fit.toml ac ac_wide --corner tt``), against
+607.8 kHz, 0.181 dB, 1205.0 kHz and 0.484 dB with the old ties.
+
+The other rows stay where they were, every block extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Run
+   * - noise at 85 C / -40 C
+     - 113.35 / 91.37 uV
+     - 119.86 / 96.42 uV
+     - 106.06 / 85.57 uV
+     - ``signoff run signoff/secaf.toml``
+   * - least rejection, 5 to 30 MHz
+     - 66.05 dB
+     - 69.62 dB
+     - 62.93 dB
+     - same
+   * - trim code, biquad2's Q
+     - 6, 1.212
+     - 1, 1.256
+     - 13, 1.164
+     - same
+   * - wide mode, least rejection 10 to 60 MHz
+     -
+     -
+     - 51.75 dB
+     - ``signoff sim signoff/secaf_datasheet.toml ac_wide --corner fast``
+   * - biquad1_q
+     - 0.4514
+     - 0.4499
+     - 0.4521
+     - ``signoff run signoff/secaf_biquad1.toml``
+
+The power reads 0.846 mW at tt (same run), and the top cell 443,840 um² (``signoff run
+signoff/secaf_top.toml``). In the wide mode biquad1's parked plates stay above 0.434 V and rise at
+most 0.081 V over their other terminal (``make wide-plates``, schematic), against 0.476 and 0.069 V
+with the old ties, most likely because the weaker tie lets the plate follow less closely. The worst bit step of
+biquad2's extracted banks is 3.29 % (``make bank-law``).
+
+biquad2 at 16.5 kohm past the top cell's area
+---------------------------------------------
+For the noise row, biquad2's R1 and R2 were taken from 18.7 to 16.5 kohm (l 71.32 um on the
+2.85 um card) with its follower at W 500 um, l 1.0 um, and C1 and C2 scaled to 49.49 and 4.05 pF.
+The C1 arrays' squares grew from 22.50 to 23.96 um, biquad2 from 449.9 by 366.9 um to 473.2 by
+380.9 um, and the top cell to 467,970 um² against 450,000 (``make layout``). The follower at
+W 500 um with R1 and R2 left at 18.7 kohm did not draw: the script stopped with "the in risers
+reach the MOS row's outputs" (``make layout``). Neither was kept. A lower impedance in biquad2
+needs a floorplan with room for its C1 arrays, such as the bias block moved off biquad2's top
+edge, where its height and the bias block's set the top cell's height.
+
+biquad1 at 1/1.2 of its impedance
+---------------------------------
+With biquad1's resistors at l 129.05 um (1.41 um card) and its four half banks scaled by 1.2, the
+top cell stays at 443,500 um², since biquad1 grew only in height (``make layout``), and the noise
+reads 118.58 uV at slow, 85 C against 119.86 uV (``signoff sim signoff/secaf.toml noise --corner
+slow``). But the
+wide mode moved the wrong way: at tt the 10 to 60 MHz rejection fell from 53.07 to 52.71 dB, and
+its Butterworth error rose to 0.711 dB against 0.5, with biquad1's wide f0 at 2154 kHz against
+2062 kHz (``signoff sim fit/secaf_fit.toml ac ac_wide --corner tt``). The fitted wide shares no
+longer hold, most likely because the parked half banks' capacitance at x (about 560 fF) is a
+smaller part of the larger C1, and no refit was run. The change was not kept, since the wide floor
+it was meant to raise fell instead.
