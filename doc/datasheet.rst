@@ -5,7 +5,7 @@ SECAF is a fourth-order Butterworth low-pass channel filter for one I or Q baseb
 narrowband receiver on SKY130 (sky130A). Its -3 dB frequency is 613.5 kHz, and it rejects jammers
 at 900 kHz and 1.7 MHz ahead of the baseband ADC. The path is pseudo-differential, with its input
 common mode of 1.1 V set by the mixer, and runs from one supply of 1.62 to 1.98 V over -40 to
-85 C. It draws 0.862 mW at tt, the reference included. A static pin (wide) selects a second
+85 C. It draws 0.846 mW at tt, the reference included. A static pin (wide) selects a second
 channel of twice the bandwidth, 1227 kHz, on the same trim code, and another (en) powers the
 channel down to leakage.
 
@@ -21,19 +21,21 @@ Block diagram
 
 ::
 
-            200 R   +-------------+   +-------------+   +-----------+
-    inp o---/\/\----| biquad1     |---| biquad2     |---| buffer    |---o outp   2 pF
-    inn o---/\/\----| Q 0.541     |---| Q 1.307     |---| nfet SF   |---o outn   2 pF
-                    | nfet SF     |   | pfet SF     |   |           |
-                    +-------------+   +-------------+   +-----------+
-                       |    | vbn        |    | vbp         | vbn
-      t[3:0] o---------+----)------------+    |             |
-      wide o---------+----)------------+    |             |
-                            |                 |             |
-                    +--------------------------------------------+
-      iref o--------| bias: wide-swing cascode mirrors, vbn, vbp  |
-        en o--------|       power-down switches                   |
-                    +--------------------------------------------+
+             200 R   +------------+   +------------+   +------------+
+     inp o---/\/\----| biquad1    |---| biquad2    |---| buffer     |---o outp   2 pF
+     inn o---/\/\----| nfet SF    |---| pfet SF    |---| nfet SF    |---o outn   2 pF
+                     | Q 0.541    |   | Q 1.307    |   |            |
+                     +------------+   +------------+   +------------+
+                        |  |  |          |  |  |          |      |
+          t[3:0] o------+--)--)----------+  |  |          |      |
+            wide o---------+--)-------------+  |          |      |
+                              | vbn            | vbp      | vbn  |
+                     +----------------------------------------+  |
+       iref 10 uA o--| bias: wide-swing cascode mirrors,      |  |
+                     |       power-down switches              |  |
+                     +----------------------------------------+  |
+                        |                                        |
+           en o---------+----------------------------------------+
 
 Each biquad side is R1 from the input to node x, R2 from x to the follower's gate y, C1 from x to
 the follower's output and C2 from y to ground. The follower's sink (biquad1, buffer) or source
@@ -47,18 +49,22 @@ four code pins.
      - Contents
      - Current
    * - secaf_bias
-     - 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp filtered;
-       power-down switches on every bias and on iref, one inverter for the complement of en
-     - 30 uA
+     - 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp filtered; a
+       vbp feed of one reference finger (5 uA) and two cascode-bias feeds of a reference finger
+       at twice the length (about 2.5 uA each); power-down switches on every bias and on iref,
+       one inverter for the complement of en
+     - about 20 uA
    * - secaf_biquad1
-     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.66 pF and C2 5.61 pF at code 6, each in two
-       half banks of which 30.0 % and 30.6 % stay with wide high, the other behind an nfet_01v8
-       mode switch; nfet_01v8_lvt followers W 20 um L 0.5 um, nfet_01v8 sinks
+     - R1, R2 of 36 kOhm (res_high_po_1p41), C1 4.143 pF and C2 5.208 pF at code 6, each in two
+       half banks of which 27.5 % and 25.33 % stay with wide high, the other behind an nfet_01v8
+       mode switch with a pfet_01v8_lvt tie (W 0.42 um, L 2 um); nfet_01v8_lvt followers W 20 um
+       L 0.5 um, nfet_01v8 sinks
      - 100 uA a side
    * - secaf_biquad2
-     - R1, R2 of 36 kOhm, each in two series halves with an nfet_01v8 (W 15 um, L 0.15 um)
-       across the first, on with wide high; C1 21.08 pF and C2 1.81 pF at code 6, pfet_01v8_lvt
-       followers W 1000 um L 1.5 um, pfet_01v8 sources; drawn in Magic
+     - R1, R2 of 18.7 kOhm, each two equal series halves of res_high_po_2p85 (l 80.83 um) with an
+       nfet_01v8 (W 45 um in 12 fingers, L 0.15 um) across the first, on with wide high; C1
+       43.665 pF and C2 3.570 pF at code 6; pfet_01v8_lvt followers W 720 um L 1.0 um
+       (36 fingers), pfet_01v8 sources
      - 100 uA a side
    * - secaf_buffer
      - nfet_01v8_lvt followers W 400 um L 0.5 um into 2 pF, nfet_01v8 sinks; with en low a
@@ -66,8 +72,9 @@ four code pins.
        and outn to vss, one inverter for the complement of en
      - 15 uA a side
    * - secaf_trim_bank_*
-     - fixed part of 0.72 C and binary units of 0.047 C, each switched by an nfet_01v8, its
-       free plate tied to the bank's terminal a by a pfet_01v8_lvt while the bit is low
+     - fixed part of 0.72 C in 16 elements and binary units of 0.047 C, each element one MIM
+       square (two in biquad2's C1), each unit switched by an nfet_01v8, its free plate tied to
+       the bank's terminal a by a pfet_01v8_lvt (W 0.42 um, L 1 um) while the bit is low
      - none
 
 Ports
@@ -192,23 +199,24 @@ Enable and bandwidth
 --------------------
 
 Both pins are static levels from the host, like the trim code. With wide high, biquad1 keeps one
-half bank of each capacitor (30.0 % of C1 and 30.6 % of C2) and disconnects the other through an
+half bank of each capacitor (27.5 % of C1 and 25.33 % of C2) and disconnects the other through an
 nfet_01v8 mode switch, whose free terminal a pfet_01v8_lvt then holds at the bank's other plate,
-and biquad2 shorts the first half of R1 and of R2 with an nfet_01v8 of W 15 um and L 0.15 um. Every
-R·C product of the channel then halves. The trim is found with wide low and the same code holds
-with wide high, because both modes scale every capacitor by the code's factor. The split of
-biquad1's banks is fitted so that both modes meet their rows at tt on code 6, since the followers'
-gm and gate capacitance do not scale: biquad2's Q falls from 1.26 to 1.18 with wide high, and
-biquad1's wide-mode f0 and Q make up for it.
+and biquad2 shorts the first half of R1 and of R2 with an nfet_01v8 of W 45 um in 12 fingers and
+L 0.15 um. Every R·C product of the channel then halves. The trim is found with wide low and the
+same code holds with wide high, because both modes scale every capacitor by the code's factor. The
+split of biquad1's banks is fitted so that both modes meet their rows at tt on code 6, since the
+followers' gm and gate capacitance do not scale. With wide high biquad2's fitted Q falls from 1.21
+to 1.05 at tt, because its C1/gm term stays while R1 and R2 halve, and biquad1's wide-mode f0 and Q
+make up for it.
 
 With en low, switches in the bias block pull vbn and the nfet cascode bias to vss and vbp and the
 pfet cascode bias to vdd, and an nfet takes the host's reference current to vss, so no follower,
 sink or source conducts. In the buffer a pfet header cuts both followers from vdd and two nfets
-hold outp and outn at vss, within 11 nV; out2, the buffer's input, rests at 0.31 to 0.74 V and is
-not pulled, since biquad2's C1 ties have their n-well on it. The host's 10 uA keeps
-flowing into iref, 18 uW at 1.8 V, unless the host cuts it; that current flows to vss inside the
-part and is not counted in the power-down current. When en rises, the channel starts as from a
-supply ramp.
+hold outp and outn at vss, within 11 nV. out2, the buffer's input, rests at 0.31 to 0.74 V and is
+not pulled, because biquad2's C1 ties have their n-well on it and a pull would forward-bias their
+drain junctions. The host's 10 uA keeps flowing into iref, 18 uW at 1.8 V, unless the host cuts it;
+that current flows to vss inside the part and is not counted in the power-down current. When en
+rises, the channel starts as from a supply ramp.
 
 Every row below is judged after the trim with wide low at its corner, by ``signoff run
 signoff/secaf_datasheet.toml`` on the channel with every block extracted. Noise is given at both
@@ -334,19 +342,19 @@ Sections
 
 Each biquad side has three nodes, so its model has three poles. The follower's output impedance
 1/gm lets part of the input pass C1 to the output, which gives a zero pair at the notch and a
-stopband floor of 1/(gm·R1) = 1/A. The follower's gate capacitance (about 3.8 pF in biquad2 at tt)
-raises its output impedance at high frequency, so biquad2's zero pair lies near 2.9 MHz, well below
-the estimate f0·sqrt(A) of the Sallen-Key Low Pass Filter Design Routine (section on the
-feedthrough transfer function), and its floor at 30 MHz sits about 4.6 dB above 1/A. Biquad1's Q is
-below 0.5 once the follower's loss is in, so its pole pair splits into two real poles. Biquad2's
-dominant pair sits at 617 kHz with Q 1.35, above the design Q of 1.307, which makes up for
-biquad1's droop and the zeros' phase lead.
+stopband floor of 1/(gm·R1) = 1/A. The follower's gate capacitance (about 1.8 pF in biquad2)
+raises its output impedance at high frequency, so biquad2's zero pair lies below the estimate
+f0·sqrt(A) of the Sallen-Key Low Pass Filter Design Routine (section on the feedthrough transfer
+function). At half the former impedance biquad2's floor is mostly the resistive one, 1/(gm·R1)
+with wide low and 1/(gm·R1/2) with wide high, since both resistors halve but gm does not.
+Biquad1's Q is below 0.5 once the follower's loss is in, so its pole pair splits into two real
+poles. Biquad2's dominant pair sits above the design Q of 1.307, which makes up for biquad1's
+droop and the zeros' phase lead.
 
 .. include:: sections.rst
 
 Each section's floor at 30 MHz and biquad2's notch as simulated on transistors are printed by the
-ac bench: at tt biquad1's floor is -35.4 dB, biquad2's -30.2 dB and its notch 2.97 MHz (signoff run
-signoff/secaf.toml, every block extracted).
+ac bench and given in the table above (signoff run signoff/secaf.toml, every block extracted).
 
 Linearity
 ---------
@@ -360,17 +368,20 @@ The jammer bench drives jammers of 0.3, 0.6 and 1.0 V peak differential each, se
 after trim and reads the product against a 100 kHz tone of the jammers' level. At tt the
 transistors give -100.3, -87.2 and -75.5 dBc, and at 1.0 V -71.6 dBc at slow and -76.0 dBc at fast
 (rows jammer_im3, ``signoff run signoff/secaf_datasheet.toml``). Over the twelve crossings the
-product at 1.0 V is highest at fs, 85 C, 1.62 V, with -53.4 dBc, which misses the row's -55 dBc.
-There the sinks of biquad1 and the buffer come within about 0.1 V of their saturation voltage on
-the jammers' negative peaks (Large-jammer record, ``make jammer-record``). IM3 reaches -55 dBc at
-0.97 V there, and lies beyond 1.0 V, the largest level tested, at tt, slow, fast and the other
-eleven crossings, where it is at most -66.6 dBc. The miss stands in signoff/pending, because that
-crossing is not run in CI. The model holds within 3 dB of the transistors up to 0.3 V at tt and
-reads 3.2 dB low at 0.6 V and 5.9 dB low at 1.0 V. A 150 mV tone at 125 kHz keeps its gain within
-0.115 dB with the jammers present, and the free plate of every off trim unit stays above 0.13 V
-(row free_plate, 0.148 V at slow). With wide high and jammers of 1.0 V peak differential each at
-1.8 and 3.4 MHz, no node of a disconnected half bank of biquad1 fell below 0.549 V over 140 us at
-sf, -40 C, 1.62 V, slow and fast (``make wide-plates``, schematic).
+product at 1.0 V was highest at fs, 85 C, 1.62 V, with -53.4 dBc, and at most -66.6 dBc at the
+other eleven (Large-jammer record, ``make jammer-record``). It came from the lvt pfet ties whose
+gate sits at vdd, which conduct across C1 where x rises above the supply on the jammers' peaks.
+biquad1's narrow-mode ties are therefore W 0.42 um, L 2 um and the banks' unit ties
+W 0.42 um, L 1 um (Design notes, "Large-jammer product at fs, 85 C, 1.62 V: biquad1's ties, not its
+sinks" and "Bank unit ties shortened for the large-jammer product"). The rows jammer_im3,
+free_plate and the THD at 0.6 V run at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V in ``signoff run
+signoff/secaf_large_signal.toml``. The model holds within 3 dB of the transistors up to 0.3 V at tt
+and reads 3.2 dB low at 0.6 V and 5.9 dB low at 1.0 V. A 150 mV tone at 125 kHz keeps its gain
+within 0.115 dB with the jammers present, and the free plate of every off trim unit stays above
+0.13 V (row free_plate, 0.148 V at slow). With wide high and jammers of 1.0 V peak differential
+each at 1.8 and 3.4 MHz, no node of a disconnected half bank of biquad1 falls below 0.434 V or
+rises more than 0.081 V above the bank's other terminal over 140 us at sf, -40 C, 1.62 V, slow and
+fast (``make wide-plates``, schematic, with the ties above).
 
 .. figure:: im3_level.png
 
@@ -400,18 +411,21 @@ temperature and supply (``make trim-statistics``, 2000 draws, seed 2026, model).
 Banks as drawn
 ~~~~~~~~~~~~~~
 
-A bank is its fixed part and four binary units. Each unit's MIM runs from the bank's terminal a
-to the unit's own node, an nfet_01v8 switch joins that node to terminal b when the bit is high,
-and a small pfet_01v8_lvt on the same bit ties the node to terminal a when the bit is low, so an
-off unit follows terminal a and never floats. The bank_law bench reads every bank of the drawn
-biquad2 at its 16 codes from the extracted netlist, C1 across from x to out and C2 as the
-admittance of y, and compares each bit's step with its binary weight of the mean step. The worst
-bit departs by 1.52 % in C1 and 5.64 % in C2 (row bank_law, at most 10 %), and every bank rises
-with the code (``signoff run signoff/secaf_datasheet.toml``, extracted). biquad1's banks, both
-half banks together, depart by 0.33 %. Those are read from the banks' schematic, not from the
-extracted biquad1, because the bench drives each bank through block ports and biquad1 does not
-bring its x and y nodes out, so biquad1's wiring is not in its rows of the table. The model takes
-each bank's law from this table (netlist/bank_law.csv, ``make bank-law``).
+A bank is its fixed part and four binary units. Each unit's MIM runs from the bank's terminal a to
+the unit's own node, an nfet_01v8 switch joins that node to terminal b when the bit is high, and a
+small pfet_01v8_lvt (W 0.42 um, L 1 um) on the same bit ties the node to terminal a when the bit is
+low, so an off unit follows terminal a and never floats. Every element of a bank is one MIM square,
+except in biquad2's C1 of about 44 pF, where each fixed element and unit is two squares of 22.5 um,
+since the kit's generator draws no side above 30 um. Those switches grow with their units (bit 0 is
+five 6 um fingers), which keeps the worst Ron·C near 2.1 ns. The bank_law bench reads every bank of
+the drawn biquad2 at its 16 codes from the extracted netlist, C1 across from x to out and C2 as the
+admittance of y, and compares each bit's step with its binary weight of the mean step. The row
+bank_law holds the worst bit's departure to at most 10 % with every bank rising with the code
+(``signoff run signoff/secaf_datasheet.toml``, extracted). biquad1's banks, both half banks
+together, are read from the banks' schematic, not from the extracted biquad1, because the bench
+drives each bank through block ports and biquad1 does not bring its x and y nodes out, so biquad1's
+wiring is not in its rows of the table. The model takes each bank's law from this table
+(netlist/bank_law.csv, ``make bank-law``).
 
 .. figure:: trim_codes.png
 
@@ -477,12 +491,14 @@ cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker
 
 The routine's lumped noise term reads about 5.5 dB low, because R2's noise reaches the output
 through (1 + sR1C1)/D, which peaks with biquad2's large C1, and the follower's noise through its
-own gain. The model carries each source through its own transfer, and R2 of biquad2 is the largest
-source. With wide high the model keeps biquad1's connected half banks and gives biquad2 the
-resistors that its switches leave in circuit, measured at the out1 level. It leaves out what
-biquad1's disconnected half banks keep on its nodes (their ties, the mode switches' junctions and
-the banks' wiring, which the extracted biquad1 carries in full), so it reads 3.1 to 3.7 dB less
-rejection at 3.4 MHz than the transistors.
+own gain. The model carries each source through its own transfer, and ``make noise-scaling``
+prints its output noise split by source. With wide high the model keeps biquad1's connected half
+banks and gives biquad2 the resistors that its switches leave in circuit, measured at the out1
+level. What biquad1's disconnected half banks keep on its nodes (their ties, the mode switches'
+junctions and the banks' wiring) is read by the model bench from the run's extracted biquad1 at
+the trimmed code, by an .ac of the block with x and y driven and the current into the parked nets
+measured. The model's wide biquad1 carries that capacitance to ground at x and in C2, and the row
+model_wide_rej_3p4 holds its rejection at 3.4 MHz within 1.5 dB of the transistors' either way.
 
 Integration
 -----------
@@ -493,8 +509,8 @@ Integration
   channel draws no follower current. The channel settles within 7.7 us of the end of a 10 us
   supply ramp (slow) with the reference arriving 2 us after the ramp, and within 2.8 us with the
   reference ramping with the supply. While en is low the reference still flows into iref and to
-  vss inside the part (18 uW at 1.8 V), so the host should cut it. The supply power of 0.862 mW at tt counts the reference's
-  18.1 uW.
+  vss inside the part (18 uW at 1.8 V), so the host should cut it. The supply power of 0.846 mW
+  at tt counts the reference's 18.1 uW.
 - Trim pins: t0 to t3 are static logic levels from the host, at 0 V or vdd, set before the
   channel is used and held. SECAF holds no logic, register or clock; the host stores the code.
   A code change moves every capacitor at once and settles like a step of the channel.
@@ -521,7 +537,9 @@ Layout
 Every block is drawn by its own Magic script from the kit's generated devices and straight wires
 (layout/secaf_biquad1.tcl, secaf_biquad2.tcl, secaf_buffer.tcl, secaf_bias.tcl), and the top cell
 by layout/secaf.tcl, which reads the four blocks from their GDS and adds only straight wires, the
-ports and a p+ ring on the cell's edge. Each block and the top cell is signed off on its own by
+ports and a p+ ring on the cell's edge. Both biquads draw their trim banks with one procedure
+(layout/trim_bank.tcl), which takes each bank's sizes, and the number of MIM squares in one
+element, from its generated subcircuit. Each block and the top cell is signed off on its own by
 ``signoff run signoff/CELL.toml``: Magic's and KLayout's DRC, LVS, extraction, one row that the
 block's own layout can move and the trim cannot, and a planted layout fault that LVS catches. Every
 one of them ends in SIGNOFF PASS. The channel's own configurations simulate every block from its
@@ -540,42 +558,47 @@ extracted layout.
      - 126,829
    * - secaf_biquad2
      - layout/secaf_biquad2.tcl
-     - 443.6 by 231.3
-     - 102,609
+     - 449.9 by 366.9
+     -
    * - secaf_buffer
      - layout/secaf_buffer.tcl
      - 52.3 by 75.3
      - 3,935
    * - secaf_bias
      - layout/secaf_bias.tcl
-     - 100.6 by 136.1
-     - 13,686
+     -
+     - 13,781
    * - secaf
      - layout/secaf.tcl
-     - 819.7 by 489.1
-     - 401,205
+     -
+     - 443,840 (limit 450,000)
 
 Biquad1 holds its four banks (the a and b halves of C1 and C2) as four common-centroid arrays of
 both sides, stacked above one row of followers, sinks, mode switches, ties and the inverter, with
 the resistors in one interleaved row at the bottom. Each nfet_01v8_lvt follower sits in its own
 p-well tied to its source inside a deep n-well with an n+ ring at vdd. Biquad2's C1 banks share one
-array and its C2 banks another, P and N columns interleaved about one centroid, each bit's units
-strapped within their own column and a narrow column of dummies at each side; each pfet follower
-sits in its own n-well tied to its source, and the resistor halves lie in the band under the
-followers with the four wide-mode switches under their middle. The MIM top plates are contacted
-over 3 % of their width, so Magic's extraction counts 0.42 % (C1 unit) and 1.23 % (C2 unit) of
-screened plate capacitance instead of 4.4 % and 4.8 % (``make mim-unit``). The buffer's followers
-are stacked, each in its own p-well inside one deep n-well, and its sinks share one row as P N N P
-about one centroid. The bias block has an nfet row and a pfet row of single fingers, each in its
-own guard ring, the mirrors' fingers placed about one centroid with a tied-off unit finger of the
-copies in the other blocks (biquad1's sinks, biquad2's sources), and the filter resistor upright
-beside them.
+array across its top and its C2 banks another below it, beside the MOS row, P and N columns
+interleaved about one centroid, each bit's units strapped within their own column and a narrow
+column of dummies at each side. Each C1 element is two MIM squares of 22.5 um stacked in its
+column. Each pfet follower sits in its own n-well tied to its source. The resistors, on
+res_high_po_2p85 bars of l 80.83 um, lie turned in one band under C2 and the MOS row, R2 and R1
+meeting end to end at x, and the four wide-mode switches stand in a row under them, each under the
+half that it shorts. The MIM top plates are contacted over 3 % of their width, so Magic's
+extraction counts 0.42 % (C1 unit) and 0.90 % (C2 unit) of screened plate capacitance instead of
+4.48 % and 4.64 % (``make mim-unit``). The buffer's followers are stacked, each in its own p-well
+inside one deep n-well, and its sinks share one row as P N N P about one centroid. The bias block
+has an nfet row and a pfet row of single fingers, each in its own guard ring, the mirrors' fingers
+placed about one centroid with a tied-off unit finger of the copies in the other blocks (biquad1's
+sinks, biquad2's sources), and the filter resistor upright beside them. The vbp feed is one
+reference finger and each cascode-bias feed a finger of the same width at twice the length.
 
 In the top cell biquad1 stands at the left and biquad2 to its right, so that biquad1's outputs and
-biquad2's inputs lie on the same two tracks; the buffer sits right of biquad2's outputs and the
-bias block above biquad2's right end. Every P and N pair runs on neighbouring tracks of equal
-length. The inputs and outputs sit on opposite edges, because about 11 fF of unbalanced coupling
-from the input pair to the output pair would bring the stopband rejection down to 50 dB.
+biquad2's inputs lie on the same two tracks. The buffer sits right of biquad2's outputs and the
+bias block 6 um above biquad2's right end, and biquad2 and the bias block together set the cell's
+height. en runs from its pin beside the bias block across the gap over biquad2 to the buffer's
+upper edge. Every P and N pair runs on neighbouring tracks of equal length. The inputs and outputs
+sit on opposite edges, because about 11 fF of unbalanced coupling from the input pair to the output
+pair would bring the stopband rejection down to 50 dB.
 
 .. list-table:: Pins of the LEF abstract (build/layout/secaf.lef)
    :header-rows: 1
@@ -690,3 +713,14 @@ Change history
        and the 100 kHz product read -53.4 dBc at fs, 85 C, 1.62 V; it reads -55.08 dBc.
    * - Buffer header and output pulls on en, inverter in the buffer
      - With en low the outputs floated; a pull on out2 would forward-bias biquad2's C1 ties.
+   * - biquad2 at half the impedance (R1 and R2 of 18.7 kOhm on res_high_po_2p85, pfet followers
+       W 720 um L 1.0 um, wide-mode switches W 45 um), its C1 elements of two MIM squares, one bank
+       procedure for both biquads, banks refitted on the extracted channel (C1 4.143 and
+       43.665 pF, C2 5.208 and 3.570 pF, 27.5 % and 25.33 % of biquad1's banks kept with wide
+       high), bank unit ties W 0.42 um L 1 um, bias feeds halved, margin rows for noise, stopband
+       rejection and power
+     - The noise stretch row read 153.4 uV at slow, 85 C, most of it from biquad2's R2, and reads
+       119.8 uV at half the impedance. R1 stays equal to R2, because R1 of 14.0 kOhm took the wide
+       mode's 10 to 60 MHz rejection below 50 dB at fast. The unit ties conducted across C1 where
+       x rose above vdd on 1.0 V jammers. The halved feeds take the supply power from 0.862 to
+       0.846 mW at tt, under the margin row's 0.855 mW.

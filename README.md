@@ -11,16 +11,20 @@ mode, and every capacitor is a 4-bit cap_mim_m3_1 trim bank that a Python trim r
 per process corner.
 
 ```
-         200 R   +------------+   +------------+   +----------+
- inp o---/\/\----| biquad1    |---| biquad2    |---| buffer   |---o outp   2 pF
- inn o---/\/\----| nfet SF    |---| pfet SF    |---| nfet SF  |---o outn   2 pF
-                 +------------+   +------------+   +----------+
-                    |  |  vbn         |  |  vbp         |  vbn
-   trim[3:0] o------+--)--------------+  |              |
-                       |                 |              |
-                 +---------------------------------------------+
-   iref 10 uA o--| bias: wide-swing cascode mirrors            |
-                 +---------------------------------------------+
+         200 R   +------------+   +------------+   +------------+
+ inp o---/\/\----| biquad1    |---| biquad2    |---| buffer     |---o outp   2 pF
+ inn o---/\/\----| nfet SF    |---| pfet SF    |---| nfet SF    |---o outn   2 pF
+                 +------------+   +------------+   +------------+
+                    |  |  |          |  |  |          |      |
+   trim[3:0] o------+--)--)----------+  |  |          |      |
+        wide o---------+--)-------------+  |          |      |
+                          | vbn            | vbp      | vbn  |
+                 +----------------------------------------+  |
+   iref 10 uA o--| bias: wide-swing cascode mirrors,      |  |
+                 |       power-down switches              |  |
+                 +----------------------------------------+  |
+                    |                                        |
+       en o---------+----------------------------------------+
 ```
 
 ## Results
@@ -73,26 +77,25 @@ tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res a
 
 The trim picks code 6 at tt (residual -0.13 %), code 1 at slow (-0.13 %) and code 13 at fast
 (+1.18 %), and the wide mode runs on the same code. What the IM3 figure covers: the followers and
-the trim switches; the p-well capacitance that Magic extracts is linear, and so is the
-kit's res_high_po card that ngspice simulates. The kit's coefficients for the 1.41 um card
+the trim switches; the p-well capacitance that Magic extracts is linear, and so is the kit's
+res_high_po card that ngspice simulates. The kit's coefficients for the 1.41 um card
 (-1.24e-4 /V and 2.41e-4 /V^2) bound the resistors' third-order product near -100 dBc at 75 mV a
 side. The model rows compare the fitted model's rejection with the transistors' at each corner, at
-1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model leaves out the
-wiring and junctions that biquad1's disconnected half banks keep on its nodes and reads 3.1 to
-3.7 dB low. The crossings and the long records were run again with every block extracted. Over the twelve
-crossings the full scale is at least 0.645 V peak differential (sf, -40 C, 1.62 V, `make
-crossings`). With jammers of 1.0 V peak differential each the 100 kHz product is at most
--66.6 dBc at every crossing but fs, 85 C, 1.62 V ([doc/jammer_record.rst](doc/jammer_record.rst),
-`make jammer-record`, before the change below). There the product came from biquad1's lvt ties,
-whose gate sits at vdd and which conduct once x rises to the supply on the jammers' peaks, not from
-the sinks; with biquad1's own narrow-mode ties lengthened it reads -55.08 dBc against the
-datasheet's -55 dBc, and the banks' unit ties, which the bank generator draws, hold the rest of
-the margin (doc/design_notes.rst). The large-signal rows run in CI at the two crossings where they
-are worst, in `signoff/secaf_large_signal.toml`: jammer_im3 -75.15 and -55.08 dBc, free_plate
-0.202 and 0.196 V, THD of a 0.6 V tone 0.568 and 0.654 % at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V.
-The jammer_im3 row holds at tt, slow and fast. Two items stand in `signoff/pending`: the noise
-stretch row, not met, with the attempts made at it in doc/design_notes.rst, and a row that states
-the part of the MIM plate capacitance that Magic still counts although it is screened.
+1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model's biquad1 carries the
+capacitance that its disconnected half banks keep on its nodes, read from the extracted biquad1
+(see Model). The crossings and the long records were run again with every block extracted. Over the
+twelve crossings the full scale is at least 0.645 V peak differential (sf, -40 C, 1.62 V, `make
+crossings`). With jammers of 1.0 V peak differential each the 100 kHz product is at most -66.6 dBc
+at every crossing but fs, 85 C, 1.62 V ([doc/jammer_record.rst](doc/jammer_record.rst), `make
+jammer-record`, before the change below). There the product came from lvt ties whose gate sits at
+vdd and which conduct once x rises to the supply on the jammers' peaks, not from the sinks.
+biquad1's own narrow-mode ties are now W 0.42 um, L 2 um and the banks' unit ties W 0.42 um, L 1 um
+(Design notes, "Large-jammer product at fs, 85 C, 1.62 V" and "Bank unit ties shortened for the
+large-jammer product"). The large-signal rows (jammer_im3, free_plate and the THD of a 0.6 V tone)
+run in CI at the two crossings where they are worst, sf, -40 C, 1.62 V and fs, 85 C, 1.62 V, in
+`signoff/secaf_large_signal.toml`, and the jammer_im3 row also holds at tt, slow and fast. One item
+stands in `signoff/pending`, a 'tool:' row that states the part of the MIM plate capacitance that
+Magic still counts although it is screened.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
 temperature, every row with its margin, the signal range, the poles and zeros of each section,
@@ -166,37 +169,41 @@ block extracted):
 
 | Cell | File | Contents | Design current |
 |---|---|---|---|
-| secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling; with `en` low, switches pull vbn and the nfet cascode bias to vss, vbp and the pfet cascode bias to vdd, and an nfet takes the host's reference to vss; one inverter makes the complement of `en` | 30 uA (reference, vbp branch, two 5 uA cascode biases) |
-| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm, each capacitor in two half banks, the second behind an nfet_01v8 mode switch with a pfet_01v8_lvt tie, one inverter for the complement of `wide` | 100 uA a side |
-| secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 1000 um, L 1.5 um), pfet_01v8 sources, res_high_po_1p41 R1 and R2 each in two series halves, an nfet_01v8 (W 15 um, L 0.15 um) across the first half of each, on with `wide` high | 100 uA a side |
+| secaf_bias | netlist/secaf_bias.sp | 10 uA reference into wide-swing cascode nfet and pfet mirrors, vbn and vbp with decoupling; the vbp feed is one 10 um reference finger (5 uA), and each cascode-bias feed a reference finger at twice the length (about 2.5 uA) into a long diode; with `en` low, switches pull vbn and the nfet cascode bias to vss, vbp and the pfet cascode bias to vdd, and an nfet takes the host's reference to vss; one inverter makes the complement of `en` | about 20 uA (reference 10 uA, vbp branch 5 uA, two cascode biases of about 2.5 uA) |
+| secaf_biquad1 | netlist/secaf_biquad1.sp | Sallen-Key sections P and N, nfet_01v8_lvt followers (W 20 um, L 0.5 um), nfet_01v8 sinks, res_high_po_1p41 R1 and R2 of 36 kOhm, each capacitor in two half banks, the second behind an nfet_01v8 mode switch with a pfet_01v8_lvt tie (W 0.42 um, L 2 um), one inverter for the complement of `wide` | 100 uA a side |
+| secaf_biquad2 | netlist/secaf_biquad2.sp, drawn by layout/secaf_biquad2.tcl | Sallen-Key sections P and N, pfet_01v8_lvt followers (W 720 um, L 1.0 um, 36 fingers), pfet_01v8 sources, R1 and R2 of 18.7 kOhm each as two equal series halves of res_high_po_2p85 (l 80.83 um), an nfet_01v8 (W 45 um in 12 fingers, L 0.15 um) across the first half of each, on with `wide` high | 100 uA a side |
 | secaf_buffer | netlist/secaf_buffer.sp | nfet_01v8_lvt followers (W 400 um, L 0.5 um) into 2 pF, nfet_01v8 sinks; with `en` low a pfet_01v8 header (W 20 um, L 0.35 um) cuts both followers from vdd and two nfets pull outp and outn to vss; one inverter makes the complement of `en` | 15 uA a side |
-| secaf_trim_bank_c1q1a, _c1q1b, _c2q1a, _c2q1b, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C and binary units of 0.047 C, switched by nfet_01v8, free plates tied by pfet_01v8_lvt while off | none |
+| secaf_trim_bank_c1q1a, _c1q1b, _c2q1a, _c2q1b, _c1q2, _c2q2 | netlist/secaf_trim_bank.sp (generated) | Cfix of 0.72 C in 16 elements and binary units of 0.047 C, each element one MIM square (two in biquad2's C1), switched by nfet_01v8, free plates tied by pfet_01v8_lvt (W 0.42 um, L 1 um) while off | none |
 | secaf (top) | netlist/secaf.sp | the channel | |
 
 The trim banks are generated by `netlist/gen_trim_banks.py` (`make banks`) from two generated
-tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit
-(`make fit`, netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance
-written by `make switches` (netlist/characterise_switches.py). Each capacitor of biquad1 is two
-half banks in parallel on the same bits (the a half always connected, the b half through a mode
-switch), each with its share of the fixed part and of every unit. C1 and C2 are 4.661 and 5.607 pF
-in biquad1, of which 30.0 % and 30.6 % stay in the wide mode, and 21.077 and 1.808 pF in biquad2,
-fitted at tt on the channel with every block extracted. The fit holds tt near the centre of code 6, holds biquad1's
-Q near 0.4485 and biquad2's -90 degree point near 613.5 kHz, and minimises the
-Butterworth error of both modes (doc/design_notes.rst). Every unit carries a
-small lvt pfet on its bit that ties its free plate to the bank's terminal a while the bit is low,
-so an off unit follows that terminal under large jammers instead of floating. The banks' 16-code
-table, read from the extracted biquad2 by the bank_law bench (`make bank-law`), is in
-netlist/bank_law.csv, and the model takes each bank's law from it.
+tables: netlist/trim_banks.csv, the nominal values written by the capacitor fit (`make fit`,
+netlist/fit_banks.py), and netlist/trim_switches.csv, the switches' on-resistance written by `make
+switches` (netlist/characterise_switches.py). Each capacitor of biquad1 is two half banks in
+parallel on the same bits (the a half always connected, the b half through a mode switch), each
+with its share of the fixed part and of every unit. At code 6 C1 and C2 are 4.143 and 5.208 pF in
+biquad1, of which 27.5 % and 25.33 % stay in the wide mode, and 43.665 and 3.570 pF in biquad2,
+fitted at tt on the channel with every block extracted. The fit holds tt near the centre of code 6,
+holds biquad1's Q near 0.4485 and biquad2's -90 degree point near 613.5 kHz, and minimises the
+Butterworth error of both modes (Design notes, "biquad2 at half the impedance"). biquad2's C1 is
+large enough that its fixed elements and units are two MIM squares of 22.5 um each, and its trim
+switches grow with the units (bit 0 is five 6 um fingers), which keeps the worst Ron·C near 2.1 ns.
+Every unit carries a small lvt pfet (W 0.42 um, L 1 um) on its bit that ties its free plate to the
+bank's terminal a while the bit is low, so an off unit follows that terminal under large jammers
+instead of floating. The banks' 16-code table, read from the extracted biquad2 by the bank_law
+bench (`make bank-law`), is in netlist/bank_law.csv, and the model takes each bank's law from it.
 
 ## Layout
 
 Every block is drawn by its own Magic script, run in batch by `make layout`, which writes
 build/layout/BLOCK.gds after Magic's full DRC reads zero, and the top cell's script places the four
 blocks and writes build/layout/secaf.gds and its LEF abstract build/layout/secaf.lef. Each script
-places the kit's generated devices and draws straight wires; the procedures that every script
-uses (rectangles, via stacks, rings, placing a generated device, ports) are in layout/draw.tcl,
-and nothing there routes. Device sizes are read from the netlists each time a script runs, and
-pitches, plate offsets and ring margins come from the kit's generator procedures or from the
+places the kit's generated devices and draws straight wires; the procedures that every script uses
+(rectangles, via stacks, rings, placing a generated device, ports) are in layout/draw.tcl, and
+nothing there routes. Both biquads draw their trim banks with one procedure, draw_bank in
+layout/trim_bank.tcl, which reads each bank's sizes from its generated subcircuit, including how
+many MIM squares make one element. Device sizes are read from the netlists each time a script runs,
+and pitches, plate offsets and ring margins come from the kit's generator procedures or from the
 bounding boxes of the generated devices, so a resize or a bank refit redraws the block. Each block
 and the top cell has its own configuration, which runs Magic's and KLayout's DRC, LVS, extraction,
 one row on that block alone and a planted layout fault that LVS catches.
@@ -204,32 +211,38 @@ one row on that block alone and a planted layout fault that LVS catches.
 | Cell | Script | Size (um) | Area (um²) |
 |---|---|---|---|
 | secaf_biquad1 | layout/secaf_biquad1.tcl | 283.3 by 447.7 | 126,829 |
-| secaf_biquad2 | layout/secaf_biquad2.tcl | 443.6 by 231.3 | 102,609 |
+| secaf_biquad2 | layout/secaf_biquad2.tcl | 449.9 by 366.9 | |
 | secaf_buffer | layout/secaf_buffer.tcl | 52.3 by 75.3 | 3,935 |
-| secaf_bias | layout/secaf_bias.tcl | 100.6 by 136.1 | 13,686 |
-| secaf | layout/secaf.tcl | 819.7 by 489.1 | 401,205 |
+| secaf_bias | layout/secaf_bias.tcl | | 13,781 |
+| secaf | layout/secaf.tcl | | 443,840 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/CELL.toml` (secaf_top.toml for the
-top cell); the top cell's LEF abstract is build/layout/secaf.lef.
+top cell), and the top cell's limit is 450,000 um². The top cell's LEF abstract is
+build/layout/secaf.lef.
 
 ### biquad2
 
-`layout/secaf_biquad2.tcl`. MIM covers about 30 % of the block.
+`layout/secaf_biquad2.tcl`.
 
-Both C1 banks form one array across the top, and both C2 banks a smaller array of the same pattern
-at the lower left. A channel of straight tracks runs under C1. The MOS row sits at the lower right:
-the two pfet followers in the middle, each in its own n-well tied to its source, and the pfet
-sources at the ends in n-wells at vdd, each device inside a p+ guard ring. The resistors lie
-turned in the band under the followers, in two rows of res_high_po_1p41 bars that meet end to end.
-Each row holds a dummy, P, N, N, P and a dummy, the left row the first halves of R1 and the second
-halves of R2, so each resistor's two halves are joined across the middle. The four wide-mode
-switches stand in a row under that join, each wired to the mid node and far end of the half it
-shorts, and their gates share one line down to the lower edge. The follower outputs leave the row
-at its sides.
+Both C1 banks form one array across the top. Under it runs a channel of seven straight tracks
+(xn, xp, vss, yp, yn, inp and inn, top to bottom), and under the channel both C2 banks form a
+smaller array at the left with the MOS row to its right. The two pfet followers stand in the
+middle of the row, each in its own n-well tied to its source, and the pfet sources at its ends in
+n-wells at vdd, each device inside a p+ guard ring. The resistors lie turned in one band under C2
+and the MOS row: R2 under C2, from y at its outer end, and R1 under the MOS row, towards the
+inputs at its outer end, the two meeting at x. Each resistor is four lines of res_high_po_2p85
+bars of l 80.83 um (dummy, P, N, dummy), each line holding a first half and a second half end to
+end, joined at the mid node. The four wide-mode switches stand in a row under the resistors, each
+under the half that it shorts and wired to its mid node and far end. Their gates share one
+metal3 line, which leaves the lower edge as wide. The follower outputs leave the MOS row at its
+sides and run under the switches to spines at the right edge, outp on metal4 across the gate
+line, and the output ports leave those spines beside the MOS row.
 
-Each array has 4 rows and 16 columns. A column belongs to one half, and P and N columns are
-interleaved so that both halves share one centroid, with each N column holding the contents of the
-mirrored P column upside down. A column holds fixed squares or the units of one bit, except one column a half
+Each array has 16 columns of four elements, and an element is as many MIM squares as its bank's
+subcircuit gives, stacked in its column and strapped where they stand (two squares of 22.5 um in
+C1, one in C2). A column belongs to one half, and P and N columns are interleaved so that both
+halves share one centroid, with each N column holding the contents of the mirrored P column
+upside down. A column holds fixed elements or the units of one bit, except one column a half
 that holds bit 1, bit 0 and a dummy unit whose plates are tied together. The units of a column are
 strapped straight down the column on metal4, and every strap leaves the array at its half's edge,
 the P half's at the top and the N half's at the bottom. C1's bit-0 unit is strapped along its left
@@ -240,16 +253,16 @@ bank's four ties in one n-well tapped to the bank's terminal a (out for C1, y fo
 the bus of terminal b (x for C1, vss for C2), the bit lines and vss. A column of 2 um wide MIM
 dummies with both plates on vss flanks each array on the left and right.
 
-The top plates are contacted over 3 % of their width, which for a C2 unit is the kit's minimum
-cut, and metal4 reaches a top plate only over that contact. Magic extracts metal4 over a top plate
+The top plates are contacted over 3 % of their width, which is at or near the kit's minimum cut,
+and metal4 reaches a top plate only over that contact. Magic extracts metal4 over a top plate
 as capacitance to the bottom plate although capm screens it, so a fully contacted plate reads
-about 4.4 % high. `make mim-unit` draws one unit of each bank alone and extracts it (Magic,
-capacitance only):
+about 4.5 % high. `make mim-unit` draws one unit of each bank alone, its squares strapped as in
+the array, and extracts it (Magic, capacitance only):
 
 | Unit | Device | Term at 3 % | Term at the kit's default (100 %) |
 |---|---|---|---|
-| C1, 21.80 um | 963.6 fF | 4.08 fF (0.42 %) | 42.37 fF (4.40 %) |
-| C2, 6.45 um | 87.1 fF | 1.07 fF (1.23 %) | 4.17 fF (4.79 %) |
+| C1, two squares of 22.50 um | 2052.1 fF | 8.66 fF (0.42 %) | 4.48 % |
+| C2, one square of 9.01 um | 167.8 fF | 1.51 fF (0.90 %) | 4.64 % |
 
 What is left at 3 % is the fringe of the contact strip's edges, which does not shrink below the
 minimum cut.
@@ -268,11 +281,11 @@ The pictures are drawn from the GDS by `doc/plot_layout.py` (`make layout-png`).
 ### biquad1
 
 `layout/secaf_biquad1.tcl`. The four banks (the a and b halves of C1 and of C2) are each one
-common-centroid array of both sides, drawn as biquad2's arrays are, with narrow dummies and each
-bit strapped locally, stacked from the top. Below them one row holds the followers, the sinks, the
-mode switches with their ties and the inverter; each nfet_01v8_lvt follower sits in its own p-well
-tied to its source, inside a deep n-well with an n+ ring at vdd. The resistors lie in one row at the
-bottom: dummy, R1 P, R1 N, R2 N, R2 P, dummy.
+common-centroid array of both sides, drawn by the same procedure as biquad2's, with narrow dummies
+and each bit strapped locally, stacked from the top. Below them one row holds the followers, the
+sinks, the mode switches with their ties and the inverter; each nfet_01v8_lvt follower sits in its
+own p-well tied to its source, inside a deep n-well with an n+ ring at vdd. The resistors lie in
+one row at the bottom: dummy, R1 P, R1 N, R2 N, R2 P, dummy.
 
 | Edge | Ports |
 |---|---|
@@ -307,11 +320,12 @@ beyond it.
 
 | Row | Fingers, left to right |
 |---|---|
-| nfet | sink unit finger (dummy), ref, feed, casp feed, feed, ref, cascode, casn diode, vbn decoupling, the three off switches, inverter |
-| pfet | source unit finger (dummy), bottom, casn feed, bottom, cascode (two fingers), casp diode, vbp decoupling, the two off switches, inverter |
+| nfet | sink unit finger (dummy), ref, casp feed, vbp feed, ref, cascode, casn diode, vbn decoupling, the three off switches, inverter |
+| pfet | source unit finger (dummy), bottom, casn feed, cascode (two fingers), casp diode, vbp decoupling, the two off switches, inverter |
 
-The reference and both feeds on vbn are 10 um fingers at L = 2 um placed about one centroid, and
-so are the two bottom fingers and the casn feed on vbp at 30 um. The unit finger of biquad1's sinks
+On vbn the reference's two 10 um fingers (L = 2 um) stand either side of the vbp feed, one 10 um
+finger at L = 2 um, and the casp feed, one 10 um finger at L = 4 um. On vbp the bottom device
+(30 um, L = 2 um) stands beside the casn feed (30 um, L = 4 um). The unit finger of biquad1's sinks
 (50 um, L = 2 um) stands beside the nfet mirror and that of biquad2's sources beside the pfet
 mirror, each with every terminal on its rail.
 
@@ -324,15 +338,15 @@ mirror, each with every terminal on its rail.
 
 ### Top cell
 
-`layout/secaf.tcl` reads the four blocks from their GDS without redrawing them. biquad1 sits at
-the left, biquad2 to its right so that out1p and out1n are two straight tracks, the buffer right of
-biquad2's outputs and the bias block above biquad2's right end. The blocks are joined by straight
-wires, horizontal on metal3 and vertical on metal4; each P and N pair runs side by side at equal
-length. en runs from its pin beside the bias block down into the gap over biquad2, across it
-and down onto the buffer's upper edge. A p+ ring runs round the cell's edge. The inputs and
-outputs sit on opposite edges, so the input pair and the output pair are as far apart as the cell allows; the Ports table gives each
-port's LEF edge and layer. About 340 by 185 um above biquad2 is empty, because biquad1's height
-sets the cell's.
+`layout/secaf.tcl` reads the four blocks from their GDS without redrawing them. biquad1 sits at the
+left, biquad2 to its right so that out1p and out1n are two straight tracks, the buffer right of
+biquad2's outputs and the bias block 6 um above biquad2's right end. The blocks are joined by
+straight wires, horizontal on metal3 and vertical on metal4; each P and N pair runs side by side at
+equal length. en runs from its pin beside the bias block down into the gap over biquad2, across it
+and down onto the buffer's upper edge. A p+ ring runs round the cell's edge. The inputs and outputs
+sit on opposite edges, so the input pair and the output pair are as far apart as the cell allows;
+the Ports table gives each port's LEF edge and layer. biquad2 and the bias block over it set the
+cell's height, and the trunks run 4.5 um under the lowest block.
 
 ![top cell as drawn](doc/layout_secaf.png)
 
@@ -366,38 +380,40 @@ and holds.
 
 ## Wide mode
 
-With `wide` high every R·C product of both biquads halves and the corner moves to 1227 kHz.
-biquad1 disconnects the b half of each bank with an nfet_01v8 mode switch at the trim switches'
-level (out1 for C1, vss for C2), driven by the complement of `wide` from one inverter inside
-biquad1. While the switch is off, a small lvt pfet holds the b half's switched terminal at the
-bank's other terminal, so no plate of it floats under jammers. biquad2 shorts the first half of
-R1 and of R2 with an nfet_01v8 of W 15 um and L 0.15 um, at the out1 level. The trim runs in the
-narrow mode, and its code is applied in the wide mode. The ac, noise and im3 benches take the mode
-as an argument (`python3 benches/ac.py wide`), and signoff/secaf_datasheet.toml runs them as
-ac_wide, noise_wide and im3_wide.
+With `wide` high every R·C product of both biquads halves and the corner moves to 1227 kHz. biquad1
+disconnects the b half of each bank with an nfet_01v8 mode switch at the trim switches' level (out1
+for C1, vss for C2), driven by the complement of `wide` from one inverter inside biquad1. While the
+switch is off, a small lvt pfet holds the b half's switched terminal at the bank's other terminal,
+so no plate of it floats under jammers. biquad2 shorts the first half of R1 and of R2 with an
+nfet_01v8 of W 45 um in 12 fingers and L 0.15 um, at the out1 level. The trim runs in the narrow
+mode, and its code is applied in the wide mode. The ac, noise and im3 benches take the mode as an
+argument (`python3 benches/ac.py wide`), and signoff/secaf_datasheet.toml runs them as ac_wide,
+noise_wide and im3_wide.
 
 The mode rows are judged by `signoff run signoff/secaf_datasheet.toml` after the trim with `wide`
 low at each corner (every block extracted); the Results table above gives them. In the same run the
-trim codes are 6, 1 and 13 at tt, slow and fast. biquad2's switches stay under 0.77 % of their
-resistor half at every process at -40 and 85 C and 1.62 V (`make wide-switch`, schematic). Under
-jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the wide mode, no node of a
-disconnected half bank falls below 0.476 V or rises more than 0.069 V above the bank's other
-terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make wide-plates`, schematic, with
-biquad1's narrow-mode ties at W 0.42 um, L 2 um).
+trim codes are 6, 1 and 13 at tt, slow and fast. biquad2's switches stay at or under 0.485 % of
+their resistor half (about 9.35 kohm) at every process at -40 and 85 C and 1.62 V (`make
+wide-switch`, schematic). Under jammers of 1.0 V peak differential each at 1.8 and 3.4 MHz in the
+wide mode, no node of a disconnected half bank falls below 0.434 V or rises more than 0.081 V
+above the bank's other terminal over 140 us at sf, -40 C, 1.62 V, slow and fast (`make
+wide-plates`, schematic, with biquad1's mode ties at W 0.42 um, L 2 um and the banks' unit ties at
+W 0.42 um, L 1 um).
 
 ## Enable
 
 With `en` low the bias block pulls vbn and the nfet cascode bias to vss and vbp and the pfet
 cascode bias to vdd, and an nfet inside the block takes the host's reference current to vss, so no
-follower, sink or source conducts. The buffer makes its own complement of `en`: a pfet header
-cuts its followers from vdd, and two nfets hold outp and outn at vss, within 11 nV. out2, the
-buffer's input, is left where it rests (0.31 to 0.74 V), since a pull there would forward-bias the
-junctions of biquad2's C1 ties, whose n-well is on out2 (doc/design_notes.rst). The current into
-vdd is then leakage, at most 3.1 nA at fast. The host's 10 uA keeps flowing into iref (18 uW at
-1.8 V) unless the host cuts it, and that current is not SECAF's supply current: the powerdown deck
-measures the vdd pin through its own zero-volt source and prints the reference apart, and prints
-the levels of out2 and of the outputs (out2_mv, out_mv).
-When `en` rises the channel starts as from a supply ramp and settles within 5.9 us (wake, slow).
+follower, sink or source conducts. The buffer makes its own complement of `en`: a pfet header cuts
+its followers from vdd, and two nfets hold outp and outn at vss, within 11 nV. out2, the buffer's
+input, is left where it rests (0.31 to 0.74 V), since a pull there would forward-bias the junctions
+of biquad2's C1 ties, whose n-well is on out2 (Design notes, "Power-down pulls on out2
+forward-biased biquad2's C1 ties"). The current into vdd is then leakage, at most 3.1 nA at fast.
+The host's 10 uA keeps flowing into iref (18 uW at 1.8 V) unless the host cuts it, and that current
+is not SECAF's supply current. The powerdown deck measures the vdd pin through its own zero-volt
+source, prints the reference apart and prints the levels of out2 and of the outputs (out2_mv,
+out_mv). When `en` rises the channel starts as from a supply ramp and settles within 5.9 us (wake,
+slow).
 
 ## Model
 
@@ -407,19 +423,19 @@ Filter Design Routine (sections on the derivation, noise and the feedthrough tra
 the floor 1/(gm·R1), the notch, each noise source through its own transfer, and a third-order
 follower coefficient. The model bench (`benches/model.py`) trims the transistor channel, fits
 every block at that code from .ac, .noise and a two-tone transient, and compares the model's
-rejection at 1.7 MHz with the transistors': 0.034, 0.007 and 0.066 dB at tt, slow and fast
-(row model_rej_1p7, every block extracted). In the wide mode the model keeps biquad1's connected half
-banks and gives biquad2 the resistors that its switches leave in circuit, each measured at the
-out1 level; with an ideal follower, halving R or C doubles f0 and keeps Q exactly
-(tests/test_model.py). What biquad1's disconnected half banks keep on its nodes (their ties, the
-mode switches' junctions and the banks' wiring) the bench reads from the extracted biquad1 at the
-trimmed code, by an .ac of the block with x and y driven and the current into the parked nets
-measured: 562, 560 and 596 fF at x and 284, 286 and 284 fF at y at tt, slow and fast, which the
-model's wide biquad1 carries to ground at x and in C2. It then reads the rejection at 3.4 MHz
-0.83, 0.78 and 0.63 dB below the transistors at tt, slow and fast (row model_wide_rej_3p4, at
-most 1.5 dB either way, `signoff run signoff/secaf_datasheet.toml`). The fitted models run the records too long for
-transistors: doc/jammer_sweep.rst (IM3 against jammer level), doc/trim_statistics.rst (trim
-residual over RC spread) and the noise trials of the design notes.
+rejection at 1.7 MHz with the transistors' (row model_rej_1p7, at most 1.5 dB, `signoff run
+signoff/secaf.toml`). In the wide mode the model keeps biquad1's connected half banks and gives
+biquad2 the resistors that its switches leave in circuit, each measured at the out1 level. With
+an ideal follower, halving R or C doubles f0 and keeps Q exactly (tests/test_model.py). What
+biquad1's disconnected half banks keep on its nodes (their ties, the mode switches' junctions and
+the banks' wiring) is read by the bench from the run's extracted biquad1 at the trimmed code, by
+an .ac of the block with x and y driven and the current into the parked nets measured, and the
+model's wide biquad1 carries it to ground at x and in C2. The row model_wide_rej_3p4 holds the
+model's rejection at 3.4 MHz within 1.5 dB of the transistors' either way (`signoff run
+signoff/secaf_datasheet.toml`). The Results table gives both rows at each corner. The fitted
+models run the records too long for transistors: doc/jammer_sweep.rst (IM3 against jammer
+level), doc/trim_statistics.rst (trim residual over RC spread) and the noise trials of the Design
+notes ("Noise stretch row missed").
 
 ## Use
 
@@ -429,37 +445,56 @@ under `$PDK_ROOT`. Python 3 with numpy, scipy and pytest is installed by `.ci/ru
 `make plots` and the records also need matplotlib.
 
     make              # draws every block, trims and runs every bench at tt through signoff sim, and prints the figures
-    make test         # pytest, make layout, signoff run on each configuration in signoff/, then signoff/pending
+    make test         # pytest, make layout, make signoff, then signoff/pending
+    make signoff      # the drawn cells' configurations side by side, then the channel's three side by side, each with its time
     make layout       # every block's GDS, the top cell's GDS and its LEF in build/layout (about 30 s)
     make layout-png   # doc/layout_*.png from those GDS files
-    make mim-unit     # one MIM unit of each biquad2 bank drawn alone and extracted, its screened plate term
+    make mim-unit     # one unit of each biquad2 bank, its squares strapped as in the array, drawn alone and extracted
     make fit          # refits the bank values for both modes on the channel with every block extracted (FIT_OPTIONS="...")
     make bank-law     # the banks' 16-code table that the model reads, netlist/bank_law.csv
     make switches     # characterises the trim switches and regenerates the banks
     make banks        # regenerates the banks from the two tables
     make crossings    # the crossings run in both modes and doc/crossings.rst (about 19 minutes on 8 cores)
-    make wide-switch  # biquad2's wide-mode switches against 1 % of their resistor half, 1.62 V, every process
+    make wide-switch  # biquad2's wide-mode switches against 1 % of R1's half, 1.62 V, every process
     make wide-plates  # the disconnected half banks' plates under 1.0 V jammers in the wide mode
     make check-model  # fits the model at tt and holds it to the Butterworth row
     make records      # model fits and transistor IM3 at tt and the ends of temperature and supply (about 6 minutes)
     make jammer-sweep # IM3 against jammer level on the model, doc/jammer_sweep.rst
     make jammer-record    # the jammer bench at tt and every crossing beside the model, doc/jammer_record.rst (54 minutes at JOBS=2)
     make trim-statistics  # trim residual over RC spread on the model's drawn bank law, doc/trim_statistics.rst
-    make noise-scaling    # the noise stretch row against impedance on the model
+    make noise-scaling    # the model's output noise split by source, and the trials against impedance and resistor split
     make plots        # the datasheet's plots and tables from the last runs
 
 The eight configurations that sign SECAF off are
 
-    signoff run signoff/secaf.toml            # the channel, every block extracted, and the circuit faults
-    signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection, the drawn bank law, the wide mode and en
+    signoff run signoff/secaf.toml            # the channel, every block extracted, the circuit faults and the margin rows
+    signoff run signoff/secaf_datasheet.toml  # full scale, large jammers, supply rejection, mismatch, the drawn bank law, the wide mode and en
+    signoff run signoff/secaf_large_signal.toml   # jammer_im3, free_plate and THD at 0.6 V at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V
     signoff run signoff/secaf_biquad1.toml    # biquad1's DRC, LVS, extraction, biquad1_q and its layout fault
     signoff run signoff/secaf_biquad2.toml    # biquad2's DRC, LVS, extraction, biquad2_f0 and its layout fault
     signoff run signoff/secaf_buffer.toml     # the buffer's DRC, LVS, extraction, buffer_gain and its layout fault
     signoff run signoff/secaf_bias.toml       # the bias block's DRC, LVS, extraction, bias_startup and its layout fault
     signoff run signoff/secaf_top.toml        # the top cell's DRC, LVS, extraction, LEF, top_rej_stop and its layout fault
-    signoff run signoff/secaf_large_signal.toml   # jammer_im3, free_plate and THD at 0.6 V at sf, -40 C and fs, 85 C, both 1.62 V
 
-Only a last line of SIGNOFF PASS is signed off. All eight end in SIGNOFF PASS. `make test` prints
-each configuration's time. `signoff/pending` holds the noise stretch row, which gates nothing and
-is not met, and a
-'tool:' row on the screened MIM term that Magic's extraction still counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
+Only a last line of SIGNOFF PASS is signed off. All eight end in SIGNOFF PASS. `make signoff` runs
+the configurations of the four drawn blocks and the top cell side by side, two threads each, and
+then the channel's three side by side, three threads each, and prints each run's output whole with
+its time.
+
+signoff/secaf.toml includes, beside the specification's limits, the margin rows of
+signoff/secaf_margins.limits.toml, which are judged on the channel's own runs:
+
+| Row | Figure | Limit |
+|---|---|---|
+| noise_low | output noise, 10 kHz to 2 MHz, at -40 and 85 C | at most 120 uV |
+| rej_stop_margin | least rejection, 5 to 30 MHz | at least 55 dB |
+| power_margin | supply power at tt | at most 0.855 mW |
+
+signoff/secaf_datasheet.toml also reports the mismatch rows, over 20 samples at code 6 at tt from
+benches/mismatch.sp: the output offset (mismatch_offset, 3 sigma) and the spread (sigma) of gain
+and phase at 600 kHz (mismatch_gain, mismatch_phase). signoff/secaf_large_signal.toml runs the
+jammer bench and the THD of one transient at 0.6 V peak differential, without the full-scale
+search, at its two crossings.
+
+`signoff/pending` holds one 'tool:' row, on the screened MIM term that Magic's extraction still
+counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
