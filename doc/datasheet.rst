@@ -306,13 +306,19 @@ and cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 85 C). Point
 and supply named are the same process with the code of its 27 C trim. Margin is the distance of the
 worst figure from the limit, in the row's unit. The generated table below, the DC levels, the
 sections and the plots come from the channel with every block drawn and extracted (capacitance
-only). The noise stretch row is not met (153.4 uV against 120 uV at slow, 85 C). Dividing both
-biquads' impedance by 1.85 meets it (113.8 uV) but leaves 2.7 dB of margin on the 5 to 30 MHz
-row, so it was not kept. Dividing biquad2's impedance alone keeps the margin but gives 120.9 uV,
-with MIM squares larger than the kit's generator draws (Design notes, "Noise stretch row missed").
-Those trials were made before biquad1, the buffer and the bias block were drawn.
+only). The noise stretch row is met, and the project's row noise_low holds the same figure to
+120 uV as a gate: 119.9 uV at slow, 85 C, with biquad2's impedance halved (R1 and R2 of 18.7 kohm).
+Its margin is 0.1 uV. A split of R1 below R2, a further division of biquad2's impedance and a lower
+impedance in biquad1 each lowered the noise but cost the wide mode's floor, the top cell's area or
+the wide Butterworth row (Design notes, "biquad2 at half the impedance" and the entries after it).
 
 .. include:: characteristics.rst
+
+The figure of merit P/(4·fc·DR) takes the supply power, the -3 dB frequency and the output noise at
+tt and 85 C from the channel's run, and the full scale at tt from the datasheet's run, with DR the
+power ratio of the full scale's rms to the noise.
+
+.. include:: merit.rst
 
 The IM3 figure covers the followers and the trim switches. The p-well capacitance that Magic
 extracts is linear, and so is the simulated res_high_po card. The kit's coefficients for the 1.41 um
@@ -329,13 +335,16 @@ card bound the resistors' third-order product near -100 dBc at 75 mV a side.
    every block extracted), drawn by doc/plot_noise.py.
 
 The crossings of process, supply and temperature that CI does not run are listed figure by figure
-in the Crossings record (``make crossings``, every block extracted), in both modes. Every binding
-row holds at all 12. The crossing ff with res and cap high at 85 C and 1.62 V is the worst of them
-for noise (154.0 uV, and 161.8 uV with wide high), start-up (8.5 us) and wake (6.1 us), and gives
-the lowest -3 dB frequency (581.2 kHz). IM3 is at most -108.7 dBc (ss with res and cap low, -40 C),
-and overshoot at most 9.4 %. With wide high the -3 dB frequency spans 1146 kHz (ff with res and
-cap high, 85 C) to 1288 kHz (sf, -40 C, 1.98 V), and the least rejection from 10 to 60 MHz is
-56.0 dB (ss with res and cap low, -40 C).
+in the Crossings record (``make crossings``, every block extracted), in both modes. Every row of the
+specification holds at all 12. The noise stretch row and the margin row noise_low are missed by
+0.2 uV at ff with res and cap high, 85 C, 1.62 V (120.2 uV), which stands in signoff/pending. That
+crossing is also the worst for start-up (8.7 us) and wake (6.3 us). The lowest -3 dB frequency is
+579.7 kHz (fs, 85 C, 1.62 V), IM3 is at most -102.5 dBc (ss with res and cap low, -40 C), and the
+full scale is at least 0.623 V peak differential (fs, 85 C, 1.62 V). With wide high the -3 dB
+frequency spans 1142 kHz (fs, 85 C, 1.62 V) to 1285 kHz (sf, -40 C, 1.98 V), and the least
+rejection from 10 to 60 MHz is 50.6 dB (ss with res and cap low, -40 C). The jammer record over
+the crossings (``make jammer-record``) was not run again on this design. The large-signal
+configuration holds its rows at the two crossings where they are worst.
 
 Sections
 --------
@@ -456,40 +465,40 @@ cg from .ac with R1 and R2 from the kit's card, the follower's white and flicker
      - slow
      - fast
    * - rejection at 1.7 MHz, model (dB)
-     - 36.81
-     - 34.63
-     - 38.47
+     - 35.41
+     - 33.47
+     - 36.71
    * - rejection at 1.7 MHz, transistors (dB)
-     - 36.85
-     - 34.64
-     - 38.53
+     - 35.54
+     - 33.56
+     - 36.90
    * - difference (row: at most 1.5 dB)
-     - 0.034
-     - 0.007
-     - 0.066
+     - 0.132
+     - 0.086
+     - 0.185
    * - output noise, model (uV)
-     - 132.6
-     - 121.9
-     - 137.8
+     - 103.7
+     - 96.7
+     - 106.5
    * - output noise, transistors .noise (uV)
-     - 134.3
-     - 122.8
-     - 140.3
+     - 103.4
+     - 96.4
+     - 106.1
    * - the routine's lumped estimate 4kT(R1+R2)+Vn² through the low-pass shape (uV)
-     - 71.6
-     - 65.8
-     - 74.6
+     - 59.0
+     - 54.6
+     - 61.2
    * - IM3 at 150 mV, model (dBc)
-     - -114.4
-     - -113.0
-     - -113.3
-   * - rejection at 3.4 MHz with wide high, model less transistors (dB), signoff run
+     - -109.5
+     - -108.6
+     - -108.4
+   * - rejection at 3.4 MHz with wide high, model less transistors (dB, row: within 1.5 dB), signoff run
        signoff/secaf_datasheet.toml (model_wide)
-     - -3.52
-     - -3.71
-     - -3.11
+     - -1.42
+     - -1.40
+     - -1.31
 
-The routine's lumped noise term reads about 5.5 dB low, because R2's noise reaches the output
+The routine's lumped noise term reads about 4.9 dB low, because R2's noise reaches the output
 through (1 + sR1C1)/D, which peaks with biquad2's large C1, and the follower's noise through its
 own gain. The model carries each source through its own transfer, and ``make noise-scaling``
 prints its output noise split by source. With wide high the model keeps biquad1's connected half
@@ -554,23 +563,23 @@ extracted layout.
      - Area (um²)
    * - secaf_biquad1
      - layout/secaf_biquad1.tcl
-     - 283.3 by 447.7
-     - 126,829
+     - 283.3 by 438.6
+     - 124,245
    * - secaf_biquad2
      - layout/secaf_biquad2.tcl
      - 449.9 by 366.9
-     -
+     - 165,043
    * - secaf_buffer
      - layout/secaf_buffer.tcl
      - 52.3 by 75.3
      - 3,935
    * - secaf_bias
      - layout/secaf_bias.tcl
-     -
+     - 101.3 by 136.1
      - 13,781
    * - secaf
      - layout/secaf.tcl
-     -
+     - 825.9 by 537.0
      - 443,840 (limit 450,000)
 
 Biquad1 holds its four banks (the a and b halves of C1 and C2) as four common-centroid arrays of

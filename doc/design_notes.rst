@@ -1377,3 +1377,16 @@ its Butterworth error rose to 0.711 dB against 0.5, with biquad1's wide f0 at 21
 longer hold, most likely because the parked half banks' capacitance at x (about 560 fF) is a
 smaller part of the larger C1, and no refit was run. The change was not kept, since the wide floor
 it was meant to raise fell instead.
+
+Noise row at ff with res and cap high, 85 C
+-------------------------------------------
+With biquad2 at 18.7 kohm and the shorter bank ties the channel reads 119.86 uV at slow, 85 C
+(``signoff run signoff/secaf.toml``) and 120.17 uV at ff with res and cap high, 85 C, 1.62 V
+(``signoff sim crossings/secaf_crossings.toml noise --corner ff_rchigh_hot``), a crossing that CI
+does not run, against noise_low's 120 uV. The three attempts at more margin are the entries above:
+R1/R2 of 0.6 (110.6 uV, wide floor 49.8 dB at fast), biquad2 at 16.5 kohm with a follower of
+W 500 um (top cell 467,970 um² against 450,000) and biquad1's impedance divided by 1.2 (118.6 uV,
+wide Butterworth error 0.711 dB against 0.5). No fix is made here. The miss stands in
+signoff/pending with its figure. More margin needs more gm in biquad2's follower than its 100 uA
+gives, which the power margin (0.846 mW against 0.855) leaves little room for, or a floorplan with
+room for a larger C1.

@@ -1,10 +1,11 @@
 Design review
 =============
 
-Four reviews are kept here: the review of the plan before design work (R1 to R10), the review
+Six reviews are kept here: the review of the plan before design work (R1 to R10), the review
 of the first transistor cut (R11 to R17), the review of the drawn biquad2, the model and the
-datasheet (R18 to R26), and the review of the plan for the enable pin, the wide mode and the
-whole channel drawn (R27 to R29). Each finding came with a failing case. The tables keep
+datasheet (R18 to R26), the review of the plan for the enable pin, the wide mode and the
+whole channel drawn (R27 to R29), the review of the whole channel drawn (R30 to R35) and the review
+of the plan for the noise step and the I/Q pair (R36 to R40). Each finding came with a failing case. The tables keep
 the finding, its severity, what was done about it and the test or run that covers it. Runs are
 named by the command that makes them, and each figure says whether it is from the schematic or
 from the channel with biquad2 extracted.
@@ -360,11 +361,10 @@ block drawn. Each figure names its run.
        is 56.3 dB at worst (fast) in ``signoff run signoff/secaf_datasheet.toml``, every block
        extracted but without the top cell's wiring.
 
-Review of the plan for the noise stretch row and the large signals at the crossings
------------------------------------------------------------------------------------
+Review of the whole channel drawn and the modes
+-----------------------------------------------
 
-Of this review's findings R31 is answered, with every block extracted. The others (R30, R32 to R38
-and R40) are not answered yet: the large-jammer miss at fs, 85 C, 1.62 V stands in signoff/pending.
+Every item was answered with every block extracted. Each figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -375,6 +375,20 @@ and R40) are not answered yet: the large-jammer miss at fs, 85 C, 1.62 V stands 
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R30
+     - With jammers of 1.0 V peak differential each the 100 kHz product read -53.4 dBc at fs, 85 C,
+       1.62 V against -55 dBc, a crossing that CI did not run, and the miss was not listed.
+     - serious
+     - The sinks were not the cause. With every sink of biquad1 and the buffer made ideal the
+       product fell only to -55.0 dBc. On the jammers' peaks biquad1's x node rises about 34 mV
+       above vdd, and the lvt pfet ties whose gate sits at vdd (biquad1's mode ties and the bank
+       units' ties) conducted from x into out1. The mode ties are now W 0.42 um, L 2 um and the
+       bank units' ties W 0.42 um, L 1 um. The sinks keep their size, since a higher out1 would
+       cost full scale at sf, -40 C.
+     - Rows jammer_im3, free_plate and thd_full_scale at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V in
+       ``signoff run signoff/secaf_large_signal.toml``: jammer_im3 -69.9 and -66.0 dBc,
+       free_plate 0.191 and 0.193 V, THD at 0.6 V 0.34 and 0.83 % at sf, -40 C and fs, 85 C. The
+       jammer record over every crossing (``make jammer-record``) was not run again on this design.
    * - R31
      - With biquad1 extracted, the ac bench printed the follower's gate-to-drain voltage as its
        Vgs (-0.880 to -0.520 V over the crossings), because one extracted finger names vdd its
@@ -385,3 +399,94 @@ and R40) are not answered yet: the large-jammer miss at fs, 85 C, 1.62 V stands 
      - tests/test_ac_bench.py (a follower named either way round); q1_follower_vgs_v 0.625 V at tt
        in ``signoff run signoff/secaf.toml`` and 0.569 to 0.687 V over the crossings in ``make
        crossings``.
+   * - R32
+     - The model read the wide mode's rejection at 3.4 MHz 3.1 to 3.7 dB below the transistors,
+       and the README still gave 0.93 to 1.08 dB.
+     - moderate
+     - The model bench reads the capacitance that biquad1's parked half banks hold at x and y from
+       the run's extracted biquad1 by a small .ac at the trimmed code with wide high, and the
+       model's wide biquad1 carries it (a capacitance from x to ground and an addition to C2).
+       model_wide_rej_3p4 is a row of 1.5 dB either way.
+     - Row model_wide_rej_3p4 in ``signoff run signoff/secaf_datasheet.toml``: the figures at tt, slow and
+       fast are in the datasheet's Electrical characteristics.
+   * - R33
+     - The third noise attempt (biquad2's impedance divided by 1.85) was stopped by the 30 um side
+       of the kit's MIM generator, which bounds a square, not a capacitor.
+     - moderate
+     - A bank's fixed part and each unit are as many equal squares as they need, drawn by one
+       procedure (layout/trim_bank.tcl) that both biquads place. biquad2's C1 elements are two
+       squares each. biquad2's resistors total half their former value, R1 and R2 of 18.7 kohm
+       each on the 2.85 um card.
+     - Rows noise, noise_stretch and noise_low at tt, slow and fast at -40 and 85 C, and rej_stop
+       and rej_stop_margin at tt, slow and fast, in ``signoff run signoff/secaf.toml``: noise at most
+       119.9 uV (slow, 85 C) against 120 uV, least rejection 62.9 dB (fast) against 55 dB.
+   * - R34
+     - Output offset and the match of two channels were not stated.
+     - minor
+     - A plain deck at code 6 runs 20 mismatch samples (seeds 1 to 20) at tt. Two channels share
+       one code, so no sample is trimmed on itself.
+     - Reported rows mismatch_offset, mismatch_gain and mismatch_phase in ``signoff run
+       signoff/secaf_datasheet.toml``: the figures are in the datasheet's Electrical characteristics.
+   * - R35
+     - With en low the outputs floated, the bank was drawn twice, and the README's usage and model
+       sections were out of date.
+     - minor
+     - With en low the buffer's followers are cut from vdd by a pfet header and outp and outn are
+       pulled to vss (R36). The bank array is one procedure. The README's usage and model
+       sections describe the channel as it now stands.
+     - Row powerdown_current with the levels printed by the power-down deck: under 1 uA at tt, slow and fast
+       (``signoff run signoff/secaf_datasheet.toml``).
+
+Review of the plan for the noise step and the I/Q pair
+------------------------------------------------------
+
+R39 belongs to the I/Q pair, which is not built yet, and is not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R36
+     - Pulling the outputs to vss with en low would feed the buffer's followers from out2, which
+       rests at 0.61 to 0.74 V.
+     - serious
+     - The plan's answer, out2 pulled to vss first, was built and failed the row (0.68 uA at tt and
+       3.87 uA at fast, schematic): biquad2's C1 ties have their n-well on out2, so a low out2
+       forward-biases the junction of every tie whose bit is high. The buffer instead cuts its
+       followers from vdd with a pfet header on its own inverted en (10 to 14 mV of drop when on)
+       and pulls outp and outn to vss. out2 is left where it rests.
+     - Row powerdown_current at tt, slow and fast in ``signoff run signoff/secaf_datasheet.toml``,
+       with out2 and the outputs printed: the figures are in the
+       datasheet's Rows of the modes.
+   * - R37
+     - The plan's impedance factors missed 120 uV on the extracted channel.
+     - serious
+     - The factors came from the model's split by source on the extracted channel (``make
+       noise-scaling``): biquad2's R2 gave 13,312 of 20,960 uV² at tt, 85 C, 1.62 V. biquad2's
+       impedance alone was divided, since dividing biquad1's gains little and costs floor. An
+       R1/R2 split of 0.6 met the noise (110.6 uV) but took the wide mode's floor to 49.8 dB at
+       fast, so R1 stays equal to R2.
+     - Rows noise_low, wide_rej_stop and rej_stop_margin: noise_low 119.9 uV at slow, 85 C, and
+       120.2 uV at ff with res and cap high, 85 C, 1.62 V (``make crossings``), a miss listed in
+       signoff/pending with the three attempts; rej_stop_margin 62.9 dB at fast; the wide mode's
+       10 to 60 MHz rejection at least 50.6 dB over the crossings.
+   * - R38
+     - A large-signal configuration run after the others would take CI past 30 minutes.
+     - serious
+     - The large-signal configuration holds only the two crossings and judges THD from one
+       transient at 0.6 V. ``make signoff`` runs the drawn leaves' configurations side by side,
+       then the channel's three configurations side by side, and prints each one's time.
+     - CI's printed times: each configuration's time in the log of ``.ci/run``.
+   * - R40
+     - Shortened res_high_po bars would spread 1.4 times more, and the phase match of two channels
+       rests mostly on biquad2's resistors.
+     - moderate
+     - biquad2's resistors are res_high_po_2p85 bars of 80.83 um a half, about twice the length of a
+       1.41 um bar of the same value, which keeps the spread of the 35.9 kohm bars.
+     - Reported row mismatch_phase over 20 samples: the figure is in the datasheet's Electrical
+       characteristics.

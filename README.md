@@ -126,44 +126,12 @@ The process, supply and temperature crossings that CI does not run (sf and fs at
 temperature and supply, ss with res and cap low and ff with res and cap high) are in
 [doc/crossings.rst](doc/crossings.rst), from `make crossings`, with every block extracted.
 
-### Operating point
+### Operating point and sections
 
-Node levels, follower currents and gate-source drops are printed by the ac bench, each drop as the
-follower's gate node less its output node; the table is from the run `signoff run
-signoff/secaf.toml` with every block extracted. The input common mode is 1.1 V.
-
-| Quantity | tt | slow | fast |
-|---|---|---|---|
-| out1 (biquad1 output, X2, Y2) | 0.475 V | 0.423 V | 0.522 V |
-| out2 (biquad2 output) | 0.975 V | 1.126 V | 0.838 V |
-| outp, outn | 0.590 V | 0.651 V | 0.535 V |
-| vbn | 0.631 V | 0.687 V | 0.584 V |
-| vbp | 0.692 V | 0.401 V | 0.971 V |
-| biquad1 nfet follower: current, Vgs | 104.0 uA, 0.625 V | 100.9 uA, 0.677 V | 106.0 uA, 0.578 V |
-| biquad2 pfet follower: current, Vsg | 104.2 uA, 0.499 V | 96.9 uA, 0.703 V | 109.3 uA, 0.317 V |
-| buffer nfet follower: current, Vgs | 15.7 uA, 0.385 V | 15.3 uA, 0.475 V | 15.9 uA, 0.304 V |
-| least Vds - Vdsat: biquad1 sink, biquad2 source, buffer sink | 0.380, 0.722, 0.495 V | 0.348, 0.408, 0.576 V | 0.409, 1.025, 0.422 V |
-
-### Sections
-
-Each section's fitted poles and its follower feedthrough, from the same run, and with `wide` high
-from the ac_wide bench of `signoff run signoff/secaf_datasheet.toml`, on the same codes (every
-block extracted):
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| biquad1 f0, Q (fit of out1/in) | 765.0 kHz, 0.452 | 782.4 kHz, 0.450 | 757.7 kHz, 0.453 |
-| biquad1 floor at 30 MHz | -35.4 dB | -37.4 dB | -33.6 dB |
-| biquad2 f0, Q (fit of out2/out1) | 628.1 kHz, 1.280 | 652.4 kHz, 1.289 | 615.8 kHz, 1.264 |
-| biquad2 -90 degree point | 630.2 kHz | 653.8 kHz | 618.5 kHz |
-| biquad2 floor at 30 MHz | -30.2 dB | -31.4 dB | -29.3 dB |
-| biquad2 notch | 2.97 MHz | 3.43 MHz | 2.69 MHz |
-| wide: biquad1 f0, Q | 1828.3 kHz, 0.436 | 1807.5 kHz, 0.433 | 1865.1 kHz, 0.437 |
-| wide: biquad1 floor at 30 MHz | -40.4 dB | -43.2 dB | -38.1 dB |
-| wide: biquad2 f0, Q | 1233.5 kHz, 1.194 | 1281.9 kHz, 1.224 | 1211.6 kHz, 1.156 |
-| wide: biquad2 -90 degree point | 1239.4 kHz | 1285.9 kHz | 1217.8 kHz |
-| wide: biquad2 floor at 30 MHz | -24.5 dB | -25.6 dB | -23.6 dB |
-| wide: biquad2 notch | 4.29 MHz | 4.91 MHz | 3.91 MHz |
+The DC levels at every process, supply and temperature end, the least room of each sink and source,
+and each section's fitted poles, floor and notch in both modes are generated from the same runs into
+the datasheet's tables ([doc/levels.rst](doc/levels.rst) and [doc/sections.rst](doc/sections.rst),
+`make plots`). The input common mode is 1.1 V.
 
 ## Blocks
 
@@ -210,11 +178,11 @@ one row on that block alone and a planted layout fault that LVS catches.
 
 | Cell | Script | Size (um) | Area (um²) |
 |---|---|---|---|
-| secaf_biquad1 | layout/secaf_biquad1.tcl | 283.3 by 447.7 | 126,829 |
-| secaf_biquad2 | layout/secaf_biquad2.tcl | 449.9 by 366.9 | |
+| secaf_biquad1 | layout/secaf_biquad1.tcl | 283.3 by 438.6 | 124,245 |
+| secaf_biquad2 | layout/secaf_biquad2.tcl | 449.9 by 366.9 | 165,043 |
 | secaf_buffer | layout/secaf_buffer.tcl | 52.3 by 75.3 | 3,935 |
-| secaf_bias | layout/secaf_bias.tcl | | 13,781 |
-| secaf | layout/secaf.tcl | | 443,840 |
+| secaf_bias | layout/secaf_bias.tcl | 101.3 by 136.1 | 13,781 |
+| secaf | layout/secaf.tcl | 825.9 by 537.0 | 443,840 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/CELL.toml` (secaf_top.toml for the
 top cell), and the top cell's limit is 450,000 um². The top cell's LEF abstract is
@@ -496,5 +464,6 @@ and phase at 600 kHz (mismatch_gain, mismatch_phase). signoff/secaf_large_signal
 jammer bench and the THD of one transient at 0.6 V peak differential, without the full-scale
 search, at its two crossings.
 
-`signoff/pending` holds one 'tool:' row, on the screened MIM term that Magic's extraction still
-counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
+`signoff/pending` holds two rows: the noise row at ff with res and cap high, 85 C, 1.62 V, a
+crossing that CI does not run, and a 'tool:' row on the screened MIM term that Magic's extraction
+still counts. A single bench at a single corner runs as `signoff sim signoff/secaf.toml ac --corner tt`.
