@@ -232,49 +232,49 @@ ends of temperature.
      - fast
    * - -3 dB frequency, wide high (kHz)
      - 1104.3 to 1349.7
-     - 1219.9
-     - 1261.0
-     - 1191.3
+     - 1208.8
+     - 1271.9
+     - 1162.0
    * - the same at the ends of supply and temperature (kHz)
      - 1104.3 to 1349.7
-     - 1167 to 1280
-     - 1160 to 1272
-     - 1186 to 1302
+     - 1153 to 1278
+     - 1164 to 1287
+     - 1153 to 1281
    * - rejection at 3.4 MHz, wide high (dB)
      - at least 30
-     - 38.5
-     - 36.1
-     - 39.1
+     - 33.5
+     - 32.8
+     - 32.8
    * - least rejection, 10 to 60 MHz, wide high (dB)
      - at least 50
-     - 57.1
-     - 58.5
-     - 56.3
+     - 53.1
+     - 54.8
+     - 51.8
    * - departure from Butterworth at 1227 kHz up to 1.8 MHz (dB)
      - at most 0.5, tt
-     - 0.326
+     - 0.489
      -
      -
    * - output noise, 10 kHz to 4 MHz, wide high, -40 C / 85 C (uV)
      - at most 226
-     - 123.2 / 154.2
-     - 128.3 / 160.9
-     - 116.9 / 146.1
+     - 96.6 / 120.1
+     - 102.0 / 127.0
+     - 90.4 / 112.3
    * - IM3 at 200 kHz, 150 mV peak differential tones at 1.8 and 3.4 MHz (dBc)
      - at most -55
-     - -97.5
-     - -97.0
-     - -100.4
+     - -97.6
+     - -92.4
+     - -94.0
    * - settling of both outputs within 5 mV after wide changes, worse direction (us)
      - at most 20
-     - 3.44
-     - 2.85
-     - 3.61
+     - 3.55
+     - 3.40
+     - 3.12
    * - current into vdd with en low (nA)
      - at most 1000
-     - 0.50
-     - 0.37
-     - 3.28
+     - 0.69
+     - 0.52
+     - 3.41
    * - host reference into iref with en low, reported (uA)
      -
      - 10.14
@@ -282,9 +282,9 @@ ends of temperature.
      - 10.44
    * - wake, rising edge of en to a settled channel (us)
      - at most 50
-     - 4.98
-     - 5.88
-     - 3.92
+     - 5.07
+     - 5.94
+     - 4.04
 
 The trim codes are 6, 1 and 13 at tt, slow and fast, as in the narrow mode. The mode switches carry
 no DC current, so the supply power does not change with wide. The power-down current is averaged

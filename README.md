@@ -30,72 +30,60 @@ per process corner.
 ## Results
 
 The figures below come from the channel with every block drawn and extracted (capacitance only,
-by Magic through `signoff`), from the run `signoff run signoff/secaf.toml`, and for the last rows
-from `signoff run signoff/secaf_datasheet.toml`. Each row is judged after the trim at its corner. The corners are
-tt (1.8 V, 27 C), slow (ss, res and cap high, 1.62 V, -40 C) and fast (ff, res and cap low,
-1.98 V, 85 C).
+by Magic through `signoff`), from the runs `signoff run signoff/secaf.toml`,
+`signoff run signoff/secaf_datasheet.toml` and `signoff run signoff/secaf_large_signal.toml`. Each
+row is judged after the trim at its corner. The corners are tt (1.8 V, 27 C), slow (ss, res and
+cap high, 1.62 V, -40 C) and fast (ff, res and cap low, 1.98 V, 85 C), and the large-signal
+configuration adds sf_cold_low (sf, -40 C, 1.62 V) and fs_hot_low (fs, 85 C, 1.62 V). Every row
+with its limit and margin is in the datasheet's Electrical characteristics.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| -3 dB frequency | 552.15 to 674.85 kHz | 612.7 kHz | 634.3 kHz | slow |
-| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz | | 589.2 / 647.0 kHz | slow 85 C 1.62 V / fast -40 C 1.98 V |
-| -3 dB frequency, 10 mismatch samples | 552.15 to 674.85 kHz | | 611.0 to 613.7 kHz | tt |
-| Rejection at 1.7 MHz | at least 30 dB | 36.9 dB | 34.6 dB | slow |
-| Rejection at 1.7 MHz, 10 mismatch samples | at least 30 dB | | 36.7 dB | tt |
-| Least rejection, 5 to 30 MHz | at least 50 dB | 65.7 dB | 62.6 dB | fast |
-| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.258 dB | | tt only |
-| Output noise, 10 kHz to 2 MHz | at most 160 uV | | 153.4 uV | slow, 85 C |
-| IM3 at 100 kHz | at most -55 dBc | -113.5 dBc | -112.1 dBc | fast |
-| Selectivity, 100 kHz tone over 1.7 MHz jammer | at least 30 dB | 36.9 dB | 34.6 dB | slow |
-| Step overshoot | at most 16 % | 9.1 % | 9.6 % | fast |
-| Start-up, reference after the supply or ramping with it | at most 50 us | 7.3 us | 7.8 us | slow |
-| Supply power, reference included | at most 0.9 mW | 0.862 mW | | tt only |
-| Untrimmed -3 dB frequency (reported) | | 612.7 kHz | 504.5 / 766.0 kHz | slow / fast |
-| Untrimmed spread over mismatch, sigma/mean (reported) | | 0.13 % | | tt |
-| Noise stretch | at most 120 uV | | 153.4 uV (missed) | slow, 85 C |
-| IM3 stretch | at most -65 dBc | | -112.1 dBc | fast |
-| Model against transistors at 1.7 MHz (model) | at most 1.5 dB | 0.034 dB | 0.066 dB | fast |
-| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.064 % | 0.119 % | slow |
-| Full scale, 1 % THD at 100 kHz (reported) | | 0.900 V | 0.793 V | slow |
-| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -75.5 dBc | -71.6 dBc | slow |
-| Least level of an off trim unit's free plate, same run | at least -0.1 V | 0.205 V | 0.148 V | slow |
-| Supply to output common mode, 100 kHz / 1 MHz (reported) | | -30.7 / -20.6 dB | -30.4 / -20.1 dB | fast |
-| Supply to differential output, 100 kHz / 1 MHz, 10 mismatch samples (reported) | | | -84.6 / -62.7 dB | tt |
-| Worst bit step of biquad2's extracted banks against its binary weight | at most 10 %, monotonic | 5.64 % | | tt only |
-| Wide mode: -3 dB frequency | 1104.3 to 1349.7 kHz | 1220 kHz | 1261 kHz | slow |
-| Wide mode: -3 dB frequency at the ends of supply and temperature | 1104.3 to 1349.7 kHz | | 1160 / 1302 kHz | slow 85 C 1.62 V / fast -40 C 1.98 V |
-| Wide mode: rejection at 3.4 MHz | at least 30 dB | 38.5 dB | 36.1 dB | slow |
-| Wide mode: least rejection, 10 to 60 MHz | at least 50 dB | 57.1 dB | 56.3 dB | fast |
-| Wide mode: departure from Butterworth at 1227 kHz up to 1.8 MHz | at most 0.5 dB | 0.326 dB | | tt only |
-| Wide mode: output noise, 10 kHz to 4 MHz | at most 226 uV | | 160.9 uV | slow, 85 C |
-| Wide mode: IM3 at 200 kHz, 150 mV tones at 1.8 and 3.4 MHz | at most -55 dBc | -97.5 dBc | -97.0 dBc | slow |
-| Settling after `wide` changes, both outputs within 5 mV | at most 20 us | 3.4 us | 3.6 us | fast |
-| Current into vdd with `en` low | at most 1 uA | 0.50 nA | 3.3 nA | fast |
-| Host reference into iref with `en` low (reported) | | 10.1 uA | 9.7 / 10.4 uA | slow / fast |
-| Wake from the rising edge of `en` | at most 50 us | 5.0 us | 5.9 us | slow |
-| Model against transistors in the wide mode at 3.4 MHz, model less transistors (reported) | | -3.52 dB | -3.71 / -3.11 dB | slow / fast |
+| -3 dB frequency | 552.15 to 674.85 kHz | 608.1 kHz | 585.2 / 639.8 kHz | fast / slow |
+| -3 dB frequency at the ends of supply and temperature | 552.15 to 674.85 kHz |  | 581.7 / 644.4 kHz | fast, 85 C, 1.62 V / slow, -40 C, 1.98 V |
+| Rejection at 1.7 MHz | at least 30 dB | 35.5 dB | 33.6 dB | slow |
+| Least rejection, 5 to 30 MHz | at least 50 dB (55 dB margin row) | 66.1 dB | 62.9 dB | fast |
+| Departure from Butterworth up to 900 kHz | at most 0.5 dB | 0.171 dB |  | tt only |
+| Output noise, 10 kHz to 2 MHz | at most 160 uV (120 uV stretch and margin rows) | 113.3 uV | 119.9 uV | slow, 85 C |
+| IM3 at 100 kHz | at most -55 dBc | -107.8 dBc | -106.4 dBc | fast |
+| Step overshoot | at most 16 % | 10.1 % | 10.3 % | fast |
+| Start-up | at most 50 us | 7.4 us | 7.9 us | slow |
+| Supply power, reference included | at most 0.9 mW (0.855 mW margin row) | 0.846 mW |  | tt only |
+| THD of a 0.6 V peak differential 100 kHz tone | at most 1 % | 0.065 % | 0.830 % | fs_hot_low |
+| Full scale, 1 % THD at 100 kHz (reported) |  | 0.899 V | 0.801 V | slow |
+| IM3 with jammers of 1.0 V peak differential each | at most -55 dBc | -70.4 dBc | -66.0 dBc | fs_hot_low |
+| Least level of an off trim unit's free plate, same runs | at least -0.1 V | 0.199 V | 0.134 V | slow |
+| Wide mode: -3 dB frequency | 1104.3 to 1349.7 kHz | 1209 kHz | 1162 / 1272 kHz | fast / slow |
+| Wide mode: rejection at 3.4 MHz | at least 30 dB | 33.5 dB | 32.8 dB | slow |
+| Wide mode: least rejection, 10 to 60 MHz | at least 50 dB | 53.1 dB | 51.8 dB | fast |
+| Wide mode: departure from Butterworth at 1227 kHz | at most 0.5 dB | 0.489 dB |  | tt only |
+| Wide mode: output noise, 10 kHz to 4 MHz | at most 226 uV |  | 127.0 uV | slow, 85 C |
+| Current into vdd with `en` low | at most 1 uA | 0.69 nA | 3.41 nA | fast |
+| Wake from the rising edge of `en` | at most 50 us | 5.1 us | 5.9 us | slow |
+| Model less transistors in the wide mode at 3.4 MHz | within 1.5 dB | -1.42 dB | -1.42 dB | tt |
+| Differential output offset, 20 mismatch samples, 3 sigma (reported) |  |  | -6.37 mV / 6.36 mV | tt, code 6 |
+| Gain and phase spread at 600 kHz, 20 samples, sigma (reported) |  |  | 0.0382 dB, 0.122 degrees | tt, code 6 |
 
-The trim picks code 6 at tt (residual -0.13 %), code 1 at slow (-0.13 %) and code 13 at fast
-(+1.18 %), and the wide mode runs on the same code. What the IM3 figure covers: the followers and
-the trim switches; the p-well capacitance that Magic extracts is linear, and so is the kit's
-res_high_po card that ngspice simulates. The kit's coefficients for the 1.41 um card
-(-1.24e-4 /V and 2.41e-4 /V^2) bound the resistors' third-order product near -100 dBc at 75 mV a
-side. The model rows compare the fitted model's rejection with the transistors' at each corner, at
-1.7 MHz in the narrow mode and at 3.4 MHz in the wide mode, where the model's biquad1 carries the
-capacitance that its disconnected half banks keep on its nodes, read from the extracted biquad1
-(see Model). The crossings and the long records were run again with every block extracted. Over the
-twelve crossings the full scale is at least 0.645 V peak differential (sf, -40 C, 1.62 V, `make
-crossings`). With jammers of 1.0 V peak differential each the 100 kHz product is at most -66.6 dBc
-at every crossing but fs, 85 C, 1.62 V ([doc/jammer_record.rst](doc/jammer_record.rst), `make
-jammer-record`, before the change below). There the product came from lvt ties whose gate sits at
-vdd and which conduct once x rises to the supply on the jammers' peaks, not from the sinks.
-biquad1's own narrow-mode ties are now W 0.42 um, L 2 um and the banks' unit ties W 0.42 um, L 1 um
-(Design notes, "Large-jammer product at fs, 85 C, 1.62 V" and "Bank unit ties shortened for the
-large-jammer product"). The large-signal rows (jammer_im3, free_plate and the THD of a 0.6 V tone)
-run in CI at the two crossings where they are worst, sf, -40 C, 1.62 V and fs, 85 C, 1.62 V, in
-`signoff/secaf_large_signal.toml`, and the jammer_im3 row also holds at tt, slow and fast. One item
-stands in `signoff/pending`, a 'tool:' row that states the part of the MIM plate capacitance that
-Magic still counts although it is screened.
+The trim picks code 6, 1 and 13 at tt, slow and fast, and the wide mode runs on the same code. The
+output noise holds the stretch row and the margin row noise_low (120 uV) by 0.1 uV at slow, 85 C,
+and misses it by 0.17 uV at ff with res and cap high, 85 C, 1.62 V, a crossing that CI does not
+run (120.17 uV, `signoff sim crossings/secaf_crossings.toml noise --corner ff_rchigh_hot`); that
+miss stands in `signoff/pending` with the three attempts made at a wider margin. The figure of
+merit P/(4·fc·DR) at tt is 1.11e-17 J (doc/merit.rst). The IM3 figure covers the followers and the
+trim switches; the p-well capacitance that Magic extracts is linear, and so is the res_high_po
+card that ngspice simulates. With jammers of 1.0 V peak differential each the large-jammer product
+came from lvt ties whose gate sits at vdd and which conducted once x rose to the supply on the
+jammers' peaks, not from the sinks. biquad1's own narrow-mode ties are now W 0.42 um, L 2 um and
+the banks' unit ties W 0.42 um, L 1 um (Design notes, "Large-jammer product at fs, 85 C, 1.62 V").
+Over the twelve crossings that CI does not run (`make crossings`,
+[doc/crossings.rst](doc/crossings.rst)) every row of the specification holds; the full scale is at
+least 0.623 V peak differential (fs, 85 C, 1.62 V) and the wide mode's least rejection from 10 to
+60 MHz 50.6 dB (ss with res and cap low, -40 C). The jammer record over the crossings (`make
+jammer-record`, [doc/jammer_record.rst](doc/jammer_record.rst)) is from the channel before this
+step's refit and was not run again; the large-signal configuration holds its rows at the two
+crossings where they are worst. Two items stand in `signoff/pending`: the noise row at that crossing, and a 'tool:'
+row that states the part of the MIM plate capacitance that Magic still counts although it is
+screened.
 
 The reference manual is [doc/datasheet.rst](doc/datasheet.rst): ports, DC levels over process and
 temperature, every row with its margin, the signal range, the poles and zeros of each section,
@@ -105,15 +93,15 @@ Every drawn block and the top cell are signed off on their own by `signoff run
 signoff/CELL.toml`, each ending in SIGNOFF PASS: Magic's and KLayout's DRC, LVS, extraction, one
 row that the cell's own layout can move and the trim cannot, and a planted layout fault that LVS
 catches. A leaf's bench builds the trimmed channel around that leaf extracted, with the other
-blocks as schematics without their wiring, so its trim codes run one or two above the channel's.
+blocks as schematics without their wiring, so its trim codes can differ from the channel's by a code or two.
 
 | Configuration | Row | Limit | tt | slow | fast | Codes | Layout fault |
 |---|---|---|---|---|---|---|---|
-| secaf_biquad1 | biquad1_q, fitted Q of out1 over the input | 0.426 to 0.471 | 0.4515 | 0.4516 | 0.4534 | 8, 2, 15 | one follower's deep n-well left out (outp shorted to the substrate) |
-| secaf_biquad2 | biquad2_f0, -90 degree point of out2/out1 | 552.15 to 674.85 kHz | 605.5 kHz | 620.9 kHz | 600.1 kHz | 7, 2, 14 | one trim switch's gate left off its bit line |
-| secaf_buffer | buffer_gain, outp over out2 at 100 kHz into 2 pF | at least 0.95 | 0.9846 | 0.9846 | 0.9843 | 8, 3, 15 | the n-well strip between the followers left out (outp shorted to outn) |
-| secaf_bias | bias_startup, the channel's start-up from its references | at most 50 us | 7.40 us | 7.58 us | 7.29 us | 8, 3, 15 | one finger of the vbp feed with its gate on iref |
-| secaf_top | top_rej_stop, least rejection 5 to 30 MHz, whole extracted channel | at least 50 dB | 65.73 dB | 69.39 dB | 62.56 dB | 6, 1, 13 | the via from biquad2's wide line to its trunk left out |
+| secaf_biquad1 | biquad1_q, fitted Q of out1 over the input | 0.426 to 0.471 | 0.4514 | 0.4499 | 0.4521 | - | one follower's deep n-well left out (outp shorted to the substrate) |
+| secaf_biquad2 | biquad2_f0, -90 degree point of out2/out1 | 552.15 to 674.85 kHz | 636.6 kHz | 624.8 kHz | 624.9 kHz | - | one trim switch's gate left off its bit line |
+| secaf_buffer | buffer_gain, outp over out2 at 100 kHz into 2 pF | at least 0.95 | 0.9846 | 0.9846 | 0.9843 | - | the n-well strip between the followers left out (outp shorted to outn) |
+| secaf_bias | bias_startup, the channel's start-up from its references | at most 50 us | 7.49 us | 6.95 us | 7.49 us | - | the vbp feed with its gate on iref |
+| secaf_top | top_rej_stop, least rejection 5 to 30 MHz, whole extracted channel | at least 50 dB | 66.05 dB | 69.62 dB | 62.93 dB | - | the via from biquad2's wide line to its trunk left out |
 
 ![Trimmed response at tt against Butterworth](doc/response_tt.png)
 
