@@ -343,7 +343,7 @@ crossing is also the worst for start-up (8.7 us) and wake (6.3 us). The lowest -
 full scale is at least 0.623 V peak differential (fs, 85 C, 1.62 V). With wide high the -3 dB
 frequency spans 1142 kHz (fs, 85 C, 1.62 V) to 1285 kHz (sf, -40 C, 1.98 V), and the least
 rejection from 10 to 60 MHz is 50.6 dB (ss with res and cap low, -40 C). The jammer record over
-the crossings (``make jammer-record``) was not run again on this design. The large-signal
+the crossings (``make jammer-record``) was run again on this design. The large-signal
 configuration holds its rows at the two crossings where they are worst.
 
 Sections

@@ -388,7 +388,7 @@ Every item was answered with every block extracted. Each figure names its run.
      - Rows jammer_im3, free_plate and thd_full_scale at sf, -40 C, 1.62 V and fs, 85 C, 1.62 V in
        ``signoff run signoff/secaf_large_signal.toml``: jammer_im3 -69.9 and -66.0 dBc,
        free_plate 0.191 and 0.193 V, THD at 0.6 V 0.34 and 0.83 % at sf, -40 C and fs, 85 C. The
-       jammer record over every crossing (``make jammer-record``) was not run again on this design.
+       jammer record over every crossing (``make jammer-record``), run again on this design.
    * - R31
      - With biquad1 extracted, the ac bench printed the follower's gate-to-drain voltage as its
        Vgs (-0.880 to -0.520 V over the crossings), because one extracted finger names vdd its

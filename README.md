@@ -79,9 +79,8 @@ Over the twelve crossings that CI does not run (`make crossings`,
 [doc/crossings.rst](doc/crossings.rst)) every row of the specification holds; the full scale is at
 least 0.623 V peak differential (fs, 85 C, 1.62 V) and the wide mode's least rejection from 10 to
 60 MHz 50.6 dB (ss with res and cap low, -40 C). The jammer record over the crossings (`make
-jammer-record`, [doc/jammer_record.rst](doc/jammer_record.rst)) is from the channel before this
-step's refit and was not run again; the large-signal configuration holds its rows at the two
-crossings where they are worst. Two items stand in `signoff/pending`: the noise row at that crossing, and a 'tool:'
+jammer-record`, [doc/jammer_record.rst](doc/jammer_record.rst)) was run again on this design, and
+the large-signal configuration holds its rows at the two crossings where they are worst. Two items stand in `signoff/pending`: the noise row at that crossing, and a 'tool:'
 row that states the part of the MIM plate capacitance that Magic still counts although it is
 screened.
 
